@@ -1,0 +1,24 @@
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+.PHONY: all primitives signoff test generated clean
+
+all: signoff
+
+primitives:
+	$(MAGIC) layout/primitives.tcl < /dev/null
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+	signoff run signoff/lo_tile.toml
+
+test:
+	$(MAGIC) tests/run.tcl < /dev/null
+
+# committed files written by scripts from the kit and the configuration
+generated:
+	tclsh lib/make_bins.tcl
+	tclsh benches/make_op.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+Design review table
+===================
+
+The design review of the plan found fourteen failure cases, R1 to R14. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Finding
+     - Case
+     - Covered by
+   * - R1
+     - Removing the bypass capacitor may leave the bias noise under the row, because the coupling capacitors and the isolation resistors bypass the bias node.
+     - Not built yet. Pending rows ``lo_tile:spec:noise``, ``lepus:fault:bypass_capacitor`` and ``lepus:doc:noise_study`` (plan steps 4 and 5).
+   * - R2
+     - A stored gate-bias nominal with a loose tolerance, or a signed deviation, misjudges the gate_bias row.
+     - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` carry the rule: the bench prints the magnitude plus the 0.1 % tolerance (plan step 4).
+   * - R3
+     - Rows with samples run at the typical corner only, so a design failing at the passive corners would pass.
+     - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. Both sets are open on ``signoff/pending`` until the ac bench exists (plan steps 3 and 5).
+   * - R4
+     - Hand-written netlists drift from the sizing script, and LVS does not compare resistor bodies.
+     - Not built yet. Pending rows ``lepus:script:sizing`` and ``lepus:check:layout_rule`` (plan steps 2 and 6).
+   * - R5
+     - The ac bench has no legal probe on the mixer gates when a fault is planted in the layout.
+     - Not built yet. Pending row ``lepus:cell:lo_tile`` names the tile layout, which labels the four phase nets in the top cell (plan steps 3 and 5).
+   * - R6
+     - The layout check read a gate corner as the device position, and an odd finger count in a common-centroid row has no exact centroid.
+     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The check that takes gate centres through every use transform is pending as ``lepus:check:layout_rule`` (plan step 6).
+   * - R7
+     - The layout check could not run on the arrays or on the tile.
+     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The check itself is pending as ``lepus:check:layout_rule`` (plan step 6).
+   * - R8
+     - Native devices have model bins only at some (W, L) pairs, which DRC, LVS and extraction do not notice.
+     - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, so a size without a model voids its run and fails the ``pair_mismatch`` row.
+   * - R9
+     - CI time.
+     - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The full tile sign-off is timed once the ac bench runs (pending ``lo_tile:spec:image_ratio`` and the rows after it).
+   * - R10
+     - The noise margin needs the bypass capacitor sized with the feed resistor.
+     - Not built yet. Pending rows ``lo_tile:spec:noise`` and ``lepus:doc:noise_study`` (plan step 4).
+   * - R11
+     - Coupling capacitors and the last-stage capacitor were left out of the sizing.
+     - Not built yet. Pending row ``lepus:script:sizing`` (plan step 2).
+   * - R12
+     - The RC corner shift is larger than planned.
+     - Not built yet. Pending row ``lepus:script:sizing`` (plan step 2).
+   * - R13
+     - With the LO a positive sequence at the gates and like-named pins joined, the usual baseband gives the lower sideband, so the tile could pass while every user's spectrum is inverted.
+     - Not built yet. Pending row ``lepus:bench:ssb`` carries the rule: Q lagging I by 90 degrees gives the upper sideband, the Q mixer's outputs are crossed, and the ssb bench fixes that baseband order (plan step 8).
+   * - R14
+     - A tolerance on the stored gate-bias nominal lets a true 17 % deviation print as 14.9 %, under the 15 % row.
+     - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` (plan step 4).
+
+Second reading
+--------------
+
+R13 and R14 came from a second reading of the plan, filed as its own issue. Both cases held for the plan as written then. The sign of baseband Q was undefined, and with like-named pins the output is bb_i cos(wt) + bb_q sin(wt), so bb_q = sin(bt) gives cos((w - b)t). A nominal stored 1.9 % above the extracted typical value moves the deviation at ss and -40 C from 17.0 % to 14.9 % (0.819 V against 0.700 V and 0.713 V). Neither the ssb bench nor the bias bench exists yet, so no simulation has shown either case in this project. Each stands on ``signoff/pending`` with its rule, and the part that builds it runs the shortest simulation that shows the case and keeps it as a row of the project's own configuration.

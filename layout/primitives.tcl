@@ -1,0 +1,27 @@
+# Builds every primitive cell into build/mag and build/spice. Run from the
+# project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/primitives.tcl
+
+source lib/lepus/lepus.tcl
+
+set primitives {
+    {pair -pattern id -w 1 -l 0.15 -fingers 2}
+    {pair -pattern id -w 2 -l 0.15 -fingers 4}
+    {pair -pattern id -w 4 -l 0.15 -fingers 8}
+    {pair -pattern cc -w 1 -l 0.15 -fingers 2}
+    {pair -pattern cc -w 2 -l 0.15 -fingers 4}
+    {pair -pattern cc -w 4 -l 0.15 -fingers 8}
+}
+
+set status 0
+foreach call $primitives {
+    if {[catch {lepus::[lindex $call 0] {*}[lrange $call 1 end]} cell]} {
+        puts stderr "lepus: $call failed: $cell"
+        set status 1
+        break
+    }
+    puts "built $cell"
+}
+if {$status} {
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,78 @@
+# Ring of substrate tap around the inner box {x1 y1 x2 y2} (nm): diffusion,
+# contacts, local interconnect and metal1, each a closed loop. Returns the
+# outer box.
+proc lepus::ring {inner tap contact} {
+    lassign $inner x1 y1 x2 y2
+    set band [rule tap_width]
+    set half [expr {$band / 2}]
+    set X1 [expr {$x1 - $band}]
+    set Y1 [expr {$y1 - $band}]
+    set X2 [expr {$x2 + $band}]
+    set Y2 [expr {$y2 + $band}]
+
+    foreach {layer inset} [list $tap 0 locali [expr {($band - [rule tap_li]) / 2}] \
+                               metal1 [expr {($band - [rule tap_m1]) / 2}]] {
+        rect $layer [expr {$X1 + $inset}] [expr {$Y1 + $inset}] [expr {$X2 - $inset}] [expr {$y1 - $inset}]
+        rect $layer [expr {$X1 + $inset}] [expr {$y2 + $inset}] [expr {$X2 - $inset}] [expr {$Y2 - $inset}]
+        rect $layer [expr {$X1 + $inset}] [expr {$y1 - $inset}] [expr {$x1 - $inset}] [expr {$y2 + $inset}]
+        rect $layer [expr {$x2 + $inset}] [expr {$y1 - $inset}] [expr {$X2 - $inset}] [expr {$y2 + $inset}]
+    }
+
+    # tap contacts, then mcon; the sides stop a cut space short of the rows
+    set across [expr {($band - [rule contact]) / 2}]
+    set reach [expr {$half - [rule contact] / 2 - [rule contact_space]}]
+    foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
+        cut_row $contact $y [expr {$X1 + $across}] [expr {$X2 - $across}] [rule contact] [rule contact_space]
+    }
+    foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
+        cut_column $contact $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule contact] [rule contact_space]
+    }
+    set li_inset [expr {($band - [rule tap_li]) / 2}]
+    set reach [expr {$half - [rule mcon] / 2 - [rule mcon_space]}]
+    foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
+        cut_row mcon $y [expr {$X1 + $li_inset}] [expr {$X2 - $li_inset}] [rule mcon] [rule mcon_space]
+    }
+    foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
+        cut_column mcon $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule mcon] [rule mcon_space]
+    }
+    return [list $X1 $Y1 $X2 $Y2]
+}
+
+# Label a port on layer over the box (nm); ports are numbered in call order.
+proc lepus::pin {name layer x1 y1 x2 y2 index} {
+    box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
+    label $name c $layer
+    port make $index
+}
+
+# Public generator: a closed p+ substrate tap ring around a box given in um in
+# the cell being edited, its metal1 labelled as port.
+proc lepus::guardring {args} {
+    set o [options {box "" port B index 1 kit sky130A} {box port index kit} $args]
+    check_kit [dict get $o kit]
+    set box [dict get $o box]
+    if {[llength $box] != 4} {
+        error "lepus: -box \"$box\" needs four coordinates"
+    }
+    set inner {}
+    foreach value $box name {x1 y1 x2 y2} {
+        if {![string is double -strict $value]} {
+            error "lepus: -box $name \"$value\" is not a number"
+        }
+        lappend inner [expr {5 * round($value * 200.0)}]
+    }
+    lassign $inner x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "lepus: -box \"$box\" is empty"
+    }
+    units internal
+    snap internal
+    set outer [ring $inner psubdiff psc]
+    set band [rule tap_m1]
+    set inset [expr {([rule tap_width] - $band) / 2}]
+    lassign $outer X1 Y1
+    pin [dict get $o port] metal1 [expr {$X1 + $inset}] [expr {$y1 + 0}] \
+        [expr {$X1 + $inset + $band}] [expr {$y1 + $band}] [count index [dict get $o index] 1]
+    property lepus_ring 1
+    return $outer
+}

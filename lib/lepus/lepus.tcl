@@ -1,0 +1,9 @@
+namespace eval lepus {
+    variable here [file dirname [file normalize [info script]]]
+    variable kit sky130A
+}
+
+foreach part {bins devices validate draw guardring spice pair extract} {
+    source [file join $lepus::here $part.tcl]
+}
+unset part

@@ -1,0 +1,5 @@
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = []
+layout = "build/mag/{cell}.mag"

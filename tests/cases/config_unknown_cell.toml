@@ -1,0 +1,4 @@
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = ["mirror_nokind"]
