@@ -71,6 +71,10 @@ test validate-garbled-1 {a word where a length belongs is refused} {
     try_pair -pattern cc -w wide -l 0.15 -fingers 2
 } {refused: lepus: -w "wide" is not a number}
 
+test validate-garbled-6 {a width that is not a finite number is refused} {
+    try_pair -pattern cc -w nan -l 0.15 -fingers 2
+} {refused: lepus: -w "nan" is not a number}
+
 test validate-garbled-2 {a fraction where a count belongs is refused} {
     try_pair -pattern cc -w 1 -l 0.15 -fingers 2.5
 } {refused: lepus: -fingers "2.5" is not a whole number}

@@ -27,10 +27,10 @@ proc lepus::ring {inner tap contact} {
     foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
         cut_column $contact $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule contact] [rule contact_space]
     }
-    set li_inset [expr {($band - [rule tap_li]) / 2}]
+    set m1_inset [expr {($band - [rule tap_m1]) / 2 + [rule m1_side]}]
     set reach [expr {$half - [rule mcon] / 2 - [rule mcon_space]}]
     foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
-        cut_row mcon $y [expr {$X1 + $li_inset}] [expr {$X2 - $li_inset}] [rule mcon] [rule mcon_space]
+        cut_row mcon $y [expr {$X1 + $m1_inset}] [expr {$X2 - $m1_inset}] [rule mcon] [rule mcon_space]
     }
     foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
         cut_column mcon $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule mcon] [rule mcon_space]
@@ -46,21 +46,18 @@ proc lepus::pin {name layer x1 y1 x2 y2 index} {
 }
 
 # Public generator: a closed p+ substrate tap ring around a box given in um in
-# the cell being edited, its metal1 labelled as port.
+# the cell being edited, its metal1 labelled as a port.
 proc lepus::guardring {args} {
     set o [options {box "" port B index 1 kit sky130A} {box port index kit} $args]
     check_kit [dict get $o kit]
+    set index [count index [dict get $o index] 1]
     set box [dict get $o box]
     if {[llength $box] != 4} {
         error "lepus: -box \"$box\" needs four coordinates"
     }
-    set inner {}
-    foreach value $box name {x1 y1 x2 y2} {
-        if {![string is double -strict $value]} {
-            error "lepus: -box $name \"$value\" is not a number"
-        }
-        lappend inner [expr {5 * round($value * 200.0)}]
-    }
+    set inner [lmap value $box name {x1 y1 x2 y2} {
+        nm box $value 0
+    }]
     lassign $inner x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "lepus: -box \"$box\" is empty"
@@ -68,11 +65,9 @@ proc lepus::guardring {args} {
     units internal
     snap internal
     set outer [ring $inner psubdiff psc]
-    set band [rule tap_m1]
-    set inset [expr {([rule tap_width] - $band) / 2}]
-    lassign $outer X1 Y1
-    pin [dict get $o port] metal1 [expr {$X1 + $inset}] [expr {$y1 + 0}] \
-        [expr {$X1 + $inset + $band}] [expr {$y1 + $band}] [count index [dict get $o index] 1]
+    set inset [expr {([rule tap_width] - [rule tap_m1]) / 2}]
+    set left [expr {[lindex $outer 0] + $inset}]
+    pin [dict get $o port] metal1 $left $y1 [expr {$left + [rule tap_m1]}] [expr {$y1 + [rule tap_m1]}] $index
     property lepus_ring 1
-    return $outer
+    return [lmap value $outer {um $value}]
 }

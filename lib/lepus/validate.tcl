@@ -19,8 +19,8 @@ proc lepus::options {defaults required arguments} {
 }
 
 # A length in um, as given, to whole nm on the 5 nm grid.
-proc lepus::nm {name value} {
-    if {![string is double -strict $value]} {
+proc lepus::nm {name value {positive 1}} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e9}} finite] || !$finite} {
         error "lepus: -$name \"$value\" is not a number"
     }
     set exact [expr {$value * 1000.0}]
@@ -28,7 +28,7 @@ proc lepus::nm {name value} {
     if {abs($exact - $whole) > 1e-6 || $whole % 5} {
         error "lepus: -$name $value um is off the 5 nm grid"
     }
-    if {$whole <= 0} {
+    if {$positive && $whole <= 0} {
         error "lepus: -$name $value um is not positive"
     }
     return $whole
