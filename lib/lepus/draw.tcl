@@ -75,21 +75,17 @@ proc lepus::cut_centres {low high size space} {
     return $centres
 }
 
-# A column of square cuts centred on x, filling [low, high]; returns the cut extent.
-proc lepus::cut_column {layer x low high size space} {
+# A line of square cuts filling [low, high] along an axis, centred on at
+# across it; returns the extent of the cuts along the axis.
+proc lepus::cut_line {layer axis at low high size space} {
     set half [expr {$size / 2}]
     set centres [cut_centres $low $high $size $space]
-    foreach y $centres {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    return [list [expr {[lindex $centres 0] - $half}] [expr {[lindex $centres end] + $half}]]
-}
-
-proc lepus::cut_row {layer y low high size space} {
-    set half [expr {$size / 2}]
-    set centres [cut_centres $low $high $size $space]
-    foreach x $centres {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach along $centres {
+        if {$axis eq "y"} {
+            rect $layer [expr {$at - $half}] [expr {$along - $half}] [expr {$at + $half}] [expr {$along + $half}]
+        } else {
+            rect $layer [expr {$along - $half}] [expr {$at - $half}] [expr {$along + $half}] [expr {$at + $half}]
+        }
     }
     return [list [expr {[lindex $centres 0] - $half}] [expr {[lindex $centres end] + $half}]]
 }
@@ -100,7 +96,7 @@ proc lepus::cut_row {layer y low high size space} {
 proc lepus::diff_strip {contact x w {metal 1}} {
     set half [expr {[rule contact] / 2}]
     set edge [rule diff_surround]
-    lassign [cut_column $contact $x $edge [expr {$w - $edge}] [rule contact] [rule contact_space]] low high
+    lassign [cut_line $contact y $x $edge [expr {$w - $edge}] [rule contact] [rule contact_space]] low high
 
     # li reaches li_end past the cuts and holds the least li area
     set low [expr {$low - [rule li_end]}]
@@ -116,7 +112,7 @@ proc lepus::diff_strip {contact x w {metal 1}} {
         return [list $low $high]
     }
 
-    lassign [cut_column mcon $x $low $high [rule mcon] [rule mcon_space]] low high
+    lassign [cut_line mcon y $x $low $high [rule mcon] [rule mcon_space]] low high
     set side [expr {$half + [rule m1_side]}]
     set low [expr {$low - [rule m1_end]}]
     set high [expr {$high + [rule m1_end]}]

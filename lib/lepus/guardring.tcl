@@ -22,18 +22,18 @@ proc lepus::ring {inner tap contact} {
     set across [expr {($band - [rule contact]) / 2}]
     set reach [expr {$half - [rule contact] / 2 - [rule contact_space]}]
     foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
-        cut_row $contact $y [expr {$X1 + $across}] [expr {$X2 - $across}] [rule contact] [rule contact_space]
+        cut_line $contact x $y [expr {$X1 + $across}] [expr {$X2 - $across}] [rule contact] [rule contact_space]
     }
     foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
-        cut_column $contact $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule contact] [rule contact_space]
+        cut_line $contact y $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule contact] [rule contact_space]
     }
     set m1_inset [expr {($band - [rule tap_m1]) / 2 + [rule m1_side]}]
     set reach [expr {$half - [rule mcon] / 2 - [rule mcon_space]}]
     foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
-        cut_row mcon $y [expr {$X1 + $m1_inset}] [expr {$X2 - $m1_inset}] [rule mcon] [rule mcon_space]
+        cut_line mcon x $y [expr {$X1 + $m1_inset}] [expr {$X2 - $m1_inset}] [rule mcon] [rule mcon_space]
     }
     foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
-        cut_column mcon $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule mcon] [rule mcon_space]
+        cut_line mcon y $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule mcon] [rule mcon_space]
     }
     return [list $X1 $Y1 $X2 $Y2]
 }
