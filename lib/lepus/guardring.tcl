@@ -18,24 +18,28 @@ proc lepus::ring {inner tap contact} {
         rect $layer [expr {$x2 + $inset}] [expr {$y1 - $inset}] [expr {$X2 - $inset}] [expr {$y2 + $inset}]
     }
 
-    # tap contacts, then mcon; the sides stop a cut space short of the rows
-    set across [expr {($band - [rule contact]) / 2}]
-    set reach [expr {$half - [rule contact] / 2 - [rule contact_space]}]
-    foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
-        cut_line $contact x $y [expr {$X1 + $across}] [expr {$X2 - $across}] [rule contact] [rule contact_space]
-    }
-    foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
-        cut_line $contact y $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule contact] [rule contact_space]
-    }
+    # tap contacts, then mcon inside the metal1 band; the sides stop a cut
+    # space short of the rows
     set m1_inset [expr {($band - [rule tap_m1]) / 2 + [rule m1_side]}]
-    set reach [expr {$half - [rule mcon] / 2 - [rule mcon_space]}]
-    foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
-        cut_line mcon x $y [expr {$X1 + $m1_inset}] [expr {$X2 - $m1_inset}] [rule mcon] [rule mcon_space]
-    }
-    foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
-        cut_line mcon y $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] [rule mcon] [rule mcon_space]
+    foreach {layer size space inset} [list \
+            $contact [rule contact] [rule contact_space] [expr {($band - [rule contact]) / 2}] \
+            mcon [rule mcon] [rule mcon_space] $m1_inset] {
+        set reach [expr {$half - $size / 2 - $space}]
+        foreach y [list [expr {$Y1 + $half}] [expr {$y2 + $half}]] {
+            cut_line $layer x $y [expr {$X1 + $inset}] [expr {$X2 - $inset}] $size $space
+        }
+        foreach x [list [expr {$X1 + $half}] [expr {$x2 + $half}]] {
+            cut_line $layer y $x [expr {$y1 - $reach}] [expr {$y2 + $reach}] $size $space
+        }
     }
     return [list $X1 $Y1 $X2 $Y2]
+}
+
+# Label a port on the metal1 of a ring's left side, from y up; outer is the
+# box that lepus::ring returns.
+proc lepus::ring_pin {name outer y index} {
+    set left [expr {[lindex $outer 0] + ([rule tap_width] - [rule tap_m1]) / 2}]
+    pin $name metal1 $left $y [expr {$left + [rule tap_m1]}] [expr {$y + [rule tap_m1]}] $index
 }
 
 # Label a port on layer over the box (nm); ports are numbered in call order.
@@ -55,9 +59,7 @@ proc lepus::guardring {args} {
     if {[llength $box] != 4} {
         error "lepus: -box \"$box\" needs four coordinates"
     }
-    set inner [lmap value $box name {x1 y1 x2 y2} {
-        nm box $value 0
-    }]
+    set inner [lmap value $box {nm box $value 0}]
     lassign $inner x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "lepus: -box \"$box\" is empty"
@@ -65,9 +67,7 @@ proc lepus::guardring {args} {
     units internal
     snap internal
     set outer [ring $inner psubdiff psc]
-    set inset [expr {([rule tap_width] - [rule tap_m1]) / 2}]
-    set left [expr {[lindex $outer 0] + $inset}]
-    pin [dict get $o port] metal1 $left $y1 [expr {$left + [rule tap_m1]}] [expr {$y1 + [rule tap_m1]}] $index
+    ring_pin [dict get $o port] $outer $y1 $index
     property lepus_ring 1
     return [lmap value $outer {um $value}]
 }

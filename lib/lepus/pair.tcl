@@ -185,9 +185,7 @@ proc lepus::pair {args} {
         pin $net metal2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $index
         incr index
     }
-    set inset [expr {([rule tap_width] - [rule tap_m1]) / 2}]
-    set X1 [lindex $outer 0]
-    pin B metal1 [expr {$X1 + $inset}] $y1 [expr {$X1 + $inset + [rule tap_m1]}] [expr {$y1 + [rule tap_m1]}] $index
+    ring_pin B $outer $y1 $index
     property lepus_ring $ring
     property lepus_pattern $pattern
 
