@@ -196,10 +196,10 @@ proc lepus::pair {args} {
     set number(B) 0
     foreach owner $owners first [lrange $nets 0 end-1] second [lrange $nets 1 end] {
         set drain [expr {$first eq "S" ? $second : $first}]
-        lappend devices [list $owner[incr number($owner)] $drain G_$owner S B $model $w $l]
+        lappend devices [list $owner[incr number($owner)] [list $drain G_$owner S B] $model $w $l]
     }
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
-        lappend devices [list DUMMY$i B B B B $model $w $l]
+        lappend devices [list DUMMY$i {B B B B} $model $w $l]
     }
     set out [dict get $o out]
     save_cell $cell $out/mag

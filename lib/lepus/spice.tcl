@@ -1,13 +1,13 @@
-# Subcircuit of a generated cell. Each device is {name drain gate source body
-# model w l} with sizes in nm; one line is written per drawn device.
+# Subcircuit of a generated cell. Each device is {name nets model w l} with
+# sizes in nm; one line is written per drawn device, dummies included.
 proc lepus::write_spice {path cell ports devices} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel "* $cell, written by the lepus generator with its layout"
     puts $channel ".subckt $cell [join $ports]"
     foreach device $devices {
-        lassign $device name drain gate source body model w l
-        puts $channel "X$name $drain $gate $source $body $model w=[um $w] l=[um $l]"
+        lassign $device name nets model w l
+        puts $channel "X$name [join $nets] $model w=[um $w] l=[um $l]"
     }
     puts $channel ".ends $cell"
     close $channel
