@@ -1,6 +1,8 @@
-# Post script of the primitives op bench: the worst systematic drain-current
-# mismatch between the two halves of any cell, from the run's log.
+# Post script of the primitives op bench: the worst systematic mismatch
+# between the matched groups of any pair, and of any array, from the run's log.
 #   tclsh benches/worst_mismatch.tcl ?log? ?deck?
+
+source [file join [file dirname [file normalize [info script]]] make_op.tcl]
 
 proc expected_cells {deck} {
     set channel [open $deck]
@@ -23,11 +25,12 @@ proc currents {log} {
     foreach line [split [read $channel] \n] {
         if {![regexp {^current\s} $line]} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
+        if {[llength $fields] < 4} {
             error "unparsed line in $log: $line"
         }
-        lassign $fields -> cell a b
-        foreach value [list $a $b] {
+        set cell [lindex $fields 1]
+        set values [lrange $fields 2 end]
+        foreach value $values {
             if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
                 error "unparsed current \"$value\" of $cell in $log"
             }
@@ -35,19 +38,21 @@ proc currents {log} {
         if {[dict exists $found $cell]} {
             error "$cell is reported twice in $log"
         }
-        dict set found $cell [list $a $b]
+        dict set found $cell $values
     }
     close $channel
     return $found
 }
 
-# Mismatch in percent of the mean of the two currents.
-proc mismatch {a b} {
-    set mean [expr {(abs($a) + abs($b)) / 2.0}]
+# Spread of the group currents, greatest less least, in percent of their mean.
+proc mismatch {args} {
+    set magnitudes [lmap value $args {expr {abs($value)}}]
+    set mean [expr {[tcl::mathop::+ {*}$magnitudes] / double([llength $magnitudes])}]
     if {$mean <= 0} {
-        error "no drain current"
+        error "no current"
     }
-    return [expr {100.0 * abs(abs($a) - abs($b)) / $mean}]
+    set spread [expr {[tcl::mathfunc::max {*}$magnitudes] - [tcl::mathfunc::min {*}$magnitudes]}]
+    return [expr {100.0 * $spread / $mean}]
 }
 
 proc worst {cells found} {
@@ -57,7 +62,12 @@ proc worst {cells found} {
         if {![dict exists $found $cell]} {
             error "no currents for $cell"
         }
-        if {[catch {mismatch {*}[dict get $found $cell]} value]} {
+        set values [dict get $found $cell]
+        set groups [lindex [cell_kind $cell] 1]
+        if {[llength $values] != $groups} {
+            error "$cell has [llength $values] currents, not $groups"
+        }
+        if {[catch {mismatch {*}$values} value]} {
             error "$cell: $value"
         }
         if {$value > $worst} {
@@ -78,11 +88,25 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {$deck eq ""} {
         set deck benches/primitives_op.sp
     }
-    if {[catch {worst [expected_cells $deck] [currents $log]} result]} {
+    if {[catch {
+        set cells [expected_cells $deck]
+        set found [currents $log]
+        set pairs [lsearch -all -inline -glob $cells pair_*]
+        set arrays [lsearch -all -inline -not -glob $cells pair_*]
+        set figures {}
+        foreach {figure group} [list mismatch_pct $pairs array_mismatch_pct $arrays] {
+            if {[llength $group]} {
+                lappend figures $figure [worst $group $found]
+            }
+        }
+        set figures
+    } result]} {
         puts stderr "worst_mismatch: $result"
         exit 1
     }
-    lassign $result cell value
-    puts "worst cell $cell"
-    puts [format "mismatch_pct = %.4f" $value]
+    foreach {figure worst} $result {
+        lassign $worst cell value
+        puts "worst cell $cell"
+        puts [format "%s = %.4f" $figure $value]
+    }
 }
