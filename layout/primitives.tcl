@@ -10,6 +10,12 @@ set primitives {
     {pair -pattern cc -w 1 -l 0.15 -fingers 2}
     {pair -pattern cc -w 2 -l 0.15 -fingers 4}
     {pair -pattern cc -w 4 -l 0.15 -fingers 8}
+    {resarray -groups {A B} -units 2 -order cc -connect parallel -w 1.41 -l 4.6}
+    {resarray -groups {A B C D} -units 2 -order cc -connect series -w 1.41 -l 4.6}
+    {resarray -groups {A B C D} -units 8 -order cc -connect parallel -w 1.41 -l 9.2}
+    {caparray -groups {A B} -units 2 -order cc -w 4 -l 4}
+    {caparray -groups {A B C D} -units 2 -order cc -w 2.7 -l 2.7}
+    {caparray -groups {A B} -units 4 -order cc -w 20 -l 20 -dummies 0}
 }
 
 set status 0

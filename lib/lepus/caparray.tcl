@@ -1,0 +1,292 @@
+# MIM unit side (nm) against the kit's least and largest unit.
+proc lepus::check_mim_side {name value} {
+    if {$value < [rule mim_least]} {
+        error "lepus: -$name [um $value] um is below the least MIM side [um [rule mim_least]] um of cap_mim_m3_1"
+    }
+    if {$value > [rule mim_largest]} {
+        error "lepus: -$name [um $value] um is above the largest MIM side [um [rule mim_largest]] um of cap_mim_m3_1"
+    }
+}
+
+# Number of rows a unit sequence folds into. In order cc every row must hold
+# whole forward-and-backward passes, so that each row keeps the centroid;
+# without -rows the count that comes nearest a square array is taken.
+proc lepus::mim_rows {order groups units rows} {
+    set passes [expr {$order eq "cc" ? $units / 2 : $units}]
+    set pass [expr {$order eq "cc" ? 2 * $groups : $groups}]
+    if {$rows ne ""} {
+        set rows [count rows $rows 1]
+        if {$passes % $rows} {
+            set noun [expr {$passes == 1 ? "pass" : "passes"}]
+            if {$order eq "cc"} {
+                error "lepus: -rows $rows breaks the common centroid, as $passes forward-and-backward $noun cannot fill $rows rows alike"
+            }
+            error "lepus: -rows $rows does not fold $passes $noun into whole rows"
+        }
+        return $rows
+    }
+    set best 1
+    set score ""
+    for {set count 1} {$count <= $passes} {incr count} {
+        if {$passes % $count} continue
+        set columns [expr {$passes / $count * $pass}]
+        set skew [expr {abs(log(double($columns) / $count))}]
+        if {$score eq "" || $skew < $score - 1e-9} {
+            set best $count
+            set score $skew
+        }
+    }
+    return $best
+}
+
+# a square cut of layer centred at (x, y)
+proc lepus::cut_at {layer x y} {
+    set half [expr {[rule $layer] / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One MIM unit with its lower-left corner at (x, y): bottom plate in metal3,
+# top plate contact and metal4.
+proc lepus::mim_unit {x y w l} {
+    set plate [rule mim_m3]
+    set inset [rule mim_contact]
+    set top [expr {$inset - [rule mim_m4]}]
+    rect metal3 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $w + $plate}] [expr {$y + $l + $plate}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $w - $inset}] [expr {$y + $l - $inset}]
+    rect metal4 [expr {$x + $top}] [expr {$y + $top}] [expr {$x + $w - $top}] [expr {$y + $l - $top}]
+}
+
+proc lepus::caparray {args} {
+    set o [options {groups "" units "" order "" w "" l "" rows "" dummies 1 ring 1
+        name "" kit sky130A out build} {groups units order w l dummies ring kit out} $args]
+    check_kit [dict get $o kit]
+    set w [nm w [dict get $o w]]
+    set l [nm l [dict get $o l]]
+    check_mim_side w $w
+    check_mim_side l $l
+    set dummies [count dummies [dict get $o dummies] 0]
+    set ring [flag ring [dict get $o ring]]
+    if {!$ring} {
+        error "lepus: -ring 0 is not drawn yet; the array takes its body port from the ring"
+    }
+    set groups [dict get $o groups]
+    set order [dict get $o order]
+    set owners [group_sequence $groups [dict get $o units] $order]
+    set units [count units [dict get $o units] 1]
+    set rows [mim_rows $order [llength $groups] $units [dict get $o rows]]
+    set columns [expr {[llength $owners] / $rows}]
+    set cell [dict get $o name]
+    if {$cell eq ""} {
+        set cell cap_mim_${order}_g[llength $groups]_u${units}_w[size_tag $w]_l[size_tag $l]
+        if {$rows != [mim_rows $order [llength $groups] $units ""]} {
+            append cell _r$rows
+        }
+        if {$dummies != 1} {
+            append cell _d$dummies
+        }
+    }
+    check_name $cell
+
+    # tracks in the channel below each row, nearest the row first: top plates,
+    # then bottom plates, each between two tracks of the ring's net B, so that
+    # every group's track has the same neighbours. Dummies land on the first B.
+    set tracks B
+    foreach group $groups {
+        lappend tracks P_$group B
+    }
+    foreach group $groups {
+        lappend tracks N_$group B
+    }
+    set pitch [expr {[rule via2] + [rule m2_space]}]
+    set patch [expr {int(ceil(sqrt([rule m3_area]) / 10.0)) * 10}]
+    set clear [expr {[rule mim_m3_space] + $patch / 2}]
+    set track_span [expr {([llength $tracks] - 1) * $pitch}]
+    set x_pitch [expr {$w + [rule mim_m3_space] + [rule mim_m3] + 60}]
+    set y_pitch [expr {$l + 2 * $clear + $track_span}]
+
+    # grid of units, dummies included, bottom row first
+    set grid_columns [expr {$columns + 2 * $dummies}]
+    set grid_rows [expr {$rows + 2 * $dummies}]
+    set place [dict create]
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set used_row [expr {$row - $dummies}]
+            set used_column [expr {$column - $dummies}]
+            if {$used_row < 0 || $used_row >= $rows || $used_column < 0 || $used_column >= $columns} {
+                set owner ""
+            } else {
+                set owner [lindex $owners [expr {$used_row * $columns + $used_column}]]
+            }
+            dict set place $row,$column $owner
+        }
+    }
+
+    start_cell $cell
+    set centre [on_grid [expr {$w / 2.0}]]
+    # The top plate's tab lies left of the unit's centre and the bottom
+    # plate's right of it, far enough apart for metal3 spacing between the
+    # via patch and the bottom tab.
+    set tab [expr {[rule via2] / 2 + 60}]
+    set offset [expr {$tab + 200}]
+    set half_patch [expr {$patch / 2}]
+
+    # Every used unit's tabs reach the deepest track of their kind, past
+    # their own via, so that all groups carry the same tab metal whatever
+    # the depth of their track.
+    set deepest_top [lsearch $tracks P_[lindex $groups end]]
+    set deepest_bottom [lsearch $tracks N_[lindex $groups end]]
+    set lowest 0
+    set half_via [expr {[rule via1] / 2 + [rule via1_end]}]
+    set devices {}
+    set used [dict create]
+    set number 0
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set y [expr {$row * $y_pitch}]
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set x [expr {$column * $x_pitch}]
+            set owner [dict get $place $row,$column]
+            mim_unit $x $y $w $l
+            if {$owner eq ""} {
+                set top B
+                set bottom B
+                lappend devices [list DUMMY[incr number] {B B} sky130_fd_pr__cap_mim_m3_1 $w $l]
+            } else {
+                set top P_$owner
+                set bottom N_$owner
+                dict incr used $owner
+                lappend devices [list $owner[dict get $used $owner] [list $top $bottom] \
+                    sky130_fd_pr__cap_mim_m3_1 $w $l]
+            }
+            set first [expr {$y - $clear}]
+
+            # top plate: metal4 down to via3 and via2 on its track
+            set xp [expr {$x + $centre - $offset}]
+            set yp [expr {$first - [lsearch $tracks $top] * $pitch}]
+            set end [expr {$owner eq "" ? $yp : $first - $deepest_top * $pitch}]
+            rect metal4 [expr {$xp - $tab}] [expr {$end - $tab}] [expr {$xp + $tab}] [expr {$y + 2 * [rule mim_contact]}]
+            rect metal3 [expr {$xp - $half_patch}] [expr {$yp - $half_patch}] [expr {$xp + $half_patch}] [expr {$yp + $half_patch}]
+            cut_at via2 $xp $yp
+            cut_at via3 $xp $yp
+
+            # bottom plate: metal3 down to via2 on its track
+            set xn [expr {$x + $centre + $offset}]
+            set yn [expr {$first - [lsearch $tracks $bottom] * $pitch}]
+            set end [expr {$owner eq "" ? $yn : $first - $deepest_bottom * $pitch}]
+            rect metal3 [expr {$xn - $tab}] [expr {$end - $tab}] [expr {$xn + $tab}] [expr {$y - [rule mim_m3] / 2}]
+            cut_at via2 $xn $yn
+            set lowest [expr {min($lowest, $yp - $half_patch, $end - $tab)}]
+        }
+    }
+
+    # spines in metal1, top plates on the left and bottom plates on the
+    # right, each between two spines of B, the first group innermost
+    set spine_pitch [expr {[rule via1] + [rule m1_space] + 20}]
+    set spine_clear [expr {[rule mim_m3] + 700}]
+    set right_edge [expr {($grid_columns - 1) * $x_pitch + $w}]
+    set spines {}
+    set step 0
+    foreach net [concat B [join [lmap group $groups {list P_$group B}]]] {
+        lappend spines [list $net [expr {-$spine_clear - $step * $spine_pitch}]]
+        incr step
+    }
+    set step 0
+    foreach net [concat B [join [lmap group $groups {list N_$group B}]]] {
+        lappend spines [list $net [expr {$right_edge + $spine_clear + $step * $spine_pitch}]]
+        incr step
+    }
+    set spine [dict create]
+    foreach item $spines {
+        lassign $item net x
+        if {$net ne "B"} {
+            dict set spine $net $x
+        }
+    }
+    set outermost [expr {$spine_clear + 2 * [llength $groups] * $spine_pitch}]
+    if {!$dummies} {
+        set lowest [expr {min($lowest, -$clear - $track_span - $half_via)}]
+    }
+    set margin 400
+    set x1 [expr {-$outermost - $half_via - $margin}]
+    set x2 [expr {$right_edge + $outermost + $half_via + $margin}]
+    set y1 [expr {$lowest - $margin}]
+    set y2 [expr {($grid_rows - 1) * $y_pitch + $l + [rule mim_m3] + $margin}]
+    set band [expr {[rule tap_width] / 2}]
+
+    # metal2 tracks of each row; every group track runs from the outermost
+    # spine to the far end of the used units, so all have one length, and B
+    # tracks run from ring to ring
+    set half_track [expr {[rule via2] / 2}]
+    set reach [expr {[rule via2] / 2 + [rule via2_end] + 20}]
+    set first_used [expr {$dummies * $x_pitch + $centre}]
+    set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set first [expr {$row * $y_pitch - $clear}]
+        set in_use [expr {$row >= $dummies && $row < $dummies + $rows}]
+        set step 0
+        foreach net $tracks {
+            set y [expr {$first - $step * $pitch}]
+            incr step
+            if {!$in_use && $step > 1} {
+                break
+            }
+            if {$net eq "B"} {
+                set left [expr {$x1 - $band}]
+                set right [expr {$x2 + $band}]
+                via1 $left $y
+                via1 $right $y
+                set left [expr {$left - $half_via}]
+                set right [expr {$right + $half_via}]
+            } elseif {[string match P_* $net]} {
+                set left [expr {[dict get $spine P_[lindex $groups end]] - $half_via}]
+                set right [expr {$last_used - $offset + $reach}]
+            } else {
+                set left [expr {$first_used + $offset - $reach}]
+                set right [expr {[dict get $spine N_[lindex $groups end]] + $half_via}]
+            }
+            rect metal2 $left [expr {$y - $half_track}] $right [expr {$y + $half_track}]
+            if {!$in_use} continue
+            foreach item $spines {
+                lassign $item owner x
+                if {$owner eq $net} {
+                    via1 $x $y
+                }
+            }
+        }
+    }
+
+    # every spine spans all tracks of the used rows, so that all have one length
+    set spine_half [expr {[rule via1] / 2}]
+    set low [expr {$dummies * $y_pitch - $clear - $track_span - $half_via}]
+    set high [expr {($dummies + $rows - 1) * $y_pitch - $clear + $half_via}]
+    foreach item $spines {
+        set x [lindex $item 1]
+        rect metal1 [expr {$x - $spine_half}] $low [expr {$x + $spine_half}] $high
+    }
+    set outer [ring [list $x1 $y1 $x2 $y2] psubdiff psc]
+
+    # ports on metal2 at the spine ends of the lowest used row
+    set ports {}
+    set index 1
+    foreach group $groups {
+        foreach net [list P_$group N_$group] {
+            set x [dict get $spine $net]
+            set y [expr {$dummies * $y_pitch - $clear - [lsearch $tracks $net] * $pitch}]
+            pin $net metal2 [expr {$x - $spine_half}] [expr {$y - $half_track}] \
+                [expr {$x + $spine_half}] [expr {$y + $half_track}] $index
+            lappend ports $net
+            incr index
+        }
+    }
+    ring_pin B $outer $y1 $index
+    lappend ports B
+    property lepus_ring $ring
+    property lepus_pattern $order
+    property lepus_dummies $dummies
+    property lepus_kind caparray
+
+    set out [dict get $o out]
+    save_cell $cell $out/mag
+    write_spice $out/spice/$cell.spice $cell $ports $devices
+    return $cell
+}

@@ -10,6 +10,11 @@ namespace eval lepus {
         mcon 170 mcon_space 190 m1_side 30 m1_end 60 m1_space 140 \
         via1 260 via1_end 30 m2_space 140 \
         diff_space 300 tap_width 410 tap_li 330 tap_m1 290 \
+        res_wmin 350 res_lmin 510 res_head 2160 res_marker 80 res_space 480 \
+        res_diff_space 480 \
+        via2 280 via2_end 45 via3 320 m3_area 240000 \
+        mim_least 2000 mim_largest 30000 mim_m3 200 mim_contact 200 mim_m4 5 \
+        mim_m3_space 1340 \
     ]
 }
 

@@ -5,6 +5,14 @@ proc lepus::extract_cell {mag folder} {
     }
     file mkdir $folder
     set cell [file rootname [file tail $mag]]
+
+    # After Magic's full DRC has run on a cell, its res_high_po bodies
+    # extract as no device at all, so a copy in memory is read anew from its
+    # file. Deleting the copy instead crashed Magic in some test runs.
+    if {$cell in [cellname list allcells]} {
+        cellname filepath $cell [file dirname [file normalize $mag]]
+        flush $cell
+    }
     load [file normalize $mag] -silent
     select top cell
     extract path [file normalize $folder]
@@ -18,18 +26,33 @@ proc lepus::extract_cell {mag folder} {
 }
 
 # Devices of a flat .ext file, each a dict of model, l and w (nm), the gate's
-# lower-left corner x and y (nm) and the terminal nets.
+# lower-left corner x and y (nm) and the terminal nets. Sizes carry the
+# offsets of the file's parameters lines, as ext2spice writes them. A model
+# whose parameters line names no w (res_high_po_1p41 and its kin) takes the
+# width of its two terminals, which is the drawn width of a straight body.
 proc lepus::ext_devices {path} {
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
 
     set unit ""
+    set offsets [dict create]
     set devices {}
     foreach line $lines {
         if {[regexp {^scale\s+\S+\s+\S+\s+(\S+)} $line -> lscale]} {
             # lscale is in hundredths of a nanometre
             set unit [expr {$lscale / 100000.0}]
+            continue
+        }
+        if {[regexp {^parameters\s+(\S+)(.*)$} $line -> model rest]} {
+            set keys [dict create]
+            foreach item [regexp -all -inline {\S+} $rest] {
+                if {![regexp {^\w+=(\w+)([+-]\d+)?$} $item -> key offset]} {
+                    error "lepus: unparsed parameters line in $path: $line"
+                }
+                dict set keys $key [expr {$offset eq "" ? 0 : $offset}]
+            }
+            dict set offsets $model $keys
             continue
         }
         if {[regexp {^use\s} $line]} {
@@ -46,9 +69,26 @@ proc lepus::ext_devices {path} {
         while {[regexp {^(\w+)=(\S+)\s+(.*)$} $rest -> key value rest]} {
             dict set values $key $value
         }
+        set keys [expr {[dict exists $offsets $model] ? [dict get $offsets $model] : {}}]
+        if {![dict exists $values w] && [dict size $keys] && ![dict exists $keys w]} {
+            # terminals after the body; two ends on one net are written as
+            # one terminal of twice the width and one of none
+            set ends [lrange [regexp -all -inline {"([^"]*)"\s+(\d+)\s} "$rest "] 3 end]
+            if {[llength $ends] == 6} {
+                lassign $ends whole first one whole second two
+                if {$one == $two} {
+                    dict set values w $one
+                } elseif {$first eq $second && min($one, $two) == 0 && max($one, $two) % 2 == 0} {
+                    dict set values w [expr {max($one, $two) / 2}]
+                }
+            }
+        }
         foreach key {l w} {
             if {![dict exists $values $key] || ![string is integer -strict [dict get $values $key]]} {
                 error "lepus: device line in $path has no whole $key: $line"
+            }
+            if {[dict exists $keys $key]} {
+                dict set values $key [expr {[dict get $values $key] + [dict get $keys $key]}]
             }
         }
         set nets [regexp -all -inline {"[^"]*"} $rest]
@@ -65,7 +105,8 @@ proc lepus::ext_devices {path} {
 }
 
 # Device lines of a subcircuit file written by the generators: a list of
-# dicts of name, nets, model, w and l (nm).
+# dicts of name, nets, model, w and l (nm). A line without w takes the width
+# that a fixed-width model names (_1p41 is 1.41 um).
 proc lepus::spice_devices {path} {
     set channel [open $path]
     set lines [split [read $channel] \n]
@@ -73,8 +114,14 @@ proc lepus::spice_devices {path} {
     set devices {}
     foreach line $lines {
         if {![regexp {^X} $line]} continue
-        if {![regexp {^X(\S+)\s+(.*?)\s+(\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> name nets model w l]} {
+        if {![regexp {^X(\S+)\s+(.*?)\s+(\S+)\s+(?:w=(\S+)\s+)?l=(\S+)\s*$} $line -> name nets model w l]} {
             error "lepus: unparsed device line in $path: $line"
+        }
+        if {$w eq ""} {
+            if {![regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
+                error "lepus: unparsed device line in $path: $line"
+            }
+            set w $whole.$fraction
         }
         lappend devices [dict create name $name nets [regexp -all -inline {\S+} $nets] \
             model $model w [nm w $w] l [nm l $l]]
