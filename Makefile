@@ -15,10 +15,12 @@ signoff: primitives
 test:
 	$(MAGIC) tests/run.tcl < /dev/null
 
-# committed files written by scripts from the kit and the configuration
+# committed files written by scripts from the kit, the configuration and
+# the sizing input
 generated:
 	tclsh lib/make_bins.tcl
 	tclsh benches/make_op.tcl
+	tclsh lib/sizing.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,406 @@
+package require tcltest
+namespace import -force tcltest::*
+
+set cases [file join $::root tests cases]
+set input_path [file join $::root lib sizing_input.txt]
+
+# the sizing script, loaded here for its procedures
+namespace eval sizing {
+    source [file join $::root lib sizing.tcl]
+}
+
+# kit models and the committed design, made once on first use
+proc kit {} {
+    if {![info exists ::sizing_models]} {
+        set ::sizing_models [sizing::kit_models $::env(PDK_ROOT)/sky130A]
+    }
+    return $::sizing_models
+}
+
+proc committed_design {} {
+    if {![info exists ::sizing_design]} {
+        set ::sizing_design [sizing::size_network [kit] [sizing::read_input $::input_path]]
+    }
+    return $::sizing_design
+}
+
+proc size_case {name} {
+    sizing::size_network [kit] [sizing::read_input [file join $::cases $name]]
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# One ngspice run in its own folder under build/tests, on one thread.
+proc run_spice {name deck} {
+    set folder [file join $::scratch sizing $name]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $output
+    close $channel
+    if {$status} {
+        error "ngspice failed in $folder: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
+proc spice_value {output label} {
+    if {![regexp -line "^$label (\\S+)$" $output -> value] || ![string is double -strict $value]} {
+        error "no $label in the ngspice output"
+    }
+    return $value
+}
+
+# The ideal network as an ngspice deck: 1 V differential source, 50 ohm each
+# side, coupling capacitors, first-stage inputs tied in pairs, and each
+# stage's capacitor to I+ from Q+, to Q+ from I-, to I- from Q-, to Q- from I+.
+# The lines hold 1 Tohm to ground, the DC path the bias resistors give.
+proc ideal_deck {network frequency} {
+    set names {ip qp in qn}
+    set feed {qp in qn ip}
+    set lines [list "* ideal polyphase network" \
+        "vp source_p 0 dc 0 ac 0.5" \
+        "vn source_n 0 dc 0 ac 0.5 180" \
+        "rsp source_p lo_p [dict get $network source]" \
+        "rsn source_n lo_n [dict get $network source]" \
+        "ccp lo_p line_p [dict get $network coupling]" \
+        "ccn lo_n line_n [dict get $network coupling]" \
+        "rdp line_p 0 1e12" \
+        "rdn line_n 0 1e12"]
+    set inputs [dict create ip line_p qp line_p in line_n qn line_n]
+    set count [llength [dict get $network stages]]
+    set k 0
+    foreach stage [dict get $network stages] {
+        incr k
+        lassign $stage resistors capacitors
+        set outputs [dict create]
+        foreach name $names {
+            dict set outputs $name [expr {$k == $count ? "gate_$name" : "stage${k}_$name"}]
+        }
+        foreach name $names from $feed resistor $resistors capacitor $capacitors {
+            lappend lines "r${k}_$name [dict get $inputs $name] [dict get $outputs $name] [format %.9g $resistor]"
+            lappend lines "c${k}_$name [dict get $inputs $from] [dict get $outputs $name] [format %.9g $capacitor]"
+        }
+        set inputs $outputs
+    }
+    foreach name $names {
+        lappend lines "cload_$name gate_$name 0 [format %.9g [dict get $network load]]"
+    }
+    lappend lines ".control" "ac lin 1 $frequency $frequency"
+    foreach name $names {
+        lappend lines "let t_$name = v(gate_$name) / (v(lo_p) - v(lo_n))" \
+            "let re_$name = real(t_$name)" "let im_$name = imag(t_$name)" \
+            "echo \"transfer_$name \$&re_$name \$&im_$name\""
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc spice_transfer {output name} {
+    if {![regexp -line "^transfer_$name (\\S+) (\\S+)$" $output -> re im]
+        || ![string is double -strict $re] || ![string is double -strict $im]} {
+        error "no transfer of gate_$name in the ngspice output"
+    }
+    return [list $re $im]
+}
+
+# Phases whose script transfer differs from ngspice by 0.5 dB or 1 degree.
+proc transfer_misses {network frequency name} {
+    set output [run_spice $name [ideal_deck $network $frequency]]
+    set result [sizing::transfer $network $frequency]
+    lassign [dict get $result pins] pin_p pin_n
+    set pins [sizing::csub $pin_p $pin_n]
+    set misses {}
+    foreach name {ip qp in qn} gate [dict get $result gates] {
+        set script [sizing::cdiv $gate $pins]
+        set spice [spice_transfer $output $name]
+        set db [expr {20 * log10([sizing::cabs $script] / [sizing::cabs $spice])}]
+        set degrees [expr {([sizing::carg $script] - [sizing::carg $spice]) * 180 / acos(-1)}]
+        set degrees [expr {fmod($degrees + 540.0, 360.0) - 180}]
+        if {abs($db) >= 0.5 || abs($degrees) >= 1} {
+            lappend misses [format "%s %.3f dB %.3f deg" $name $db $degrees]
+        }
+    }
+    return $misses
+}
+
+proc phasor {magnitude degrees} {
+    set radians [expr {$degrees * acos(-1) / 180}]
+    list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]
+}
+
+test sizing-spice-1 {the transfer to each gate matches ngspice at 1.8 GHz} {
+    transfer_misses [sizing::network [committed_design]] 1.8e9 ideal
+} {}
+
+test sizing-spice-2 {with one last-stage branch mis-sized the transfer matches ngspice at 1.3 GHz} {
+    set design [committed_design]
+    transfer_misses [sizing::network $design 1.0 [dict get $design fault size]] 1.3e9 fault
+} {}
+
+test sizing-spice-3 {the gates carry I = cos(wt), Q = sin(wt) in the ngspice run} {
+    set output [run_spice sequence [ideal_deck [sizing::network [committed_design]] 1.8e9]]
+    lassign [lmap name {ip qp in qn} {spice_transfer $output $name}] ip qp in qn
+    expr {[sizing::image_ratio_db [sizing::csub $ip $in] [sizing::csub $qp $qn]] < -50}
+} 1
+
+# figures
+
+test sizing-image-1 {equal amplitudes with a 2 degree phase error give -35.2 dBc} {
+    set i [phasor 1 0]
+    set q [phasor 1 -88]
+    list [format %.1f [sizing::image_ratio_db $i $q]] [format %.3f [sizing::phase_error_deg $i $q]] \
+        [format %.3f [sizing::amplitude_imbalance_db $i $q]]
+} {-35.2 2.000 0.000}
+
+test sizing-image-2 {a 1 dB imbalance at exact quadrature gives -24.8 dBc} {
+    set i [phasor [expr {pow(10, 1 / 20.0)}] 30]
+    set q [phasor 1 -60]
+    list [format %.1f [sizing::image_ratio_db $i $q]] [format %.3f [sizing::phase_error_deg $i $q]] \
+        [format %.3f [sizing::amplitude_imbalance_db $i $q]]
+} {-24.8 0.000 1.000}
+
+test sizing-image-3 {swapping the I and Q probes turns the sign of the image ratio} {
+    set i [phasor 1 0]
+    set q [phasor 0.9 -85]
+    format %.6f [expr {[sizing::image_ratio_db $i $q] + [sizing::image_ratio_db $q $i]}]
+} 0.000000
+
+test sizing-image-4 {a negative sequence alone fails} -body {
+    sizing::image_ratio_db {1.0 0.0} {0.0 1.0}
+} -returnCodes error -result {no positive-sequence signal}
+
+test sizing-worst-1 {the worst value listed first is picked} {
+    sizing::worst_in_band {0.9e9 1.3e9 1.8e9} {-40.5 -52.0 -47.25} 0.9e9 1.8e9
+} {0.9e9 -40.5}
+
+test sizing-worst-2 {the worst value listed last is picked} {
+    sizing::worst_in_band {0.9e9 1.3e9 1.8e9} {-47.25 -52.0 -40.5} 0.9e9 1.8e9
+} {1.8e9 -40.5}
+
+test sizing-worst-3 {a worse value outside the band is not picked} {
+    sizing::worst_in_band {0.8e9 0.9e9 1.8e9 1.9e9} {-10.0 -47.25 -40.5 -12.0} 0.9e9 1.8e9
+} {1.8e9 -40.5}
+
+test sizing-worst-4 {no frequency in band fails} -body {
+    sizing::worst_in_band {0.5e9 2.0e9} {-40 -50} 0.9e9 1.8e9
+} -returnCodes error -result {no frequency in the band 0.9e9 Hz to 1.8e9 Hz}
+
+test sizing-worst-5 {unequal lists fail} -body {
+    sizing::worst_in_band {0.9e9 1.8e9} {-40} 0.9e9 1.8e9
+} -returnCodes error -result {2 frequencies for 1 values}
+
+# unit limits
+
+test sizing-unit-1 {a capacitor of two least units is accepted} {
+    set value [expr {2 * [sizing::capacitor_value [kit] 2.0]}]
+    set units [sizing::capacitor_units [kit] [sizing::read_input $::input_path] "test capacitor" $value]
+    list [dict get $units units] [dict get $units side]
+} {2 2.0}
+
+test sizing-unit-2 {a capacitor just below two least units is refused} -body {
+    set value [expr {0.999 * 2 * [sizing::capacitor_value [kit] 2.0]}]
+    sizing::capacitor_units [kit] [sizing::read_input $::input_path] "test capacitor" $value
+} -returnCodes error -result {test capacitor of 18.47 fF is below one unit of 2 um (9.25 fF) for each half of its branch}
+
+test sizing-unit-3 {a stage capacitor below one unit of the least side is refused} -body {
+    size_case sizing_below_unit.txt
+} -returnCodes error -result {stage 4 capacitor of 28.77 fF is below one unit of 2.55 um (14.58 fF) for each half of its branch}
+
+test sizing-unit-4 {a least side below the kit's is refused} -body {
+    size_case sizing_side_small.txt
+} -returnCodes error -result {capacitor_side_min_um 1.995 um is off the kit's cap_mim_m3_1 sides 2.00 um to 30.0 um}
+
+test sizing-unit-5 {a greatest side above the kit's is refused} -body {
+    size_case sizing_side_large.txt
+} -returnCodes error -result {capacitor_side_max_um 30.005 um is off the kit's cap_mim_m3_1 sides 2.00 um to 30.0 um}
+
+test sizing-unit-6 {the committed input holds the kit's least and greatest sides} {
+    set input [sizing::read_input $::input_path]
+    list [dict get $input capacitor_side_min_um] [dict get $input capacitor_side_max_um] \
+        [dict get [kit] mim_wmin] [dict get [kit] mim_wmax]
+} {2 30 2.00 30.0}
+
+test sizing-unit-7 {a resistor unit just long enough for the body to dominate is accepted} {
+    sizing::check_resistor_unit [kit] 1.41 0.72
+} {}
+
+test sizing-unit-8 {a resistor unit whose head dominates is refused} -body {
+    sizing::check_resistor_unit [kit] 1.41 0.70
+} -returnCodes error -result {resistor unit of 1.41 um by 0.7 um is 50 % head; the body must dominate}
+
+test sizing-unit-9 {a resistor width with no kit unit is refused} -body {
+    sizing::check_resistor_unit [kit] 1.5 9.2
+} -returnCodes error -result {res_high_po has no unit of width 1.5 um in the kit}
+
+# image ratio limit
+
+test sizing-limit-1 {three stages cannot hold the image ratio} -body {
+    size_case sizing_three_stages.txt
+} -returnCodes error -result {the image ratio with RC x1 is -40.5 dBc at 0.910 GHz, above the limit -45 dBc}
+
+test sizing-limit-2 {a narrow pole spread cannot hold the image ratio} -body {
+    size_case sizing_narrow_spread.txt
+} -returnCodes error -result {the image ratio with RC x0.7 is -43.2 dBc at 0.900 GHz, above the limit -45 dBc}
+
+test sizing-limit-3 {a limit just below the worst image ratio is refused} -body {
+    size_case sizing_limit_past.txt
+} -returnCodes error -result {the image ratio with RC x0.7 is -49.8 dBc at 0.900 GHz, above the limit -49.9 dBc}
+
+test sizing-limit-4 {a limit just above the worst image ratio is accepted} {
+    format %.2f [lindex [dict get [size_case sizing_limit_at.txt] figures low image] 1]
+} -49.82
+
+test sizing-limit-5 {a fault factor below 2 is refused} -body {
+    size_case sizing_fault_factor.txt
+} -returnCodes error -result {fault_factor must be at least 2}
+
+# input file
+
+test sizing-input-1 {a missing input fails} -body {
+    sizing::read_input [file join $cases sizing_no_such_input.txt]
+} -returnCodes error -match glob -result {couldn't open *}
+
+test sizing-input-2 {an unparsed line fails} -body {
+    sizing::read_input [file join $cases sizing_unparsed.txt]
+} -returnCodes error -match glob -result {unparsed line 9 in *sizing_unparsed.txt: impedance_ratio 2 rising}
+
+test sizing-input-3 {a missing key fails} -body {
+    sizing::read_input [file join $cases sizing_missing_key.txt]
+} -returnCodes error -match glob -result {key coupling_capacitance_pf is missing from *}
+
+test sizing-input-4 {a word where a number is wanted fails} -body {
+    sizing::read_input [file join $cases sizing_word.txt]
+} -returnCodes error -match glob -result {source_resistance_ohm on line 21 of * is not a number: fifty}
+
+test sizing-input-5 {a fraction where a whole number is wanted fails} -body {
+    sizing::read_input [file join $cases sizing_fraction.txt]
+} -returnCodes error -match glob -result {stages on line 7 of * is not a whole number: 4.5}
+
+test sizing-input-6 {an unknown key fails} -body {
+    sizing::read_input [file join $cases sizing_unknown_key.txt]
+} -returnCodes error -match glob -result {unknown key rc_hot on line 35 of *}
+
+test sizing-input-7 {a key given twice fails} -body {
+    sizing::read_input [file join $cases sizing_twice.txt]
+} -returnCodes error -match glob -result {key rc_low is given twice in *}
+
+# kit constants against ngspice with the kit's models
+
+proc kit_run {} {
+    if {![info exists ::sizing_kit_run]} {
+        set input [sizing::read_input $::input_path]
+        set last [lindex [dict get [committed_design] stages] end]
+        set first [lindex [dict get [committed_design] stages] 0]
+        set ::sizing_kit_units [list \
+            [dict get $input resistor_w_um] [dict get $input resistor_l_um] [dict get $last resistor l] \
+            [dict get $first capacitor side] [dict get $last capacitor side]]
+        lassign $::sizing_kit_units w long short large small
+        set deck [join [list "* kit constants" \
+            ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+            ".option temp=[dict get $input temperature_c]" \
+            "xlong long 0 0 sky130_fd_pr__res_high_po w=$w l=$long" \
+            "vlong long 0 dc 0.1" \
+            "xshort short 0 0 sky130_fd_pr__res_high_po w=$w l=$short" \
+            "vshort short 0 dc 0.1" \
+            "xlarge large 0 sky130_fd_pr__cap_mim_m3_1 w=$large l=$large" \
+            "vlarge large 0 dc 0 ac 1" \
+            "xsmall small 0 sky130_fd_pr__cap_mim_m3_1 w=$small l=$small" \
+            "vsmall small 0 dc 0 ac 1" \
+            "xgate 0 gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $input mixer_width_um] l=[dict get $input mixer_length_um]" \
+            "vgate gate 0 dc [dict get $input mixer_gate_voltage] ac 1" \
+            ".control" "op" \
+            "let r_long = 0.1 / (-i(vlong))" "let r_short = 0.1 / (-i(vshort))" \
+            {echo "resistance_long $&r_long"} {echo "resistance_short $&r_short"} \
+            "ac lin 1 1e6 1e6" \
+            "let c_large = imag(-i(vlarge)) / (2 * pi * 1e6)" \
+            "let c_small = imag(-i(vsmall)) / (2 * pi * 1e6)" \
+            "let c_gate = imag(-i(vgate)) / (2 * pi * 1e6)" \
+            {echo "capacitance_large $&c_large"} {echo "capacitance_small $&c_small"} \
+            {echo "capacitance_gate $&c_gate"} \
+            ".endc" ".end"] \n]
+        set ::sizing_kit_run [run_spice kit $deck\n]
+    }
+    return $::sizing_kit_run
+}
+
+# Empty when the script's value is within a fraction of ngspice's.
+proc kit_compare {what script spice tolerance} {
+    if {abs($script / $spice - 1) < $tolerance} {
+        return {}
+    }
+    format "%s: script %.4g, ngspice %.4g" $what $script $spice
+}
+
+test sizing-kit-1 {res_high_po units from the kit's model match ngspice within 1 %} {
+    set output [kit_run]
+    lassign $::sizing_kit_units w long short
+    set temperature [dict get [sizing::read_input $::input_path] temperature_c]
+    concat [kit_compare "l $long" [sizing::resistor_value [kit] $w $long $temperature] \
+            [spice_value $output resistance_long] 0.01] \
+        [kit_compare "l $short" [sizing::resistor_value [kit] $w $short $temperature] \
+            [spice_value $output resistance_short] 0.01]
+} {}
+
+test sizing-kit-2 {cap_mim_m3_1 units from the kit's model match ngspice within 1 %} {
+    set output [kit_run]
+    lassign $::sizing_kit_units w long short large small
+    concat [kit_compare "side $large" [sizing::capacitor_value [kit] $large] \
+            [spice_value $output capacitance_large] 0.01] \
+        [kit_compare "side $small" [sizing::capacitor_value [kit] $small] \
+            [spice_value $output capacitance_small] 0.01]
+} {}
+
+test sizing-kit-3 {the input's mixer gate capacitance matches ngspice within 5 %} {
+    set input [sizing::read_input $::input_path]
+    set script [expr {1e-15 * [dict get $input mixer_gate_capacitance_ff_per_um] * [dict get $input mixer_width_um]}]
+    kit_compare Cgg $script [spice_value [kit_run] capacitance_gate] 0.05
+} {}
+
+# generated files
+
+test sizing-files-1 {the committed lib/params.tcl is the one the script writes now} {
+    set text [sizing::params_tcl [committed_design] [sizing::read_input $::input_path] lib/sizing_input.txt]
+    expr {$text eq [read_text [file join $::root lib params.tcl]]}
+} 1
+
+test sizing-files-2 {the committed cells/params.spice is the one the script writes now} {
+    set text [sizing::params_spice [committed_design] [sizing::read_input $::input_path] lib/sizing_input.txt]
+    expr {$text eq [read_text [file join $::root cells params.spice]]}
+} 1
+
+test sizing-files-3 {both files name the script in their first line and hold the same values} {
+    set tcl [split [read_text [file join $::root lib params.tcl]] \n]
+    set spice [split [read_text [file join $::root cells params.spice]] \n]
+    set from_tcl [dict create]
+    foreach line $tcl {
+        if {[regexp {^dict set lepus::params (\S+) (\S+)$} $line -> name value]} {
+            dict set from_tcl $name $value
+        }
+    }
+    set from_spice [dict create]
+    foreach line $spice {
+        if {[regexp {^\.param (\S+) = (\S+)$} $line -> name value]} {
+            dict set from_spice $name $value
+        }
+    }
+    list [string match "# Generated by lib/sizing.tcl *" [lindex $tcl 0]] \
+        [string match "\\* Generated by lib/sizing.tcl *" [lindex $spice 0]] \
+        [expr {[dict size $from_tcl] > 0 && $from_tcl eq $from_spice}]
+} {1 1 1}
+
+cleanupTests
