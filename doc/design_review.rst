@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan found fourteen failure cases, R1 to R14. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
+The design review of the plan found nineteen failure cases, R1 to R19. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
 
 .. list-table::
    :header-rows: 1
@@ -12,46 +12,61 @@ The design review of the plan found fourteen failure cases, R1 to R14. This tabl
      - Covered by
    * - R1
      - Removing the bypass capacitor may leave the bias noise under the row, because the coupling capacitors and the isolation resistors bypass the bias node.
-     - Not built yet. Pending rows ``lo_tile:spec:noise``, ``lepus:fault:bypass_capacitor`` and ``lepus:doc:noise_study`` (plan steps 4 and 5).
+     - Not built yet. Pending rows ``lo_tile:spec:noise``, ``lepus:fault:bypass_capacitor`` and ``lepus:doc:noise_study`` (plan steps 4 and 9).
    * - R2
      - A stored gate-bias nominal with a loose tolerance, or a signed deviation, misjudges the gate_bias row.
-     - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` carry the rule: the bench prints the magnitude plus the 0.1 % tolerance (plan step 4).
+     - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` carry the rule: the bench prints the magnitude plus the 0.1 % tolerance (plan steps 3 and 4).
    * - R3
      - Rows with samples run at the typical corner only, so a design failing at the passive corners would pass.
-     - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. Both sets are open on ``signoff/pending`` until the ac bench exists (plan steps 3 and 5).
+     - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. Both sets are open on ``signoff/pending`` until the ac bench exists (plan steps 3 and 9).
    * - R4
      - Hand-written netlists drift from the sizing script, and LVS does not compare resistor bodies.
-     - Not built yet. Pending rows ``lepus:script:sizing`` and ``lepus:check:layout_rule`` (plan steps 2 and 6).
+     - ``lib/sizing.tcl`` writes ``lib/params.tcl`` and ``cells/params.spice`` under role names, and tests ``sizing-files-1`` to ``sizing-files-3`` fail when either committed file differs from what the script writes from the committed input. The resistor array's subcircuit lists exactly the units that extraction finds, with the model's length (tests ``resarray-extract-1`` to ``resarray-extract-7``), and so does the capacitor array's (``caparray-extract-1`` to ``caparray-extract-6``). The comparison of drawn unit sizes with the schematic in the layout rule check is pending as ``lepus:check:layout_rule`` (plan step 5).
    * - R5
      - The ac bench has no legal probe on the mixer gates when a fault is planted in the layout.
-     - Not built yet. Pending row ``lepus:cell:lo_tile`` names the tile layout, which labels the four phase nets in the top cell (plan steps 3 and 5).
+     - Not built yet. Pending row ``lepus:cell:lo_tile`` names the tile layout, which labels the four phase nets in the top cell (plan steps 8 and 9).
    * - R6
      - The layout check read a gate corner as the device position, and an odd finger count in a common-centroid row has no exact centroid.
-     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The check that takes gate centres through every use transform is pending as ``lepus:check:layout_rule`` (plan step 6).
+     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The check that takes gate centres through every use transform is pending as ``lepus:check:layout_rule`` (plan step 5).
    * - R7
      - The layout check could not run on the arrays or on the tile.
-     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The check itself is pending as ``lepus:check:layout_rule`` (plan step 6).
+     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The check itself is pending as ``lepus:check:layout_rule`` (plan step 5).
    * - R8
      - Native devices have model bins only at some (W, L) pairs, which DRC, LVS and extraction do not notice.
      - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, so a size without a model voids its run and fails the ``pair_mismatch`` row.
    * - R9
      - CI time.
-     - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The full tile sign-off is timed once the ac bench runs (pending ``lo_tile:spec:image_ratio`` and the rows after it).
+     - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). The full tile sign-off is timed once the ac bench runs (pending ``lo_tile:spec:image_ratio`` and the rows after it).
    * - R10
      - The noise margin needs the bypass capacitor sized with the feed resistor.
      - Not built yet. Pending rows ``lo_tile:spec:noise`` and ``lepus:doc:noise_study`` (plan step 4).
    * - R11
      - Coupling capacitors and the last-stage capacitor were left out of the sizing.
-     - Not built yet. Pending row ``lepus:script:sizing`` (plan step 2).
+     - The sizing script models the coupling capacitors and the mixer gates in its nodal solution, whose transfer to each gate matches an ngspice AC run of the same ideal netlist within 0.5 dB and 1 degree (tests ``sizing-spice-1`` and ``sizing-spice-2``). It refuses a capacitor below one unit of the kit's least side (``sizing-unit-2`` to ``sizing-unit-5``) and splits the 30 fF last stage into two 2.53 um units a branch.
    * - R12
      - The RC corner shift is larger than planned.
-     - Not built yet. Pending row ``lepus:script:sizing`` (plan step 2).
+     - The sizing script moves every RC product to x0.70 and x1.39 and refuses a design whose worst image ratio in band is above the input's limit of -45 dBc (tests ``sizing-limit-1`` to ``sizing-limit-4``). The committed design reads -53.4 dBc at x1.39 and -49.8 dBc at x0.70 in the ideal network (``tclsh lib/sizing.tcl``).
    * - R13
      - With the LO a positive sequence at the gates and like-named pins joined, the usual baseband gives the lower sideband, so the tile could pass while every user's spectrum is inverted.
-     - Not built yet. Pending row ``lepus:bench:ssb`` carries the rule: Q lagging I by 90 degrees gives the upper sideband, the Q mixer's outputs are crossed, and the ssb bench fixes that baseband order (plan step 8).
+     - Not built yet. Pending row ``lepus:bench:ssb`` carries the rule: Q lagging I by 90 degrees gives the upper sideband, the Q mixer's outputs are crossed, and the ssb bench fixes that baseband order (plan step 11).
    * - R14
      - A tolerance on the stored gate-bias nominal lets a true 17 % deviation print as 14.9 %, under the 15 % row.
      - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` (plan step 4).
+   * - R15
+     - A replica of two 2.5 um fingers loses most of the gate-bias margin at ff and 125 C.
+     - Not built yet. The sizing input carries the mixer width as one 5 um device until the finger choice is made. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:bench:bias`` (plan step 3).
+   * - R16
+     - A polyphase role cell whose branches have one unit each can never pass the centroid check.
+     - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells and the layout rule check are pending (plan steps 3 and 5).
+   * - R17
+     - A correct interdigitated row sat on the centroid bound.
+     - Not built yet. Pending row ``lepus:check:layout_rule`` (plan step 5).
+   * - R18
+     - The resistor fault came six steps after the row it guards.
+     - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault itself is pending as ``lepus:fault:polyphase_resistor`` (plan step 3).
+   * - R19
+     - The kit's plain ngspice library gives res_high_po_1p41 no thermal noise.
+     - Not built yet. Pending rows ``lepus:bench:noise`` and ``lepus:doc:noise_study`` (plan step 4).
 
 Second reading
 --------------

@@ -2,7 +2,7 @@
 
 lepus-bias is a Tcl library of Magic layout generators for matched devices on the sky130A process at a 1.2 V supply, and the blocks that prove it. The generators draw interdigitated and common-centroid pairs with dummies and a guard ring on Magic's own layer types, and each writes a SPICE subcircuit of the same devices beside its layout. The first block is the LO quadrature tile of the plan, a four-stage RC polyphase network driving a linear quadrature mixer, with a replica bias.
 
-Today the library draws nfet_01v8_lvt pairs. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+Today the library draws nfet_01v8_lvt pairs and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, and `lib/sizing.tcl` sizes the tile's polyphase network. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
 ## Using the library
 
@@ -39,15 +39,78 @@ The generator refuses, with an error naming the parameter, a size off the 5 nm g
 | S | common source, metal2 |
 | B | body, on the guard ring's metal1; every dummy terminal is tied to it |
 
+### Resistor arrays
+
+```
+% lepus::resarray -groups {A B C D} -units 2 -order cc -connect series -w 1.41 -l 4.6
+res_highpo_cc_g4_u2_ser_w1p41_l4p6
+```
+
+`lepus::resarray` draws one row of vertical res_high_po units. The units of each group follow `-order`, so that `cc` with four groups gives ABCD DCBA and every group has the same centroid. `-l` is the length that the kit's model takes, which is also what Magic reports on extraction. The drawn body is 0.16 um shorter, because the model's length includes 0.08 um of each contact head. A width of 1.41 um extracts as sky130_fd_pr__res_high_po_1p41, and the subcircuit names the same model.
+
+| option | meaning | default |
+|---|---|---|
+| -groups | group names, each a plain name | required |
+| -units | units per group; even for `cc` | required |
+| -order | `cc` (ABCD DCBA) or `id` (ABCD ABCD) | required |
+| -connect | `parallel`, or `series` chained in placement order | required |
+| -w, -l | unit width and model length in um, on the 5 nm grid | required |
+| -dummies | dummy units at each row end, both heads on B | 1 |
+| -ring, -name, -kit, -out | as for pairs | |
+
+The generator refuses a width below 0.35 um, a length below 0.51 um (the body would fall under the least xhrpoly width), and a width within 10 nm below one of the kit's fixed-width models, which Magic would extract as that model. Ports are P_g and N_g on metal2 for each group g in the order given, then B on the ring's metal1. For a series group P_g is the first unit of the chain and N_g the last. Each P label sits at the left end of its track and each N label at the right end, so the current through every unit crosses one row length of metal2.
+
+### Capacitor arrays
+
+```
+% lepus::caparray -groups {A B C D} -units 2 -order cc -w 2.7 -l 2.7
+cap_mim_cc_g4_u2_w2p7_l2p7
+```
+
+`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring.
+
+| option | meaning | default |
+|---|---|---|
+| -groups, -units, -order | as for resistor arrays | required |
+| -w, -l | unit sides in um, 2 um to 30 um, on the 5 nm grid | required |
+| -rows | rows of used units; must fold whole passes | nearest a square |
+| -dummies | rings of dummy units around the used ones; 0 allowed | 1 |
+| -ring, -name, -kit, -out | as for pairs | |
+
+Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 12 fF to 14 fF of wiring capacitance to B in the 2.7 um array of the primitives set, which the sizing of a small capacitor must allow for.
+
+## Polyphase sizing
+
+`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network, the coupling capacitors and the mixer load, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc.
+
+The committed input gives the table below (`tclsh lib/sizing.tcl`).
+
+| stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | pole (GHz) |
+|---|---|---|---|---|---|
+| 1 | 299.6 | 8 parallel, l 9.2 um | 756.8 | 2 of 13.605 | 0.702 |
+| 2 | 599.2 | 4 parallel, l 9.2 um | 254.4 | 2 of 7.825 | 1.044 |
+| 3 | 1198.4 | 2 parallel, l 9.2 um | 85.6 | 2 of 4.475 | 1.552 |
+| 4 | 2395.9 | 2 series, l 3.995 um | 28.7 | 2 of 2.530 | 2.312 |
+
+| RC products | gain at 1.8 GHz | worst image ratio in band |
+|---|---|---|
+| nominal | -8.97 dB | -59.4 dBc |
+| x1.39 | -8.71 dB | -53.4 dBc |
+| x0.70 | -9.27 dB | -49.8 dBc |
+
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. The ideal network leaves out wiring and the resistors' own capacitance. A 29.5 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +59 % (-24.9 dBc). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+
 ## Building and signing off
 
 | command | what it does |
 |---|---|
 | `make` | builds every primitive layout and netlist, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
 | `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests |
-| `make generated` | rewrites the committed generated files, the bin table and the operating-point deck |
+| `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
+
+The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell. The row pair_mismatch holds the drain currents of each pair's halves within 1 %. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean. The 2.7 um capacitor array reads 1.05 % at ff, because the group at both row ends couples more to the dummy plates than the inner groups couple to their neighbours, and that row stands on `signoff/pending`.
 
 `.ci/run` installs what it needs, builds everything from source, runs both sign-off configurations, prints `signoff/pending`, and runs `make test`.
 
@@ -56,6 +119,8 @@ The project needs the `signoff` command, the sign-off tool of this machine, besi
 | path | contents |
 |---|---|
 | lib/lepus/ | generators, drawing core, bin table, extraction reader |
+| lib/sizing.tcl | polyphase sizing, its input `lib/sizing_input.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
+| cells/ | parameters for the hand-written netlists |
 | layout/ | the script that builds every primitive cell |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configurations, the locked limits copy, pending items |
