@@ -130,6 +130,7 @@ proc lepus::caparray {args} {
     set tab [expr {[rule via2] / 2 + 60}]
     set offset [expr {$tab + 200}]
     set half_patch [expr {$patch / 2}]
+    set shield 200
 
     # Every used unit's tabs reach the deepest track of their kind, past
     # their own via, so that all groups carry the same tab metal whatever
@@ -147,6 +148,20 @@ proc lepus::caparray {args} {
             set x [expr {$column * $x_pitch}]
             set owner [dict get $place $row,$column]
             mim_unit $x $y $w $l
+
+            # A metal4 shield on B in the gap to the next unit, down to the
+            # first B track, turns the coupling between neighbouring top
+            # plates into coupling to B. Without it the group at both row
+            # ends, beside the dummies, carried 0.43 fF more to B than the
+            # inner groups.
+            if {$column < $grid_columns - 1} {
+                set xs [on_grid [expr {$x + $w + ($x_pitch - $w) / 2.0}]]
+                set ys [expr {$y - $clear}]
+                rect metal4 [expr {$xs - $shield}] [expr {$ys - $half_patch}] [expr {$xs + $shield}] [expr {$y + $l}]
+                rect metal3 [expr {$xs - $half_patch}] [expr {$ys - $half_patch}] [expr {$xs + $half_patch}] [expr {$ys + $half_patch}]
+                cut_at via2 $xs $ys
+                cut_at via3 $xs $ys
+            }
             if {$owner eq ""} {
                 set top B
                 set bottom B

@@ -67,7 +67,7 @@ The generator refuses a width below 0.35 um, a length below 0.51 um (the body wo
 cap_mim_cc_g4_u2_w2p7_l2p7
 ```
 
-`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring.
+`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring. A metal4 shield on B stands in the gap between neighbouring units. Without it the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates.
 
 | option | meaning | default |
 |---|---|---|
@@ -77,7 +77,7 @@ cap_mim_cc_g4_u2_w2p7_l2p7
 | -dummies | rings of dummy units around the used ones; 0 allowed | 1 |
 | -ring, -name, -kit, -out | as for pairs | |
 
-Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 12 fF to 14 fF of wiring capacitance to B in the 2.7 um array of the primitives set, which the sizing of a small capacitor must allow for.
+Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13 fF to 15 fF of wiring capacitance to B in the 2.7 um array of the primitives set, which the sizing of a small capacitor must allow for.
 
 ## Polyphase sizing
 
@@ -110,7 +110,7 @@ The gain is one gate against the differential voltage at the lo_p and lo_n pins,
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
 
-The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell. The row pair_mismatch holds the drain currents of each pair's halves within 1 %. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean. The 2.7 um capacitor array reads 1.05 % at ff, because the group at both row ends couples more to the dummy plates than the inner groups couple to their neighbours, and that row stands on `signoff/pending`.
+The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell. The row pair_mismatch holds the drain currents of each pair's halves within 1 %. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
 `.ci/run` installs what it needs, builds everything from source, runs both sign-off configurations, prints `signoff/pending`, and runs `make test`.
 
