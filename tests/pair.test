@@ -100,6 +100,13 @@ test pair-ring-1 {the cell records that it carries a ring} {
     property lepus_ring
 } 1
 
+test pair-properties-1 {the cell records its pattern, dummies and kind} {
+    global out
+    set cell [lepus::pair -out $out -pattern cc -w 1 -l 0.15 -fingers 2 -dummies 2]
+    load [file normalize $out/mag/$cell.mag] -silent
+    list [property lepus_pattern] [property lepus_dummies] [property lepus_kind]
+} {cc 2 pair}
+
 test pair-ext-1 {a device line without w is refused} -body {
     lepus::ext_devices [file join $::root tests cases device_without_w.ext]
 } -returnCodes error -match glob -result {lepus: device line in * has no whole w: *}

@@ -295,13 +295,7 @@ proc lepus::caparray {args} {
     }
     ring_pin B $outer $y1 $index
     lappend ports B
-    property lepus_ring $ring
-    property lepus_pattern $order
-    property lepus_dummies $dummies
-    property lepus_kind caparray
-
-    set out [dict get $o out]
-    save_cell $cell $out/mag
-    write_spice $out/spice/$cell.spice $cell $ports $devices
+    finish_cell $cell [dict get $o out] $ports $devices \
+        [list ring $ring pattern $order dummies $dummies kind caparray]
     return $cell
 }

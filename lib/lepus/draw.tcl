@@ -55,6 +55,16 @@ proc lepus::save_cell {name folder} {
     return $path
 }
 
+# Records the cell's properties for the layout rule check, then writes its
+# layout and its subcircuit under out.
+proc lepus::finish_cell {cell out ports devices properties} {
+    foreach {key value} $properties {
+        property lepus_$key $value
+    }
+    save_cell $cell $out/mag
+    write_spice $out/spice/$cell.spice $cell $ports $devices
+}
+
 proc lepus::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "lepus: empty $layer rectangle $x1 $y1 $x2 $y2"

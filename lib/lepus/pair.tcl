@@ -186,8 +186,6 @@ proc lepus::pair {args} {
         incr index
     }
     ring_pin B $outer $y1 $index
-    property lepus_ring $ring
-    property lepus_pattern $pattern
 
     # one subcircuit line per drawn finger, dummies included
     set model [device_info $device model]
@@ -201,8 +199,7 @@ proc lepus::pair {args} {
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
         lappend devices [list DUMMY$i {B B B B} $model $w $l]
     }
-    set out [dict get $o out]
-    save_cell $cell $out/mag
-    write_spice $out/spice/$cell.spice $cell {D_A D_B G_A G_B S B} $devices
+    finish_cell $cell [dict get $o out] {D_A D_B G_A G_B S B} $devices \
+        [list ring $ring pattern $pattern dummies $dummies kind pair]
     return $cell
 }

@@ -204,10 +204,6 @@ proc lepus::resarray {args} {
     }
     ring_pin B $outer $y1 $index
     lappend ports B
-    property lepus_ring $ring
-    property lepus_pattern $order
-    property lepus_dummies $dummies
-    property lepus_kind resarray
 
     # one subcircuit line per drawn unit, dummies included
     set width [expr {$named ? $w : ""}]
@@ -218,8 +214,7 @@ proc lepus::resarray {args} {
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
         lappend devices [list DUMMY$i {B B B} $model $width $l]
     }
-    set out [dict get $o out]
-    save_cell $cell $out/mag
-    write_spice $out/spice/$cell.spice $cell $ports $devices
+    finish_cell $cell [dict get $o out] $ports $devices \
+        [list ring $ring pattern $order dummies $dummies kind resarray]
     return $cell
 }

@@ -15,7 +15,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 pair_nfet01v8lvt_cc_w2_l0p15_f4
 ```
 
-The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice/pair_nfet01v8lvt_cc_w2_l0p15_f4.spice`.
+The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice/pair_nfet01v8lvt_cc_w2_l0p15_f4.spice`. Every generator records in Magic properties of the cell whether it carries a ring (`lepus_ring`), its pattern or order (`lepus_pattern`), its dummy count (`lepus_dummies`) and its kind (`lepus_kind`), for the layout rule check.
 
 | option | meaning | default |
 |---|---|---|
