@@ -91,8 +91,15 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
         set cells [expected_cells $deck]
         set found [currents $log]
-        set pairs [lsearch -all -inline -glob $cells pair_*]
-        set arrays [lsearch -all -inline -not -glob $cells pair_*]
+        set pairs {}
+        set arrays {}
+        foreach cell $cells {
+            if {[lindex [cell_kind $cell] 0] eq "pair"} {
+                lappend pairs $cell
+            } else {
+                lappend arrays $cell
+            }
+        }
         set figures {}
         foreach {figure group} [list mismatch_pct $pairs array_mismatch_pct $arrays] {
             if {[llength $group]} {

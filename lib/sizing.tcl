@@ -662,8 +662,9 @@ proc size_network {models input} {
     # image ratio at nominal and the RC extremes
     set limit [dict get $input image_ratio_limit_dbc]
     foreach {name scale} [list nominal 1.0 high [dict get $input rc_high] low [dict get $input rc_low]] {
-        set figures [band_figures [network $design $scale] $input]
-        dict set figures gain [gain_db [network $design $scale] [expr {[dict get $input band_high_ghz] * 1e9}]]
+        set scaled [network $design $scale]
+        set figures [band_figures $scaled $input]
+        dict set figures gain [gain_db $scaled [expr {[dict get $input band_high_ghz] * 1e9}]]
         dict set design figures $name $figures
         lassign [dict get $figures image] frequency value
         if {$value > $limit} {
