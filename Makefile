@@ -1,14 +1,17 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all primitives signoff test generated clean
+.PHONY: all primitives roles signoff test generated clean
 
 all: signoff
 
 primitives:
 	$(MAGIC) layout/primitives.tcl < /dev/null
 
-signoff: primitives
+roles:
+	$(MAGIC) layout/roles.tcl < /dev/null
+
+signoff: primitives roles
 	signoff run signoff/primitives.toml
 	signoff run signoff/lo_tile.toml
 

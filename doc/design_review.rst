@@ -15,7 +15,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - Not built yet. Pending rows ``lo_tile:spec:noise``, ``lepus:fault:bypass_capacitor`` and ``lepus:doc:noise_study`` (plan steps 4 and 9).
    * - R2
      - A stored gate-bias nominal with a loose tolerance, or a signed deviation, misjudges the gate_bias row.
-     - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` carry the rule: the bench prints the magnitude plus the 0.1 % tolerance (plan steps 3 and 4).
+     - The bias bench's post script ``benches/gate_bias.tcl`` prints the magnitude of the worst gate's deviation from the nominal in ``lib/params.tcl`` plus 0.1 % (tests ``bias-gate-1`` to ``bias-gate-10``, and ``bias-run-2`` against the levels printed by one signoff run). The row is met on the schematic at 13.01 % (``signoff run signoff/lo_tile.toml``). The test that holds the nominal to the extracted tt value is pending as ``lepus:test:gate_bias_nominal`` (plan step 4).
    * - R3
      - Rows with samples run at the typical corner only, so a design failing at the passive corners would pass.
      - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. Both sets are open on ``signoff/pending`` until the ac bench exists (plan steps 3 and 9).
@@ -48,16 +48,16 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The sizing script moves every RC product to x0.70 and x1.39 and refuses a design whose worst image ratio in band is above the input's limit of -45 dBc (tests ``sizing-limit-1`` to ``sizing-limit-4``). The committed design reads -53.4 dBc at x1.39 and -49.8 dBc at x0.70 in the ideal network (``tclsh lib/sizing.tcl``).
    * - R13
      - With the LO a positive sequence at the gates and like-named pins joined, the usual baseband gives the lower sideband, so the tile could pass while every user's spectrum is inverted.
-     - Not built yet. Pending row ``lepus:bench:ssb`` carries the rule: Q lagging I by 90 degrees gives the upper sideband, the Q mixer's outputs are crossed, and the ssb bench fixes that baseband order (plan step 11).
+     - The tile schematic crosses the Q mixer's outputs, so rf_p carries the I LO times bb_i and the negative Q LO times bb_q (test ``schematic-mixer-3``). The ssb bench that drives Q lagging I and takes the upper sideband as wanted is pending as ``lepus:bench:ssb`` (plan step 11).
    * - R14
      - A tolerance on the stored gate-bias nominal lets a true 17 % deviation print as 14.9 %, under the 15 % row.
-     - Not built yet. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:test:gate_bias_nominal`` (plan step 4).
+     - The bench adds the 0.1 % tolerance to the magnitude it prints (test ``bias-gate-3``). The test that holds the stored nominal to the extracted tt value is pending as ``lepus:test:gate_bias_nominal`` (plan step 4).
    * - R15
      - A replica of two 2.5 um fingers loses most of the gate-bias margin at ff and 125 C.
-     - Not built yet. The sizing input carries the mixer width as one 5 um device until the finger choice is made. Pending rows ``lo_tile:spec:gate_bias`` and ``lepus:bench:bias`` (plan step 3).
+     - The finger study (``tclsh benches/finger_study.tcl``, LO tile design notes, section Mixer and replica finger width) compared 49 finger widths, counts and replica currents on signoff's combined library. The sizing input takes four fingers of 0.95 um and 30 source units, and the schematics write mixer and replica one line per finger (tests ``schematic-mixer-1``, ``schematic-bias-1`` and ``schematic-bias-2``). The gate_bias row is met on the schematic at 13.01 % at ff, 125 C and 1.1 V. sf and fs wait for the crossing run, pending as ``lepus:doc:crossing_study``.
    * - R16
      - A polyphase role cell whose branches have one unit each can never pass the centroid check.
-     - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells and the layout rule check are pending (plan steps 3 and 5).
+     - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells of ``layout/roles.tcl`` draw every group of two or more in order cc with an even unit count, and their groups share one centroid after extraction (test ``roles-centroid-1``). The layout rule check is pending (plan step 5).
    * - R17
      - A correct interdigitated row sat on the centroid bound.
      - Not built yet. Pending row ``lepus:check:layout_rule`` (plan step 5).
@@ -71,4 +71,4 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
 Second reading
 --------------
 
-R13 and R14 came from a second reading of the plan, filed as its own issue. Both cases held for the plan as written then. The sign of baseband Q was undefined, and with like-named pins the output is bb_i cos(wt) + bb_q sin(wt), so bb_q = sin(bt) gives cos((w - b)t). A nominal stored 1.9 % above the extracted typical value moves the deviation at ss and -40 C from 17.0 % to 14.9 % (0.819 V against 0.700 V and 0.713 V). Neither the ssb bench nor the bias bench exists yet, so no simulation has shown either case in this project. Each stands on ``signoff/pending`` with its rule, and the part that builds it runs the shortest simulation that shows the case and keeps it as a row of the project's own configuration.
+R13 and R14 came from a second reading of the plan, filed as its own issue. Both cases held for the plan as written then. The sign of baseband Q was undefined, and with like-named pins the output is bb_i cos(wt) + bb_q sin(wt), so bb_q = sin(bt) gives cos((w - b)t). A nominal stored 1.9 % above the extracted typical value moves the deviation at ss and -40 C from 17.0 % to 14.9 % (0.819 V against 0.700 V and 0.713 V). The bias bench now exists, but neither case has been shown by a simulation in this project yet. Each stands on ``signoff/pending`` with its rule, and the part that builds it runs the shortest simulation that shows the case and keeps it as a row of the project's own configuration.

@@ -7,12 +7,17 @@ variable sizing_keys {
     resistor_w_um resistor_l_um temperature_c
     capacitor_side_min_um capacitor_side_max_um
     source_resistance_ohm coupling_capacitance_pf
-    mixer_width_um mixer_length_um mixer_gates_per_phase mixer_gate_voltage
+    mixer_finger_width_um mixer_fingers mixer_length_um mixer_gates_per_phase mixer_gate_voltage
     mixer_gate_capacitance_ff_per_um wiring_capacitance_ff
     rc_low rc_high image_ratio_limit_dbc
     fault_image_ratio_dbc fault_factor
+    bias_unit_w_um bias_unit_l_um bias_reference_units bias_source_units gate_bias_nominal_v
+    baseband_capacitance_pf decoupling_capacitance_pf bypass_capacitance_pf
+    isolation_resistance_kohm feed_resistance_kohm bias_resistor_w_um bias_resistor_l_max_um
 }
-variable sizing_integer_keys {frequency_points stages mixer_gates_per_phase}
+variable sizing_integer_keys {
+    frequency_points stages mixer_fingers mixer_gates_per_phase bias_reference_units bias_source_units
+}
 
 proc read_input {path} {
     variable sizing_keys
@@ -208,9 +213,10 @@ proc capacitor_side {models value} {
     return $side
 }
 
-# A capacitor of the given value as an even number of square units, the
-# fewest whose side is within the input's limits, the side on the 5 nm grid.
-proc capacitor_units {models input role value} {
+# A capacitor of the given value as a number of square units that is a
+# multiple of step, the fewest whose side is within the input's limits, the
+# side on the 5 nm grid.
+proc capacitor_units {models input role value {step 2}} {
     set least [dict get $input capacitor_side_min_um]
     set most [dict get $input capacitor_side_max_um]
     set half [capacitor_value $models $least]
@@ -218,7 +224,7 @@ proc capacitor_units {models input role value} {
         error [format "%s of %.2f fF is below one unit of %g um (%.2f fF) for each half of its branch" \
             $role [expr {$value * 1e15}] $least [expr {$half * 1e15}]]
     }
-    for {set units 2} {1} {incr units 2} {
+    for {set units $step} {1} {incr units $step} {
         set side [expr {0.005 * round([capacitor_side $models [expr {$value / $units}]] / 0.005)}]
         if {$side <= $most + 1e-9} break
         if {$units >= 1000} {
@@ -227,6 +233,24 @@ proc capacitor_units {models input role value} {
     }
     set side [expr {max($side, $least)}]
     return [dict create value [expr {$units * [capacitor_value $models $side]}] units $units side $side]
+}
+
+# A large resistor as a series chain of the fewest even number of units of
+# the bias resistor width whose length is at most the input's greatest.
+proc series_units {models input role value} {
+    set w [dict get $input bias_resistor_w_um]
+    set most [dict get $input bias_resistor_l_max_um]
+    set temperature [dict get $input temperature_c]
+    for {set units 2} {1} {incr units 2} {
+        set l [resistor_length $models $w [expr {$value / $units}] $temperature]
+        if {$l <= $most + 1e-9} break
+        if {$units >= 1000} {
+            error [format "%s of %.4g ohm needs more than 1000 units" $role $value]
+        }
+    }
+    check_resistor_unit $models $w $l
+    return [dict create value [expr {$units * [resistor_value $models $w $l $temperature]}] \
+        units $units series 1 w $w l $l]
 }
 
 # Each branch of full resistance is a number of parallel units of the input
@@ -293,8 +317,11 @@ proc check_input {models input} {
         if {$capacitor_side_min_um > $capacitor_side_max_um} {
             error "capacitor_side_min_um is above capacitor_side_max_um"
         }
-        foreach key {source_resistance_ohm coupling_capacitance_pf mixer_width_um mixer_length_um
-            mixer_gates_per_phase mixer_gate_capacitance_ff_per_um} {
+        foreach key {source_resistance_ohm coupling_capacitance_pf mixer_finger_width_um mixer_fingers
+            mixer_length_um mixer_gates_per_phase mixer_gate_capacitance_ff_per_um
+            bias_unit_w_um bias_unit_l_um bias_reference_units bias_source_units gate_bias_nominal_v
+            baseband_capacitance_pf decoupling_capacitance_pf bypass_capacitance_pf
+            isolation_resistance_kohm feed_resistance_kohm bias_resistor_l_max_um} {
             if {[set $key] <= 0} {
                 error "$key must be above 0"
             }
@@ -313,6 +340,11 @@ proc check_input {models input} {
         }
     }
     check_resistor_unit $models [dict get $input resistor_w_um] [dict get $input resistor_l_um]
+    check_resistor_unit $models [dict get $input bias_resistor_w_um] [dict get $input bias_resistor_l_max_um]
+}
+
+proc mixer_width {input} {
+    expr {[dict get $input mixer_finger_width_um] * [dict get $input mixer_fingers]}
 }
 
 # complex arithmetic on {re im}
@@ -655,8 +687,18 @@ proc size_network {models input} {
     }
     dict set design coupling [capacitor_units $models $input "coupling capacitor" \
         [expr {[dict get $input coupling_capacitance_pf] * 1e-12}]]
+    # The bypass capacitor takes units in fours, so that its one group folds
+    # into a near-square array.
+    foreach {role key step} {baseband baseband_capacitance_pf 2 decoupling decoupling_capacitance_pf 2
+        bypass bypass_capacitance_pf 4} {
+        dict set design $role [capacitor_units $models $input "$role capacitor" \
+            [expr {[dict get $input $key] * 1e-12}] $step]
+    }
+    foreach {role key} {isolation isolation_resistance_kohm feed feed_resistance_kohm} {
+        dict set design $role [series_units $models $input "$role resistor" [expr {[dict get $input $key] * 1e3}]]
+    }
     dict set design source [dict get $input source_resistance_ohm]
-    dict set design load [expr {1e-15 * ([dict get $input mixer_gates_per_phase] * [dict get $input mixer_width_um] \
+    dict set design load [expr {1e-15 * ([dict get $input mixer_gates_per_phase] * [mixer_width $input] \
         * [dict get $input mixer_gate_capacitance_ff_per_um] + [dict get $input wiring_capacitance_ff])}]
 
     # image ratio at nominal and the RC extremes
@@ -743,9 +785,32 @@ proc parameter_list {design input} {
     lappend values \
         coupling_capacitor_value [format %.6g [dict get $coupling value]] \
         coupling_capacitor_units [dict get $coupling units] \
-        coupling_capacitor_unit_side [format %.3f [dict get $coupling side]] \
-        mixer_width [format %.3f [dict get $input mixer_width_um]] \
+        coupling_capacitor_unit_side [format %.3f [dict get $coupling side]]
+    foreach role {baseband decoupling bypass} {
+        set capacitor [dict get $design $role]
+        lappend values \
+            ${role}_capacitor_value [format %.6g [dict get $capacitor value]] \
+            ${role}_capacitor_units [dict get $capacitor units] \
+            ${role}_capacitor_unit_side [format %.3f [dict get $capacitor side]]
+    }
+    foreach role {isolation feed} {
+        set resistor [dict get $design $role]
+        lappend values \
+            ${role}_resistor_value [format %.6g [dict get $resistor value]] \
+            ${role}_resistor_units [dict get $resistor units] \
+            ${role}_resistor_unit_w [format %.3f [dict get $resistor w]] \
+            ${role}_resistor_unit_l [format %.3f [dict get $resistor l]]
+    }
+    lappend values \
+        mixer_finger_width [format %.3f [dict get $input mixer_finger_width_um]] \
+        mixer_fingers [dict get $input mixer_fingers] \
+        mixer_width [format %.3f [mixer_width $input]] \
         mixer_length [format %.3f [dict get $input mixer_length_um]] \
+        bias_unit_w [format %.3f [dict get $input bias_unit_w_um]] \
+        bias_unit_l [format %.3f [dict get $input bias_unit_l_um]] \
+        bias_reference_units [dict get $input bias_reference_units] \
+        bias_source_units [dict get $input bias_source_units] \
+        gate_bias_nominal [format %.6g [dict get $input gate_bias_nominal_v]] \
         fault_resistor_error [format %.2f [dict get $fault size]] \
         fault_resistor_unit_l [format %.3f [dict get $fault unit_l]]
     return $values
@@ -754,8 +819,8 @@ proc parameter_list {design input} {
 proc params_header {source comment} {
     lmap line [list \
         "Generated by lib/sizing.tcl from $source and the kit's models; do not edit." \
-        "Resistance in ohm, capacitance in F, pole in Hz and lengths in um. The" \
-        "fault error is a fraction of the resistance of one last-stage branch."] {
+        "Resistance in ohm, capacitance in F, pole in Hz, voltage in V and lengths" \
+        "in um. The fault error is a fraction of one last-stage branch."] {
         string cat $comment " " $line
     }
 }
@@ -797,6 +862,16 @@ proc sizing_report {design input} {
         [dict get $input resistor_w_um] [dict get $input resistor_l_um] [dict get $design unit]]
     lappend lines [format "coupling capacitor %.1f fF, %d units of %.3f um" \
         [expr {1e15 * [dict get $coupling value]}] [dict get $coupling units] [dict get $coupling side]]
+    foreach role {baseband decoupling bypass} {
+        set capacitor [dict get $design $role]
+        lappend lines [format "%s capacitor %.1f fF, %d units of %.3f um" $role \
+            [expr {1e15 * [dict get $capacitor value]}] [dict get $capacitor units] [dict get $capacitor side]]
+    }
+    foreach role {isolation feed} {
+        set resistor [dict get $design $role]
+        lappend lines [format "%s resistor %.1f kohm, %d series units of %g um by %.3f um" $role \
+            [expr {1e-3 * [dict get $resistor value]}] [dict get $resistor units] [dict get $resistor w] [dict get $resistor l]]
+    }
     lappend lines [format "mixer load %.2f fF per phase" [expr {1e15 * [dict get $design load]}]]
     lappend lines "" [format "%-8s %10s %12s %10s %12s %14s" \
         RC "gain (dB)" "image (dBc)" "at (GHz)" "phase (deg)" "imbalance (dB)"]

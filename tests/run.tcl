@@ -1,7 +1,8 @@
 # Runs every tests/*.test inside Magic from the project root:
 #   magic -dnull -noconsole -rcfile <kit magicrc> tests/run.tcl
 # Tests named in tests/misses are known misses: they are printed and do not
-# count as failures.
+# count as failures. TEST_FILES narrows the run to a glob of test files, and
+# TEST_SCRATCH moves the scratch folder, so that two runs can go side by side.
 
 # Magic renames Tcl's clock to orig_clock; tcltest needs it under its own name.
 if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
@@ -11,6 +12,13 @@ package require tcltest
 
 set root [pwd]
 set scratch [file join $root build tests]
+if {[info exists env(TEST_SCRATCH)] && $env(TEST_SCRATCH) ne ""} {
+    set scratch [file normalize $env(TEST_SCRATCH)]
+}
+set files *.test
+if {[info exists env(TEST_FILES)] && $env(TEST_FILES) ne ""} {
+    set files $env(TEST_FILES)
+}
 file delete -force $scratch
 file mkdir [file join $scratch tmp]
 set log [file join $scratch tcltest.log]
@@ -33,7 +41,7 @@ proc listed_misses {path} {
 set status [catch {
     source [file join $root lib lepus lepus.tcl]
     tcltest::configure -testdir [file join $root tests] -tmpdir [file join $scratch tmp] \
-        -singleproc 1 -outfile $log -errfile $log -verbose e
+        -singleproc 1 -file $files -outfile $log -errfile $log -verbose e
     tcltest::runAllTests
 } problem]
 catch {close [tcltest::outputChannel]}

@@ -247,6 +247,39 @@ test sizing-unit-9 {a resistor width with no kit unit is refused} -body {
     sizing::check_resistor_unit [kit] 1.5 9.2
 } -returnCodes error -result {res_high_po has no unit of width 1.5 um in the kit}
 
+test sizing-series-1 {a chain takes the fewest even units no longer than the greatest length} {
+    set input [sizing::read_input $::input_path]
+    set chain [sizing::series_units [kit] $input "test resistor" 500e3]
+    set most [dict get $input bias_resistor_l_max_um]
+    set fewer [sizing::resistor_length [kit] 1.41 [expr {500e3 / ([dict get $chain units] - 2)}] 27]
+    list [dict get $chain units] [expr {[dict get $chain l] <= $most}] [expr {$fewer > $most}] \
+        [expr {abs([dict get $chain value] / 500e3 - 1) < 1e-4}]
+} {16 1 1 1}
+
+test sizing-series-2 {a greatest length at the chain's unit length keeps the count} {
+    set input [sizing::read_input $::input_path]
+    set chain [sizing::series_units [kit] $input "test resistor" 500e3]
+    dict set input bias_resistor_l_max_um [dict get $chain l]
+    dict get [sizing::series_units [kit] $input "test resistor" 500e3] units
+} 16
+
+test sizing-series-3 {a greatest length just under the chain's unit length takes two more units} {
+    set input [sizing::read_input $::input_path]
+    set chain [sizing::series_units [kit] $input "test resistor" 500e3]
+    dict set input bias_resistor_l_max_um [expr {[dict get $chain l] - 0.005}]
+    dict get [sizing::series_units [kit] $input "test resistor" 500e3] units
+} 18
+
+test sizing-series-4 {a chain whose units would be shorter than the kit's least is refused} -body {
+    set input [sizing::read_input $::input_path]
+    sizing::series_units [kit] $input "test resistor" 200
+} -returnCodes error -match glob -result {resistor unit length * um is below the kit's least length 0.50 um}
+
+test sizing-unit-10 {the bypass capacitor takes units in fours} {
+    set bypass [dict get [committed_design] bypass]
+    list [expr {[dict get $bypass units] % 4}] [expr {[dict get $bypass side] <= 30}]
+} {0 1}
+
 # image ratio limit
 
 test sizing-limit-1 {three stages cannot hold the image ratio} -body {
@@ -293,7 +326,7 @@ test sizing-input-5 {a fraction where a whole number is wanted fails} -body {
 
 test sizing-input-6 {an unknown key fails} -body {
     sizing::read_input [file join $cases sizing_unknown_key.txt]
-} -returnCodes error -match glob -result {unknown key rc_hot on line 35 of *}
+} -returnCodes error -match glob -result {unknown key rc_hot on line 36 of *}
 
 test sizing-input-7 {a key given twice fails} -body {
     sizing::read_input [file join $cases sizing_twice.txt]
@@ -310,6 +343,10 @@ proc kit_run {} {
             [dict get $input resistor_w_um] [dict get $input resistor_l_um] [dict get $last resistor l] \
             [dict get $first capacitor side] [dict get $last capacitor side]]
         lassign $::sizing_kit_units w long short large small
+        set fingers {}
+        for {set k 1} {$k <= [dict get $input mixer_fingers]} {incr k} {
+            lappend fingers "xgate$k 0 gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $input mixer_finger_width_um] l=[dict get $input mixer_length_um]"
+        }
         set deck [join [list "* kit constants" \
             ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
             ".option temp=[dict get $input temperature_c]" \
@@ -321,11 +358,15 @@ proc kit_run {} {
             "vlarge large 0 dc 0 ac 1" \
             "xsmall small 0 sky130_fd_pr__cap_mim_m3_1 w=$small l=$small" \
             "vsmall small 0 dc 0 ac 1" \
-            "xgate 0 gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=[dict get $input mixer_width_um] l=[dict get $input mixer_length_um]" \
+            {*}$fingers \
+            "xbias bias 0 0 sky130_fd_pr__res_high_po w=[dict get $input bias_resistor_w_um] l=[dict get [committed_design] feed l]" \
+            "vbias bias 0 dc 0.1" \
             "vgate gate 0 dc [dict get $input mixer_gate_voltage] ac 1" \
             ".control" "op" \
             "let r_long = 0.1 / (-i(vlong))" "let r_short = 0.1 / (-i(vshort))" \
+            "let r_bias = 0.1 / (-i(vbias))" \
             {echo "resistance_long $&r_long"} {echo "resistance_short $&r_short"} \
+            {echo "resistance_bias $&r_bias"} \
             "ac lin 1 1e6 1e6" \
             "let c_large = imag(-i(vlarge)) / (2 * pi * 1e6)" \
             "let c_small = imag(-i(vsmall)) / (2 * pi * 1e6)" \
@@ -356,6 +397,14 @@ test sizing-kit-1 {res_high_po units from the kit's model match ngspice within 1
             [spice_value $output resistance_short] 0.01]
 } {}
 
+test sizing-kit-4 {the feed resistor's unit from the kit's model matches ngspice within 1 %} {
+    set input [sizing::read_input $::input_path]
+    set feed [dict get [committed_design] feed]
+    kit_compare "l [dict get $feed l]" \
+        [sizing::resistor_value [kit] [dict get $feed w] [dict get $feed l] [dict get $input temperature_c]] \
+        [spice_value [kit_run] resistance_bias] 0.01
+} {}
+
 test sizing-kit-2 {cap_mim_m3_1 units from the kit's model match ngspice within 1 %} {
     set output [kit_run]
     lassign $::sizing_kit_units w long short large small
@@ -367,7 +416,7 @@ test sizing-kit-2 {cap_mim_m3_1 units from the kit's model match ngspice within 
 
 test sizing-kit-3 {the input's mixer gate capacitance matches ngspice within 5 %} {
     set input [sizing::read_input $::input_path]
-    set script [expr {1e-15 * [dict get $input mixer_gate_capacitance_ff_per_um] * [dict get $input mixer_width_um]}]
+    set script [expr {1e-15 * [dict get $input mixer_gate_capacitance_ff_per_um] * [sizing::mixer_width $input]}]
     kit_compare Cgg $script [spice_value [kit_run] capacitance_gate] 0.05
 } {}
 

@@ -1,0 +1,207 @@
+LO tile design notes
+====================
+
+The LO quadrature tile is a four-stage RC polyphase network that drives the gates of eight nfet_01v8_lvt mixer devices directly, beside a replica bias (Design Techniques for Low Power High Bandwidth Upconversion in CMOS, Sections 3.1 and 4). It is designed schematic first. The schematics are ``cells/lo_path.spice``, ``cells/lo_bias.spice`` and ``cells/lo_tile.spice``, and every passive in them is an instance of a role cell drawn by ``layout/roles.tcl``. These notes record the choices that the sizing input carries and the runs that made them.
+
+Mixer and replica finger width
+------------------------------
+
+The gate level of the mixer is the voltage of a diode-connected replica of one mixer device, fed by a pfet_01v8_lvt mirror from the 10 uA reference. Each model bin of nfet_01v8_lvt has its own corner and temperature behaviour, so the replica's finger width sets the spread of the gate level as much as its current density does. The mixer device and the replica have the same finger width and count, and the schematics write both one line per finger.
+
+The choice is four fingers of 0.95 um at L = 0.15 um (3.8 um a device), with 30 source units of 5 um by 4 um against 4 reference units. The replica then carries 74 uA, 19.5 uA per um of width. Every mixer device is drawn with an even finger count, because the quad generator splits each device in two halves placed ABCD DCBA.
+
+The table gives a selection of the 49 candidates of the study. Each deviation is the replica level against the candidate's own level at tt, 27 C and 1.2 V. The row figure adds the 0.1 % tolerance on the stored nominal to the magnitude and is held to 15 %. Its worst is taken over tt, ss and ff at -40 C, 27 C and 125 C and 1.1 V, 1.2 V and 1.3 V, and lies at ff, 125 C and 1.1 V for every candidate. The gain cost is the change in polyphase gain at 1.8 GHz against the 5 um device of the first sizing (6.60 fF a device, 1.1 dB for each 10 fF a phase).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers
+     - Source units
+     - Replica (uA/um)
+     - Gate level (V)
+     - ff 125 C 1.1 V (%)
+     - sf 125 C 1.1 V (%)
+     - fs -40 C 1.1 V (%)
+     - Row figure, worst (%)
+     - Supply, worst (uA)
+     - Cgg a device (fF)
+     - Gain cost (dB)
+   * - 1 x 5 um
+     - 36
+     - 17.8
+     - 0.7073
+     - -10.33
+     - -11.19
+     - +10.87
+     - 10.43
+     - 100.4
+     - 6.59
+     - 0.00
+   * - 2 x 2.5 um
+     - 36
+     - 17.8
+     - 0.7134
+     - -14.52
+     - -12.74
+     - +11.84
+     - 14.62
+     - 100.5
+     - 6.57
+     - -0.01
+   * - 4 x 1.25 um
+     - 36
+     - 17.8
+     - 0.7286
+     - -14.08
+     - -13.28
+     - +12.60
+     - 14.18
+     - 100.4
+     - 6.40
+     - -0.04
+   * - 2 x 3 um
+     - 43
+     - 17.7
+     - 0.7110
+     - -14.40
+     - -12.67
+     - +11.73
+     - 14.50
+     - 118.1
+     - 7.92
+     - +0.29
+   * - 2 x 4 um
+     - 44
+     - 13.6
+     - 0.6893
+     - -12.66
+     - -12.64
+     - +11.90
+     - 12.76
+     - 120.6
+     - 10.45
+     - +0.85
+   * - 2 x 4.5 um
+     - 44
+     - 12.1
+     - 0.6812
+     - -11.98
+     - -12.68
+     - +12.00
+     - 12.08
+     - 120.6
+     - 11.70
+     - +1.12
+   * - 4 x 0.7 um
+     - 23
+     - 20.3
+     - 0.7509
+     - -12.93
+     - -14.13
+     - +13.58
+     - 13.03
+     - 67.7
+     - 3.50
+     - -0.68
+   * - 4 x 0.95 um
+     - 28
+     - 18.2
+     - 0.7401
+     - -13.10
+     - -13.59
+     - +13.01
+     - 13.20
+     - 80.3
+     - 4.80
+     - -0.40
+   * - **4 x 0.95 um**
+     - **30**
+     - **19.5**
+     - **0.7454**
+     - **-12.91**
+     - **-13.35**
+     - **+12.79**
+     - **13.01**
+     - **85.3**
+     - **4.81**
+     - **-0.39**
+   * - 4 x 0.95 um
+     - 34
+     - 22.1
+     - 0.7555
+     - -12.57
+     - -12.93
+     - +12.38
+     - 12.67
+     - 95.3
+     - 4.83
+     - -0.39
+
+The table was made by ``tclsh benches/finger_study.tcl``, which writes one schematic cell holding every candidate, runs ``signoff sim`` at each condition on the kit's combined model library (one thread, seed 1) and writes the full table to ``build/study/table.md``. The gate capacitance is the imaginary part of the gate current at 1 GHz with drain and source at 0 V and the gate at the candidate's own level.
+
+Fingers from 1.25 um to 3 um all land near 14 % to 15 %, close to the row. The deviation falls for wider fingers, but a device with an even count of fingers of 4 um or more costs 0.85 dB of gain or more and, at 15 uA/um, draws more than 110 uA. Narrow fingers in the 0.42 um to 1 um bin hold ff and 125 C better at a smaller device. Among them, 0.95 um with 30 source units keeps two points of margin on the row, stays within the 15 uA/um to 20 uA/um of the plan, and lowers the gate load by 1.8 fF a device, which gains 0.4 dB. Its weak condition is sf at 125 C and 1.1 V (-13.35 %), which is outside the specification's corners and is left to the crossing study. The smaller device also has a lower channel conductance (0.53 mS at 0 V drain to source against 0.57 mS for two 2.5 um fingers at 36 units). Its effect on mixer conversion and the mixer's own mismatch were not studied.
+
+The sizing input carries the choice as ``mixer_finger_width_um``, ``mixer_fingers`` and ``bias_source_units``, with the gate capacitance of 1.266 fF/um at the gate level of 0.7454 V.
+
+Bias rows on the schematic
+--------------------------
+
+``signoff run signoff/lo_tile.toml`` judges the two bias rows on the tile schematic at five corners, three temperatures and three supplies, 45 runs of ``benches/bias.sp`` each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - At
+   * - supply_current
+     - at most 150 uA
+     - 85.3 uA
+     - ff, 125 C, 1.3 V
+   * - gate_bias
+     - at most 15 %
+     - 13.01 %
+     - ff, 125 C, 1.1 V
+
+The stored nominal gate level is 0.745421 V, the schematic's level at tt, 27 C and 1.2 V from ``signoff sim signoff/lo_tile.toml bias --corner tt --at temp=27 --at vdd=1.2``. The extracted tile will reset it.
+
+Passive role cells
+------------------
+
+Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signed off for DRC, LVS and extraction in ``signoff/lo_tile.toml`` with capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Value a group
+     - Units a group
+   * - pp_stage1_res to pp_stage3_res
+     - 299.6, 599.2, 1198.4 ohm
+     - 8, 4, 2 parallel units of 1.41 um by 9.2 um
+   * - pp_stage4_res
+     - 2395.9 ohm
+     - 2 series units of 1.41 um by 3.995 um
+   * - pp_stage1_cap to pp_stage4_cap
+     - 756.8, 254.4, 85.6, 28.7 fF
+     - 2 units of 13.605, 7.825, 4.475, 2.53 um
+   * - coupling_cap, baseband_cap
+     - 5 pF
+     - 4 units of 24.85 um
+   * - isolation_res
+     - 500 kohm
+     - 16 series units of 1.41 um by 134.48 um
+   * - feed_res
+     - 1 Mohm
+     - 32 series units of 1.41 um by 134.48 um
+   * - bypass_cap
+     - 40 pF
+     - 24 units of 28.72 um
+   * - decoupling_cap
+     - 2 pF
+     - 2 units of 22.21 um
+
+The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study. The noise study of this project chooses them afresh.
+
+The polyphase capacitor cells carry wiring capacitance that the ideal sizing leaves out. In the last stage each top plate, which the schematic puts on a gate, carries about 12.5 fF to the ring against 28.7 fF of capacitor. It enters the figures with the extracted lo_path.

@@ -1,0 +1,73 @@
+# Builds the passive role cells of the LO tile from lib/params.tcl into
+# build/mag and build/spice. Run from the project root:
+#   magic -dnull -noconsole -rcfile <kit magicrc> layout/roles.tcl
+
+source lib/lepus/lepus.tcl
+source lib/params.tcl
+
+namespace eval roles {}
+
+proc roles::param {key} {
+    if {![dict exists $lepus::params $key]} {
+        error "roles: lib/params.tcl has no $key"
+    }
+    return [dict get $lepus::params $key]
+}
+
+proc roles::resistor {role groups connect prefix} {
+    list $role resarray -groups $groups -units [param ${prefix}_units] -order cc \
+        -connect $connect -w [param ${prefix}_unit_w] -l [param ${prefix}_unit_l]
+}
+
+proc roles::capacitor {role groups prefix args} {
+    set side [param ${prefix}_unit_side]
+    list $role caparray -groups $groups -units [param ${prefix}_units] -order cc \
+        -w $side -l $side {*}$args
+}
+
+# each role as {name generator options}
+proc roles::calls {} {
+    set phases {A B C D}
+    set calls {}
+    for {set stage 1} {$stage <= [param stage_count]} {incr stage} {
+        set series [param stage${stage}_resistor_series]
+        if {$series ni {0 1}} {
+            error "roles: stage${stage}_resistor_series is \"$series\", not 0 or 1"
+        }
+        set connect [expr {$series ? "series" : "parallel"}]
+        lappend calls [resistor pp_stage${stage}_res $phases $connect stage${stage}_resistor]
+        lappend calls [capacitor pp_stage${stage}_cap $phases stage${stage}_capacitor]
+    }
+
+    # Capacitors of 20 um sides and more take no dummy ring, which would
+    # double their area while the edge error of so large a unit is small.
+    lappend calls [capacitor coupling_cap {P N} coupling_capacitor -dummies 0]
+    lappend calls [capacitor baseband_cap {IP IN QP QN} baseband_capacitor -dummies 0]
+    lappend calls [resistor isolation_res {P N} series isolation_resistor]
+    lappend calls [resistor feed_res {A} series feed_resistor]
+    lappend calls [capacitor bypass_cap {A} bypass_capacitor -dummies 0]
+    lappend calls [capacitor decoupling_cap {A} decoupling_capacitor -dummies 0]
+    return $calls
+}
+
+proc roles::build {out} {
+    set cells {}
+    foreach call [calls] {
+        lassign $call role generator
+        lappend cells [lepus::$generator {*}[lrange $call 2 end] -name $role -out $out]
+    }
+    return $cells
+}
+
+# build only when Magic runs this file, not when a test sources it
+if {[file normalize [lindex $argv end]] ne [file normalize [info script]]} {
+    return
+}
+if {[catch {roles::build build} cells]} {
+    puts stderr "roles: $cells"
+    exit 1
+}
+foreach cell $cells {
+    puts "built $cell"
+}
+quit -noprompt

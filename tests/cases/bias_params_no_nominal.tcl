@@ -1,0 +1,3 @@
+namespace eval lepus {}
+set lepus::params [dict create]
+dict set lepus::params mixer_width 5

@@ -2,7 +2,7 @@
 
 lepus-bias is a Tcl library of Magic layout generators for matched devices on the sky130A process at a 1.2 V supply, and the blocks that prove it. The generators draw interdigitated and common-centroid pairs with dummies and a guard ring on Magic's own layer types, and each writes a SPICE subcircuit of the same devices beside its layout. The first block is the LO quadrature tile of the plan, a four-stage RC polyphase network driving a linear quadrature mixer, with a replica bias.
 
-Today the library draws nfet_01v8_lvt pairs and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, and `lib/sizing.tcl` sizes the tile's polyphase network. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+Today the library draws nfet_01v8_lvt pairs and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives are drawn role cells. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
 ## Using the library
 
@@ -81,7 +81,7 @@ Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bott
 
 ## Polyphase sizing
 
-`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network, the coupling capacitors and the mixer load, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc.
+`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them.
 
 The committed input gives the table below (`tclsh lib/sizing.tcl`).
 
@@ -94,18 +94,54 @@ The committed input gives the table below (`tclsh lib/sizing.tcl`).
 
 | RC products | gain at 1.8 GHz | worst image ratio in band |
 |---|---|---|
-| nominal | -8.97 dB | -59.4 dBc |
-| x1.39 | -8.71 dB | -53.4 dBc |
-| x0.70 | -9.27 dB | -49.8 dBc |
+| nominal | -8.53 dB | -59.4 dBc |
+| x1.39 | -8.25 dB | -53.4 dBc |
+| x0.70 | -8.86 dB | -49.8 dBc |
 
-The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. The ideal network leaves out wiring and the resistors' own capacitance. A 29.5 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +59 % (-24.9 dBc). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. The ideal network leaves out wiring and the resistors' own capacitance. A 29.8 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +60 % (-24.8 dBc). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+
+## The LO tile
+
+The tile is designed schematic first. `cells/lo_path.spice` holds the coupling capacitors, the isolation resistors, the four polyphase stages, the baseband capacitors and the eight mixer devices. `cells/lo_bias.spice` holds the reference and source mirror, the replica, the feed resistor and the bypass and decoupling capacitors. `cells/lo_tile.spice` joins the two. Every passive is an instance of a role cell, so the schematic carries every unit and dummy that the layout will hold. The MOS devices are plain device lines, one a finger, sized by `.param` values from `cells/params.spice`. The Q mixer's outputs are crossed onto rf_p and rf_n, so that Q lagging I by 90 degrees gives the upper sideband.
+
+| port | direction | description |
+|---|---|---|
+| lo_p, lo_n | input | differential LO, 0.9 GHz to 1.8 GHz |
+| bb_ip, bb_in, bb_qp, bb_qn | input | baseband I and Q at 0 V DC |
+| rf_p, rf_n | output | mixer output currents, to a virtual ground at 0 V |
+| iref | input | 10 uA drawn out of this pin |
+| vbias | output | bias node, for test and noise measurement |
+| gate_ip, gate_in, gate_qp, gate_qn | test | the four phase nets at the mixer gates |
+| vdd, vss | supply | 1.2 V and ground |
+
+### Role cells
+
+`layout/roles.tcl` draws one cell for each passive of the tile from `lib/params.tcl`, under a fixed role name, with `lepus::resarray` and `lepus::caparray` (`make roles`). Every cell of two or more groups is common-centroid. Its ports are P_g and N_g of each group, then B on the ring, which the tile ties to vss.
+
+| role | groups | connection in the tile |
+|---|---|---|
+| pp_stage1_res to pp_stage4_res | A B C D, branches ending on ip, qp, in, qn | P on the stage input, N on the stage output |
+| pp_stage1_cap to pp_stage4_cap | A B C D | P (top plate) on the stage output, N on the next phase's input |
+| coupling_cap | P N | top plate on the polyphase input line, bottom plate on the LO pin |
+| isolation_res | P N | from vbias to each input line |
+| baseband_cap | IP IN QP QN | top plate on the baseband pin, bottom plate on vss |
+| feed_res | A | from the replica to vbias |
+| bypass_cap | A | top plate on vbias, bottom plate on vss |
+| decoupling_cap | A | top plate on the reference gate node, bottom plate on vdd |
+
+The capacitor cells of large units (coupling, baseband, bypass and decoupling) have no dummy ring, which would double their area while the edge error of so large a unit is small.
+
+### Bias bench
+
+`benches/bias.sp` draws 10 uA out of iref, holds the baseband and RF pins at 0 V, and prints `bias.idd_ua`, the whole supply current. Its post script `benches/gate_bias.tcl` reads the four gate levels from the run's log and the nominal `gate_bias_nominal` from `lib/params.tcl`, and prints `bias.vgate_dev_pct`, the magnitude of the deviation of the worst gate from the nominal plus the 0.1 % tolerance on the nominal. A missing or garbled gate level, and a missing nominal, fail the run. The nominal is the schematic's tt, 27 C, 1.2 V level today, and the extracted tile will reset it.
 
 ## Building and signing off
 
 | command | what it does |
 |---|---|
-| `make` | builds every primitive layout and netlist, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
-| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests |
+| `make roles` | builds the tile's passive role cells from `lib/params.tcl` |
+| `make` | builds every primitive layout and netlist and the role cells, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
+| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
@@ -120,9 +156,9 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 |---|---|
 | lib/lepus/ | generators, drawing core, bin table, extraction reader |
 | lib/sizing.tcl | polyphase sizing, its input `lib/sizing_input.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
-| cells/ | parameters for the hand-written netlists |
-| layout/ | the script that builds every primitive cell |
+| cells/ | the tile's hand-written schematics and the parameters they include |
+| layout/ | the scripts that build every primitive cell and the tile's role cells |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configurations, the locked limits copy, pending items |
 | tests/ | tcltest suites, tests/cases (inputs written here), tests/misses (known failing tests) |
-| doc/ | design review table |
+| doc/ | design review table, LO tile design notes |
