@@ -685,12 +685,10 @@ proc size_network {models input} {
         dict lappend design stages [dict create resistor $resistor capacitor $capacitor \
             target $target pole $pole error [expr {100.0 * ($pole / $target - 1)}]]
     }
-    dict set design coupling [capacitor_units $models $input "coupling capacitor" \
-        [expr {[dict get $input coupling_capacitance_pf] * 1e-12}]]
     # The bypass capacitor takes units in fours, so that its one group folds
     # into a near-square array.
-    foreach {role key step} {baseband baseband_capacitance_pf 2 decoupling decoupling_capacitance_pf 2
-        bypass bypass_capacitance_pf 4} {
+    foreach {role key step} {coupling coupling_capacitance_pf 2 baseband baseband_capacitance_pf 2
+        decoupling decoupling_capacitance_pf 2 bypass bypass_capacitance_pf 4} {
         dict set design $role [capacitor_units $models $input "$role capacitor" \
             [expr {[dict get $input $key] * 1e-12}] $step]
     }
@@ -780,13 +778,8 @@ proc parameter_list {design input} {
             stage${k}_capacitor_unit_side [format %.3f [dict get $capacitor side]] \
             stage${k}_pole [format %.6g [dict get $stage pole]]
     }
-    set coupling [dict get $design coupling]
     set fault [dict get $design fault]
-    lappend values \
-        coupling_capacitor_value [format %.6g [dict get $coupling value]] \
-        coupling_capacitor_units [dict get $coupling units] \
-        coupling_capacitor_unit_side [format %.3f [dict get $coupling side]]
-    foreach role {baseband decoupling bypass} {
+    foreach role {coupling baseband decoupling bypass} {
         set capacitor [dict get $design $role]
         lappend values \
             ${role}_capacitor_value [format %.6g [dict get $capacitor value]] \
@@ -857,12 +850,9 @@ proc sizing_report {design input} {
             [expr {1e15 * [dict get $capacitor value]}] [dict get $capacitor units] [dict get $capacitor side] \
             [expr {1e-9 * [dict get $stage target]}] [expr {1e-9 * [dict get $stage pole]}] [dict get $stage error]]
     }
-    set coupling [dict get $design coupling]
     lappend lines "" [format "resistor unit %g um by %g um: %.1f ohm" \
         [dict get $input resistor_w_um] [dict get $input resistor_l_um] [dict get $design unit]]
-    lappend lines [format "coupling capacitor %.1f fF, %d units of %.3f um" \
-        [expr {1e15 * [dict get $coupling value]}] [dict get $coupling units] [dict get $coupling side]]
-    foreach role {baseband decoupling bypass} {
+    foreach role {coupling baseband decoupling bypass} {
         set capacitor [dict get $design $role]
         lappend lines [format "%s capacitor %.1f fF, %d units of %.3f um" $role \
             [expr {1e15 * [dict get $capacitor value]}] [dict get $capacitor units] [dict get $capacitor side]]
