@@ -18,13 +18,13 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The bias bench's post script ``benches/gate_bias.tcl`` prints the magnitude of the worst gate's deviation from the nominal in ``lib/params.tcl`` plus 0.1 % (tests ``bias-gate-1`` to ``bias-gate-10``, and ``bias-run-2`` against the levels printed by one signoff run). The row is met on the schematic at 13.01 % (``signoff run signoff/lo_tile.toml``). The test that holds the nominal to the extracted tt value is pending as ``lepus:test:gate_bias_nominal`` (plan step 4).
    * - R3
      - Rows with samples run at the typical corner only, so a design failing at the passive corners would pass.
-     - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. Both sets are open on ``signoff/pending`` until the ac bench exists (plan steps 3 and 9).
+     - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. ``signoff run signoff/lo_tile.toml`` judges both sets on the tile schematic with the ac bench, 15 runs for each plain row and 120 for each mismatch row, and all eight are met. Both sets stay on ``signoff/pending`` until the extracted tile is judged (plan step 9).
    * - R4
      - Hand-written netlists drift from the sizing script, and LVS does not compare resistor bodies.
      - ``lib/sizing.tcl`` writes ``lib/params.tcl`` and ``cells/params.spice`` under role names, and tests ``sizing-files-1`` to ``sizing-files-3`` fail when either committed file differs from what the script writes from the committed input. The resistor array's subcircuit lists exactly the units that extraction finds, with the model's length (tests ``resarray-extract-1`` to ``resarray-extract-7``), and so does the capacitor array's (``caparray-extract-1`` to ``caparray-extract-6``). The comparison of drawn unit sizes with the schematic in the layout rule check is pending as ``lepus:check:layout_rule`` (plan step 5).
    * - R5
      - The ac bench has no legal probe on the mixer gates when a fault is planted in the layout.
-     - Not built yet. Pending row ``lepus:cell:lo_tile`` names the tile layout, which labels the four phase nets in the top cell (plan steps 8 and 9).
+     - The four phase nets are ports of the tile schematic, gate_ip to gate_qn (test ``schematic-ports-1``), and the ac bench probes exactly those (tests ``ac-form-1`` and ``ac-sense-1`` read them). Labelling them in the top cell of the layout is pending as ``lepus:cell:lo_tile`` (plan steps 8 and 9).
    * - R6
      - The layout check read a gate corner as the device position, and an odd finger count in a common-centroid row has no exact centroid.
      - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The check that takes gate centres through every use transform is pending as ``lepus:check:layout_rule`` (plan step 5).
@@ -36,7 +36,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, so a size without a model voids its run and fails the ``pair_mismatch`` row.
    * - R9
      - CI time.
-     - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). The full tile sign-off is timed once the ac bench runs (pending ``lo_tile:spec:image_ratio`` and the rows after it).
+     - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). With the ac and bias benches on the schematic and the resistor fault, ``signoff run signoff/lo_tile.toml`` took 38 s on 8 cores. The extracted tile is timed when its layout exists (plan step 9).
    * - R10
      - The noise margin needs the bypass capacitor sized with the feed resistor.
      - Not built yet. Pending rows ``lo_tile:spec:noise`` and ``lepus:doc:noise_study`` (plan step 4).
@@ -63,7 +63,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - Not built yet. Pending row ``lepus:check:layout_rule`` (plan step 5).
    * - R18
      - The resistor fault came six steps after the row it guards.
-     - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault itself is pending as ``lepus:fault:polyphase_resistor`` (plan step 3).
+     - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault ``tests/faults/polyphase_resistor.patch`` mis-sizes branch A of the last stage's resistor cell in layout and subcircuit, and ``signoff run signoff/lo_tile.toml`` passes it as a [[fault]] against ``spec:image_ratio/schematic`` (-23.7 dBc at worst). Its move to ``spec:image_ratio`` waits for the tile layout, pending as ``lepus:fault:polyphase_resistor`` (plan step 9).
    * - R19
      - The kit's plain ngspice library gives res_high_po_1p41 no thermal noise.
      - Not built yet. Pending rows ``lepus:bench:noise`` and ``lepus:doc:noise_study`` (plan step 4).

@@ -166,6 +166,55 @@ Bias rows on the schematic
 
 The stored nominal gate level is 0.745421 V, the schematic's level at tt, 27 C and 1.2 V from ``signoff sim signoff/lo_tile.toml bias --corner tt --at temp=27 --at vdd=1.2``. The extracted tile will reset it.
 
+LO rows on the schematic
+------------------------
+
+``signoff run signoff/lo_tile.toml`` judges the four LO rows on the tile schematic with ``benches/ac.sp``, plain at five corners and three temperatures (15 runs a row) and as ``*_mismatch`` over 40 fixed-seed samples at tt and three temperatures (120 runs a row). The whole run, with DRC, LVS and extraction of the role cells and the resistor fault, took 38 s on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - At
+   * - image_ratio
+     - at most -30 dBc
+     - -50.27 dBc
+     - ff_slow_passives, 125 C
+   * - phase_error
+     - at most 3 degrees
+     - 0.350 degrees
+     - ff_slow_passives, 125 C
+   * - amplitude_imbalance
+     - at most 1 dB
+     - 0.0041 dB
+     - ff_slow_passives, 125 C
+   * - gain
+     - at least -15 dB
+     - -9.05 dB
+     - ss_fast_passives, -40 C
+   * - image_ratio_mismatch
+     - at most -30 dBc
+     - -45.22 dBc
+     - tt, -40 C, sample 5
+   * - phase_error_mismatch
+     - at most 3 degrees
+     - 0.625 degrees
+     - tt, -40 C, sample 5
+   * - amplitude_imbalance_mismatch
+     - at most 1 dB
+     - 0.0188 dB
+     - tt, 125 C, sample 15
+   * - gain_mismatch
+     - at least -15 dB
+     - -8.97 dB
+     - tt, -40 C, sample 29
+
+At tt and 27 C the bench reads -8.92 dB of gain and -59.38 dBc of image ratio at 1.8 GHz, against -8.53 dB and -59.38 dBc from the sizing script's closed form with the mixer load as a capacitor (tests ``ac-form-1`` and ``ac-form-2``). With the Q gate probes swapped the image ratio reads +59.38 dBc (``ac-sense-1``).
+
+The resistor fault lengthens both units of branch A of ``pp_stage4_res`` to the sizing script's fault length of 7.115 um, 60 % more resistance, in layout and subcircuit. The same run reads -23.74 dBc at ff_slow_passives and 125 C with it, and every one of the 15 runs is outside the row.
+
 Passive role cells
 ------------------
 

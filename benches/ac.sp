@@ -1,0 +1,24 @@
+ac of the LO tile from the LO pins to the four mixer gates
+
+xdut lo_p lo_n bb_ip bb_in bb_qp bb_qn rf_p rf_n iref vbias gate_ip gate_in gate_qp gate_qn vdd 0 lo_tile
+
+vdd vdd 0 {vdd}
+iref iref 0 dc 10u
+vlo_p source_p 0 dc 0 ac 0.5
+vlo_n source_n 0 dc 0 ac 0.5 180
+rlo_p source_p lo_p 50
+rlo_n source_n lo_n 50
+vbb_ip bb_ip 0 dc 0
+vbb_in bb_in 0 dc 0
+vbb_qp bb_qp 0 dc 0
+vbb_qn bb_qn 0 dc 0
+vrf_p rf_p 0 dc 0
+vrf_n rf_n 0 dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 37 0.9e9 1.8e9
+wrdata ac_gates.txt v(lo_p) v(lo_n) v(gate_ip) v(gate_in) v(gate_qp) v(gate_qn)
+.endc
+.end

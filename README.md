@@ -135,6 +135,19 @@ The capacitor cells of large units (coupling, baseband, bypass and decoupling) h
 
 `benches/bias.sp` draws 10 uA out of iref, holds the baseband and RF pins at 0 V, and prints `bias.idd_ua`, the whole supply current. Its post script `benches/gate_bias.tcl` reads the four gate levels from the run's log and the nominal `gate_bias_nominal` from `lib/params.tcl`, and prints `bias.vgate_dev_pct`, the magnitude of the deviation of the worst gate from the nominal plus the 0.1 % tolerance on the nominal. A missing or garbled gate level, and a missing nominal, fail the run. The nominal is the schematic's tt, 27 C, 1.2 V level today, and the extracted tile will reset it.
 
+### Ac bench
+
+`benches/ac.sp` drives lo_p and lo_n from an ideal differential source through 50 ohm on each side and sweeps 0.9 GHz to 1.8 GHz in 37 points. It writes the pins and the four gates to `ac_gates.txt` in its run folder. Its post script `benches/ac_figures.tcl` computes with the sizing script's own procedures and prints the figures below. A table with a missing column, a garbled value, fewer than 19 frequencies or a sweep short of the band fails the run.
+
+| figure | meaning |
+|---|---|
+| ac.image_ratio_dbc | worst in band of the negative-sequence over the positive-sequence part of (gate_ip - gate_in) + j(gate_qp - gate_qn) |
+| ac.phase_error_deg | worst in band of the magnitude of the I to Q phase less 90 degrees |
+| ac.amplitude_imbalance_db | worst in band of the magnitude of the I to Q amplitude ratio |
+| ac.gain_db | least of the four gates against the differential voltage at lo_p and lo_n, at 1.8 GHz |
+
+The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last stage's resistor cell to the sizing script's fault length, and `signoff/lo_tile.toml` holds it as a [[fault]] that must fail the image_ratio row on the schematic.
+
 ## Building and signing off
 
 | command | what it does |
