@@ -12,10 +12,10 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - Covered by
    * - R1
      - Removing the bypass capacitor may leave the bias noise under the row, because the coupling capacitors and the isolation resistors bypass the bias node.
-     - Not built yet. Pending rows ``lo_tile:spec:noise``, ``lepus:fault:bypass_capacitor`` and ``lepus:doc:noise_study`` (plan steps 4 and 9).
+     - The noise bench terminates lo_p and lo_n in 50 ohm as the ac bench does, and the isolation resistors are 500 kohm a side. The noise study (Noise study of the bias node, Results) reads at least 47.1 nV/rtHz without the bypass capacitor and shows that 125 kohm a side would fall to 30.9 nV/rtHz. ``signoff run signoff/lo_tile.toml`` passes the [[fault]] ``bypass_capacitor`` against ``spec:noise/schematic``. Its move to ``spec:noise`` with the layout is pending as ``lepus:fault:bypass_capacitor`` (plan step 9).
    * - R2
      - A stored gate-bias nominal with a loose tolerance, or a signed deviation, misjudges the gate_bias row.
-     - The bias bench's post script ``benches/gate_bias.tcl`` prints the magnitude of the worst gate's deviation from the nominal in ``lib/params.tcl`` plus 0.1 % (tests ``bias-gate-1`` to ``bias-gate-10``, and ``bias-run-2`` against the levels printed by one signoff run). The row is met on the schematic at 13.01 % (``signoff run signoff/lo_tile.toml``). The test that holds the nominal to the extracted tt value is pending as ``lepus:test:gate_bias_nominal`` (plan step 4).
+     - The bias bench's post script ``benches/gate_bias.tcl`` prints the magnitude of the worst gate's deviation from the nominal in ``lib/params.tcl`` plus 0.1 % (tests ``bias-gate-1`` to ``bias-gate-10``, and ``bias-run-2`` against the levels printed by one signoff run). The row is met on the schematic at 13.01 % (``signoff run signoff/lo_tile.toml``). ``benches/check_nominal.tcl`` runs in ``.ci/run`` after the sign-off run and fails when the run's tt, 27 C, 1.2 V level is more than 0.1 % from the stored nominal (tests ``nominal-1`` to ``nominal-10``). It reads the schematic's row until the tile has a layout, and the switch to the extracted row is on the pending row ``lo_tile:spec:gate_bias``.
    * - R3
      - Rows with samples run at the typical corner only, so a design failing at the passive corners would pass.
      - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. ``signoff run signoff/lo_tile.toml`` judges both sets on the tile schematic with the ac bench, 15 runs for each plain row and 120 for each mismatch row, and all eight are met. Both sets stay on ``signoff/pending`` until the extracted tile is judged (plan step 9).
@@ -39,7 +39,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). With the ac and bias benches on the schematic and the resistor fault, ``signoff run signoff/lo_tile.toml`` took 38 s on 8 cores. The extracted tile is timed when its layout exists (plan step 9).
    * - R10
      - The noise margin needs the bypass capacitor sized with the feed resistor.
-     - Not built yet. Pending rows ``lo_tile:spec:noise`` and ``lepus:doc:noise_study`` (plan step 4).
+     - The noise study chose feed resistor, isolation resistors and bypass capacitor together over every corner and temperature (Noise study of the bias node). The design reads at most 11.8 nV/rtHz with the capacitor, where 20 pF would read 21.0 nV/rtHz.
    * - R11
      - Coupling capacitors and the last-stage capacitor were left out of the sizing.
      - The sizing script models the coupling capacitors and the mixer gates in its nodal solution, whose transfer to each gate matches an ngspice AC run of the same ideal netlist within 0.5 dB and 1 degree (tests ``sizing-spice-1`` and ``sizing-spice-2``). It refuses a capacitor below one unit of the kit's least side (``sizing-unit-2`` to ``sizing-unit-5``) and splits the 30 fF last stage into two 2.53 um units a branch.
@@ -51,7 +51,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The tile schematic crosses the Q mixer's outputs, so rf_p carries the I LO times bb_i and the negative Q LO times bb_q (test ``schematic-mixer-3``). The ssb bench that drives Q lagging I and takes the upper sideband as wanted is pending as ``lepus:bench:ssb`` (plan step 11).
    * - R14
      - A tolerance on the stored gate-bias nominal lets a true 17 % deviation print as 14.9 %, under the 15 % row.
-     - The bench adds the 0.1 % tolerance to the magnitude it prints (test ``bias-gate-3``). The test that holds the stored nominal to the extracted tt value is pending as ``lepus:test:gate_bias_nominal`` (plan step 4).
+     - The bench adds the 0.1 % tolerance to the magnitude it prints (test ``bias-gate-3``), and ``benches/check_nominal.tcl`` fails a nominal 0.11 % from the run's tt level and passes one 0.09 % from it (tests ``nominal-1``, ``nominal-2``).
    * - R15
      - A replica of two 2.5 um fingers loses most of the gate-bias margin at ff and 125 C.
      - The finger study (``tclsh benches/finger_study.tcl``, LO tile design notes, section Mixer and replica finger width) compared 49 finger widths, counts and replica currents on signoff's combined library. The sizing input takes four fingers of 0.95 um and 30 source units, and the schematics write mixer and replica one line per finger (tests ``schematic-mixer-1``, ``schematic-bias-1`` and ``schematic-bias-2``). The gate_bias row is met on the schematic at 13.01 % at ff, 125 C and 1.1 V. sf and fs wait for the crossing run, pending as ``lepus:doc:crossing_study``.
@@ -66,7 +66,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault ``tests/faults/polyphase_resistor.patch`` mis-sizes branch A of the last stage's resistor cell in layout and subcircuit, and ``signoff run signoff/lo_tile.toml`` passes it as a [[fault]] against ``spec:image_ratio/schematic`` (-23.7 dBc at worst). Its move to ``spec:image_ratio`` waits for the tile layout, pending as ``lepus:fault:polyphase_resistor`` (plan step 9).
    * - R19
      - The kit's plain ngspice library gives res_high_po_1p41 no thermal noise.
-     - Not built yet. Pending rows ``lepus:bench:noise`` and ``lepus:doc:noise_study`` (plan step 4).
+     - Every noise run goes through ``signoff sim`` or ``signoff run``, which load the kit's combined library, and the noise study says so. The bench was compared with a lone feed resistor at 1 kHz, 128.75 nV/rtHz against sqrt(4kTR) = 128.74 nV/rtHz (test ``noise-feed-1``). The zero of the plain library itself was not rerun here.
 
 Second reading
 --------------

@@ -148,6 +148,14 @@ The capacitor cells of large units (coupling, baseband, bypass and decoupling) h
 
 The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last stage's resistor cell to the sizing script's fault length, and `signoff/lo_tile.toml` holds it as a [[fault]] that must fail the image_ratio row on the schematic.
 
+### Noise bench
+
+`benches/noise.sp` runs .noise of v(vbias) at 100 kHz with lo_p and lo_n terminated as in the ac bench and prints `noise.vn_bias_nv`, the density in nV/rtHz. Run it only through signoff, whose combined model library gives the res_high_po units their thermal noise. The fault `tests/faults/bypass_capacitor.patch` removes the bypass capacitor from the schematic and must fail the noise row. The Noise study of the bias node gives the margins on both sides.
+
+### Gate-bias nominal
+
+`tclsh benches/check_nominal.tcl` reads `build/signoff/lo_tile/spec/values.csv` after a sign-off run and fails when the tt, 27 C, 1.2 V gate level is more than 0.1 % from `gate_bias_nominal_v` in `lib/sizing_input.txt`. `.ci/run` calls it after the sign-off runs. After a change that moves the gate level, store the new level and rerun `tclsh lib/sizing.tcl`.
+
 ## Building and signing off
 
 | command | what it does |
@@ -174,4 +182,4 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configurations, the locked limits copy, pending items |
 | tests/ | tcltest suites, tests/cases (inputs written here), tests/misses (known failing tests) |
-| doc/ | design review table, LO tile design notes |
+| doc/ | design review table, LO tile design notes, noise study, crossing study |
