@@ -150,7 +150,11 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 
 ### Noise bench
 
-`benches/noise.sp` runs .noise of v(vbias) at 100 kHz with lo_p and lo_n terminated as in the ac bench and prints `noise.vn_bias_nv`, the density in nV/rtHz. Run it only through signoff, whose combined model library gives the res_high_po units their thermal noise. The fault `tests/faults/bypass_capacitor.patch` removes the bypass capacitor from the schematic and must fail the noise row. The Noise study of the bias node gives the margins on both sides.
+`benches/noise.sp` runs .noise of v(vbias) at 100 kHz with lo_p and lo_n terminated as in the ac bench and prints `noise.vn_bias_nv`, the density in nV/rtHz. Run it only through signoff, whose combined model library gives the res_high_po units their thermal noise. The fault `tests/faults/bypass_capacitor.patch` removes the bypass capacitor from the schematic and must fail the noise row. The Noise study of the bias node gives the margins on both sides (`tclsh benches/noise_study.tcl`).
+
+### Studies outside CI
+
+`tclsh benches/finger_study.tcl` compares mixer and replica finger widths, and `tclsh benches/crossing_study.tcl` runs each bench once at the corner crossings that the specification's ranges allow. Both write into `build/study/` and run every simulation through `signoff sim`. The LO tile design notes and the Crossing run of the LO tile schematic give their results.
 
 ### Gate-bias nominal
 
