@@ -10,9 +10,7 @@ namespace eval sizing {
 variable ac_columns {lo_p lo_n gate_ip gate_in gate_qp gate_qn}
 variable ac_least_points 19
 
-proc finite {value} {
-    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # The table that the deck's wrdata writes: a header, then the frequency and
 # the real and imaginary part of each column, one frequency a line. Returns
@@ -43,7 +41,7 @@ proc read_table {path} {
             error "unparsed line $number in $path: $line"
         }
         foreach value $fields {
-            if {![finite $value]} {
+            if {![finite_number $value]} {
                 error "unparsed value \"$value\" on line $number of $path"
             }
         }
@@ -89,7 +87,7 @@ proc ac_figures {frequencies phasors low high} {
         dict set figures $name [sizing::worst_in_band $frequencies $values $low $high]
     }
     lassign [dict get $figures image] frequency image
-    if {![finite $image]} {
+    if {![finite_number $image]} {
         error "the image ratio at $frequency Hz is $image"
     }
 

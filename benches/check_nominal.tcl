@@ -4,6 +4,8 @@
 # the figure less 0.1 %, and it must not exceed 0.1 %.
 #   tclsh benches/check_nominal.tcl ?values.csv? ?netlist?
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 variable nominal_tolerance_pct 0.1
 variable nominal_condition "tt temp=27 vdd=1.2"
 
@@ -11,9 +13,7 @@ variable nominal_condition "tt temp=27 vdd=1.2"
 # values.csv that signoff writes beside its report.
 proc nominal_figure {path netlist} {
     variable nominal_condition
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "the header of $path is \"[lindex $lines 0]\""
     }
@@ -25,7 +25,7 @@ proc nominal_figure {path netlist} {
         }
         lassign $fields row where value unit kind
         if {$row ne "gate_bias" || $where ne $nominal_condition || $kind ne $netlist} continue
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        if {![finite_number $value]} {
             error "unparsed gate_bias value \"$value\" at $where in $path"
         }
         if {$unit ne "%"} {

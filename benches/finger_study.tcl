@@ -2,6 +2,8 @@
 # signoff sim on the kit's combined models. Run from the project root:
 #   tclsh benches/finger_study.tcl
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 set study_folder build/study
 set reference_current 10e-6
 set reference_units 4
@@ -151,9 +153,6 @@ proc study_config {folder} {
 }
 
 # reading signoff sim
-proc finite_number {value} {
-    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
-}
 
 # signoff sim prints one line for each run, with the first figures only
 # ("... and 38 more"), so every figure is read from the run's own log and
@@ -238,13 +237,6 @@ proc checked_figures {shown more logged names} {
         }
     }
     return $logged
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc run_sim {config bench corner temp vdd names} {

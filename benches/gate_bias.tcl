@@ -3,16 +3,14 @@
 # nominal (review R2, R14).
 #   tclsh benches/gate_bias.tcl ?log? ?params.tcl?
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 variable gate_names {gate_ip gate_in gate_qp gate_qn}
 
 # Points of tolerance, in percent, that the nominal may sit from the
 # extracted tt level; the figure adds it so that a nominal at the edge of its
 # tolerance never hides a real miss.
 variable nominal_tolerance_pct 0.1
-
-proc finite {value} {
-    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
-}
 
 proc gate_levels {log} {
     variable gate_names
@@ -30,7 +28,7 @@ proc gate_levels {log} {
         if {$name ni $gate_names} {
             error "unknown gate $name in $log"
         }
-        if {![finite $value]} {
+        if {![finite_number $value]} {
             error "unparsed level \"$value\" of $name in $log"
         }
         if {[dict exists $levels $name]} {
@@ -46,22 +44,13 @@ proc gate_levels {log} {
     return $levels
 }
 
-# The parameter file is read in an interpreter of its own, so that it
-# neither sees nor changes the caller's lepus::params.
 proc stored_nominal {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set child [interp create -safe]
-    set status [catch {
-        $child eval $text
-        $child eval {dict get $::lepus::params gate_bias_nominal}
-    } nominal]
-    interp delete $child
-    if {$status} {
+    set params [read_params $path]
+    if {![dict exists $params gate_bias_nominal]} {
         error "no gate_bias_nominal in $path"
     }
-    if {![finite $nominal] || $nominal <= 0} {
+    set nominal [dict get $params gate_bias_nominal]
+    if {![finite_number $nominal] || $nominal <= 0} {
         error "gate_bias_nominal \"$nominal\" in $path is not a positive number"
     }
     return $nominal

@@ -8,25 +8,12 @@
 variable study_folder build/study/noise
 variable condition_count 15
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-proc params {} {
-    set child [interp create -safe]
-    $child eval [read_text lib/params.tcl]
-    set values [$child eval {set ::lepus::params}]
-    interp delete $child
-    return $values
 }
 
 # A series chain of res_high_po_1p41 units of the role cells' length from
@@ -99,7 +86,7 @@ proc noise_values {output} {
         if {![regexp {^vn_bias_nv=(\S+)$} $rest -> value]} {
             error "no noise figure at $condition: $rest"
         }
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        if {![finite_number $value]} {
             error "garbled noise \"$value\" at $condition"
         }
         lappend values [list $condition $value]
@@ -127,7 +114,7 @@ proc run_variant {config} {
 }
 
 proc main {} {
-    set p [params]
+    set p [read_params lib/params.tcl]
     set unit_l [dict get $p feed_resistor_unit_l]
     set side [dict get $p bypass_capacitor_unit_side]
     set feed_units [dict get $p feed_resistor_units]

@@ -77,10 +77,7 @@ proc bias_run {} {
     set folder [file join $::scratch bias]
     file mkdir $folder
     set relative [string range $folder [string length $::root/] end]
-    set child [interp create -safe]
-    $child eval [read_log [file join $::root lib params.tcl]]
-    set params [$child eval {set ::lepus::params}]
-    interp delete $child
+    set params [bias::read_params [file join $::root lib params.tcl]]
 
     set lines {"let reference = 0" "let mirrored = 0"}
     foreach {vector name key} {reference xref bias_reference_units mirrored xsource bias_source_units} {

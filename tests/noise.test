@@ -1,14 +1,12 @@
 package require tcltest
 namespace import -force tcltest::*
 
+namespace eval files {
+    source [file join $::root benches files.tcl]
+}
+
 proc noise_params {} {
-    set channel [open [file join $::root lib params.tcl]]
-    set child [interp create -safe]
-    $child eval [read $channel]
-    close $channel
-    set params [$child eval {set ::lepus::params}]
-    interp delete $child
-    return $params
+    files::read_params [file join $::root lib params.tcl]
 }
 
 # The feed resistor's role cell alone from vbias to ground, its noise at

@@ -8,14 +8,12 @@ proc schematic_text {name} {
     return $text
 }
 
+namespace eval files {
+    source [file join $::root benches files.tcl]
+}
+
 proc schematic_params {} {
-    set channel [open [file join $::root lib params.tcl]]
-    set child [interp create -safe]
-    $child eval [read $channel]
-    close $channel
-    set params [$child eval {set ::lepus::params}]
-    interp delete $child
-    return $params
+    files::read_params [file join $::root lib params.tcl]
 }
 
 # Device lines of a schematic as {name d g s b model w l}, for one prefix.

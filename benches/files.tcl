@@ -1,0 +1,27 @@
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc finite_number {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
+}
+
+# The dict of a parameter file such as lib/params.tcl, read in an
+# interpreter of its own, so that it neither sees nor changes the caller's
+# lepus::params.
+proc read_params {path} {
+    set text [read_text $path]
+    set child [interp create -safe]
+    set status [catch {
+        $child eval $text
+        $child eval {set ::lepus::params}
+    } params]
+    interp delete $child
+    if {$status} {
+        error "$path gives no lepus::params: $params"
+    }
+    return $params
+}
