@@ -96,6 +96,12 @@ proc gate_cell {candidates} {
 }
 
 # decks
+
+# supply and reference sink of one candidate's bias copy
+proc bias_sources {name} {
+    list "vsupply_$name vdd_$name 0 {vdd}" "isink_$name iref_$name 0 $::reference_current"
+}
+
 proc bias_deck {candidates} {
     set nets {}
     set sources {}
@@ -103,7 +109,7 @@ proc bias_deck {candidates} {
     foreach candidate $candidates {
         set name [dict get $candidate name]
         lappend nets vdd_$name iref_$name rep_$name
-        lappend sources "vsupply_$name vdd_$name 0 {vdd}" "isink_$name iref_$name 0 $::reference_current"
+        lappend sources {*}[bias_sources $name]
         lappend prints "echo \"vrep_$name = \$&v(rep_$name)\"" \
             "let idd_$name = -i(vsupply_$name)*1e6" "echo \"idd_$name = \$&idd_$name\""
     }
@@ -126,7 +132,7 @@ proc gate_deck {candidates} {
         set name [dict get $candidate name]
         lappend nets vdd_$name iref_$name rep_$name
         lappend devices gate_$name drain_$name
-        lappend sources "vsupply_$name vdd_$name 0 {vdd}" "isink_$name iref_$name 0 $::reference_current" \
+        lappend sources {*}[bias_sources $name] \
             "ebuffer_$name level_$name 0 rep_$name 0 1" "vgate_$name gate_$name level_$name dc 0 ac 1" \
             "vdrain_$name drain_$name 0 dc 0 ac 0"
         lappend capacitances "let cgg_$name = -imag(i(vgate_$name))/(2*pi*1e9)*1e15" "echo \"cgg_$name = \$&cgg_$name\""
