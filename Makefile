@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all primitives roles signoff test generated clean
+.PHONY: all primitives roles check signoff test generated clean
 
 all: signoff
 
@@ -10,6 +10,11 @@ primitives:
 
 roles:
 	$(MAGIC) layout/roles.tcl < /dev/null
+
+# the layout rule check on the cells as built; it builds nothing, so that a
+# fault planted in a built cell stays in place
+check:
+	$(MAGIC) layout/check.tcl < /dev/null
 
 signoff: primitives roles
 	signoff run signoff/primitives.toml

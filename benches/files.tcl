@@ -25,3 +25,17 @@ proc read_params {path} {
     }
     return $params
 }
+
+# cell names of a configuration's [library] list
+proc config_cells {path} {
+    set text [read_text $path]
+    if {![regexp {\n\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "no \[library\] cells list in $path"
+    }
+    set cells [regexp -all -inline {"[^"]*"} $list]
+    set cells [lmap cell $cells {string trim $cell \"}]
+    if {![llength $cells]} {
+        error "the cells list in $path is empty"
+    }
+    return $cells
+}

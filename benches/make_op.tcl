@@ -2,20 +2,7 @@
 # signoff/primitives.toml and prints the current of each matched group.
 #   tclsh benches/make_op.tcl ?config? ?deck?
 
-proc config_cells {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\n\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} $text -> list]} {
-        error "no \[library\] cells list in $path"
-    }
-    set cells [regexp -all -inline {"[^"]*"} $list]
-    set cells [lmap cell $cells {string trim $cell \"}]
-    if {![llength $cells]} {
-        error "the cells list in $path is empty"
-    }
-    return $cells
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # Kind of a primitive cell and, for an array, its group count, from the
 # name that the generator gives it.

@@ -21,16 +21,16 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The locked specification holds each LO row twice, plain over five corners and as ``*_mismatch`` with 40 samples. ``signoff run signoff/lo_tile.toml`` judges both sets on the tile schematic with the ac bench, 15 runs for each plain row and 120 for each mismatch row, and all eight are met. Both sets stay on ``signoff/pending`` until the extracted tile is judged (plan step 9).
    * - R4
      - Hand-written netlists drift from the sizing script, and LVS does not compare resistor bodies.
-     - ``lib/sizing.tcl`` writes ``lib/params.tcl`` and ``cells/params.spice`` under role names, and tests ``sizing-files-1`` to ``sizing-files-3`` fail when either committed file differs from what the script writes from the committed input. The resistor array's subcircuit lists exactly the units that extraction finds, with the model's length (tests ``resarray-extract-1`` to ``resarray-extract-7``), and so does the capacitor array's (``caparray-extract-1`` to ``caparray-extract-6``). The comparison of drawn unit sizes with the schematic in the layout rule check is pending as ``lepus:check:layout_rule`` (plan step 5).
+     - ``lib/sizing.tcl`` writes ``lib/params.tcl`` and ``cells/params.spice`` under role names, and tests ``sizing-files-1`` to ``sizing-files-3`` fail when either committed file differs from what the script writes from the committed input. The resistor array's subcircuit lists exactly the units that extraction finds, with the model's length (tests ``resarray-extract-1`` to ``resarray-extract-7``), and so does the capacitor array's (``caparray-extract-1`` to ``caparray-extract-6``). The layout rule check compares every resistor and capacitor unit's drawn W and L with the cell's subcircuit, and fails a resistor unit drawn at 4.6 um against a subcircuit of 4.7 um and a capacitor unit listed 4.1 um wide (tests ``check-units-1`` and ``check-units-2``). ``make check`` runs it on every primitive and role cell in ``.ci/run``.
    * - R5
      - The ac bench has no legal probe on the mixer gates when a fault is planted in the layout.
      - The four phase nets are ports of the tile schematic, gate_ip to gate_qn (test ``schematic-ports-1``), and the ac bench probes exactly those (tests ``ac-form-1`` and ``ac-sense-1`` read them). Labelling them in the top cell of the layout is pending as ``lepus:cell:lo_tile`` (plan steps 8 and 9).
    * - R6
      - The layout check read a gate corner as the device position, and an odd finger count in a common-centroid row has no exact centroid.
-     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The check that takes gate centres through every use transform is pending as ``lepus:check:layout_rule`` (plan step 5).
+     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The layout rule check takes each gate centre from the .ext corner, the drawn W and L and the orientation of the gate region, through every use transform. Centroids of a common-centroid and an interdigitated pair match a hand calculation from the finger pitch (tests ``check-centroid-1`` to ``check-centroid-3``), and the interdigitated pair placed turned by 90 degrees and mirrored reads the centroids that the use transform gives by hand, with offsets unchanged (``check-transform-1``). The ratio mirror with unequal widths comes with the mirrors, pending as ``lepus:primitive:mirror_nfet01v8lvt`` (plan step 6).
    * - R7
      - The layout check could not run on the arrays or on the tile.
-     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The check itself is pending as ``lepus:check:layout_rule`` (plan step 5).
+     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The layout rule check groups resistor and capacitor units by the parallel set or series chain they form (test ``check-series-1``), counts dummies along rows and, in a folded array, along columns (``check-array-2``), reads each cell's ring property, and walks the hierarchy (``check-transform-1``). It fails a resistor array whose groups sit side by side (``check-array-1``), a pair with a dummy removed (``check-dummy-1``), a gap in any side of a ring (``check-ring-left``, ``check-ring-right``, ``check-ring-bottom``, ``check-ring-top``) and a ring cut in metal1 only (``check-ring-metal1``). ``make check`` passes on every primitive and role cell in ``.ci/run``, and ``signoff run signoff/primitives.toml`` passes the [[fault]] ``guard_ring_segment``. The same fault in the tile waits for its layout, pending as ``lepus:fault:guard_ring_segment_tile`` (plan step 9).
    * - R8
      - Native devices have model bins only at some (W, L) pairs, which DRC, LVS and extraction do not notice.
      - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, so a size without a model voids its run and fails the ``pair_mismatch`` row.
@@ -57,10 +57,10 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The finger study (``tclsh benches/finger_study.tcl``, LO tile design notes, section Mixer and replica finger width) compared 49 finger widths, counts and replica currents on signoff's combined library. The sizing input takes four fingers of 0.95 um and 30 source units, and the schematics write mixer and replica one line per finger (tests ``schematic-mixer-1``, ``schematic-bias-1`` and ``schematic-bias-2``). The gate_bias row is met on the schematic at 13.01 % at ff, 125 C and 1.1 V. sf and fs wait for the crossing run, pending as ``lepus:doc:crossing_study``.
    * - R16
      - A polyphase role cell whose branches have one unit each can never pass the centroid check.
-     - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells of ``layout/roles.tcl`` draw every group of two or more in order cc with an even unit count, and their groups share one centroid after extraction (test ``roles-centroid-1``). The layout rule check is pending (plan step 5).
+     - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells of ``layout/roles.tcl`` draw every group of two or more in order cc with an even unit count, and their groups share one centroid after extraction (test ``roles-centroid-1``). ``make check`` passes on all fourteen role cells in ``.ci/run``.
    * - R17
      - A correct interdigitated row sat on the centroid bound.
-     - Not built yet. Pending row ``lepus:check:layout_rule`` (plan step 5).
+     - The layout rule check compares offsets in whole nm, cross-multiplied by the group sizes, against two finger pitches plus 5 nm. None of 390 ideal AABB rows (2 to 6 pairs, 13 pitches, 6 origins) is failed (test ``check-bound-3``), an offset on each bound passes and one just past it fails (``check-bound-1``, ``check-bound-2``, ``check-bound-4``), and a medium pair redrawn AAAABBBB fails at four pitches (``check-id-1``). A common-centroid pair whose drain-sharing units are exchanged keeps its netlist and fails (``check-cc-1``). The one-pair row cannot exceed the bound, and its case ``check-limit-1`` stays in ``tests/misses`` as a limit of the check.
    * - R18
      - The resistor fault came six steps after the row it guards.
      - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault ``tests/faults/polyphase_resistor.patch`` mis-sizes branch A of the last stage's resistor cell in layout and subcircuit, and ``signoff run signoff/lo_tile.toml`` passes it as a [[fault]] against ``spec:image_ratio/schematic`` (-23.7 dBc at worst). Its move to ``spec:image_ratio`` waits for the tile layout, pending as ``lepus:fault:polyphase_resistor`` (plan step 9).

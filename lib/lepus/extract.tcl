@@ -25,12 +25,28 @@ proc lepus::extract_cell {mag folder} {
     return $ext
 }
 
-# Devices of a flat .ext file, each a dict of model, l and w (nm), the gate's
-# lower-left corner x and y (nm) and the terminal nets. Sizes carry the
-# offsets of the file's parameters lines, as ext2spice writes them. A model
-# whose parameters line names no w (res_high_po_1p41 and its kin) takes the
-# width of its two terminals, which is the drawn width of a straight body.
+# Devices of a flat .ext file, as lepus::read_ext reads them.
 proc lepus::ext_devices {path} {
+    set ext [read_ext $path]
+    if {[llength [dict get $ext uses]]} {
+        error "lepus: $path has subcells, which this reader does not walk"
+    }
+    return [dict get $ext devices]
+}
+
+# One .ext file as a dict of devices, uses and ports. Each device is a dict
+# of class (mos, resistor or capacitor), model, l and w (nm), the gate's
+# lower-left corner x and y (nm), its drawn l and w (nm) and the terminal
+# nets, substrate first. Sizes carry the offsets of the file's parameters
+# lines, as ext2spice writes them; the drawn sizes do not. A model whose
+# parameters line names no w (res_high_po_1p41 and its kin) takes the width
+# of its two terminals, which is the drawn width of a straight body. Each use
+# is a dict of cell, name and transform {a b c d e f}, offsets in nm. Ports
+# come in their numbered order.
+proc lepus::read_ext {path} {
+    if {![file exists $path]} {
+        error "lepus: no extraction $path"
+    }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
@@ -38,6 +54,8 @@ proc lepus::ext_devices {path} {
     set unit ""
     set offsets [dict create]
     set devices {}
+    set uses {}
+    set ports {}
     foreach line $lines {
         if {[regexp {^scale\s+\S+\s+\S+\s+(\S+)} $line -> lscale]} {
             # lscale is in hundredths of a nanometre
@@ -56,7 +74,23 @@ proc lepus::ext_devices {path} {
             continue
         }
         if {[regexp {^use\s} $line]} {
-            error "lepus: $path has subcells, which this reader does not walk"
+            if {$unit eq ""} {
+                error "lepus: $path has a use before its scale line"
+            }
+            if {![regexp {^use\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $line -> cell name a b c d e f]
+                    || [string first \[ $name] >= 0} {
+                error "lepus: unparsed use line in $path: $line"
+            }
+            lappend uses [dict create cell $cell name $name \
+                transform [list $a $b [expr {round($c * $unit)}] $d $e [expr {round($f * $unit)}]]]
+            continue
+        }
+        if {[regexp {^port\s} $line]} {
+            if {![regexp {^port\s+"([^"]*)"\s+(\d+)\s} $line -> name number]} {
+                error "lepus: unparsed port line in $path: $line"
+            }
+            lappend ports [list $number $name]
+            continue
         }
         if {![regexp {^device\s} $line]} continue
         if {$unit eq ""} {
@@ -64,6 +98,10 @@ proc lepus::ext_devices {path} {
         }
         if {![regexp {^device\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> kind model x y rest]} {
             error "lepus: unparsed device line in $path: $line"
+        }
+        set classes {msubckt mos rsubckt resistor csubckt capacitor}
+        if {![dict exists $classes $kind]} {
+            error "lepus: device of unknown kind $kind in $path: $line"
         }
         set values [dict create]
         while {[regexp {^(\w+)=(\S+)\s+(.*)$} $rest -> key value rest]} {
@@ -87,12 +125,18 @@ proc lepus::ext_devices {path} {
             if {![dict exists $values $key] || ![string is integer -strict [dict get $values $key]]} {
                 error "lepus: device line in $path has no whole $key: $line"
             }
+            set drawn($key) [expr {round([dict get $values $key] * $unit)}]
             if {[dict exists $keys $key]} {
                 dict set values $key [expr {[dict get $values $key] + [dict get $keys $key]}]
             }
         }
         set nets [regexp -all -inline {"[^"]*"} $rest]
-        lappend devices [dict create model $model \
+        set class [dict get $classes $kind]
+        if {[llength $nets] != ($class eq "capacitor" ? 3 : 4)} {
+            error "lepus: device line in $path has [llength $nets] terminals: $line"
+        }
+        lappend devices [dict create class $class model $model \
+            drawn_l $drawn(l) drawn_w $drawn(w) \
             l [expr {round([dict get $values l] * $unit)}] \
             w [expr {round([dict get $values w] * $unit)}] \
             x [expr {round($x * $unit)}] y [expr {round($y * $unit)}] \
@@ -101,7 +145,8 @@ proc lepus::ext_devices {path} {
     if {$unit eq ""} {
         error "lepus: $path has no scale line"
     }
-    return $devices
+    set ports [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
+    return [dict create devices $devices uses $uses ports $ports]
 }
 
 # Device lines of a subcircuit file written by the generators: a list of

@@ -79,6 +79,27 @@ cap_mim_cc_g4_u2_w2p7_l2p7
 
 Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13 fF to 15 fF of wiring capacitance to B in the 2.7 um array of the primitives set, which the sizing of a small capacitor must allow for.
 
+## Layout rule check
+
+DRC and LVS do not see a broken centroid, a missing dummy or a cut guard ring, and LVS does not compare resistor bodies. `lib/lepus/check.tcl` checks these from the layout. `lepus::check CELL` extracts a cell from `build/mag` in Magic and reads the .ext file of every cell in its hierarchy. `make check` runs it on every library cell of `signoff/primitives.toml` and `signoff/lo_tile.toml` as built, and builds nothing, so that a fault planted in a built cell stays in place. It writes a report for each cell to `build/check/CELL.txt`, and its last line is `layout check: N cells passed, N failed`.
+
+Each device's centre comes from the lower-left gate corner that the .ext file gives, the drawn W and L, and the orientation of the gate region in the cell's .mag file. It is taken through every use transform into the frame of the cell checked. Live devices of one cell instance are grouped by kind and terminal nets. MOS devices group by gate and diffusions. Resistor and capacitor units group by the parallel set or series chain they form, so that two units join when they lie between the same two nets or alone meet on a net that is not a port. The groups of one model and unit size form a matched set. Rows run along x in every generator cell.
+
+| item | fails when |
+|---|---|
+| centroids, `lepus_pattern cc` | two groups' centroids differ by more than 5 nm in x or y |
+| centroids, `lepus_pattern id` | two groups' centroids differ by more than two finger pitches plus 5 nm along the row, or by more than 5 nm across it |
+| dummies | an end of a row (and, when the devices form more than one row, a column) that holds a live device has fewer dummies than `lepus_dummies` |
+| ring, `lepus_ring 1` | the outermost tap shape, the local interconnect on its contacts, or the metal1 on its mcons does not close around every device of the cell |
+| units | the drawn W and L of the resistor and capacitor units differ from the subcircuit's, or the groups' sizes differ from those the subcircuit forms |
+| input | a cell has devices but no `lepus_pattern` or `lepus_dummies`, any cell lacks `lepus_ring`, the extraction holds no device, or a file is missing or has a line the check cannot parse |
+
+Offsets are compared in whole nm, cross-multiplied by the group sizes, so that a correct row on the bound is not failed by rounding. The finger pitch is the least step between live centres along the row. A dummy is a device whose terminals are all on one net, or a MOS whose gate is tied to a diffusion on the body. A set of one group is reported as having no centroid to compare. The ring is closed when a flood fill from each device centre over the free cells of the shape's compressed grid does not reach the grid's edge.
+
+An interdigitated row of one finger pair per device cannot exceed the bound, because its ideal AABB offset is exactly two pitches, so the check cannot see a broken centroid there. The test check-limit-1 stays in `tests/misses` for this reason.
+
+The fault guard_ring_segment of `signoff/primitives.toml` deletes the right side of the ring of pair_nfet01v8lvt_cc_w2_l0p15_f4, every layer between the ring's corners, and `make check` must fail with the open ring.
+
 ## Polyphase sizing
 
 `tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them.
@@ -165,6 +186,7 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 | command | what it does |
 |---|---|
 | `make roles` | builds the tile's passive role cells from `lib/params.tcl` |
+| `make check` | runs the layout rule check on every built library cell |
 | `make` | builds every primitive layout and netlist and the role cells, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
 | `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
@@ -173,16 +195,16 @@ The project needs the `signoff` command, the sign-off tool of this machine, besi
 
 The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell. The row pair_mismatch holds the drain currents of each pair's halves within 1 %. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
-`.ci/run` installs what it needs, builds everything from source, runs both sign-off configurations, prints `signoff/pending`, and runs `make test`.
+`.ci/run` installs what it needs, builds everything from source, runs the layout rule check and both sign-off configurations, prints `signoff/pending`, and runs `make test`.
 
 ## Tree
 
 | path | contents |
 |---|---|
-| lib/lepus/ | generators, drawing core, bin table, extraction reader |
+| lib/lepus/ | generators, drawing core, bin table, extraction reader, layout rule check |
 | lib/sizing.tcl | polyphase sizing, its input `lib/sizing_input.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
 | cells/ | the tile's hand-written schematics and the parameters they include |
-| layout/ | the scripts that build every primitive cell and the tile's role cells |
+| layout/ | the scripts that build every primitive cell and the tile's role cells, and the layout rule check's driver |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configurations, the locked limits copy, pending items |
 | tests/ | tcltest suites, tests/cases (inputs written here), tests/misses (known failing tests) |
