@@ -27,13 +27,13 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The four phase nets are ports of the tile schematic, gate_ip to gate_qn (test ``schematic-ports-1``), and the ac bench probes exactly those (tests ``ac-form-1`` and ``ac-sense-1`` read them). Labelling them in the top cell of the layout is pending as ``lepus:cell:lo_tile`` (plan steps 8 and 9).
    * - R6
      - The layout check read a gate corner as the device position, and an odd finger count in a common-centroid row has no exact centroid.
-     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The layout rule check takes each gate centre from the .ext corner, the drawn W and L and the orientation of the gate region, through every use transform. Centroids of a common-centroid and an interdigitated pair match a hand calculation from the finger pitch (tests ``check-centroid-1`` to ``check-centroid-3``), and the interdigitated pair placed turned by 90 degrees and mirrored reads the centroids that the use transform gives by hand, with offsets unchanged (``check-transform-1``). The ratio mirror with unequal widths comes with the mirrors, pending as ``lepus:primitive:mirror_nfet01v8lvt`` (plan step 6).
+     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The layout rule check takes each gate centre from the .ext corner, the drawn W and L and the orientation of the gate region, through every use transform. Centroids of a common-centroid and an interdigitated pair match a hand calculation from the finger pitch (tests ``check-centroid-1`` to ``check-centroid-3``), and the interdigitated pair placed turned by 90 degrees and mirrored reads the centroids that the use transform gives by hand, with offsets unchanged (``check-transform-1``). The mirror generator draws reference and output from fingers of one width, so no drawn mirror has unequal widths. The check groups only devices of one model and finger size into a matched set, so it would not compare the centroids of a ratio mirror drawn with unequal widths.
    * - R7
      - The layout check could not run on the arrays or on the tile.
      - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The layout rule check groups resistor and capacitor units by the parallel set or series chain they form (test ``check-series-1``), counts dummies along rows and, in a folded array, along columns (``check-array-2``), reads each cell's ring property, and walks the hierarchy (``check-transform-1``). It fails a resistor array whose groups sit side by side (``check-array-1``), a pair with a dummy removed (``check-dummy-1``), a gap in any side of a ring (``check-ring-left``, ``check-ring-right``, ``check-ring-bottom``, ``check-ring-top``) and a ring cut in metal1 only (``check-ring-metal1``). ``make check`` passes on every primitive and role cell in ``.ci/run``, and ``signoff run signoff/primitives.toml`` passes the [[fault]] ``guard_ring_segment``. The same fault in the tile waits for its layout, pending as ``lepus:fault:guard_ring_segment_tile`` (plan step 9).
    * - R8
      - Native devices have model bins only at some (W, L) pairs, which DRC, LVS and extraction do not notice.
-     - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, so a size without a model voids its run and fails the ``pair_mismatch`` row.
+     - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, quads, devices and mirrors included, so a size without a model voids its run and fails the ``pair_mismatch`` row (tests ``op-deck-4`` and ``mos-op-7``).
    * - R9
      - CI time.
      - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). With the ac and bias benches on the schematic and the resistor fault, ``signoff run signoff/lo_tile.toml`` took 38 s on 8 cores. The extracted tile is timed when its layout exists (plan step 9).
@@ -54,13 +54,13 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The bench adds the 0.1 % tolerance to the magnitude it prints (test ``bias-gate-3``), and ``benches/check_nominal.tcl`` fails a nominal 0.11 % from the run's tt level and passes one 0.09 % from it (tests ``nominal-1``, ``nominal-2``).
    * - R15
      - A replica of two 2.5 um fingers loses most of the gate-bias margin at ff and 125 C.
-     - The finger study (``tclsh benches/finger_study.tcl``, LO tile design notes, section Mixer and replica finger width) compared 49 finger widths, counts and replica currents on signoff's combined library. The sizing input takes four fingers of 0.95 um and 30 source units, and the schematics write mixer and replica one line per finger (tests ``schematic-mixer-1``, ``schematic-bias-1`` and ``schematic-bias-2``). The gate_bias row is met on the schematic at 13.01 % at ff, 125 C and 1.1 V. sf and fs wait for the crossing run, pending as ``lepus:doc:crossing_study``.
+     - The finger study (``tclsh benches/finger_study.tcl``, LO tile design notes, section Mixer and replica finger width) compared 49 finger widths, counts and replica currents on signoff's combined library. The sizing input takes four fingers of 0.95 um and 30 source units, and the schematics write mixer and replica one line per finger (tests ``schematic-mixer-1``, ``schematic-bias-1`` and ``schematic-bias-2``). The gate_bias row is met on the schematic at 13.01 % at ff, 125 C and 1.1 V. The mixer's quad (four 0.95 um fingers a device) and the replica diode (``lepus::device -diode 1`` of the same fingers) are primitive cells of ``signoff/primitives.toml``. sf and fs wait for the crossing run, pending as ``lepus:doc:crossing_study``.
    * - R16
      - A polyphase role cell whose branches have one unit each can never pass the centroid check.
      - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells of ``layout/roles.tcl`` draw every group of two or more in order cc with an even unit count, and their groups share one centroid after extraction (test ``roles-centroid-1``). ``make check`` passes on all fourteen role cells in ``.ci/run``.
    * - R17
      - A correct interdigitated row sat on the centroid bound.
-     - The layout rule check compares offsets in whole nm, cross-multiplied by the group sizes, against two finger pitches plus 5 nm. None of 390 ideal AABB rows (2 to 6 pairs, 13 pitches, 6 origins) is failed (test ``check-bound-3``), an offset on each bound passes and one just past it fails (``check-bound-1``, ``check-bound-2``, ``check-bound-4``), and a medium pair redrawn AAAABBBB fails at four pitches (``check-id-1``). A common-centroid pair whose drain-sharing units are exchanged keeps its netlist and fails (``check-cc-1``). The one-pair row cannot exceed the bound, and its case ``check-limit-1`` stays in ``tests/misses`` as a limit of the check.
+     - The layout rule check compares offsets in whole nm, cross-multiplied by the group sizes, against two finger pitches plus 5 nm. None of 390 ideal AABB rows (2 to 6 pairs, 13 pitches, 6 origins) is failed (test ``check-bound-3``), an offset on each bound passes and one just past it fails (``check-bound-1``, ``check-bound-2``, ``check-bound-4``), and a medium pair redrawn AAAABBBB fails at four pitches (``check-id-1``). A common-centroid pair whose drain-sharing units are exchanged keeps its netlist and fails (``check-cc-1``). The one-pair row cannot exceed the bound, and its case ``check-limit-1`` stays in ``tests/misses`` as a limit of the check. Every interdigitated mirror of 2 to 8 reference fingers and ratio 1 to 8 keeps its centroids within two finger pitches (``mos-sequence-2``).
    * - R18
      - The resistor fault came six steps after the row it guards.
      - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault ``tests/faults/polyphase_resistor.patch`` mis-sizes branch A of the last stage's resistor cell in layout and subcircuit, and ``signoff run signoff/lo_tile.toml`` passes it as a [[fault]] against ``spec:image_ratio/schematic`` (-23.7 dBc at worst). Its move to ``spec:image_ratio`` waits for the tile layout, pending as ``lepus:fault:polyphase_resistor`` (plan step 9).

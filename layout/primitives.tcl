@@ -10,6 +10,18 @@ set primitives {
     {pair -pattern cc -w 1 -l 0.15 -fingers 2}
     {pair -pattern cc -w 2 -l 0.15 -fingers 4}
     {pair -pattern cc -w 4 -l 0.15 -fingers 8}
+    {quad -w 0.5 -l 0.15 -fingers 2}
+    {quad -w 0.95 -l 0.15 -fingers 4}
+    {quad -w 2 -l 0.15 -fingers 8}
+    {device -w 1 -l 0.15 -fingers 2}
+    {device -w 0.95 -l 0.15 -fingers 4 -diode 1}
+    {device -w 4 -l 0.15 -fingers 8}
+    {mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 1}
+    {mirror -pattern id -w 2 -l 0.5 -fingers 2 -ratio 4}
+    {mirror -pattern id -w 4 -l 1 -fingers 4 -ratio 2}
+    {mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1}
+    {mirror -pattern cc -w 2 -l 0.5 -fingers 2 -ratio 4}
+    {mirror -pattern cc -w 4 -l 1 -fingers 4 -ratio 2}
     {resarray -groups {A B} -units 2 -order cc -connect parallel -w 1.41 -l 4.6}
     {resarray -groups {A B C D} -units 2 -order cc -connect series -w 1.41 -l 4.6}
     {resarray -groups {A B C D} -units 8 -order cc -connect parallel -w 1.41 -l 9.2}

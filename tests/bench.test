@@ -35,9 +35,13 @@ test op-worst-5 {a current that is not a number fails} -body {
     worst_of op_nan.log
 } -returnCodes error -match glob -result {unparsed current "nan" of pair_high in *}
 
-test op-worst-6 {a short line fails} -body {
+test op-worst-6 {a line short of a current fails} -body {
     worst_of op_short.log
-} -returnCodes error -match glob -result {unparsed line in *}
+} -returnCodes error -result {pair_high has 1 currents, not 2}
+
+test op-worst-6b {a line of no current fails} -body {
+    worst_of op_no_value.log
+} -returnCodes error -match glob -result {unparsed line in *: current pair_high}
 
 test op-worst-7 {a cell with no drain current fails} -body {
     worst_of op_zero.log

@@ -4,18 +4,7 @@ namespace import -force tcltest::*
 set out [file join $::scratch check]
 set cases [file join $::root tests cases]
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $::root tests helpers.tcl]
 
 # the check of a cell drawn into the scratch folder
 proc check_cell {cell} {
@@ -86,16 +75,6 @@ proc ring_gap {cell side {layers ""}} {
     erase_box $cell $box $layers
 }
 
-# A generator procedure replaced for one build, then restored.
-proc with_sequence {name body script} {
-    rename lepus::$name lepus::saved_$name
-    proc lepus::$name {args} $body
-    set status [catch {uplevel 1 $script} result]
-    rename lepus::$name {}
-    rename lepus::saved_$name lepus::$name
-    return -code $status $result
-}
-
 # hand calculation from the generator's rules: the first gate centre lies a
 # diffusion end and half a gate in, and the finger pitch is a gate and a strip
 set pitch [expr {150 + [lepus::strip_width 150]}]
@@ -159,7 +138,7 @@ test check-transform-1 {a turned and mirrored instance: centroids moved as by ha
 
 # Deliberate test bug: the row is drawn AAAABBBB in place of AABBAABB.
 test check-id-1 {a medium interdigitated pair drawn AAAABBBB fails: four pitches apart} {
-    with_sequence pair_sequence {return {A A A A B B B B}} {
+    with_procedure pair_sequence args {return {A A A A B B B B}} {
         set cell [lepus::pair -out $out -name id_four_pitches -pattern id -w 2 -l 0.15 -fingers 4]
     }
     list [check_cell $cell] [failures $cell]
@@ -169,7 +148,7 @@ test check-id-1 {a medium interdigitated pair drawn AAAABBBB fails: four pitches
 test check-cc-1 {a common-centroid pair with drain-sharing units exchanged: same netlist, parted centroids, fails} {
     global out
     set cell [lepus::pair -out $out -pattern cc -w 2 -l 0.15 -fingers 4]
-    with_sequence pair_sequence {return {A A A B B B B A}} {
+    with_procedure pair_sequence args {return {A A A B B B B A}} {
         lepus::pair -out $out -name cc_exchanged -pattern cc -w 2 -l 0.15 -fingers 4
     }
     set lines {}
@@ -211,7 +190,7 @@ test check-ring-metal1 {a ring cut in metal1 only fails in metal1 only} {
 
 # Deliberate test bug: the groups of a common-centroid array sit side by side.
 test check-array-1 {a resistor array with its groups side by side fails} {
-    with_sequence group_sequence {return {A A B B}} {
+    with_procedure group_sequence args {return {A A B B}} {
         set cell [lepus::resarray -out $out -name res_side_by_side -groups {A B} -units 2 -order cc \
             -connect parallel -w 1.41 -l 4.6]
     }

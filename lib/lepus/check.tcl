@@ -23,12 +23,7 @@ namespace eval lepus {
 # nm), properties and the names of the cells it uses.
 proc lepus::read_mag {path} {
     variable lambda
-    if {![file exists $path]} {
-        error "lepus: no layout $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [file_lines $path layout]
 
     set tech ""
     set scale 1.0
@@ -708,8 +703,8 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
     }
     set pattern [dict get $properties lepus_pattern]
     set recorded [dict get $properties lepus_dummies]
-    if {$pattern ni {cc id}} {
-        return [list "$path records pattern \"$pattern\", which is neither cc nor id"]
+    if {$pattern ni {cc id single}} {
+        return [list "$path records pattern \"$pattern\", which is not cc, id or single"]
     }
     if {![string is integer -strict $recorded] || $recorded < 0} {
         return [list "$path records dummies \"$recorded\", which is not a count"]
@@ -751,6 +746,10 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
         }
         if {[llength $sets] < 2} {
             lappend report "  one group, no centroid to compare"
+            continue
+        }
+        if {$pattern eq "single"} {
+            lappend problems "$path records one device but holds [llength $sets] groups of $model w [um $w] l [um $l]"
             continue
         }
 

@@ -25,6 +25,17 @@ proc lepus::extract_cell {mag folder} {
     return $ext
 }
 
+# The lines of a file, or an error that names what is missing.
+proc lepus::file_lines {path what} {
+    if {![file exists $path]} {
+        error "lepus: no $what $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
 # Devices of a flat .ext file, as lepus::read_ext reads them.
 proc lepus::ext_devices {path} {
     set ext [read_ext $path]
@@ -44,12 +55,7 @@ proc lepus::ext_devices {path} {
 # is a dict of cell, name and transform {a b c d e f}, offsets in nm. Ports
 # come in their numbered order.
 proc lepus::read_ext {path} {
-    if {![file exists $path]} {
-        error "lepus: no extraction $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [file_lines $path extraction]
 
     set unit ""
     set offsets [dict create]

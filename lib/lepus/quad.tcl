@@ -1,0 +1,49 @@
+# Diffusion islands of a quad, left to right, each {owners nets}: half of
+# each device's fingers in ABCD and half in DCBA, strips starting on the source.
+proc lepus::quad_islands {fingers} {
+    set half [expr {$fingers / 2}]
+    set islands {}
+    foreach owner {A B C D D C B A} {
+        set nets {}
+        for {set k 0} {$k <= $half} {incr k} {
+            lappend nets [expr {$k % 2 ? "D_$owner" : "S_$owner"}]
+        }
+        lappend islands [list [lrepeat $half $owner] $nets]
+    }
+    return $islands
+}
+
+# Four devices A to D with their own drain, gate and source. Each device is
+# split in two halves placed ABCD DCBA, every half on its own diffusion, so
+# that all four share one centroid and see alike diffusion ends.
+proc lepus::quad {args} {
+    set o [options {device nfet_01v8_lvt w "" l "" fingers "" dummies 1 ring 1
+        name "" kit sky130A out build} {device w l fingers dummies ring kit out} $args]
+    lassign [mos_options $o quad] device w l fingers dummies ring
+    if {$fingers % 2} {
+        error "lepus: -fingers $fingers per device has no exact centroid in an ABCD DCBA quad; use an even count"
+    }
+    set cell [dict get $o name]
+    if {$cell eq ""} {
+        set cell quad_[device_info $device tag]_w[size_tag $w]_l[size_tag $l]_f$fingers
+        if {$dummies != 1} {
+            append cell _d$dummies
+        }
+    }
+    check_name $cell
+
+    set islands [quad_islands $fingers]
+    set gates {A G_A B G_B C G_C D G_D}
+    set sources {A S_A B S_B C S_C D S_D}
+    set ports {D_A D_B D_C D_D G_A G_B G_C G_D S_A S_B S_C S_D B}
+
+    # every gate track spans the whole row and takes one via a finger, so
+    # the four gates see alike wiring
+    start_cell $cell
+    set row [draw_row $device $w $l $islands $gates {S_A S_B S_C S_D D_A D_B D_C D_D} {G_A G_B G_C G_D} $dummies]
+    row_pins $row $ports
+    set devices [row_devices $row $device $w $l $gates $sources $dummies]
+    finish_cell $cell [dict get $o out] $ports $devices \
+        [list ring $ring pattern cc dummies $dummies kind quad]
+    return $cell
+}

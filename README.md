@@ -2,7 +2,7 @@
 
 lepus-bias is a Tcl library of Magic layout generators for matched devices on the sky130A process at a 1.2 V supply, and the blocks that prove it. The generators draw interdigitated and common-centroid pairs with dummies and a guard ring on Magic's own layer types, and each writes a SPICE subcircuit of the same devices beside its layout. The first block is the LO quadrature tile of the plan, a four-stage RC polyphase network driving a linear quadrature mixer, with a replica bias.
 
-Today the library draws nfet_01v8_lvt pairs and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives are drawn role cells. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+Today the library draws nfet_01v8_lvt pairs, quads, single devices and current mirrors, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives are drawn role cells. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
 ## Using the library
 
@@ -38,6 +38,49 @@ The generator refuses, with an error naming the parameter, a size off the 5 nm g
 | G_A, G_B | gates of the two devices, metal2 |
 | S | common source, metal2 |
 | B | body, on the guard ring's metal1; every dummy terminal is tied to it |
+
+### Quads
+
+```
+% lepus::quad -w 0.95 -l 0.15 -fingers 4
+quad_nfet01v8lvt_w0p95_l0p15_f4
+```
+
+`lepus::quad` draws four devices A, B, C and D, each with its own drain, gate and source, for the mixer. Each device's fingers are split in two halves placed ABCD DCBA along the row, so that all four share one centroid. Every half sits on a diffusion of its own with its strips starting on the source, so that every half sees the same diffusion ends. Each gate track spans the whole row and takes one via for each finger, so the four phases that drive the gates see alike wiring. `-fingers` counts the fingers of one device and must be even. The other options are those of pairs except `-pattern`.
+
+| port | description |
+|---|---|
+| D_A to D_D | drains, metal2 |
+| G_A to G_D | gates, metal2 |
+| S_A to S_D | sources, metal2 |
+| B | body, on the ring's metal1 |
+
+The drain and source tracks are shared along the row, so the halves at the row ends and those in the middle see different track resistance from the left-end labels. In the operating-point bench this spreads the four currents of the 2 um quad by 0.56 % at ff (`signoff run signoff/primitives.toml`), A highest and D lowest.
+
+### Devices
+
+```
+% lepus::device -w 0.95 -l 0.15 -fingers 4 -diode 1
+device_nfet01v8lvt_w0p95_l0p15_f4_diode
+```
+
+`lepus::device` draws one device of several fingers on one diffusion, with dummies and ring, for the bias replica. Its ports are D, G, S and B. With `-diode 1` the gate track is joined to the drain track in metal2 at the row's left end, the cell name ends in `_diode`, and the ports are D, S and B. The cell records the pattern `single`.
+
+### Mirrors
+
+```
+% lepus::mirror -pattern cc -w 2 -l 0.5 -fingers 2 -ratio 4
+mirror_nfet01v8lvt_cc_w2_l0p5_f2_r4
+```
+
+`lepus::mirror` draws a reference device REF, its gate tied to its drain, and an output device OUT of `-ratio` times its fingers, in one row. The row is built of units of two fingers that share a drain, so `-fingers` must be even. In order `cc` the row is a palindrome, so both devices have one centroid. When the reference and output unit counts are both odd, one OUT finger stands at each row end and the rest is a palindrome of units. In order `id` each reference unit stands among `-ratio` output units, half before it and half after, which keeps the centroids within two finger pitches. A ratio below 1, a fractional ratio, and an odd `-fingers` are refused with an error that names the parameter.
+
+| port | description |
+|---|---|
+| D_REF | reference drain and the common gate, metal2 |
+| D_OUT | output drain, metal2 |
+| S | common source, metal2 |
+| B | body, on the ring's metal1 |
 
 ### Resistor arrays
 
@@ -193,7 +236,7 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
 
-The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell. The row pair_mismatch holds the drain currents of each pair's halves within 1 %. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
+The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell, generated from the cell list by `tclsh benches/make_op.tcl`. The row pair_mismatch holds within 1 % the drain currents of each pair's halves, each quad's worst device against the mean of its four, and each mirror's output against ratio times its reference. A mirror takes 10 uA per um of reference width from a current source, and its output drain follows the reference drain through a voltage-controlled source, so that the ratio is read at one drain voltage. A device is read only so that a size without a model fails there. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
 `.ci/run` installs what it needs, builds everything from source, runs the layout rule check and both sign-off configurations, prints `signoff/pending`, and runs `make test`.
 
