@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # Kind of a primitive cell and its group count, from the name that the
 # generator gives it; a mirror adds its ratio, and a mirror or device its
-# reference current in A (10 uA per um of the reference's width).
+# reference current in A, 1.5 uA for each square (W/L) of its reference.
 proc cell_kind {cell} {
     if {[string match pair_* $cell]} {
         return [list pair 2]
@@ -14,11 +14,12 @@ proc cell_kind {cell} {
     if {[string match quad_* $cell]} {
         return [list quad 4]
     }
-    if {[regexp {^mirror_[^_]+_(?:id|cc)_w([0-9p]+)_l[0-9p]+_f([1-9][0-9]*)_r([1-9][0-9]*)(?:_d\d+)?$} $cell -> w fingers ratio]} {
-        return [list mirror 2 $ratio [format %g [expr {1e-5 * [string map {p .} $w] * $fingers}]]]
+    set size {_w([0-9p]+)_l([0-9p]+)_f([1-9][0-9]*)}
+    if {[regexp "^mirror_\[^_\]+_(?:id|cc)${size}_r(\[0-9p\]+)(?:_d\\d+)?\$" $cell -> w l fingers ratio]} {
+        return [list mirror 2 [string map {p .} $ratio] [reference_current $w $l $fingers]]
     }
-    if {[regexp {^device_[^_]+_w([0-9p]+)_l[0-9p]+_f([1-9][0-9]*)(_diode)?(?:_d\d+)?$} $cell -> w fingers diode]} {
-        return [list [expr {$diode eq "" ? "device" : "diode"}] 1 1 [format %g [expr {1e-5 * [string map {p .} $w] * $fingers}]]]
+    if {[regexp "^device_\[^_\]+${size}(_diode)?(?:_d\\d+)?\$" $cell -> w l fingers diode]} {
+        return [list [expr {$diode eq "" ? "device" : "diode"}] 1 1 [reference_current $w $l $fingers]]
     }
     foreach {prefix kind} {res_ resarray cap_ caparray} {
         if {[string match $prefix* $cell] && [regexp {_g([1-9][0-9]*)_} $cell -> groups]} {
@@ -26,6 +27,25 @@ proc cell_kind {cell} {
         }
     }
     error "no bias is known for cell $cell"
+}
+
+proc reference_current {w l fingers} {
+    format %g [expr {1.5e-6 * $fingers * [string map {p .} $w] / [string map {p .} $l]}]
+}
+
+# pMOS cells hang from the supply and carry a substrate port after B
+proc is_pmos {cell} {
+    string match *_pfet* $cell
+}
+
+# The current source of a mirror's reference or a diode, into node r<index>
+# from the supply for nMOS, out of it to ground for pMOS.
+proc reference_source {cell index} {
+    set current [lindex [cell_kind $cell] 3]
+    if {[is_pmos $cell]} {
+        return "iref$index r$index 0 dc $current"
+    }
+    return "iref$index supply r$index dc $current"
 }
 
 # Each matched group draws its current through a zero-volt source of its
@@ -41,6 +61,7 @@ proc deck_text {cells} {
         "vdrain drain 0 {vdd/2}" \
         "vcap cap 0 dc 0 ac 1" \
         "vsupply supply 0 {vdd}" \
+        "vgatep gatep 0 {vdd-0.7}" \
         ""]
     set static {}
     set swept {}
@@ -49,9 +70,21 @@ proc deck_text {cells} {
         incr index
         lassign [cell_kind $cell] kind groups
         set senses {}
+
+        # a pMOS cell's gate stands 0.7 V under the supply, its source and
+        # body on the supply, its substrate ring at ground
+        if {[is_pmos $cell]} {
+            set gate gatep
+            set rails "supply supply 0"
+            set body "supply 0"
+        } else {
+            set gate gate
+            set rails "0 0"
+            set body 0
+        }
         switch -- $kind {
             pair {
-                lappend lines "x$index da$index db$index gate gate 0 0 $cell"
+                lappend lines "x$index da$index db$index $gate $gate $rails $cell"
                 lappend lines "vsense_a$index drain da$index 0"
                 lappend lines "vsense_b$index drain db$index 0"
                 lappend static "echo \"current $cell \$&vsense_a$index#branch \$&vsense_b$index#branch\""
@@ -64,33 +97,32 @@ proc deck_text {cells} {
                     lappend lines "vsense_$device$index drain d$device$index 0"
                     lappend senses "\$&vsense_$device$index#branch"
                 }
-                lappend lines "x$index [join $drains] gate gate gate gate 0 0 0 0 0 $cell"
+                set sources [lrepeat 4 [lindex $rails 0]]
+                lappend lines "x$index [join $drains] [lrepeat 4 $gate] $sources $body $cell"
                 lappend static "echo \"current $cell [join $senses]\""
                 continue
             }
             mirror {
                 # the output's drain follows the reference's, so that the
                 # ratio holds at one drain voltage
-                set current [lindex [cell_kind $cell] 3]
-                lappend lines "iref$index supply r$index dc $current"
+                lappend lines [reference_source $cell $index]
                 lappend lines "vsense_r$index r$index dr$index 0"
                 lappend lines "efollow$index o$index 0 dr$index 0 1"
                 lappend lines "vsense_o$index o$index do$index 0"
-                lappend lines "x$index dr$index do$index 0 0 $cell"
+                lappend lines "x$index dr$index do$index $rails $cell"
                 lappend static "echo \"current $cell \$&vsense_r$index#branch \$&vsense_o$index#branch\""
                 continue
             }
             device {
                 lappend lines "vsense_a$index drain da$index 0"
-                lappend lines "x$index da$index gate 0 0 $cell"
+                lappend lines "x$index da$index $gate $rails $cell"
                 lappend static "echo \"current $cell \$&vsense_a$index#branch\""
                 continue
             }
             diode {
-                set current [lindex [cell_kind $cell] 3]
-                lappend lines "iref$index supply r$index dc $current"
+                lappend lines [reference_source $cell $index]
                 lappend lines "vsense_a$index r$index da$index 0"
-                lappend lines "x$index da$index 0 0 $cell"
+                lappend lines "x$index da$index $rails $cell"
                 lappend static "echo \"current $cell \$&vsense_a$index#branch\""
                 continue
             }

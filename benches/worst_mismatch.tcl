@@ -143,7 +143,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
                 resarray - caparray {lappend arrays $cell}
             }
             if {$kind in {pair quad mirror resarray caparray}} {
-                dict lappend kinds $kind $cell
+                dict lappend kinds [expr {[is_pmos $cell] ? "pMOS $kind" : $kind}] $cell
             }
         }
         set figures {}

@@ -33,7 +33,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The layout rule check groups resistor and capacitor units by the parallel set or series chain they form (test ``check-series-1``), counts dummies along rows and, in a folded array, along columns (``check-array-2``), reads each cell's ring property, and walks the hierarchy (``check-transform-1``). It fails a resistor array whose groups sit side by side (``check-array-1``), a pair with a dummy removed (``check-dummy-1``), a gap in any side of a ring (``check-ring-left``, ``check-ring-right``, ``check-ring-bottom``, ``check-ring-top``) and a ring cut in metal1 only (``check-ring-metal1``). ``make check`` passes on every primitive and role cell in ``.ci/run``, and ``signoff run signoff/primitives.toml`` passes the [[fault]] ``guard_ring_segment``. The same fault in the tile waits for its layout, pending as ``lepus:fault:guard_ring_segment_tile`` (plan step 9).
    * - R8
      - Native devices have model bins only at some (W, L) pairs, which DRC, LVS and extraction do not notice.
-     - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, quads, devices and mirrors included, so a size without a model voids its run and fails the ``pair_mismatch`` row (tests ``op-deck-4`` and ``mos-op-7``).
+     - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``), and pfet_01v8_lvt just past its longest bin is refused while the bin's end is accepted (``pmos-bin-1``, ``pmos-bin-2``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, quads, devices, mirrors and the pfet_01v8_lvt cells included, so a size without a model voids its run and fails the ``pair_mismatch`` row (tests ``op-deck-4`` and ``mos-op-7``).
    * - R9
      - CI time.
      - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). With the ac and bias benches on the schematic and the resistor fault, ``signoff run signoff/lo_tile.toml`` took 38 s on 8 cores. The extracted tile is timed when its layout exists (plan step 9).

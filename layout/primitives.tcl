@@ -22,6 +22,18 @@ set primitives {
     {mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1}
     {mirror -pattern cc -w 2 -l 0.5 -fingers 2 -ratio 4}
     {mirror -pattern cc -w 4 -l 1 -fingers 4 -ratio 2}
+    {pair -device pfet_01v8_lvt -pattern id -w 1 -l 0.35 -fingers 2}
+    {pair -device pfet_01v8_lvt -pattern id -w 2 -l 0.5 -fingers 4}
+    {pair -device pfet_01v8_lvt -pattern id -w 4 -l 1 -fingers 8}
+    {pair -device pfet_01v8_lvt -pattern cc -w 1 -l 0.35 -fingers 2}
+    {pair -device pfet_01v8_lvt -pattern cc -w 2 -l 0.5 -fingers 4}
+    {pair -device pfet_01v8_lvt -pattern cc -w 4 -l 1 -fingers 8}
+    {mirror -device pfet_01v8_lvt -pattern id -w 1 -l 0.35 -fingers 2 -ratio 1}
+    {mirror -device pfet_01v8_lvt -pattern id -w 2 -l 1 -fingers 2 -ratio 4}
+    {mirror -device pfet_01v8_lvt -pattern id -w 5 -l 4 -fingers 4 -ratio 7.5}
+    {mirror -device pfet_01v8_lvt -pattern cc -w 1 -l 0.35 -fingers 2 -ratio 1}
+    {mirror -device pfet_01v8_lvt -pattern cc -w 2 -l 1 -fingers 2 -ratio 4}
+    {mirror -device pfet_01v8_lvt -pattern cc -w 5 -l 4 -fingers 4 -ratio 7.5}
     {resarray -groups {A B} -units 2 -order cc -connect parallel -w 1.41 -l 4.6}
     {resarray -groups {A B C D} -units 2 -order cc -connect series -w 1.41 -l 4.6}
     {resarray -groups {A B C D} -units 8 -order cc -connect parallel -w 1.41 -l 9.2}

@@ -139,11 +139,19 @@ test mos-refuse-5 {an interdigitated mirror of an odd reference is refused} {
 
 test mos-refuse-6 {a ratio of zero is refused} {
     try_build mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 0
-} {refused: lepus: -ratio 0 is below 1}
+} {refused: lepus: -ratio "0" is not a number above 0}
 
-test mos-refuse-7 {a fractional ratio is refused} {
-    try_build mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 1.5
-} {refused: lepus: -ratio "1.5" is not a whole number}
+test mos-refuse-7 {a ratio that leaves an odd output count is refused, naming the ratio} {
+    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1.5
+} {refused: lepus: -ratio 1.5 with -fingers 2 gives 3 output fingers, which do not fill units of two fingers}
+
+test mos-refuse-7b {the same ratio of a four-finger reference is accepted} {
+    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 4 -ratio 1.5
+} {built mirror_nfet01v8lvt_cc_w1_l0p15_f4_r1p5}
+
+test mos-refuse-7c {a ratio that is no number is refused} {
+    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio two
+} {refused: lepus: -ratio "two" is not a number above 0}
 
 test mos-refuse-8 {a quad width off the grid is refused} {
     try_build quad -w 0.951 -l 0.15 -fingers 2
@@ -195,7 +203,8 @@ test mos-sequence-1 {every common-centroid mirror of 2 to 8 fingers and ratio 1 
 test mos-sequence-2 {every interdigitated mirror keeps its centroids within two finger pitches} {
     set bad {}
     foreach fingers {2 4 6 8} {
-        for {set ratio 1} {$ratio <= 8} {incr ratio} {
+        foreach ratio {1 2 3 4 5 6 7 8 1.5 7.5} {
+            if {round($ratio * $fingers) % 2} continue
             set owners [lepus::mirror_sequence id $fingers $ratio]
             if {[offset_units $owners] > 2 || [catch {lepus::strip_nets $owners}]} {
                 lappend bad $fingers/$ratio
@@ -211,7 +220,14 @@ test mos-sequence-3 {a ratio-1 common-centroid mirror of one unit puts OUT at th
 
 test mos-sequence-4 {an odd ratio of one unit places the reference off the centre by two thirds of a unit} {
     list [lepus::mirror_sequence id 2 3] [format %.4f [offset_units [lepus::mirror_sequence id 2 3]]]
-} {{OUT OUT REF REF OUT OUT OUT OUT} 1.3333}
+} {{OUT OUT OUT OUT REF REF OUT OUT} 1.3333}
+
+test mos-sequence-5 {the bias mirror, four reference fingers to thirty, is a palindrome in both orders} {
+    set cc [lepus::mirror_sequence cc 4 7.5]
+    set id [lepus::mirror_sequence id 4 7.5]
+    list [expr {$cc eq [lreverse $cc]}] [expr {$id eq [lreverse $id]}] \
+        [llength [lsearch -all $cc REF]] [llength [lsearch -all $cc OUT]]
+} {1 1 4 30}
 
 # the layout rule check on the new kinds
 proc check_cell {cell} {
@@ -312,9 +328,10 @@ test mos-op-6 {a device that reports no current fails} -body {
         [op::currents [file join $::cases op_mos_no_device.log]]
 } -returnCodes error -result {no currents for device_nfet01v8lvt_w1_l0p15_f2}
 
-test mos-op-7 {the kinds and reference currents the deck takes from cell names} {
+test mos-op-7 {the kinds and reference currents the deck takes from cell names, 1.5 uA a square} {
     list [op::cell_kind quad_nfet01v8lvt_w0p95_l0p15_f4] [op::cell_kind mirror_nfet01v8lvt_cc_w2_l0p5_f2_r4] \
-        [op::cell_kind device_nfet01v8lvt_w0p95_l0p15_f4_diode] [op::cell_kind device_nfet01v8lvt_w4_l0p15_f8]
-} {{quad 4} {mirror 2 4 4e-05} {diode 1 1 3.8e-05} {device 1 1 0.00032}}
+        [op::cell_kind device_nfet01v8lvt_w0p95_l0p15_f4_diode] [op::cell_kind device_nfet01v8lvt_w4_l0p15_f8] \
+        [op::cell_kind mirror_pfet01v8lvt_cc_w5_l4_f4_r7p5]
+} {{quad 4} {mirror 2 4 1.2e-05} {diode 1 1 3.8e-05} {device 1 1 0.00032} {mirror 2 7.5 7.5e-06}}
 
 cleanupTests

@@ -52,8 +52,8 @@ test validate-device-1 {an unknown device is refused} {
 } {refused: lepus: -device nfet_nokit is unknown; known: nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt nfet_05v0_nvt}
 
 test validate-device-2 {a known device without a generator is refused} {
-    try_pair -device pfet_01v8_lvt -pattern cc -w 1 -l 0.35 -fingers 2
-} {refused: lepus: -device pfet_01v8_lvt has no generator yet}
+    try_pair -device nfet_03v3_nvt -pattern cc -w 4 -l 0.5 -fingers 2
+} {refused: lepus: -device nfet_03v3_nvt has no generator yet}
 
 test validate-pattern-1 {an unknown pattern is refused} {
     try_pair -pattern abab -w 1 -l 0.15 -fingers 2

@@ -1,6 +1,6 @@
 # One device of several fingers on one diffusion, with dummies and ring.
-# With -diode 1 the gate track is joined to the drain track, and the cell's
-# ports are D, S and B.
+# With -diode 1 the gate track is joined to the drain track, and the cell has
+# no gate port.
 proc lepus::device {args} {
     set o [options {device nfet_01v8_lvt w "" l "" fingers "" dummies 1 ring 1 diode 0
         name "" kit sky130A out build} {device w l fingers dummies ring diode kit out} $args]
@@ -23,7 +23,7 @@ proc lepus::device {args} {
         lappend nets [expr {$k % 2 ? "D" : "S"}]
     }
     set straps [expr {$diode ? {{D G}} : {}}]
-    set ports [expr {$diode ? {D S B} : {D G S B}}]
+    set ports [mos_ports $device [expr {$diode ? {D S} : {D G S}}]]
 
     start_cell $cell
     set row [draw_row $device $w $l [list [list [lrepeat $fingers A] $nets]] {A G} {S D} {G} $dummies $straps]

@@ -1,23 +1,24 @@
 # Magic types and kit limits of each MOS device the library knows. Sizes in nm.
-# Only devices with drawn = 1 have generators so far.
+# Only devices with drawn = 1 have generators so far. A device with a well
+# sits in it with its tap ring, and a substrate ring stands outside the well.
 
 namespace eval lepus {
     variable devices [dict create \
         nfet_01v8_lvt {
             model sky130_fd_pr__nfet_01v8_lvt gate nfetlvt diff ndiff contact ndc
-            tap psubdiff tapcontact psc wmin 420 lmin 150 drawn 1 tag nfet01v8lvt
+            tap psubdiff tapcontact psc well {} wmin 420 lmin 150 drawn 1 tag nfet01v8lvt
         } \
         pfet_01v8_lvt {
             model sky130_fd_pr__pfet_01v8_lvt gate pfetlvt diff pdiff contact pdc
-            tap nsubdiff tapcontact nsc wmin 420 lmin 350 drawn 0 tag pfet01v8lvt
+            tap nsubdiff tapcontact nsc well nwell wmin 420 lmin 350 drawn 1 tag pfet01v8lvt
         } \
         nfet_03v3_nvt {
             model sky130_fd_pr__nfet_03v3_nvt gate nnfet diff mvndiff contact mvndc
-            tap mvpsubdiff tapcontact mvpsc wmin 420 lmin 500 drawn 0 tag nfet03v3nvt
+            tap mvpsubdiff tapcontact mvpsc well {} wmin 420 lmin 500 drawn 0 tag nfet03v3nvt
         } \
         nfet_05v0_nvt {
             model sky130_fd_pr__nfet_05v0_nvt gate mvnnfet diff mvndiff contact mvndc
-            tap mvpsubdiff tapcontact mvpsc wmin 420 lmin 900 drawn 0 tag nfet05v0nvt
+            tap mvpsubdiff tapcontact mvpsc well {} wmin 420 lmin 900 drawn 0 tag nfet05v0nvt
         } \
     ]
 }

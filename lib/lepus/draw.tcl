@@ -15,6 +15,7 @@ namespace eval lepus {
         via2 280 via2_end 45 via3 320 m3_area 240000 \
         mim_least 2000 mim_largest 30000 mim_m3 200 mim_contact 200 mim_m4 5 \
         mim_m3_space 1340 \
+        well_tap 180 well_substrate 300 \
     ]
 }
 

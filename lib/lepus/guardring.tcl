@@ -35,6 +35,17 @@ proc lepus::ring {inner tap contact} {
     return [list $X1 $Y1 $X2 $Y2]
 }
 
+# A well over a tap ring's outer box, and a p+ substrate ring outside it.
+# Returns {outer y1}: the substrate ring's outer box and its inner bottom.
+proc lepus::well_rings {well outer} {
+    lassign $outer x1 y1 x2 y2
+    set grow [rule well_tap]
+    set space [expr {$grow + [rule well_substrate]}]
+    rect $well [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    set inner [list [expr {$x1 - $space}] [expr {$y1 - $space}] [expr {$x2 + $space}] [expr {$y2 + $space}]]
+    return [list [ring $inner psubdiff psc] [lindex $inner 1]]
+}
+
 # Label a port on the metal1 of a ring's left side, from y up; outer is the
 # box that lepus::ring returns.
 proc lepus::ring_pin {name outer y index} {
@@ -49,10 +60,13 @@ proc lepus::pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Public generator: a closed p+ substrate tap ring around a box given in um in
-# the cell being edited, its metal1 labelled as a port.
+# Public generator: a closed tap ring around a box given in um in the cell
+# being edited, its metal1 labelled as a port. -tap p draws a p+ substrate
+# ring. -tap n draws an n+ well-tap ring in an n-well that covers the box,
+# and a p+ substrate ring outside the well labelled -substrate. Returns the
+# outer box of the outermost ring.
 proc lepus::guardring {args} {
-    set o [options {box "" port B index 1 kit sky130A} {box port index kit} $args]
+    set o [options {box "" tap p port B substrate SUB index 1 kit sky130A} {box tap port substrate index kit} $args]
     check_kit [dict get $o kit]
     set index [count index [dict get $o index] 1]
     set box [dict get $o box]
@@ -64,10 +78,21 @@ proc lepus::guardring {args} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "lepus: -box \"$box\" is empty"
     }
+    set tap [dict get $o tap]
+    if {$tap ni {p n}} {
+        error "lepus: -tap $tap is unknown; use p or n"
+    }
     units internal
     snap internal
-    set outer [ring $inner psubdiff psc]
-    ring_pin [dict get $o port] $outer $y1 $index
+    if {$tap eq "p"} {
+        set outer [ring $inner psubdiff psc]
+        ring_pin [dict get $o port] $outer $y1 $index
+    } else {
+        set outer [ring $inner nsubdiff nsc]
+        ring_pin [dict get $o port] $outer $y1 $index
+        lassign [well_rings nwell $outer] outer bottom
+        ring_pin [dict get $o substrate] $outer $bottom [incr index]
+    }
     property lepus_ring 1
     return [lmap value $outer {um $value}]
 }

@@ -111,9 +111,10 @@ proc lepus::pair {args} {
     start_cell $cell
     set gates {A G_A B G_B}
     set row [draw_row $device $w $l [list [list $owners $nets]] $gates {S D_A D_B} {G_A G_B} $dummies]
-    row_pins $row {D_A D_B G_A G_B S B}
+    set ports [mos_ports $device {D_A D_B G_A G_B S}]
+    row_pins $row $ports
     set devices [row_devices $row $device $w $l $gates {A S B S} $dummies]
-    finish_cell $cell [dict get $o out] {D_A D_B G_A G_B S B} $devices \
+    finish_cell $cell [dict get $o out] $ports $devices \
         [list ring $ring pattern $pattern dummies $dummies kind pair]
     return $cell
 }

@@ -35,7 +35,7 @@ proc lepus::quad {args} {
     set islands [quad_islands $fingers]
     set gates {A G_A B G_B C G_C D G_D}
     set sources {A S_A B S_B C S_C D S_D}
-    set ports {D_A D_B D_C D_D G_A G_B G_C G_D S_A S_B S_C S_D B}
+    set ports [mos_ports $device {D_A D_B D_C D_D G_A G_B G_C G_D S_A S_B S_C S_D}]
 
     # every gate track spans the whole row and takes one via a finger, so
     # the four gates see alike wiring

@@ -16,6 +16,16 @@ proc lepus::mos_options {o kind} {
     return [list $device $w $l $fingers $dummies $ring]
 }
 
+# The ports of a MOS cell: those given, then B, then SUB for a device that
+# sits in a well inside a substrate ring.
+proc lepus::mos_ports {device ports} {
+    lappend ports B
+    if {[device_info $device well] ne ""} {
+        lappend ports SUB
+    }
+    return $ports
+}
+
 # A row of MOS fingers with dummies, metal2 tracks and the ring, as every MOS
 # generator draws it. islands lists the diffusion islands left to right, each
 # {owners nets}: the gate owner of each finger and the net of each strip.
@@ -115,18 +125,26 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} 
     set y1 [expr {[dict get $tracks [lindex $below end]] - $reach - $margin}]
     set y2 [expr {[dict get $tracks [lindex $above end]] + $reach + $margin}]
     set outer [ring [list $x1 $y1 $x2 $y2] [device_info $device tap] [device_info $device tapcontact]]
-    return [dict create tracks $tracks strips $strips gates $centres owners $all_owners \
+    set row [dict create tracks $tracks strips $strips gates $centres owners $all_owners \
         nets $all_nets fingers $fingers outer $outer y1 $y1]
+    set well [device_info $device well]
+    if {$well ne ""} {
+        dict set row substrate [well_rings $well $outer]
+    }
+    return $row
 }
 
 # Labels each port on its track at the left end, strips' tracks at the first
-# strip and gates' tracks at the first gate, then B on the ring.
+# strip and gates' tracks at the first gate, B on the ring and SUB on the
+# substrate ring of a device in a well.
 proc lepus::row_pins {row ports} {
     set half [expr {[rule via1] / 2}]
     set index 1
     foreach net $ports {
         if {$net eq "B"} {
             ring_pin B [dict get $row outer] [dict get $row y1] $index
+        } elseif {$net eq "SUB"} {
+            ring_pin SUB {*}[dict get $row substrate] $index
         } else {
             set y [dict get $row tracks $net]
             set x [expr {$net in [dict get $row nets] ? [lindex [dict get $row strips] 0] : [lindex [dict get $row gates] 0]}]

@@ -2,7 +2,7 @@
 
 lepus-bias is a Tcl library of Magic layout generators for matched devices on the sky130A process at a 1.2 V supply, and the blocks that prove it. The generators draw interdigitated and common-centroid pairs with dummies and a guard ring on Magic's own layer types, and each writes a SPICE subcircuit of the same devices beside its layout. The first block is the LO quadrature tile of the plan, a four-stage RC polyphase network driving a linear quadrature mixer, with a replica bias.
 
-Today the library draws nfet_01v8_lvt pairs, quads, single devices and current mirrors, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives are drawn role cells. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+Today the library draws pairs and current mirrors of nfet_01v8_lvt and pfet_01v8_lvt, nfet_01v8_lvt quads and single devices, guard rings, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives are drawn role cells. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
 ## Using the library
 
@@ -19,7 +19,7 @@ The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice
 
 | option | meaning | default |
 |---|---|---|
-| -device | MOS device of the kit | nfet_01v8_lvt |
+| -device | MOS device of the kit, nfet_01v8_lvt or pfet_01v8_lvt | nfet_01v8_lvt |
 | -pattern | `id` (interdigitated, AABB) or `cc` (common-centroid, ABBA) | required |
 | -w, -l | finger width and length in um, on the 5 nm grid | required |
 | -fingers | fingers per device; even for `cc` | required |
@@ -27,6 +27,8 @@ The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice
 | -ring | guard ring around the cell | 1 |
 | -name | cell name in place of the one built from the parameters | |
 | -out | folder that receives mag/ and spice/ | build |
+
+A pfet_01v8_lvt cell sits in an n-well that covers its devices and a closed n+ well-tap ring, which is the body port B, and its L must be at least 0.35 um. A p+ substrate ring, port SUB, surrounds the well, because it collects the holes that the well's parasitic pnp injects into the substrate before they can turn on the npn of an nMOS source nearby, the usual double guard ring against latch-up. Every pfet cell's dummies are tied to B.
 
 The generator refuses, with an error naming the parameter, a size off the 5 nm grid, a finger below the device's least width or length, a (W, L) pair that falls in no model bin of the installed kit, an odd finger count in a common-centroid row, an unknown device or pattern, and a kit other than sky130A. The bin table `lib/lepus/bins.tcl` is generated from the kit's models by `lib/make_bins.tcl`.
 
@@ -38,6 +40,11 @@ The generator refuses, with an error naming the parameter, a size off the 5 nm g
 | G_A, G_B | gates of the two devices, metal2 |
 | S | common source, metal2 |
 | B | body, on the guard ring's metal1; every dummy terminal is tied to it |
+| SUB | pfet_01v8_lvt only: the p+ substrate ring outside the well, metal1 |
+
+### Guard rings
+
+`lepus::guardring -box {x1 y1 x2 y2}` draws a closed tap ring around a box given in um in the cell being edited, with diffusion, contacts, local interconnect and metal1 each a closed loop, and labels its metal1 as the port `-port` (B). `-tap p`, the default, draws a p+ substrate ring. `-tap n` draws an n+ well-tap ring in an n-well that covers the box, and the p+ substrate ring outside the well, labelled `-substrate` (SUB). The call returns the outer box of the outermost ring in um and sets the cell's `lepus_ring` property.
 
 ### Quads
 
@@ -73,7 +80,7 @@ device_nfet01v8lvt_w0p95_l0p15_f4_diode
 mirror_nfet01v8lvt_cc_w2_l0p5_f2_r4
 ```
 
-`lepus::mirror` draws a reference device REF, its gate tied to its drain, and an output device OUT of `-ratio` times its fingers, in one row. The row is built of units of two fingers that share a drain, so `-fingers` must be even. In order `cc` the row is a palindrome, so both devices have one centroid. When the reference and output unit counts are both odd, one OUT finger stands at each row end and the rest is a palindrome of units. In order `id` each reference unit stands among `-ratio` output units, half before it and half after, which keeps the centroids within two finger pitches. A ratio below 1, a fractional ratio, and an odd `-fingers` are refused with an error that names the parameter.
+`lepus::mirror` draws a reference device REF, its gate tied to its drain, and an output device OUT of `-ratio` times its fingers, in one row. The row is built of units of two fingers that share a drain, so `-fingers` must be even. In order `cc` the row is a palindrome, so both devices have one centroid. When the reference and output unit counts are both odd, one OUT finger stands at each row end and the rest is a palindrome of units. In order `id` the reference units are spread evenly among the output units, which keeps the centroids within two finger pitches. The ratio may be fractional, such as 7.5, as long as ratio times `-fingers` is an even whole number. A ratio that is not a number above 0, a ratio that leaves an odd output count, and an odd `-fingers` are refused with an error that names the parameter. The cell name writes the ratio 7.5 as r7p5.
 
 | port | description |
 |---|---|
@@ -81,6 +88,8 @@ mirror_nfet01v8lvt_cc_w2_l0p5_f2_r4
 | D_OUT | output drain, metal2 |
 | S | common source, metal2 |
 | B | body, on the ring's metal1 |
+
+A pfet_01v8_lvt mirror adds SUB, as pairs do. The bias's reference and source are the primitive mirror_pfet01v8lvt_cc_w5_l4_f4_r7p5, four 5/4 um reference fingers and thirty output fingers, so the tile can place it as drawn.
 
 ### Resistor arrays
 
@@ -236,7 +245,7 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
 
-The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell, generated from the cell list by `tclsh benches/make_op.tcl`. The row pair_mismatch holds within 1 % the drain currents of each pair's halves, each quad's worst device against the mean of its four, and each mirror's output against ratio times its reference. A mirror takes 10 uA per um of reference width from a current source, and its output drain follows the reference drain through a voltage-controlled source, so that the ratio is read at one drain voltage. A device is read only so that a size without a model fails there. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
+The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell, generated from the cell list by `tclsh benches/make_op.tcl`. The row pair_mismatch holds within 1 % the drain currents of each pair's halves, each quad's worst device against the mean of its four, and each mirror's output against ratio times its reference. A mirror takes 1.5 uA for each square (W/L) of its reference from a current source, and its output drain follows the reference drain through a voltage-controlled source, so that the ratio is read at one drain voltage. pMOS cells hang from the supply, with their gates 0.7 V below it and their substrate ring at ground. A device is read only so that a size without a model fails there. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
 `.ci/run` installs what it needs, builds everything from source, runs the layout rule check and both sign-off configurations, prints `signoff/pending`, and runs `make test`.
 
