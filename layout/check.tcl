@@ -31,7 +31,7 @@ set status [catch {
             }
         }
         dict for {label item} $found {
-            if {![dict exists $worst $label] || [lindex $item 0] > [lindex [dict get $worst $label] 0]} {
+            if {![dict exists $worst $label] || [lindex $item 2] > [lindex [dict get $worst $label] 2]} {
                 dict set worst $label $item
             }
         }

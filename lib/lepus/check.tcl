@@ -790,9 +790,17 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
             if {$verdict eq "past"} {
                 lappend problems "the centroids of $first and $second lie [um_text $offset] um apart $direction the row, past [um_text $bound($direction)] um ($pattern, $model)"
             }
+
+            # an interdigitated row's offset along it is ranked in finger pitches
             set label "$pattern $direction"
-            if {![dict exists $worst $label] || $offset > [lindex [dict get $worst $label] 0]} {
-                dict set worst $label [list $offset "$path $first/$second"]
+            set rank $offset
+            set where "$path $first/$second"
+            if {$pattern eq "id" && $direction eq "along"} {
+                set rank [expr {double($offset) / $pitch}]
+                set where "[format %.2f $rank] finger pitches, $where"
+            }
+            if {![dict exists $worst $label] || $rank > [lindex [dict get $worst $label] 2]} {
+                dict set worst $label [list $offset $where $rank]
             }
         }
     }
