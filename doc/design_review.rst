@@ -27,7 +27,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The four phase nets are ports of the tile schematic, gate_ip to gate_qn (test ``schematic-ports-1``), and the ac bench probes exactly those (tests ``ac-form-1`` and ``ac-sense-1`` read them). Labelling them in the top cell of the layout is pending as ``lepus:cell:lo_tile`` (plan steps 8 and 9).
    * - R6
      - The layout check read a gate corner as the device position, and an odd finger count in a common-centroid row has no exact centroid.
-     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The layout rule check takes each gate centre from the .ext corner, the drawn W and L and the orientation of the gate region, through every use transform. Centroids of a common-centroid and an interdigitated pair match a hand calculation from the finger pitch (tests ``check-centroid-1`` to ``check-centroid-3``), and the interdigitated pair placed turned by 90 degrees and mirrored reads the centroids that the use transform gives by hand, with offsets unchanged (``check-transform-1``). The mirror generator draws reference and output from fingers of one width, so no drawn mirror has unequal widths. The check groups only devices of one model and finger size into a matched set, so it would not compare the centroids of a ratio mirror drawn with unequal widths.
+     - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The layout rule check takes each gate centre from the .ext corner, the drawn W and L and the orientation of the gate region, through every use transform. Centroids of a common-centroid and an interdigitated pair match a hand calculation from the finger pitch (tests ``check-centroid-1`` to ``check-centroid-3``), and the interdigitated pair placed turned by 90 degrees and mirrored reads the centroids that the use transform gives in closed form, with offsets unchanged (``check-transform-1``). The mirror generator draws reference and output from fingers of one width, so no drawn mirror has unequal widths. The check groups only devices of one model and finger size into a matched set, so it would not compare the centroids of a ratio mirror drawn with unequal widths.
    * - R7
      - The layout check could not run on the arrays or on the tile.
      - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The layout rule check groups resistor and capacitor units by the parallel set or series chain they form (test ``check-series-1``), counts dummies along rows and, in a folded array, along columns (``check-array-2``), reads each cell's ring property, and walks the hierarchy (``check-transform-1``). It fails a resistor array whose groups sit side by side (``check-array-1``), a pair with a dummy removed (``check-dummy-1``), a gap in any side of a ring (``check-ring-left``, ``check-ring-right``, ``check-ring-bottom``, ``check-ring-top``) and a ring cut in metal1 only (``check-ring-metal1``). ``make check`` passes on every primitive and role cell in ``.ci/run``, and ``signoff run signoff/primitives.toml`` passes the [[fault]] ``guard_ring_segment``. The same fault in the tile waits for its layout, pending as ``lepus:fault:guard_ring_segment_tile`` (plan step 9).

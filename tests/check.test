@@ -120,11 +120,11 @@ proc turned_parent {} {
     return $cell
 }
 
-test check-transform-1 {a turned and mirrored instance: centroids moved as by hand, offsets unchanged} {
+test check-transform-1 {a turned and mirrored instance: centroids moved as the use transform gives them, offsets unchanged} {
     turned_parent
     set passed [check_cell turned_parent]
 
-    # the use's transform as Magic wrote it, applied here by hand
+    # the use's transform as Magic wrote it, applied here in closed form
     set ext [read_text $out/report/ext/turned_parent/turned_parent.ext]
     regexp -line {^use \S+ \S+ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $ext -> a b c d e f
     set expected {}

@@ -303,11 +303,11 @@ proc worst_of {log} {
     return [list $cell [format %.4f $value]]
 }
 
-test mos-op-1 {a quad's worst device against the mean of four, by hand: 0.03 over 1.01} {
+test mos-op-1 {a quad's worst device against the mean of four, worked in closed form: 0.03 over 1.01} {
     format %.4f [op::worst_from_mean 1.0e-4 1.0e-4 1.0e-4 1.04e-4]
 } 2.9703
 
-test mos-op-2 {a mirror's ratio error against ratio times its reference, by hand} {
+test mos-op-2 {a mirror's ratio error against ratio times its reference, worked in closed form: 8.2 over 8} {
     format %.4f [op::ratio_error 4 -2.0e-5 8.2e-5]
 } 2.5000
 
