@@ -30,11 +30,7 @@ set status [catch {
                 puts "  $problem"
             }
         }
-        dict for {label item} $found {
-            if {![dict exists $worst $label] || [lindex $item 2] > [lindex [dict get $worst $label] 2]} {
-                dict set worst $label $item
-            }
-        }
+        set worst [lepus::keep_worst $worst $found]
     }
     foreach label [lsort [dict keys $worst]] {
         lassign [dict get $worst $label] offset where

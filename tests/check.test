@@ -250,6 +250,14 @@ test check-worst-4 {a group of no device fails} -body {
     lepus::worst_offset {{0 1} {0 0}}
 } -returnCodes error -result {lepus: a group has no device}
 
+test check-worst-5 {the worst offset over cells is kept when it comes first} {
+    lepus::keep_worst [dict create {id along} {960 first 2.0}] [dict create {id along} {640 second 1.5} {cc along} {0 third 0}]
+} {{id along} {960 first 2.0} {cc along} {0 third 0}}
+
+test check-worst-6 {the worst offset over cells is kept when it comes last} {
+    lepus::keep_worst [dict create {id along} {640 second 1.5}] [dict create {id along} {960 first 2.0}]
+} {{id along} {960 first 2.0}}
+
 test check-bound-1 {an offset on the 5 nm bound passes, cross-multiplied} {
     lepus::within 60 6 10
 } 1

@@ -682,6 +682,17 @@ proc lepus::unit_sizes {devices} {
     return [lsort $sizes]
 }
 
+# The worst offsets of two dicts from a label such as "id along" to
+# {offset where rank}, label by label; the greater rank wins, the first on a tie.
+proc lepus::keep_worst {worst found} {
+    dict for {label item} $found {
+        if {![dict exists $worst $label] || [lindex $item 2] > [lindex [dict get $worst $label] 2]} {
+            dict set worst $label $item
+        }
+    }
+    return $worst
+}
+
 # Checks one cell instance's own devices: centroids of each matched set,
 # dummies, and unit sizes against the subcircuit. Returns its problems and
 # appends report lines; worst collects the greatest offset of each pattern.
@@ -799,9 +810,7 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
                 set rank [expr {double($offset) / $pitch}]
                 set where "[format %.2f $rank] finger pitches, $where"
             }
-            if {![dict exists $worst $label] || $rank > [lindex [dict get $worst $label] 2]} {
-                dict set worst $label [list $offset $where $rank]
-            }
+            set worst [keep_worst $worst [dict create $label [list $offset $where $rank]]]
         }
     }
 
