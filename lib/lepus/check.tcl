@@ -487,8 +487,8 @@ proc lepus::placed_devices {ext mag path} {
 
 # Every cell under top, read once: a dict of cell to {ext mag devices}.
 # Instances are a list of dicts of cell, path and transform to top's frame.
-proc lepus::read_hierarchy {top folders} {
-    set cells [dict create]
+# Cells already in the dict given are not read again.
+proc lepus::read_hierarchy {top folders {cells {}}} {
     set instances {}
     set stack [list [list $top $top {1 0 0 0 1 0}]]
     while {[llength $stack]} {
@@ -874,7 +874,7 @@ proc lepus::check_extracted {top folders} {
 
         # every device under the cell, in its own frame
         set centres {}
-        foreach instance [lindex [read_hierarchy $cell $folders] 1] {
+        foreach instance [lindex [read_hierarchy $cell $folders $cells] 1] {
             foreach device [dict get $cells [dict get $instance cell] devices] {
                 lappend centres [apply [dict get $instance transform] {*}[dict get $device centre]]
             }
