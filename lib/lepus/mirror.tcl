@@ -1,13 +1,17 @@
+# A row of total units, r of them REF spread evenly and the rest OUT.
+proc lepus::mirror_spread {r total} {
+    set units [lrepeat $total OUT]
+    for {set i 0} {$i < $r} {incr i} {
+        lset units [expr {int(($i + 0.5) * $total / $r)}] REF
+    }
+    return $units
+}
+
 # Units of a palindrome of r units REF and n units OUT, the odd count (if
 # any) at the centre and REF spread evenly over each half.
 proc lepus::mirror_palindrome {r n} {
     set half_r [expr {$r / 2}]
-    set half_n [expr {$n / 2}]
-    set count [expr {$half_r + $half_n}]
-    set half [lrepeat $count OUT]
-    for {set i 0} {$i < $half_r} {incr i} {
-        lset half [expr {int(($i + 0.5) * $count / $half_r)}] REF
-    }
+    set half [mirror_spread $half_r [expr {$half_r + $n / 2}]]
     set centre {}
     if {$r % 2} {
         set centre REF
@@ -46,11 +50,7 @@ proc lepus::mirror_sequence {pattern fingers ratio} {
         }
         set units [mirror_palindrome $r $n]
     } else {
-        set total [expr {$r + $n}]
-        set units [lrepeat $total OUT]
-        for {set i 0} {$i < $r} {incr i} {
-            lset units [expr {int(($i + 0.5) * $total / $r)}] REF
-        }
+        set units [mirror_spread $r [expr {$r + $n}]]
     }
     set owners $ends
     foreach unit $units {
