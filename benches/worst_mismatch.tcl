@@ -141,10 +141,9 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             switch -- $kind {
                 pair - quad - mirror {lappend pairs $cell}
                 resarray - caparray {lappend arrays $cell}
+                default continue
             }
-            if {$kind in {pair quad mirror resarray caparray}} {
-                dict lappend kinds [expr {[is_pmos $cell] ? "pMOS $kind" : $kind}] $cell
-            }
+            dict lappend kinds [expr {[is_pmos $cell] ? "pMOS $kind" : $kind}] $cell
         }
         set figures {}
         foreach {figure group} [list mismatch_pct $pairs array_mismatch_pct $arrays] {
