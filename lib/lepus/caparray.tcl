@@ -76,17 +76,8 @@ proc lepus::caparray {args} {
     set units [count units [dict get $o units] 1]
     set rows [mim_rows $order [llength $groups] $units [dict get $o rows]]
     set columns [expr {[llength $owners] / $rows}]
-    set cell [dict get $o name]
-    if {$cell eq ""} {
-        set cell cap_mim_${order}_g[llength $groups]_u${units}_w[size_tag $w]_l[size_tag $l]
-        if {$rows != [mim_rows $order [llength $groups] $units ""]} {
-            append cell _r$rows
-        }
-        if {$dummies != 1} {
-            append cell _d$dummies
-        }
-    }
-    check_name $cell
+    set after [expr {$rows != [mim_rows $order [llength $groups] $units ""] ? "r$rows" : ""}]
+    set cell [cell_name [dict get $o name] $dummies [list cap_mim $order g[llength $groups] u$units] [list w $w l $l] $after]
 
     # tracks in the channel below each row, nearest the row first: top plates,
     # then bottom plates, each between two tracks of the ring's net B, so that
@@ -295,7 +286,7 @@ proc lepus::caparray {args} {
     }
     ring_pin B $outer $y1 $index
     lappend ports B
-    finish_cell $cell [dict get $o out] $ports $devices \
+    finish_cell $cell $o $ports $devices \
         [list ring $ring pattern $order dummies $dummies kind caparray]
     return $cell
 }

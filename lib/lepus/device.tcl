@@ -6,17 +6,8 @@ proc lepus::device {args} {
         name "" kit sky130A out build} {device w l fingers dummies ring diode kit out} $args]
     lassign [mos_options $o device] device w l fingers dummies ring
     set diode [flag diode [dict get $o diode]]
-    set cell [dict get $o name]
-    if {$cell eq ""} {
-        set cell device_[device_info $device tag]_w[size_tag $w]_l[size_tag $l]_f$fingers
-        if {$diode} {
-            append cell _diode
-        }
-        if {$dummies != 1} {
-            append cell _d$dummies
-        }
-    }
-    check_name $cell
+    set after [expr {$diode ? [list f$fingers diode] : [list f$fingers]}]
+    set cell [cell_name [dict get $o name] $dummies [list device [device_info $device tag]] [list w $w l $l] $after]
 
     set nets {}
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -29,7 +20,7 @@ proc lepus::device {args} {
     set row [draw_row $device $w $l [list [list [lrepeat $fingers A] $nets]] {A G} {S D} {G} $dummies $straps]
     row_pins $row $ports
     set devices [row_devices $row $device $w $l [expr {$diode ? {A D} : {A G}}] {A S} $dummies]
-    finish_cell $cell [dict get $o out] $ports $devices \
+    finish_cell $cell $o $ports $devices \
         [list ring $ring pattern single dummies $dummies kind device]
     return $cell
 }

@@ -28,44 +28,6 @@ proc lepus::on_grid {value} {
     return [expr {5 * int(floor($value / 5.0))}]
 }
 
-# A new empty cell; one of the same name still in memory is dropped first.
-proc lepus::start_cell {name} {
-    units internal
-    snap internal
-    if {$name in [cellname list allcells]} {
-        load lepus_scratch -silent
-        cellname delete $name
-    }
-    cellname create $name
-    load $name -silent
-    box values 0 0 0 0
-}
-
-# Magic's save with a path renames the cell, so the folder is set first. The
-# old file is removed so that a save that fails cannot leave it looking new.
-proc lepus::save_cell {name folder} {
-    file mkdir $folder
-    set path [file join $folder $name.mag]
-    file delete -force $path
-    cellname filepath $name [file normalize $folder]
-    select top cell
-    save
-    if {![file exists $path]} {
-        error "lepus: Magic did not write $path"
-    }
-    return $path
-}
-
-# Records the cell's properties for the layout rule check, then writes its
-# layout and its subcircuit under out.
-proc lepus::finish_cell {cell out ports devices properties} {
-    foreach {key value} $properties {
-        property lepus_$key $value
-    }
-    save_cell $cell $out/mag
-    write_spice $out/spice/$cell.spice $cell $ports $devices
-}
-
 proc lepus::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "lepus: empty $layer rectangle $x1 $y1 $x2 $y2"

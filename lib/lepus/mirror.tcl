@@ -78,21 +78,15 @@ proc lepus::mirror {args} {
     set pattern [dict get $o pattern]
     set owners [mirror_sequence $pattern $fingers $ratio]
     set nets [strip_nets $owners]
-    set cell [dict get $o name]
-    if {$cell eq ""} {
-        set cell mirror_[device_info $device tag]_${pattern}_w[size_tag $w]_l[size_tag $l]_f${fingers}_r[string map {. p} $ratio]
-        if {$dummies != 1} {
-            append cell _d$dummies
-        }
-    }
-    check_name $cell
+    set cell [cell_name [dict get $o name] $dummies [list mirror [device_info $device tag] $pattern] \
+        [list w $w l $l] [list f$fingers r[string map {. p} $ratio]]]
 
     set ports [mos_ports $device {D_REF D_OUT S}]
     start_cell $cell
     set row [draw_row $device $w $l [list [list $owners $nets]] {REF G OUT G} {S D_OUT D_REF} {G} $dummies {{D_REF G}}]
     row_pins $row $ports
     set devices [row_devices $row $device $w $l {REF D_REF OUT D_REF} {REF S OUT S} $dummies]
-    finish_cell $cell [dict get $o out] $ports $devices \
+    finish_cell $cell $o $ports $devices \
         [list ring $ring pattern $pattern dummies $dummies kind mirror]
     return $cell
 }

@@ -99,14 +99,8 @@ proc lepus::pair {args} {
     set pattern [dict get $o pattern]
     set owners [pair_sequence $pattern $fingers]
     set nets [strip_nets $owners]
-    set cell [dict get $o name]
-    if {$cell eq ""} {
-        set cell pair_[device_info $device tag]_${pattern}_w[size_tag $w]_l[size_tag $l]_f$fingers
-        if {$dummies != 1} {
-            append cell _d$dummies
-        }
-    }
-    check_name $cell
+    set cell [cell_name [dict get $o name] $dummies [list pair [device_info $device tag] $pattern] \
+        [list w $w l $l] f$fingers]
 
     start_cell $cell
     set gates {A G_A B G_B}
@@ -114,7 +108,7 @@ proc lepus::pair {args} {
     set ports [mos_ports $device {D_A D_B G_A G_B S}]
     row_pins $row $ports
     set devices [row_devices $row $device $w $l $gates {A S B S} $dummies]
-    finish_cell $cell [dict get $o out] $ports $devices \
+    finish_cell $cell $o $ports $devices \
         [list ring $ring pattern $pattern dummies $dummies kind pair]
     return $cell
 }

@@ -23,14 +23,7 @@ proc lepus::quad {args} {
     if {$fingers % 2} {
         error "lepus: -fingers $fingers per device has no exact centroid in an ABCD DCBA quad; use an even count"
     }
-    set cell [dict get $o name]
-    if {$cell eq ""} {
-        set cell quad_[device_info $device tag]_w[size_tag $w]_l[size_tag $l]_f$fingers
-        if {$dummies != 1} {
-            append cell _d$dummies
-        }
-    }
-    check_name $cell
+    set cell [cell_name [dict get $o name] $dummies [list quad [device_info $device tag]] [list w $w l $l] f$fingers]
 
     set islands [quad_islands $fingers]
     set gates {A G_A B G_B C G_C D G_D}
@@ -43,7 +36,7 @@ proc lepus::quad {args} {
     set row [draw_row $device $w $l $islands $gates {S_A S_B S_C S_D D_A D_B D_C D_D} {G_A G_B G_C G_D} $dummies]
     row_pins $row $ports
     set devices [row_devices $row $device $w $l $gates $sources $dummies]
-    finish_cell $cell [dict get $o out] $ports $devices \
+    finish_cell $cell $o $ports $devices \
         [list ring $ring pattern cc dummies $dummies kind quad]
     return $cell
 }

@@ -99,14 +99,8 @@ proc lepus::resarray {args} {
     if {!$ring} {
         error "lepus: -ring 0 is not drawn yet; a resistor array takes its body tap from the ring"
     }
-    set cell [dict get $o name]
-    if {$cell eq ""} {
-        set cell res_highpo_${order}_g[llength $groups]_u${units}_[string range $connect 0 2]_w[size_tag $w]_l[size_tag $l]
-        if {$dummies != 1} {
-            append cell _d$dummies
-        }
-    }
-    check_name $cell
+    set cell [cell_name [dict get $o name] $dummies \
+        [list res_highpo $order g[llength $groups] u$units [string range $connect 0 2]] [list w $w l $l]]
 
     # the drawn body stops short of the model's length by the resistor
     # marker that reaches into each head
@@ -214,7 +208,7 @@ proc lepus::resarray {args} {
     for {set i 1} {$i <= 2 * $dummies} {incr i} {
         lappend devices [list DUMMY$i {B B B} $model $width $l]
     }
-    finish_cell $cell [dict get $o out] $ports $devices \
+    finish_cell $cell $o $ports $devices \
         [list ring $ring pattern $order dummies $dummies kind resarray]
     return $cell
 }
