@@ -1,8 +1,3 @@
-# Post script of the ac bench: image ratio, phase error and amplitude
-# imbalance, worst in band, and the least gate gain at the top of the band,
-# with the sizing script's own formulas.
-#   tclsh benches/ac_figures.tcl ?table? ?sizing input?
-
 namespace eval sizing {
     source [file join [file dirname [file dirname [file normalize [info script]]]] lib sizing.tcl]
 }

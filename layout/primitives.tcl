@@ -1,6 +1,3 @@
-# Builds every primitive cell into build/mag and build/spice. Run from the
-# project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/primitives.tcl
-
 source lib/lepus/lepus.tcl
 
 set primitives {

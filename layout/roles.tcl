@@ -1,7 +1,3 @@
-# Builds the passive role cells of the LO tile from lib/params.tcl into
-# build/mag and build/spice. Run from the project root:
-#   magic -dnull -noconsole -rcfile <kit magicrc> layout/roles.tcl
-
 source lib/lepus/lepus.tcl
 source lib/params.tcl
 

@@ -1,7 +1,3 @@
-# Sizes the LO polyphase network, its coupling capacitors and the mixer load,
-# and writes lib/params.tcl and cells/params.spice.
-#   tclsh lib/sizing.tcl ?input? ?params.tcl? ?params.spice?
-
 variable sizing_keys {
     band_low_ghz band_high_ghz frequency_points stages pole_spread impedance_ratio
     resistor_w_um resistor_l_um temperature_c

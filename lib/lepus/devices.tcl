@@ -1,6 +1,8 @@
 # Magic types and kit limits of each MOS device the library knows. Sizes in nm.
-# Only devices with drawn = 1 have generators so far. A device with a well
-# sits in it with its tap ring, and a substrate ring stands outside the well.
+# nfet_03v3_nvt and nfet_05v0_nvt are listed with drawn 0 for their rule
+# values, but no generator draws them yet, and every generator refuses them.
+# A device with a well sits in it with its tap ring, and a substrate ring
+# stands outside the well.
 
 namespace eval lepus {
     variable devices [dict create \

@@ -33,7 +33,9 @@ proc lepus::mos_ports {device ports} {
 # under and over the row, nearest first. Each strap {low high} joins a track
 # below to a track above with metal2 at the row's left end, left of every
 # other track. Returns a dict of tracks (net to y), strips, gates, owners,
-# strip nets, the strip nets beside each finger, the ring's outer box and the row's extents, all in nm.
+# strip nets, the strip nets beside each finger, the ring's outer box and the
+# bottom of the box it encloses (y1), and for a device in a well the
+# substrate ring, all in nm.
 proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} {
     set all_owners {}
     set all_nets {}

@@ -15,7 +15,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 pair_nfet01v8lvt_cc_w2_l0p15_f4
 ```
 
-The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice/pair_nfet01v8lvt_cc_w2_l0p15_f4.spice`. Every generator records in Magic properties of the cell whether it carries a ring (`lepus_ring`), its pattern or order (`lepus_pattern`), its dummy count (`lepus_dummies`) and its kind (`lepus_kind`), for the layout rule check.
+The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice/pair_nfet01v8lvt_cc_w2_l0p15_f4.spice`. Every generator records in Magic properties of the cell whether it carries a ring (`lepus_ring`), its pattern or order (`lepus_pattern`) and its dummy count (`lepus_dummies`), which the layout rule check reads. It also records its kind (`lepus_kind`), which is the generator's name, and the generator with every option but `-name` and `-out` (`lepus_parameters`), from which the cell can be drawn again.
 
 | option | meaning | default |
 |---|---|---|
@@ -24,7 +24,7 @@ The call writes `build/mag/pair_nfet01v8lvt_cc_w2_l0p15_f4.mag` and `build/spice
 | -w, -l | finger width and length in um, on the 5 nm grid | required |
 | -fingers | fingers per device; even for `cc` | required |
 | -dummies | dummy fingers at each row end | 1 |
-| -ring | guard ring around the cell | 1 |
+| -ring | guard ring around the cell; 0 is refused today, because the ring is the cell's only body tap | 1 |
 | -name | cell name in place of the one built from the parameters | |
 | -out | folder that receives mag/ and spice/ | build |
 
@@ -41,6 +41,15 @@ The generator refuses, with an error naming the parameter, a size off the 5 nm g
 | S | common source, metal2 |
 | B | body, on the guard ring's metal1; every dummy terminal is tied to it |
 | SUB | pfet_01v8_lvt only: the p+ substrate ring outside the well, metal1 |
+
+### Drawing a cell again
+
+```
+% lepus::redraw pair_nfet01v8lvt_cc_w2_l0p15_f4
+pair_nfet01v8lvt_cc_w2_l0p15_f4
+```
+
+`lepus::redraw CELL` reads `lepus_parameters` from `build/mag/CELL.mag` and calls the generator it names with the recorded options and `-name CELL`, so that the cell is drawn again under its own name, role names included. `-mag` names the folder to read from and `-out` the folder that receives the new layout and subcircuit. The layout equals the one read apart from the timestamp line, which Magic writes at every save. A cell without the property, and a property that names no generator of the library, are refused.
 
 ### Guard rings
 
@@ -133,7 +142,7 @@ Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bott
 
 ## Layout rule check
 
-DRC and LVS do not see a broken centroid, a missing dummy or a cut guard ring, and LVS does not compare resistor bodies. `lib/lepus/check.tcl` checks these from the layout. `lepus::check CELL` extracts a cell from `build/mag` in Magic and reads the .ext file of every cell in its hierarchy. `make check` runs it on every library cell of `signoff/primitives.toml` and `signoff/lo_tile.toml` as built, and builds nothing, so that a fault planted in a built cell stays in place. It writes a report for each cell to `build/check/CELL.txt`, and its last line is `layout check: N cells passed, N failed`.
+DRC and LVS do not see a broken centroid, a missing dummy or a cut guard ring, and LVS does not compare resistor bodies. `lib/lepus/check.tcl` checks these from the layout. `lepus::check CELL` extracts a cell from `build/mag` in Magic and reads the .ext file of every cell in its hierarchy. `make check` runs it on every library cell of `signoff/primitives.toml` and `signoff/lo_tile.toml` as built, and builds nothing, so that a fault planted in a built cell stays in place. `CHECK_CONFIGS` narrows it to some configurations, as in `make check CHECK_CONFIGS=signoff/primitives.toml`. A listed cell without a layout fails, and the message names the make target that builds it (`make primitives` or `make roles`). The check writes a report for each cell to `build/check/CELL.txt`, and its last line is `layout check: N cells passed, N failed`.
 
 Each device's centre comes from the lower-left gate corner that the .ext file gives, the drawn W and L, and the orientation of the gate region in the cell's .mag file. It is taken through every use transform into the frame of the cell checked. Live devices of one cell instance are grouped by kind and terminal nets. MOS devices group by gate and diffusions. Resistor and capacitor units group by the parallel set or series chain they form, so that two units join when they lie between the same two nets or alone meet on a net that is not a port. The groups of one model and unit size form a matched set. Rows run along x in every generator cell.
 
@@ -150,11 +159,11 @@ Offsets are compared in whole nm, cross-multiplied by the group sizes, so that a
 
 An interdigitated row of one finger pair per device cannot exceed the bound, because its ideal AABB offset is exactly two pitches, so the check cannot see a broken centroid there. The test check-limit-1 stays in `tests/misses` for this reason.
 
-The fault guard_ring_segment of `signoff/primitives.toml` deletes the right side of the ring of pair_nfet01v8lvt_cc_w2_l0p15_f4, every layer between the ring's corners, and `make check` must fail with the open ring.
+The fault guard_ring_segment of `signoff/primitives.toml` deletes the right side of the ring of pair_nfet01v8lvt_cc_w2_l0p15_f4, every layer between the ring's corners, and the layout rule check of that configuration's cells must fail with the open ring. Because the fault checks only the primitives, `make primitives` followed by `signoff run signoff/primitives.toml` signs the library off without the tile's role cells.
 
 ## Polyphase sizing
 
-`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them.
+`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input and the two written files may be given as the script's three arguments, in that order.
 
 The committed input gives the table below (`tclsh lib/sizing.tcl`).
 
@@ -210,7 +219,7 @@ The capacitor cells of large units (coupling, baseband, bypass and decoupling) h
 
 ### Ac bench
 
-`benches/ac.sp` drives lo_p and lo_n from an ideal differential source through 50 ohm on each side and sweeps 0.9 GHz to 1.8 GHz in 37 points. It writes the pins and the four gates to `ac_gates.txt` in its run folder. Its post script `benches/ac_figures.tcl` computes with the sizing script's own procedures and prints the figures below. A table with a missing column, a garbled value, fewer than 19 frequencies or a sweep short of the band fails the run.
+`benches/ac.sp` drives lo_p and lo_n from an ideal differential source through 50 ohm on each side and sweeps 0.9 GHz to 1.8 GHz in 37 points. It writes the pins and the four gates to `ac_gates.txt` in its run folder. Its post script `benches/ac_figures.tcl` computes with the sizing script's own procedures and prints the figures below. It reads `ac_gates.txt` and `lib/sizing_input.txt` unless its two arguments name other files. A table with a missing column, a garbled value, fewer than 19 frequencies or a sweep short of the band fails the run.
 
 | figure | meaning |
 |---|---|
@@ -247,7 +256,7 @@ The project needs the `signoff` command, the sign-off tool of this machine, besi
 
 The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell, generated from the cell list by `tclsh benches/make_op.tcl`. The row pair_mismatch holds within 1 % the drain currents of each pair's halves, each quad's worst device against the mean of its four, and each mirror's output against ratio times its reference. A mirror takes 1.5 uA for each square (W/L) of its reference from a current source, and its output drain follows the reference drain through a voltage-controlled source, so that the ratio is read at one drain voltage. pMOS cells hang from the supply, with their gates 0.7 V below it and their substrate ring at ground. A device is read only so that a size without a model fails there. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
-`.ci/run` installs what it needs, builds everything from source, runs the layout rule check and both sign-off configurations, prints `signoff/pending`, and runs `make test`.
+`.ci/run` installs what it needs and builds everything from source. It signs off `signoff/primitives.toml` right after `make primitives`, before the role cells exist, then builds the role cells and runs the layout rule check and `signoff/lo_tile.toml`. It prints `signoff/pending` and runs `make test` last.
 
 ## Tree
 
