@@ -102,7 +102,7 @@ proc lepus::caparray {args} {
     set patch [expr {int(ceil(sqrt([rule m3_area]) / 10.0)) * 10}]
     set clear [expr {[rule mim_m3_space] + $patch / 2}]
     set track_span [expr {([llength $tracks] - 1) * $pitch}]
-    set x_pitch [expr {$w + [rule mim_m3_space] + [rule mim_m3] + 60}]
+    set x_pitch [expr {$w + [rule mim_m3_space] + [rule mim_m3] + [rule mim_pitch_extra]}]
     set y_pitch [expr {$l + 2 * $clear + $track_span}]
 
     # grid of units, dummies included, bottom row first
@@ -127,10 +127,10 @@ proc lepus::caparray {args} {
     # The top plate's tab lies left of the unit's centre and the bottom
     # plate's right of it, far enough apart for metal3 spacing between the
     # via patch and the bottom tab.
-    set tab [expr {[rule via2] / 2 + 60}]
-    set offset [expr {$tab + 200}]
+    set tab [expr {[rule via2] / 2 + [rule plate_tab_extra]}]
+    set offset [expr {$tab + [rule plate_tab_space]}]
     set half_patch [expr {$patch / 2}]
-    set shield 200
+    set shield [rule shield_half_width]
 
     # Every used unit's tabs reach the deepest track of their kind, past
     # their own via, so that all groups carry the same tab metal whatever
@@ -196,8 +196,8 @@ proc lepus::caparray {args} {
 
     # spines in metal1, top plates on the left and bottom plates on the
     # right, each between two spines of B, the first group innermost
-    set spine_pitch [expr {[rule via1] + [rule m1_space] + 20}]
-    set spine_clear [expr {[rule mim_m3] + 700}]
+    set spine_pitch [expr {[rule via1] + [rule m1_space] + [rule track_space_extra]}]
+    set spine_clear [expr {[rule mim_m3] + [rule first_spine_space]}]
     set right_edge [expr {($grid_columns - 1) * $x_pitch + $w}]
     set spines {}
     set step 0
@@ -221,7 +221,7 @@ proc lepus::caparray {args} {
     if {!$dummies} {
         set lowest [expr {min($lowest, -$clear - $track_span - $half_via)}]
     }
-    set margin 400
+    set margin [rule ring_margin]
     set x1 [expr {-$outermost - $half_via - $margin}]
     set x2 [expr {$right_edge + $outermost + $half_via + $margin}]
     set y1 [expr {$lowest - $margin}]
@@ -232,7 +232,7 @@ proc lepus::caparray {args} {
     # spine to the far end of the used units, so all have one length, and B
     # tracks run from ring to ring
     set half_track [expr {[rule via2] / 2}]
-    set reach [expr {[rule via2] / 2 + [rule via2_end] + 20}]
+    set reach [expr {[rule via2] / 2 + [rule via2_end] + [rule track_end_extra]}]
     set first_used [expr {$dummies * $x_pitch + $centre}]
     set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]
     for {set row 0} {$row < $grid_rows} {incr row} {

@@ -1,22 +1,84 @@
 # Drawing core. Every coordinate is in nm and lies on Magic's 5 nm internal grid.
 
 namespace eval lepus {
-    # rule values of sky130A, nm
-    variable rule [dict create \
-        contact 170 contact_space 170 diff_surround 40 diff_surround_end 60 \
-        gate_contact_space 60 diff_end 290 poly_space 210 poly_endcap 130 \
-        poly_pad_side 50 poly_pad_end 80 poly_contact_diff 400 \
-        li_width 170 li_space 170 li_end 80 li_area 56100 \
-        mcon 170 mcon_space 190 m1_side 30 m1_end 60 m1_space 140 \
-        via1 260 via1_end 30 m2_space 140 \
-        diff_space 300 tap_width 410 tap_li 330 tap_m1 290 \
-        res_wmin 350 res_lmin 510 res_head 2160 res_marker 80 res_space 480 \
-        res_diff_space 480 \
-        via2 280 via2_end 45 via3 320 m3_area 240000 \
-        mim_least 2000 mim_largest 30000 mim_m3 200 mim_contact 200 mim_m4 5 \
-        mim_m3_space 1340 \
-        well_tap 180 well_substrate 300 \
-    ]
+    # Values in nm. Each names the sky130 rule it meets, as the kit's Magic
+    # tech file names it, or the value of the kit's generator it copies, or
+    # says that it is a project choice.
+    variable rule [dict create]
+
+    # contacts and diffusion
+    dict set rule contact 170               ;# licon.1
+    dict set rule contact_space 170         ;# licon.2
+    dict set rule diff_surround 40          ;# licon.5a
+    dict set rule gate_contact_space 60     ;# licon.11 is 55, the kit's gate_to_diffcont gives 60
+    dict set rule diff_end 290              ;# licon.5c + licon.1 + gate_contact_space, the kit's diff_extension
+    dict set rule diff_space 300            ;# diff/tap.15a, above diff/tap.3 (270)
+
+    # poly
+    dict set rule poly_space 210            ;# poly.2
+    dict set rule poly_endcap 130           ;# poly.8
+    dict set rule poly_pad_side 50          ;# licon.8
+    dict set rule poly_pad_end 80           ;# licon.8a
+    dict set rule poly_contact_diff 400     ;# project choice, above licon.14 (275 to the contact centre)
+
+    # local interconnect and metal1
+    dict set rule li_width 170              ;# li.1
+    dict set rule li_space 170              ;# li.3
+    dict set rule li_end 80                 ;# li.5
+    dict set rule li_area 56100             ;# li.6, in nm^2
+    dict set rule mcon 170                  ;# mcon.1
+    dict set rule mcon_space 190            ;# mcon.2
+    dict set rule m1_side 30                ;# met1.4
+    dict set rule m1_end 60                 ;# met1.5
+    dict set rule m1_space 140              ;# met1.2
+
+    # vias and upper metals. Magic's via sizes include the least metal
+    # enclosure of the cut.
+    dict set rule via1 260                  ;# via.1a + 2 * via.4a
+    dict set rule via1_end 30               ;# via.5a - via.4a in metal1, met2.5 - met2.4 in metal2
+    dict set rule m2_space 140              ;# met2.2
+    dict set rule via2 280                  ;# via2.1a + 2 * via2.4
+    dict set rule via2_end 45               ;# via2.4a - via2.4
+    dict set rule via3 320                  ;# via3.1 + 2 * via3.4
+    dict set rule m3_area 240000            ;# met3.6, in nm^2
+
+    # tap rings and wells
+    dict set rule tap_width 410             ;# licon.1 + 2 * licon.7
+    dict set rule tap_li 330                ;# licon.1 + 2 * li.5
+    dict set rule tap_m1 290                ;# mcon.1 + 2 * met1.5
+    dict set rule well_tap 180              ;# diff/tap.10
+    dict set rule well_substrate 300        ;# project choice, above diff/tap.11 (130)
+
+    # res_high_po, after the kit's sky130_fd_pr__res_high_po_0p35_draw
+    dict set rule res_wmin 350              ;# P+ poly.1a, the kit's wmin
+    dict set rule res_lmin 510              ;# P+ poly.1a on the body, 2 * res_marker shorter
+    dict set rule res_head 2160             ;# licon.1c + li.5, the kit's mask_clearance
+    dict set rule res_marker 80             ;# the kit's l_delta
+    dict set rule res_space 480             ;# poly.9, the kit's res_spacing
+    dict set rule res_diff_space 480        ;# poly.9, the kit's res_diff_spacing
+
+    # cap_mim_m3_1, after the kit's sky130_fd_pr__cap_mim_m3_1 defaults and draw
+    dict set rule mim_least 2000            ;# the kit's wmin and lmin
+    dict set rule mim_largest 30000         ;# the kit's wmax and lmax
+    dict set rule mim_m3 200                ;# the kit's bot_surround, above capm.3 (140)
+    dict set rule mim_contact 200           ;# the kit's cap_surround, above capm.4 - via3.4 (80)
+    dict set rule mim_m4 5                  ;# met4.3 - via3.4, the kit's top_surround
+    dict set rule mim_m3_space 1340         ;# capm.11
+
+    # project choices
+    dict set rule ring_margin 400           ;# space inside a tap ring around what it encloses
+    dict set rule li_length_extra 10        ;# on the least strip li length that li.6 gives
+    dict set rule track_space_extra 20      ;# on the least metal space in every track and spine pitch
+    dict set rule first_track_space 140     ;# poly end cap or resistor head to the nearest track's metal2
+    dict set rule strap_half_width 100      ;# metal2 strap from a track below to one above
+    dict set rule dummy_bar_extra 60        ;# on li.3 from the diffusion to a dummy island's li bar
+    dict set rule resistor_ring_extra 20    ;# on res_diff_space from the outer units to the ring
+    dict set rule mim_pitch_extra 60        ;# on capm.11 and mim_m3 in the MIM column pitch
+    dict set rule plate_tab_extra 60        ;# plate tab side past its via2
+    dict set rule plate_tab_space 200       ;# plate tab to the MIM unit's centre line
+    dict set rule shield_half_width 200     ;# metal4 shield between MIM units
+    dict set rule first_spine_space 700     ;# outer plate metal3 to the nearest spine centre
+    dict set rule track_end_extra 20        ;# on via2_end where a MIM array's metal2 track ends
 }
 
 proc lepus::rule {name} {
@@ -117,7 +179,7 @@ proc lepus::diff_strip {contact x w {metal 1}} {
     # li reaches li_end past the cuts and holds the least li area
     set low [expr {$low - [rule li_end]}]
     set high [expr {$high + [rule li_end]}]
-    set least [expr {int(ceil([rule li_area] / double([rule li_width]) / 10.0)) * 10 + 10}]
+    set least [expr {int(ceil([rule li_area] / double([rule li_width]) / 10.0)) * 10 + [rule li_length_extra]}]
     if {$high - $low < $least} {
         set middle [on_grid [expr {($low + $high) / 2.0}]]
         set low [expr {$middle - $least / 2}]

@@ -70,7 +70,7 @@ proc lepus::dummy_island {device x0 w l count rail_x} {
     set pad_y [dict get $row pad_y]
 
     # pads to the outer strip, strips to a bottom bar
-    set bar_top [expr {-[rule li_space] - 60}]
+    set bar_top [expr {-[rule li_space] - [rule dummy_bar_extra]}]
     set bar_bottom [expr {$bar_top - [rule li_width]}]
     foreach x $strips column [dict get $row columns] {
         rect locali [expr {$x - $half}] $bar_bottom [expr {$x + $half}] [lindex $column 0]

@@ -125,8 +125,8 @@ proc lepus::resarray {args} {
     }
     set left [expr {-$dummies * $pitch}]
     set right [expr {($count + $dummies - 1) * $pitch + $w}]
-    set x1 [expr {$left - [rule res_diff_space] - 20}]
-    set x2 [expr {$right + [rule res_diff_space] + 20}]
+    set x1 [expr {$left - [rule res_diff_space] - [rule resistor_ring_extra]}]
+    set x2 [expr {$right + [rule res_diff_space] + [rule resistor_ring_extra]}]
 
     # One metal2 track a net, above and below the row, each across the whole
     # row. Tracks go by their place in the chain, groups in order above and
@@ -135,7 +135,7 @@ proc lepus::resarray {args} {
     lassign [res_nets $owners $connect] heads ends
     set half [expr {[rule via1] / 2}]
     set reach [expr {$half + [rule via1_end]}]
-    set track_pitch [expr {[rule via1] + [rule m2_space] + 20}]
+    set track_pitch [expr {[rule via1] + [rule m2_space] + [rule track_space_extra]}]
     set tracks [dict create]
     foreach side {0 1} sign {1 -1} {
         set chains [dict create]
@@ -146,7 +146,7 @@ proc lepus::resarray {args} {
             }
         }
         set sequence [expr {$side ? [lreverse $groups] : $groups}]
-        set y [expr {$side ? -$head - 140 - $half : $body + $head + 140 + $half}]
+        set y [expr {$side ? -$head - [rule first_track_space] - $half : $body + $head + [rule first_track_space] + $half}]
         for {set rank 0} {$rank < [llength [dict get $chains [lindex $groups 0]]]} {incr rank} {
             foreach group $sequence {
                 dict set tracks [lindex [dict get $chains $group] $rank] $y
@@ -172,7 +172,7 @@ proc lepus::resarray {args} {
         via1 $x $y
     }
 
-    set margin 400
+    set margin [rule ring_margin]
     set y1 [expr {$last(1) - $reach - $margin}]
     set y2 [expr {$last(0) + $reach + $margin}]
     set outer [ring [list $x1 $y1 $x2 $y2] psubdiff psc]

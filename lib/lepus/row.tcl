@@ -64,7 +64,7 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} 
     }
 
     set space [rule diff_space]
-    set margin 400
+    set margin [rule ring_margin]
     set island [expr {2 * [rule diff_end] + $dummies * $l + ($dummies - 1) * [strip_width $l]}]
     set x1 [expr {$dummies ? $left - $space - $island - $margin : $left - $margin}]
     set x2 [expr {$dummies ? $right + $space + $island + $margin : $right + $margin}]
@@ -76,10 +76,10 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} 
 
     # drain and source tracks below, gate tracks above, in metal2
     set half [expr {[rule via1] / 2}]
-    set pitch [expr {[rule via1] + [rule m2_space] + 20}]
+    set pitch [expr {[rule via1] + [rule m2_space] + [rule track_space_extra]}]
     set reach [expr {$half + [rule via1_end]}]
     set tracks [dict create]
-    set y [expr {-[rule poly_endcap] - 140 - $half}]
+    set y [expr {-[rule poly_endcap] - [rule first_track_space] - $half}]
     foreach net $below {
         dict set tracks $net $y
         set y [expr {$y - $pitch}]
@@ -103,7 +103,7 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} 
 
     # every track of a side spans the whole row, so tracks of one kind have
     # one length; a strapped track runs on to the strap
-    set strap_half 100
+    set strap_half [rule strap_half_width]
     set strap_x [expr {[lindex $strips 0] - $reach - [rule m2_space] - $strap_half}]
     set strapped [concat {*}$straps]
     foreach net $below {
