@@ -21,13 +21,23 @@ proc lepus::cell_name {given dummies parts sizes {after {}}} {
     return $name
 }
 
-# A new empty cell; one of the same name still in memory is dropped first.
+# A new empty cell. A cell of the same name still in memory is renamed out
+# of the way and kept, not deleted. Magic 8.3.629 can leave a deleted cell on
+# its DRC pending list, and a later DRC check in the same session then reads
+# the freed cell and crashes.
 proc lepus::start_cell {name} {
     units internal
     snap internal
-    if {$name in [cellname list allcells]} {
-        load lepus_scratch -silent
-        cellname delete $name
+    set cells [cellname list allcells]
+    if {$name in $cells} {
+        set index 1
+        while {"lepus_replaced_$index" in $cells} {
+            incr index
+        }
+        cellname rename $name lepus_replaced_$index
+        if {$name in [cellname list allcells]} {
+            error "lepus: Magic did not rename the cell $name in memory out of the way"
+        }
     }
     cellname create $name
     load $name -silent
