@@ -94,11 +94,11 @@ test pmos-refuse-2 {a pfet length of 0.35 um is accepted} {
 } {built pair_pfet01v8lvt_cc_w1_l0p35_f2}
 
 test pmos-bin-1 {a pfet length just past the longest model bin is refused} -body {
-    lepus::check_size pfet_01v8_lvt 1000 20205
+    lepus::validate_size pfet_01v8_lvt 1000 20205
 } -returnCodes error -result {lepus: -w 1 um with -l 20.205 um falls in no model bin of pfet_01v8_lvt}
 
 test pmos-bin-2 {the longest binned pfet length is accepted} {
-    lepus::check_size pfet_01v8_lvt 1000 20200
+    lepus::validate_size pfet_01v8_lvt 1000 20200
 } {}
 
 test pmos-refuse-3 {a pfet mirror length under 0.35 um is refused} {

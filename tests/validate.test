@@ -96,15 +96,15 @@ test validate-bin-1 {a length past the longest model bin is refused} {
 } {refused: lepus: -w 1 um with -l 20.3 um falls in no model bin of nfet_01v8_lvt}
 
 test validate-bin-2 {the longest binned length is accepted by the bin check} {
-    lepus::check_size nfet_01v8_lvt 1000 20200
+    lepus::validate_size nfet_01v8_lvt 1000 20200
 } {}
 
 test validate-bin-3 {nfet_03v3_nvt at W 4 um has a bin at L 0.5 um} {
-    lepus::check_size nfet_03v3_nvt 4000 500
+    lepus::validate_size nfet_03v3_nvt 4000 500
 } {}
 
 test validate-bin-4 {nfet_03v3_nvt at W 4 um has no bin at L 1 um} -body {
-    lepus::check_size nfet_03v3_nvt 4000 1000
+    lepus::validate_size nfet_03v3_nvt 4000 1000
 } -returnCodes error -result {lepus: -w 4 um with -l 1 um falls in no model bin of nfet_03v3_nvt}
 
 test validate-ring-1 {a pair without a ring is refused until it has its own tap} {

@@ -1,5 +1,5 @@
 # MIM unit side (nm) against the kit's least and largest unit.
-proc lepus::check_mim_side {name value} {
+proc lepus::validate_mim_side {name value} {
     if {$value < [rule mim_least]} {
         error "lepus: -$name [um $value] um is below the least MIM side [um [rule mim_least]] um of cap_mim_m3_1"
     }
@@ -60,11 +60,11 @@ proc lepus::mim_unit {x y w l} {
 proc lepus::caparray {args} {
     set o [options {groups "" units "" order "" w "" l "" rows "" dummies 1 ring 1
         name "" kit sky130A out build} {groups units order w l dummies ring kit out} $args]
-    check_kit [dict get $o kit]
+    validate_kit [dict get $o kit]
     set w [nm w [dict get $o w]]
     set l [nm l [dict get $o l]]
-    check_mim_side w $w
-    check_mim_side l $l
+    validate_mim_side w $w
+    validate_mim_side l $l
     set dummies [count dummies [dict get $o dummies] 0]
     set ring [flag ring [dict get $o ring]]
     if {!$ring} {
@@ -86,7 +86,7 @@ proc lepus::caparray {args} {
             append cell _d$dummies
         }
     }
-    check_name $cell
+    validate_name $cell
 
     # tracks in the channel below each row, nearest the row first: top plates,
     # then bottom plates, each between two tracks of the ring's net B, so that

@@ -16,7 +16,7 @@ proc lepus::device {args} {
             append cell _d$dummies
         }
     }
-    check_name $cell
+    validate_name $cell
 
     set nets {}
     for {set k 0} {$k <= $fingers} {incr k} {

@@ -67,7 +67,7 @@ proc lepus::pin {name layer x1 y1 x2 y2 index} {
 # outer box of the outermost ring.
 proc lepus::guardring {args} {
     set o [options {box "" tap p port B substrate SUB index 1 kit sky130A} {box tap port substrate index kit} $args]
-    check_kit [dict get $o kit]
+    validate_kit [dict get $o kit]
     set index [count index [dict get $o index] 1]
     set box [dict get $o box]
     if {[llength $box] != 4} {

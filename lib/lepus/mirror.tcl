@@ -85,7 +85,7 @@ proc lepus::mirror {args} {
             append cell _d$dummies
         }
     }
-    check_name $cell
+    validate_name $cell
 
     set ports [mos_ports $device {D_REF D_OUT S}]
     start_cell $cell

@@ -106,7 +106,7 @@ proc lepus::pair {args} {
             append cell _d$dummies
         }
     }
-    check_name $cell
+    validate_name $cell
 
     start_cell $cell
     set gates {A G_A B G_B}

@@ -30,7 +30,7 @@ proc lepus::quad {args} {
             append cell _d$dummies
         }
     }
-    check_name $cell
+    validate_name $cell
 
     set islands [quad_islands $fingers]
     set gates {A G_A B G_B C G_C D G_D}

@@ -25,7 +25,7 @@ proc lepus::res_model {w} {
 # The kit's generators give lmin 0.5 um, but the body is drawn 0.16 um
 # shorter than l, and a body under 0.35 um fails the width rule of xhrpoly
 # (poly.1a), so the least length here is 0.51 um.
-proc lepus::check_res_size {w l} {
+proc lepus::validate_res_size {w l} {
     if {$w < [rule res_wmin]} {
         error "lepus: -w [um $w] um is below the least width [um [rule res_wmin]] um of res_high_po"
     }
@@ -81,10 +81,10 @@ proc lepus::res_unit {x w body} {
 proc lepus::resarray {args} {
     set o [options {groups "" units "" order "" connect "" w "" l "" dummies 1 ring 1
         name "" kit sky130A out build} {groups units order connect w l dummies ring kit out} $args]
-    check_kit [dict get $o kit]
+    validate_kit [dict get $o kit]
     set w [nm w [dict get $o w]]
     set l [nm l [dict get $o l]]
-    check_res_size $w $l
+    validate_res_size $w $l
     lassign [res_model $w] model named
     set groups [dict get $o groups]
     set order [dict get $o order]
@@ -106,7 +106,7 @@ proc lepus::resarray {args} {
             append cell _d$dummies
         }
     }
-    check_name $cell
+    validate_name $cell
 
     # the drawn body stops short of the model's length by the resistor
     # marker that reaches into each head

@@ -1,9 +1,9 @@
 # The options that every MOS generator shares, checked: returns device, w and
 # l (nm), fingers, dummies and ring.
 proc lepus::mos_options {o kind} {
-    check_kit [dict get $o kit]
+    validate_kit [dict get $o kit]
     set device [dict get $o device]
-    check_device $device
+    validate_device $device
     set w [nm w [dict get $o w]]
     set l [nm l [dict get $o l]]
     set fingers [count fingers [dict get $o fingers] 1]
@@ -12,7 +12,7 @@ proc lepus::mos_options {o kind} {
     if {!$ring} {
         error "lepus: -ring 0 is not drawn yet; a $kind takes its body tap from the ring"
     }
-    check_size $device $w $l
+    validate_size $device $w $l
     return [list $device $w $l $fingers $dummies $ring]
 }
 

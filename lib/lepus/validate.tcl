@@ -51,7 +51,7 @@ proc lepus::flag {name value} {
     return [expr {$value ? 1 : 0}]
 }
 
-proc lepus::check_kit {kit} {
+proc lepus::validate_kit {kit} {
     if {$kit ne $lepus::kit} {
         error "lepus: -kit $kit is not supported; the library draws for $lepus::kit only"
     }
@@ -60,7 +60,7 @@ proc lepus::check_kit {kit} {
     }
 }
 
-proc lepus::check_device {device} {
+proc lepus::validate_device {device} {
     variable devices
     if {![dict exists $devices $device]} {
         error "lepus: -device $device is unknown; known: [dict keys $devices]"
@@ -71,7 +71,7 @@ proc lepus::check_device {device} {
 }
 
 # Finger width and length (nm) against the kit's least size and its model bins.
-proc lepus::check_size {device w l} {
+proc lepus::validate_size {device w l} {
     variable bins
     set wmin [device_info $device wmin]
     set lmin [device_info $device lmin]
@@ -90,7 +90,7 @@ proc lepus::check_size {device w l} {
     error "lepus: -w [um $w] um with -l [um $l] um falls in no model bin of $device"
 }
 
-proc lepus::check_name {name} {
+proc lepus::validate_name {name} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "lepus: -name \"$name\" is not a plain cell name"
     }
