@@ -259,16 +259,16 @@ test check-worst-6 {the worst offset over cells is kept when it comes last} {
 } {{id along} {960 first 2.0}}
 
 test check-bound-1 {an offset on the 5 nm bound passes, cross-multiplied} {
-    lepus::within 60 6 10
+    lepus::offset_within 60 6 10
 } 1
 
 test check-bound-2 {an offset just past the 5 nm bound fails} {
-    lepus::within 61 6 10
+    lepus::offset_within 61 6 10
 } 0
 
 test check-bound-4 {an interdigitated offset just past two 0.48 um pitches plus 5 nm fails} {
-    list [lepus::within [expr {2 * (2 * 480 + 5)}] 1 [expr {2 * (2 * 480) + 10}]] \
-        [lepus::within [expr {2 * (2 * 480 + 5) + 1}] 1 [expr {2 * (2 * 480) + 10}]]
+    list [lepus::offset_within [expr {2 * (2 * 480 + 5)}] 1 [expr {2 * (2 * 480) + 10}]] \
+        [lepus::offset_within [expr {2 * (2 * 480 + 5) + 1}] 1 [expr {2 * (2 * 480) + 10}]]
 } {1 0}
 
 # Every ideal AABB row of 2 to 6 pairs, 13 pitches and 6 origins sits on the
@@ -294,7 +294,7 @@ test check-bound-3 {no ideal interdigitated row is failed by rounding} {
                     lappend sums [list $sum $count]
                 }
                 lassign [lepus::worst_offset $sums] m n numerator denominator
-                if {![lepus::within $numerator $denominator [expr {2 * (2 * $pitch) + 10}]]} {
+                if {![lepus::offset_within $numerator $denominator [expr {2 * (2 * $pitch) + 10}]]} {
                     incr failed
                 }
                 incr rows
@@ -372,12 +372,12 @@ test check-ext-1 {an arrayed use is not read} -body {
 test check-fill-1 {a point inside a closed frame is enclosed, one outside or in a frame with a gap is not} {
     set frame {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 90}}
     set open {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 40} {90 41 100 90}}
-    list [lepus::enclosed [lindex [lepus::shapes $frame] 0] 50 50] [lepus::enclosed [lindex [lepus::shapes $frame] 0] 150 50] \
-        [lepus::enclosed [lindex [lepus::shapes $open] 0] 50 50]
+    list [lepus::shape_encloses_point [lindex [lepus::connected_shapes $frame] 0] 50 50] [lepus::shape_encloses_point [lindex [lepus::connected_shapes $frame] 0] 150 50] \
+        [lepus::shape_encloses_point [lindex [lepus::connected_shapes $open] 0] 50 50]
 } {1 0 0}
 
 test check-fill-2 {boxes that meet at a corner only are two shapes} {
-    llength [lepus::shapes {{0 0 10 10} {10 10 20 20}}]
+    llength [lepus::connected_shapes {{0 0 10 10} {10 10 20 20}}]
 } 2
 
 cleanupTests

@@ -102,12 +102,12 @@ test mos-gates-1 {the quad's four gate tracks are alike} {
     set mag [lepus::read_mag $out/mag/$cell.mag]
     set vias [lepus::layer_boxes $mag via1]
     set tracks {}
-    foreach shape [lepus::shapes [lepus::layer_boxes $mag {metal2 via1}]] {
+    foreach shape [lepus::connected_shapes [lepus::layer_boxes $mag {metal2 via1}]] {
         lassign [lepus::shape_bounds $shape] x1 y1 x2 y2
         if {$y1 < 2 * 1350} continue
         set count 0
         foreach via $vias {
-            if {[lepus::inside [list $x1 $y1 $x2 $y2] [expr {[lindex $via 0] + 1}] [expr {[lindex $via 1] + 1}]]} {
+            if {[lepus::box_holds_point [list $x1 $y1 $x2 $y2] [expr {[lindex $via 0] + 1}] [expr {[lindex $via 1] + 1}]]} {
                 incr count
             }
         }

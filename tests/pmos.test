@@ -175,8 +175,8 @@ test pmos-guardring-1 {the public n+ ring: both rings closed, clean in Magic's f
     set centre [list 6000 4000]
     set closed {}
     foreach kind {nsubdiff psubdiff} {
-        set shapes [lepus::shapes [lepus::layer_boxes $mag $kind]]
-        lappend closed [llength $shapes] [lepus::enclosed [lindex $shapes 0] {*}$centre]
+        set shapes [lepus::connected_shapes [lepus::layer_boxes $mag $kind]]
+        lappend closed [llength $shapes] [lepus::shape_encloses_point [lindex $shapes 0] {*}$centre]
     }
     list $outer $closed [drc_errors nwell_ring]
 } {{-1.3 -1.3 7.3 5.3} {1 1 1 1} 0}

@@ -1,298 +1,5 @@
 namespace eval lepus {
-    # nm per lambda of each kit Magic draws for
-    variable lambda {sky130A 10}
-
-    # Magic's stored type names. A contact type stands for each layer it
-    # joins, so a set names the layer and every contact that carries it.
-    variable layer_sets [dict create \
-        ptap {psubdiff psubdiffcont} \
-        ntap {nsubdiff nsubdiffcont} \
-        mvptap {mvpsubdiff mvpsubdiffcont} \
-        mvntap {mvnsubdiff mvnsubdiffcont} \
-        locali {locali viali psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont
-            ndiffc pdiffc mvndiffc mvpdiffc polycont xpolycontact} \
-        metal1 {metal1 viali via1} \
-        mos {nmos pmos nmoslvt pmoslvt pmosmvt pmoshvt nnmos mvnmos mvpmos mvnnmos} \
-        resistor {ppolyres} \
-        capacitor {mimcap mimcapcontact} \
-    ]
     variable ring_words {tap "tap diffusion" locali "local interconnect" metal1 metal1}
-}
-
-# One .mag file as a dict of unit (nm), rects (type to a list of boxes in
-# nm), properties and the names of the cells it uses.
-proc lepus::read_mag {path} {
-    variable lambda
-    set lines [file_lines $path layout]
-
-    set tech ""
-    set scale 1.0
-    set layer ""
-    set rects [dict create]
-    set properties [dict create]
-    set uses {}
-    foreach line $lines {
-        if {[string trim $line] eq ""} continue
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
-        set word [lindex [split $line] 0]
-        switch -- $word {
-            magic - timestamp - transform - box - port - flabel - rlabel - array {}
-            tech {
-                set tech [lindex $line 1]
-                if {![dict exists $lambda $tech]} {
-                    error "lepus: $path is drawn for $tech, which the check does not know"
-                }
-            }
-            magscale {
-                if {![regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator] || !$denominator} {
-                    error "lepus: unparsed line in $path: $line"
-                }
-                set scale [expr {double($numerator) / $denominator}]
-            }
-            rect {
-                if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-                    error "lepus: unparsed line in $path: $line"
-                }
-                if {$layer in {labels properties end}} {
-                    error "lepus: rect outside a paint section in $path: $line"
-                }
-                if {$layer ne "checkpaint"} {
-                    dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-                }
-            }
-            use {
-                if {![regexp {^use (\S+)} $line -> cell]} {
-                    error "lepus: unparsed line in $path: $line"
-                }
-                lappend uses $cell
-            }
-            string {
-                if {$layer ne "properties" || ![regexp {^string (\S+) (.*)$} $line -> key value]} {
-                    error "lepus: unparsed line in $path: $line"
-                }
-                dict set properties $key $value
-            }
-            default {
-                error "lepus: unparsed line in $path: $line"
-            }
-        }
-    }
-    if {$tech eq ""} {
-        error "lepus: $path names no technology"
-    }
-    set unit [expr {[dict get $lambda $tech] * $scale}]
-    if {$unit != round($unit)} {
-        error "lepus: $path has a unit of $unit nm, which is not whole"
-    }
-    set unit [expr {round($unit)}]
-    dict for {layer boxes} $rects {
-        dict set rects $layer [lmap box $boxes {lmap value $box {expr {$value * $unit}}}]
-    }
-    return [dict create unit $unit rects $rects properties $properties uses $uses]
-}
-
-# Boxes of the named types, each coordinate doubled so that centres stay whole.
-proc lepus::layer_boxes {mag types} {
-    set boxes {}
-    foreach type $types {
-        if {[dict exists $mag rects $type]} {
-            foreach box [dict get $mag rects $type] {
-                lappend boxes [lmap value $box {expr {2 * $value}}]
-            }
-        }
-    }
-    return $boxes
-}
-
-# Connected shapes of a list of boxes. The union is cut into strips between
-# successive y edges; strips of one band that touch are one strip, and
-# strips of neighbouring bands join when their x spans overlap by more than
-# a point. Returns a list of shapes, each a list of boxes of the union.
-proc lepus::shapes {boxes} {
-    if {![llength $boxes]} {
-        return {}
-    }
-    set edges [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
-    set pending [lsort -integer -index 1 $boxes]
-    set active {}
-    set strips {}
-    set previous {}
-    set parent {}
-    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
-        set low [lindex $edges $k]
-        set high [lindex $edges $k+1]
-        set still {}
-        foreach box $active {
-            if {[lindex $box 3] > $low} {
-                lappend still $box
-            }
-        }
-        set active $still
-        while {[llength $pending] && [lindex $pending 0 1] == $low} {
-            lappend active [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-        }
-        set spans {}
-        foreach box [lsort -integer -index 0 $active] {
-            lassign $box x1 - x2
-            if {[llength $spans] && $x1 <= [lindex $spans end 1]} {
-                lset spans end 1 [expr {max([lindex $spans end 1], $x2)}]
-            } else {
-                lappend spans [list $x1 $x2]
-            }
-        }
-        set current {}
-        foreach span $spans {
-            set id [llength $strips]
-            lappend strips [list [lindex $span 0] $low [lindex $span 1] $high]
-            lappend parent $id
-            lappend current [list $id {*}$span]
-            foreach before $previous {
-                lassign $before other x1 x2
-                if {[lindex $strips $other 3] == $low && $x1 < [lindex $span 1] && [lindex $span 0] < $x2} {
-                    set parent [join_sets $parent $id $other]
-                }
-            }
-        }
-        set previous $current
-    }
-
-    set members [dict create]
-    for {set id 0} {$id < [llength $strips]} {incr id} {
-        dict lappend members [find_set $parent $id] [lindex $strips $id]
-    }
-
-    # strips of one span stacked without a gap become one box
-    set result {}
-    foreach strips [dict values $members] {
-        set merged {}
-        foreach strip [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 0 $strips]]] {
-            lassign $strip x1 y1 x2 y2
-            set last [lindex $merged end]
-            if {[llength $last] && [lindex $last 0] == $x1 && [lindex $last 2] == $x2 && [lindex $last 3] == $y1} {
-                lset merged end 3 $y2
-            } else {
-                lappend merged $strip
-            }
-        }
-        lappend result $merged
-    }
-    return $result
-}
-
-proc lepus::find_set {parent id} {
-    while {[lindex $parent $id] != $id} {
-        set id [lindex $parent $id]
-    }
-    return $id
-}
-
-proc lepus::join_sets {parent first second} {
-    set first [find_set $parent $first]
-    set second [find_set $parent $second]
-    if {$first != $second} {
-        lset parent [expr {max($first, $second)}] [expr {min($first, $second)}]
-    }
-    return $parent
-}
-
-proc lepus::inside {box x y} {
-    lassign $box x1 y1 x2 y2
-    return [expr {$x1 <= $x && $x < $x2 && $y1 <= $y && $y < $y2}]
-}
-
-# The first box whose lower-left corner lies in the shape, or none.
-proc lepus::first_inside {boxes shape} {
-    foreach box $boxes {
-        lassign $box x1 y1
-        foreach part $shape {
-            if {[inside $part [expr {$x1 + 1}] [expr {$y1 + 1}]]} {
-                return $box
-            }
-        }
-    }
-    return {}
-}
-
-# The shape that holds the lower-left corner of a box, or none.
-proc lepus::shape_at {shapes box} {
-    if {![llength $box]} {
-        return {}
-    }
-    lassign $box x1 y1
-    foreach shape $shapes {
-        foreach part $shape {
-            if {[inside $part [expr {$x1 + 1}] [expr {$y1 + 1}]]} {
-                return $shape
-            }
-        }
-    }
-    return {}
-}
-
-proc lepus::shape_bounds {shape} {
-    set x1 [tcl::mathfunc::min {*}[lmap box $shape {lindex $box 0}]]
-    set y1 [tcl::mathfunc::min {*}[lmap box $shape {lindex $box 1}]]
-    set x2 [tcl::mathfunc::max {*}[lmap box $shape {lindex $box 2}]]
-    set y2 [tcl::mathfunc::max {*}[lmap box $shape {lindex $box 3}]]
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# Whether the point (x, y) is closed in by the shape: a flood fill from it over
-# the free cells of the shape's compressed grid must not reach the grid's edge.
-proc lepus::enclosed {shape x y} {
-    lassign [shape_bounds $shape] left bottom right top
-    if {$x < $left || $x >= $right || $y < $bottom || $y >= $top} {
-        return 0
-    }
-    set xs [lsort -integer -unique [concat {*}[lmap box $shape {list [lindex $box 0] [lindex $box 2]}]]]
-    set ys [lsort -integer -unique [concat {*}[lmap box $shape {list [lindex $box 1] [lindex $box 3]}]]]
-    set columns [expr {[llength $xs] - 1}]
-    set rows [expr {[llength $ys] - 1}]
-    set blocked [dict create]
-    foreach box $shape {
-        lassign $box x1 y1 x2 y2
-        set i1 [lsearch -sorted -integer $xs $x1]
-        set i2 [lsearch -sorted -integer $xs $x2]
-        set j1 [lsearch -sorted -integer $ys $y1]
-        set j2 [lsearch -sorted -integer $ys $y2]
-        for {set i $i1} {$i < $i2} {incr i} {
-            for {set j $j1} {$j < $j2} {incr j} {
-                dict set blocked $i,$j 1
-            }
-        }
-    }
-    set start [list [lsearch -sorted -integer -bisect $xs $x] [lsearch -sorted -integer -bisect $ys $y]]
-    set seen [dict create [join $start ,] 1]
-    set queue [list $start]
-    while {[llength $queue]} {
-        set queue [lassign $queue cell]
-        lassign $cell i j
-        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
-            return 0
-        }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-            set next [expr {$i + $di}],[expr {$j + $dj}]
-            if {[dict exists $seen $next] || [dict exists $blocked $next]} continue
-            dict set seen $next 1
-            lappend queue [list [expr {$i + $di}] [expr {$j + $dj}]]
-        }
-    }
-    return 1
-}
-
-# The transform a followed by b, each {a b c d e f} with x' = ax + by + c and
-# y' = dx + ey + f.
-proc lepus::compose {outer inner} {
-    lassign $outer a b c d e f
-    lassign $inner p q r s t u
-    return [list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $t}] [expr {$a * $r + $b * $u + $c}] \
-        [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $u + $f}]]
-}
-
-proc lepus::apply {transform x y} {
-    lassign $transform a b c d e f
-    return [list [expr {$a * $x + $b * $y + $c}] [expr {$d * $x + $e * $y + $f}]]
 }
 
 # Whether a device is a dummy: every terminal on one net, or a MOS gate tied
@@ -431,7 +138,7 @@ proc lepus::worst_offset {groups} {
 }
 
 # Whether numerator / denominator (doubled nm) lies within a bound in doubled nm.
-proc lepus::within {numerator denominator bound} {
+proc lepus::offset_within {numerator denominator bound} {
     return [expr {$numerator <= $bound * $denominator}]
 }
 
@@ -449,13 +156,13 @@ proc lepus::placed_devices {ext mag path} {
     foreach device [dict get $ext devices] {
         set class [dict get $device class]
         if {![dict exists $regions $class]} {
-            dict set regions $class [lmap shape [shapes [layer_boxes $mag [dict get $layer_sets $class]]] {shape_bounds $shape}]
+            dict set regions $class [lmap shape [connected_shapes [layer_boxes $mag [dict get $layer_sets $class]]] {shape_bounds $shape}]
         }
         set x [expr {2 * [dict get $device x]}]
         set y [expr {2 * [dict get $device y]}]
         set found {}
         foreach bounds [dict get $regions $class] {
-            if {[inside $bounds [expr {$x + 1}] [expr {$y + 1}]]} {
+            if {[box_holds_point $bounds [expr {$x + 1}] [expr {$y + 1}]]} {
                 set found $bounds
                 break
             }
@@ -508,7 +215,7 @@ proc lepus::read_hierarchy {top folders {cells {}}} {
             set inner [dict get $use transform]
             lset inner 2 [expr {2 * [lindex $inner 2]}]
             lset inner 5 [expr {2 * [lindex $inner 5]}]
-            lappend stack [list [dict get $use cell] $path/[dict get $use name] [compose $transform $inner]]
+            lappend stack [list [dict get $use cell] $path/[dict get $use name] [compose_transforms $transform $inner]]
         }
     }
     return [list $cells $instances]
@@ -590,17 +297,17 @@ proc lepus::ring_problems {mag centres lines} {
     set problems {}
     set taps 0
     foreach kind {ptap ntap mvptap mvntap} {
-        set tap_shapes [shapes [layer_boxes $mag [dict get $layer_sets $kind]]]
+        set tap_shapes [connected_shapes [layer_boxes $mag [dict get $layer_sets $kind]]]
         if {![llength $tap_shapes]} continue
         incr taps
         set outer [lindex [lsort -integer -index 0 [lmap shape $tap_shapes {list [lindex [shape_bounds $shape] 0] $shape}]] 0 1]
         set chosen [dict create tap $outer]
         set mark [first_inside [layer_boxes $mag [lrange [dict get $layer_sets $kind] 1 end]] $outer]
-        dict set chosen locali [shape_at [shapes [layer_boxes $mag [dict get $layer_sets locali]]] $mark]
+        dict set chosen locali [shape_at [connected_shapes [layer_boxes $mag [dict get $layer_sets locali]]] $mark]
 
         # metal1 is found by an mcon that stands over the tap
         set mark [first_inside [layer_boxes $mag viali] $outer]
-        dict set chosen metal1 [shape_at [shapes [layer_boxes $mag [dict get $layer_sets metal1]]] $mark]
+        dict set chosen metal1 [shape_at [connected_shapes [layer_boxes $mag [dict get $layer_sets metal1]]] $mark]
         dict for {layer shape} $chosen {
             set words "the ring's [dict get $ring_words $layer] ($kind)"
             if {![llength $shape]} {
@@ -610,7 +317,7 @@ proc lepus::ring_problems {mag centres lines} {
             }
             set open {}
             foreach centre $centres {
-                if {![enclosed $shape {*}$centre]} {
+                if {![shape_encloses_point $shape {*}$centre]} {
                     set open $centre
                     break
                 }
@@ -748,7 +455,7 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
         foreach group $sets {
             set sum {0 0}
             foreach member [dict get $group members] {
-                set point [apply $transform {*}[dict get [lindex $devices $member] centre]]
+                set point [transform_point $transform {*}[dict get [lindex $devices $member] centre]]
                 set sum [list [expr {[lindex $sum 0] + [lindex $point 0]}] [expr {[lindex $sum 1] + [lindex $point 1]}]]
             }
             set count [llength [dict get $group members]]
@@ -772,7 +479,7 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
             set positions {}
             foreach group $sets {
                 foreach member [dict get $group members] {
-                    lappend positions [lindex [apply $transform {*}[dict get [lindex $devices $member] centre]] $along]
+                    lappend positions [lindex [transform_point $transform {*}[dict get [lindex $devices $member] centre]] $along]
                 }
             }
             set positions [lsort -integer -unique $positions]
@@ -796,7 +503,7 @@ proc lepus::instance_problems {cell data instance folders lines worstvar} {
             set first [dict get [lindex $sets $m] name]
             set second [dict get [lindex $sets $n] name]
             set offset [expr {double($numerator) / $denominator}]
-            set verdict [expr {[within $numerator $denominator $bound($direction)] ? "within" : "past"}]
+            set verdict [expr {[offset_within $numerator $denominator $bound($direction)] ? "within" : "past"}]
             lappend report "  offset $direction the row ([lindex $names $axis]): [um_text $offset] um between $first and $second, $verdict [um_text $bound($direction)] um"
             if {$verdict eq "past"} {
                 lappend problems "the centroids of $first and $second lie [um_text $offset] um apart $direction the row, past [um_text $bound($direction)] um ($pattern, $model)"
@@ -876,7 +583,7 @@ proc lepus::check_extracted {top folders} {
         set centres {}
         foreach instance [lindex [read_hierarchy $cell $folders $cells] 1] {
             foreach device [dict get $cells [dict get $instance cell] devices] {
-                lappend centres [apply [dict get $instance transform] {*}[dict get $device centre]]
+                lappend centres [transform_point [dict get $instance transform] {*}[dict get $device centre]]
             }
         }
         if {![llength $centres]} {

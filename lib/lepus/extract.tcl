@@ -1,3 +1,23 @@
+namespace eval lepus {
+    # nm per lambda of each kit Magic draws for
+    variable lambda {sky130A 10}
+
+    # Magic's stored type names. A contact type stands for each layer it
+    # joins, so a set names the layer and every contact that carries it.
+    variable layer_sets [dict create \
+        ptap {psubdiff psubdiffcont} \
+        ntap {nsubdiff nsubdiffcont} \
+        mvptap {mvpsubdiff mvpsubdiffcont} \
+        mvntap {mvnsubdiff mvnsubdiffcont} \
+        locali {locali viali psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont
+            ndiffc pdiffc mvndiffc mvpdiffc polycont xpolycontact} \
+        metal1 {metal1 viali via1} \
+        mos {nmos pmos nmoslvt pmoslvt pmosmvt pmoshvt nnmos mvnmos mvpmos mvnnmos} \
+        resistor {ppolyres} \
+        capacitor {mimcap mimcapcontact} \
+    ]
+}
+
 # Extract a cell from its .mag into folder and return the path of its .ext.
 proc lepus::extract_cell {mag folder} {
     if {![file exists $mag]} {
@@ -153,6 +173,91 @@ proc lepus::read_ext {path} {
     }
     set ports [lmap item [lsort -integer -index 0 $ports] {lindex $item 1}]
     return [dict create devices $devices uses $uses ports $ports]
+}
+
+# One .mag file as a dict of unit (nm), rects (type to a list of boxes in
+# nm), properties and the names of the cells it uses.
+proc lepus::read_mag {path} {
+    variable lambda
+    set lines [file_lines $path layout]
+
+    set tech ""
+    set scale 1.0
+    set layer ""
+    set rects [dict create]
+    set properties [dict create]
+    set uses {}
+    foreach line $lines {
+        if {[string trim $line] eq ""} continue
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        set word [lindex [split $line] 0]
+        switch -- $word {
+            magic - timestamp - transform - box - port - flabel - rlabel - array {}
+            tech {
+                set tech [lindex $line 1]
+                if {![dict exists $lambda $tech]} {
+                    error "lepus: $path is drawn for $tech, which the check does not know"
+                }
+            }
+            magscale {
+                if {![regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator] || !$denominator} {
+                    error "lepus: unparsed line in $path: $line"
+                }
+                set scale [expr {double($numerator) / $denominator}]
+            }
+            rect {
+                if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                    error "lepus: unparsed line in $path: $line"
+                }
+                if {$layer in {labels properties end}} {
+                    error "lepus: rect outside a paint section in $path: $line"
+                }
+                if {$layer ne "checkpaint"} {
+                    dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+                }
+            }
+            use {
+                if {![regexp {^use (\S+)} $line -> cell]} {
+                    error "lepus: unparsed line in $path: $line"
+                }
+                lappend uses $cell
+            }
+            string {
+                if {$layer ne "properties" || ![regexp {^string (\S+) (.*)$} $line -> key value]} {
+                    error "lepus: unparsed line in $path: $line"
+                }
+                dict set properties $key $value
+            }
+            default {
+                error "lepus: unparsed line in $path: $line"
+            }
+        }
+    }
+    if {$tech eq ""} {
+        error "lepus: $path names no technology"
+    }
+    set unit [expr {[dict get $lambda $tech] * $scale}]
+    if {$unit != round($unit)} {
+        error "lepus: $path has a unit of $unit nm, which is not whole"
+    }
+    set unit [expr {round($unit)}]
+    dict for {layer boxes} $rects {
+        dict set rects $layer [lmap box $boxes {lmap value $box {expr {$value * $unit}}}]
+    }
+    return [dict create unit $unit rects $rects properties $properties uses $uses]
+}
+
+# Boxes of the named types, each coordinate doubled so that centres stay whole.
+proc lepus::layer_boxes {mag types} {
+    set boxes {}
+    foreach type $types {
+        if {[dict exists $mag rects $type]} {
+            foreach box [dict get $mag rects $type] {
+                lappend boxes [lmap value $box {expr {2 * $value}}]
+            }
+        }
+    }
+    return $boxes
 }
 
 # Device lines of a subcircuit file written by the generators: a list of

@@ -253,7 +253,7 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 
 | path | contents |
 |---|---|
-| lib/lepus/ | generators, drawing core, bin table, extraction reader, layout rule check |
+| lib/lepus/ | generators, drawing core, bin table, layout and extraction readers, geometry, layout rule check |
 | lib/sizing.tcl | polyphase sizing, its input `lib/sizing_input.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
 | cells/ | the tile's hand-written schematics and the parameters they include |
 | layout/ | the scripts that build every primitive cell and the tile's role cells, and the layout rule check's driver |
