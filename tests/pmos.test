@@ -94,11 +94,11 @@ test pmos-refuse-2 {a pfet length of 0.35 um is accepted} {
 } {built pair_pfet01v8lvt_cc_w1_l0p35_f2}
 
 test pmos-bin-1 {a pfet length just past the longest model bin is refused} -body {
-    lepus::check_size pfet_01v8_lvt 1000 20205
+    lepus::validate_size pfet_01v8_lvt 1000 20205
 } -returnCodes error -result {lepus: -w 1 um with -l 20.205 um falls in no model bin of pfet_01v8_lvt}
 
 test pmos-bin-2 {the longest binned pfet length is accepted} {
-    lepus::check_size pfet_01v8_lvt 1000 20200
+    lepus::validate_size pfet_01v8_lvt 1000 20200
 } {}
 
 test pmos-refuse-3 {a pfet mirror length under 0.35 um is refused} {
@@ -175,8 +175,8 @@ test pmos-guardring-1 {the public n+ ring: both rings closed, clean in Magic's f
     set centre [list 6000 4000]
     set closed {}
     foreach kind {nsubdiff psubdiff} {
-        set shapes [lepus::shapes [lepus::layer_boxes $mag $kind]]
-        lappend closed [llength $shapes] [lepus::enclosed [lindex $shapes 0] {*}$centre]
+        set shapes [lepus::connected_shapes [lepus::layer_boxes $mag $kind]]
+        lappend closed [llength $shapes] [lepus::shape_encloses_point [lindex $shapes 0] {*}$centre]
     }
     list $outer $closed [drc_errors nwell_ring]
 } {{-1.3 -1.3 7.3 5.3} {1 1 1 1} 0}

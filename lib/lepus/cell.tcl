@@ -17,7 +17,7 @@ proc lepus::cell_name {given dummies parts sizes {after {}}} {
             append name _d$dummies
         }
     }
-    check_name $name
+    validate_name $name
     return $name
 }
 
