@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set cases [file join $::root tests cases]
 
 namespace eval ac {
@@ -69,7 +71,7 @@ proc ac_run {name {swap 0}} {
     }
     set folder [file join $::scratch ac $name]
     file mkdir $folder
-    set relative [string range $folder [string length $::root/] end]
+    set relative [project_relative $folder]
     set channel [open [file join $::root benches ac.sp]]
     set deck [read $channel]
     close $channel

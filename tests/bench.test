@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set cases [file join $::root tests cases]
 
 # scripts that run from the shell, loaded here for their procedures
@@ -9,46 +11,40 @@ namespace eval op {
     source [file join $::root benches make_op.tcl]
 }
 
-proc worst_of {log} {
-    set cells [op::expected_cells [file join $::cases op_two_cells.sp]]
-    lassign [op::worst $cells [op::currents [file join $::cases $log]]] cell value
-    return [list $cell [format %.4f $value]]
-}
-
 test op-worst-1 {the worst cell listed first is picked} {
-    worst_of op_worst_first.log
+    worst_in op_two_cells.sp op_worst_first.log
 } {pair_high 1.9802}
 
 test op-worst-2 {the worst cell listed last is picked} {
-    worst_of op_worst_last.log
+    worst_in op_two_cells.sp op_worst_last.log
 } {pair_high 1.9802}
 
 test op-worst-3 {a cell without currents fails} -body {
-    worst_of op_missing.log
+    worst_in op_two_cells.sp op_missing.log
 } -returnCodes error -result {no currents for pair_high}
 
 test op-worst-4 {a garbled current fails} -body {
-    worst_of op_garbled.log
+    worst_in op_two_cells.sp op_garbled.log
 } -returnCodes error -match glob -result {unparsed current "nan(ind)" of pair_high in *}
 
 test op-worst-5 {a current that is not a number fails} -body {
-    worst_of op_nan.log
+    worst_in op_two_cells.sp op_nan.log
 } -returnCodes error -match glob -result {unparsed current "nan" of pair_high in *}
 
 test op-worst-6 {a line short of a current fails} -body {
-    worst_of op_short.log
+    worst_in op_two_cells.sp op_short.log
 } -returnCodes error -result {pair_high has 1 currents, not 2}
 
 test op-worst-6b {a line of no current fails} -body {
-    worst_of op_no_value.log
+    worst_in op_two_cells.sp op_no_value.log
 } -returnCodes error -match glob -result {unparsed line in *: current pair_high}
 
 test op-worst-7 {a cell with no drain current fails} -body {
-    worst_of op_zero.log
+    worst_in op_two_cells.sp op_zero.log
 } -returnCodes error -result {pair_high: no current}
 
 test op-worst-8 {a missing log fails} -body {
-    worst_of no_such_run.log
+    worst_in op_two_cells.sp no_such_run.log
 } -returnCodes error -match glob -result {couldn't open *}
 
 test op-mismatch-1 {mismatch is the difference over the mean, in percent} {
@@ -59,22 +55,16 @@ test op-mismatch-2 {mismatch of four groups is the greatest less the least over 
     format %.4f [op::mismatch 2.50e-4 -2.51e-4 2.50e-4 2.49e-4]
 } 0.8000
 
-proc worst_array {log} {
-    set cells [op::expected_cells [file join $::cases op_arrays.sp]]
-    lassign [op::worst $cells [op::currents [file join $::cases $log]]] cell value
-    return [list $cell [format %.4f $value]]
-}
-
 test op-array-1 {the worst array listed first in the log is picked} {
-    worst_array op_arrays_worst_first.log
+    worst_in op_arrays.sp op_arrays_worst_first.log
 } {cap_high_g2_u2 1.6000}
 
 test op-array-2 {the worst array listed last in the log is picked} {
-    worst_array op_arrays_worst_last.log
+    worst_in op_arrays.sp op_arrays_worst_last.log
 } {cap_high_g2_u2 1.6000}
 
 test op-array-3 {an array with a group current missing fails} -body {
-    worst_array op_arrays_short_group.log
+    worst_in op_arrays.sp op_arrays_short_group.log
 } -returnCodes error -result {res_low_g4_u2 has 3 currents, not 4}
 
 test op-kind-1 {an array's group count comes from its name} {

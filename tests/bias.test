@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set cases [file join $::root tests cases]
 
 namespace eval bias {
@@ -76,7 +78,7 @@ proc bias_run {} {
     }
     set folder [file join $::scratch bias]
     file mkdir $folder
-    set relative [string range $folder [string length $::root/] end]
+    set relative [project_relative $folder]
     set params [bias::read_params [file join $::root lib params.tcl]]
 
     set lines {"let reference = 0" "let mirrored = 0"}

@@ -1,51 +1,14 @@
 package require tcltest
 namespace import -force tcltest::*
 
-set out [file join $::scratch caparray]
+source [file join $::root tests helpers.tcl]
 
-proc try_caparray {args} {
-    global out
-    if {[catch {lepus::caparray -out $out {*}$args} result]} {
-        return "refused: $result"
-    }
-    return "built $result"
-}
+set out [file join $::scratch caparray]
 
 # full Magic DRC of a generated cell
 proc caparray_drc {args} {
     global out
-    set cell [lepus::caparray -out $out {*}$args]
-    load [file normalize $out/mag/$cell.mag] -silent
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    return [drc listall count total]
-}
-
-# units of a device list as {model w l nets}, sorted; extraction lists the
-# substrate of a MIM unit as None, which is left out
-proc unit_list {devices} {
-    lsort [lmap device $devices {
-        list [dict get $device model] [dict get $device w] [dict get $device l] \
-            [lsearch -all -inline -not -exact [dict get $device nets] None]
-    }]
-}
-
-proc extracted_units {cell} {
-    global out
-    lepus::ext_devices [lepus::extract_cell $out/mag/$cell.mag $out/ext]
-}
-
-proc compare_with_extraction {args} {
-    global out
-    set cell [lepus::caparray -out $out {*}$args]
-    set drawn [unit_list [extracted_units $cell]]
-    set listed [unit_list [lepus::spice_devices $out/spice/$cell.spice]]
-    if {$drawn ne $listed} {
-        return "layout: $drawn\nsubcircuit: $listed"
-    }
-    return [llength $drawn]
+    drc_errors $out/mag/[lepus::caparray -out $out {*}$args].mag
 }
 
 # Centroid of each group's units from extraction, as sums of the unit corners
@@ -54,7 +17,7 @@ proc compare_with_extraction {args} {
 proc group_centroids {args} {
     set cell [lepus::caparray -out $::out {*}$args]
     set sums [dict create]
-    foreach device [extracted_units $cell] {
+    foreach device [extracted_devices $::out $cell] {
         set nets [lsearch -all -inline -not -exact [dict get $device nets] None]
         if {$nets eq {B B}} continue
         dict update sums $nets sum {
@@ -91,36 +54,36 @@ test caparray-rows-4 {interdigitated groups of three units fold into three rows}
 } 3
 
 test caparray-name-1 {the cell name carries the parameters} {
-    try_caparray -groups {A B C D} -units 2 -order cc -w 4 -l 4
+    try_build $out caparray -groups {A B C D} -units 2 -order cc -w 4 -l 4
 } {built cap_mim_cc_g4_u2_w4_l4}
 
 test caparray-name-2 {dummies other than one ring and rows other than the default are named} {
-    list [try_caparray -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 2 -dummies 0] \
-        [try_caparray -groups {A B} -units 4 -order cc -w 2 -l 2 -rows 2 -dummies 2]
+    list [try_build $out caparray -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 2 -dummies 0] \
+        [try_build $out caparray -groups {A B} -units 4 -order cc -w 2 -l 2 -rows 2 -dummies 2]
 } {{built cap_mim_cc_g2_u8_w2_l2_r2_d0} {built cap_mim_cc_g2_u4_w2_l2_d2}}
 
 test caparray-extract-1 {small array: the subcircuit lists the units extraction finds} {
-    compare_with_extraction -groups {A B} -units 2 -order cc -w 4 -l 4
+    compare_with_extraction $out units_with_nets caparray -groups {A B} -units 2 -order cc -w 4 -l 4
 } 18
 
 test caparray-extract-2 {medium array, the polyphase last stage} {
-    compare_with_extraction -groups {A B C D} -units 2 -order cc -w 2.7 -l 2.7
+    compare_with_extraction $out units_with_nets caparray -groups {A B C D} -units 2 -order cc -w 2.7 -l 2.7
 } 30
 
 test caparray-extract-3 {large units of a bypass capacitor without dummies} {
-    compare_with_extraction -groups {A B} -units 4 -order cc -w 20 -l 20 -dummies 0
+    compare_with_extraction $out units_with_nets caparray -groups {A B} -units 4 -order cc -w 20 -l 20 -dummies 0
 } 8
 
 test caparray-extract-4 {folded into two rows} {
-    compare_with_extraction -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 2
+    compare_with_extraction $out units_with_nets caparray -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 2
 } 40
 
 test caparray-extract-5 {unequal sides keep w across and l along the rows} {
-    compare_with_extraction -groups {A B} -units 2 -order cc -w 2 -l 3.005 -dummies 2
+    compare_with_extraction $out units_with_nets caparray -groups {A B} -units 2 -order cc -w 2 -l 3.005 -dummies 2
 } 40
 
 test caparray-extract-6 {interdigitated order} {
-    compare_with_extraction -groups {A B C} -units 3 -order id -w 2.005 -l 2
+    compare_with_extraction $out units_with_nets caparray -groups {A B C} -units 3 -order id -w 2.005 -l 2
 } 25
 
 test caparray-drc-1 {small array is clean in Magic's full rules} {
@@ -202,107 +165,107 @@ test caparray-properties-1 {the cell records its ring, order, dummies and kind} 
 } {1 cc 2 caparray}
 
 test caparray-width-1 {a unit side just under the kit's least is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 1.995 -l 4
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 1.995 -l 4
 } {refused: lepus: -w 1.995 um is below the least MIM side 2 um of cap_mim_m3_1}
 
 test caparray-width-2 {a unit side at the kit's least is accepted} {
-    try_caparray -groups {A B} -units 2 -order cc -w 2 -l 4
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 2 -l 4
 } {built cap_mim_cc_g2_u2_w2_l4}
 
 test caparray-width-3 {a unit side just over the kit's largest is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 30.005 -l 4
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 30.005 -l 4
 } {refused: lepus: -w 30.005 um is above the largest MIM side 30 um of cap_mim_m3_1}
 
 test caparray-width-4 {a unit side at the kit's largest is accepted} {
-    try_caparray -groups {A B} -units 2 -order cc -w 30 -l 4 -dummies 0
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 30 -l 4 -dummies 0
 } {built cap_mim_cc_g2_u2_w30_l4_d0}
 
 test caparray-length-1 {a unit length just under the kit's least is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 1.995
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 1.995
 } {refused: lepus: -l 1.995 um is below the least MIM side 2 um of cap_mim_m3_1}
 
 test caparray-length-2 {a unit length at the kit's least is accepted} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 2
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 2
 } {built cap_mim_cc_g2_u2_w4_l2}
 
 test caparray-length-3 {a unit length just over the kit's largest is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 30.005
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 30.005
 } {refused: lepus: -l 30.005 um is above the largest MIM side 30 um of cap_mim_m3_1}
 
 test caparray-length-4 {a unit length at the kit's largest is accepted} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 30 -dummies 0
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 30 -dummies 0
 } {built cap_mim_cc_g2_u2_w4_l30_d0}
 
 test caparray-grid-1 {a side off the 5 nm grid is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4.002 -l 4
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4.002 -l 4
 } {refused: lepus: -w 4.002 um is off the 5 nm grid}
 
 test caparray-grid-2 {a length off the 5 nm grid is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 2.7001
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 2.7001
 } {refused: lepus: -l 2.7001 um is off the 5 nm grid}
 
 test caparray-order-1 {an unknown order is refused} {
-    try_caparray -groups {A B} -units 2 -order abba -w 4 -l 4
+    try_build $out caparray -groups {A B} -units 2 -order abba -w 4 -l 4
 } {refused: lepus: -order abba is unknown; use id or cc}
 
 test caparray-units-1 {no units is refused} {
-    try_caparray -groups {A B} -units 0 -order cc -w 4 -l 4
+    try_build $out caparray -groups {A B} -units 0 -order cc -w 4 -l 4
 } {refused: lepus: -units 0 is below 1}
 
 test caparray-units-2 {one unit a group is accepted interdigitated} {
-    try_caparray -groups {A B} -units 1 -order id -w 4 -l 4
+    try_build $out caparray -groups {A B} -units 1 -order id -w 4 -l 4
 } {built cap_mim_id_g2_u1_w4_l4}
 
 test caparray-units-3 {an odd count in common-centroid order is refused} {
-    try_caparray -groups {A B} -units 3 -order cc -w 4 -l 4
+    try_build $out caparray -groups {A B} -units 3 -order cc -w 4 -l 4
 } {refused: lepus: -units 3 per group has no exact centroid in order cc; use an even count}
 
 test caparray-rows-5 {rows that split a forward-and-backward pass are refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows 2
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows 2
 } {refused: lepus: -rows 2 breaks the common centroid, as 1 forward-and-backward pass cannot fill 2 rows alike}
 
 test caparray-rows-6 {rows that hold whole passes are accepted} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows 1
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows 1
 } {built cap_mim_cc_g2_u2_w4_l4}
 
 test caparray-rows-7 {rows past the pass count are refused} {
-    try_caparray -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 8
+    try_build $out caparray -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 8
 } {refused: lepus: -rows 8 breaks the common centroid, as 4 forward-and-backward passes cannot fill 8 rows alike}
 
 test caparray-rows-8 {interdigitated rows that split a pass are refused} {
-    try_caparray -groups {A B C} -units 3 -order id -w 2 -l 2 -rows 2
+    try_build $out caparray -groups {A B C} -units 3 -order id -w 2 -l 2 -rows 2
 } {refused: lepus: -rows 2 does not fold 3 passes into whole rows}
 
 test caparray-rows-9 {no rows is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows 0
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows 0
 } {refused: lepus: -rows 0 is below 1}
 
 test caparray-rows-10 {a word for the rows is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows two
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows two
 } {refused: lepus: -rows "two" is not a whole number}
 
 test caparray-kit-1 {a kit other than sky130A is refused} {
-    try_caparray -kit nokit -groups {A B} -units 2 -order cc -w 4 -l 4
+    try_build $out caparray -kit nokit -groups {A B} -units 2 -order cc -w 4 -l 4
 } {refused: lepus: -kit nokit is not supported; the library draws for sky130A only}
 
 test caparray-ring-1 {an array without a ring is refused until it has its own body port} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -ring 0
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -ring 0
 } {refused: lepus: -ring 0 is not drawn yet; the array takes its body port from the ring}
 
 test caparray-dummies-1 {a negative dummy count is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -dummies -1
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -dummies -1
 } {refused: lepus: -dummies -1 is below 0}
 
 test caparray-garbled-1 {a word where a side belongs is refused} {
-    try_caparray -groups {A B} -units 2 -order cc -w wide -l 4
+    try_build $out caparray -groups {A B} -units 2 -order cc -w wide -l 4
 } {refused: lepus: -w "wide" is not a number}
 
 test caparray-garbled-2 {a group named twice is refused} {
-    try_caparray -groups {A A} -units 2 -order cc -w 4 -l 4
+    try_build $out caparray -groups {A A} -units 2 -order cc -w 4 -l 4
 } {refused: lepus: -groups "A A" names a group twice}
 
 test caparray-missing-1 {missing groups are refused} {
-    try_caparray -units 2 -order cc -w 4 -l 4
+    try_build $out caparray -units 2 -order cc -w 4 -l 4
 } {refused: lepus: -groups is required}
 
 cleanupTests

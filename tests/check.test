@@ -6,20 +6,9 @@ set cases [file join $::root tests cases]
 
 source [file join $::root tests helpers.tcl]
 
-# the check of a cell drawn into the scratch folder
-proc check_cell {cell} {
-    global out
-    lassign [lepus::check $cell -mag $out/mag -spice $out/spice -out $out/report] passed
-    return $passed
-}
-
 proc report {cell} {
     global out
     return [read_text $out/report/$cell.txt]
-}
-
-proc failures {cell} {
-    regexp -all -inline -line {^fail: .*$} [report $cell]
 }
 
 # centroids of each group in the report, in um
@@ -90,13 +79,13 @@ proc at {fingers} {
 
 test check-centroid-1 {common-centroid pair: both groups at the hand-calculated centre} {
     set cell [lepus::pair -out $out -pattern cc -w 1 -l 0.15 -fingers 2]
-    list [check_cell $cell] [centroids $cell] [offsets $cell]
+    list [check_cell $out $cell] [centroids $cell] [offsets $cell]
 } [list 1 [list {gate G_A on D_A, S} [at {0 3}] 0.5000 {gate G_B on D_B, S} [at {1 2}] 0.5000] \
     {{  offset along the row (x): 0.0000} {  offset across the row (y): 0.0000}}]
 
 test check-centroid-2 {interdigitated pair: groups two pitches apart, within the bound} {
     set cell [lepus::pair -out $out -pattern id -w 1 -l 0.15 -fingers 2]
-    list [check_cell $cell] [centroids $cell] [offsets $cell] \
+    list [check_cell $out $cell] [centroids $cell] [offsets $cell] \
         [regexp -line {^  finger pitch (\S+) um$} [report $cell] -> found] $found
 } [list 1 [list {gate G_A on D_A, S} [at {0 1}] 0.5000 {gate G_B on D_B, S} [at {2 3}] 0.5000] \
     [list "  offset along the row (x): [format %.4f [expr {2 * $pitch / 1000.0}]]" {  offset across the row (y): 0.0000}] \
@@ -122,7 +111,7 @@ proc turned_parent {} {
 
 test check-transform-1 {a turned and mirrored instance: centroids moved as the use transform gives them, offsets unchanged} {
     turned_parent
-    set passed [check_cell turned_parent]
+    set passed [check_cell $out turned_parent]
 
     # the use's transform as Magic wrote it, applied here in closed form
     set ext [read_text $out/report/ext/turned_parent/turned_parent.ext]
@@ -141,7 +130,7 @@ test check-id-1 {a medium interdigitated pair drawn AAAABBBB fails: four pitches
     with_procedure pair_sequence args {return {A A A A B B B B}} {
         set cell [lepus::pair -out $out -name id_four_pitches -pattern id -w 2 -l 0.15 -fingers 4]
     }
-    list [check_cell $cell] [failures $cell]
+    list [check_cell $out $cell] [check_failures $out $cell]
 } [list 0 [list "fail: the centroids of gate G_A on D_A, S and gate G_B on D_B, S lie [format %.4f [expr {4 * $pitch / 1000.0}]] um apart along the row, past [format %.4f [expr {(2 * $pitch + 5) / 1000.0}]] um (id, sky130_fd_pr__nfet_01v8_lvt)"]]
 
 # Deliberate test bug: in ABBAABBA the drain-sharing BB and AA units trade places.
@@ -158,8 +147,8 @@ test check-cc-1 {a common-centroid pair with drain-sharing units exchanged: same
         }]
         lappend lines [lsort $devices]
     }
-    list [expr {[lindex $lines 0] eq [lindex $lines 1]}] [check_cell cc_exchanged] [llength [failures cc_exchanged]] \
-        [string match {*lie 0.9600 um apart along the row, past 0.0050 um (cc,*} [failures cc_exchanged]]
+    list [expr {[lindex $lines 0] eq [lindex $lines 1]}] [check_cell $out cc_exchanged] [llength [check_failures $out cc_exchanged]] \
+        [string match {*lie 0.9600 um apart along the row, past 0.0050 um (cc,*} [check_failures $out cc_exchanged]]
 } {1 0 1 1}
 
 test check-dummy-1 {a pair with its left dummy removed fails at that row end} {
@@ -169,22 +158,22 @@ test check-dummy-1 {a pair with its left dummy removed fails at that row end} {
     set band [lepus::rule tap_width]
     set x [expr {$x1 + $band + 400 + [lepus::rule diff_end]}]
     erase_box $cell [list $x 0 [expr {$x + 150}] 1000] nfetlvt
-    list [check_cell $cell] [failures $cell]
+    list [check_cell $out $cell] [check_failures $out $cell]
 } {0 {{fail: the row at y 0.5000 um has 0 dummies at its left end, the cell records 1}}}
 
 foreach side {left right bottom top} {
     test check-ring-$side {a gap in one side of the ring fails in every layer} {
         set cell [lepus::pair -out $out -name ring_gap_$side -pattern cc -w 1 -l 0.15 -fingers 2]
         ring_gap $cell $side
-        list [check_cell $cell] [lmap line [failures $cell] {regexp -inline {the ring's [^(]*} $line}]
+        list [check_cell $out $cell] [lmap line [check_failures $out $cell] {regexp -inline {the ring's [^(]*} $line}]
     } {0 {{{the ring's tap diffusion }} {{the ring's local interconnect }} {{the ring's metal1 }}}}
 }
 
 test check-ring-metal1 {a ring cut in metal1 only fails in metal1 only} {
     set cell [lepus::pair -out $out -name ring_cut_metal1 -pattern cc -w 1 -l 0.15 -fingers 2]
     ring_gap $cell right metal1
-    set passed [check_cell $cell]
-    set found [failures $cell]
+    set passed [check_cell $out $cell]
+    set found [check_failures $out $cell]
     list $passed [llength $found] [string match {fail: the ring's metal1 (ptap) is open around the device at (*, 0.5000) um} [lindex $found 0]]
 } {0 1 1}
 
@@ -194,12 +183,12 @@ test check-array-1 {a resistor array with its groups side by side fails} {
         set cell [lepus::resarray -out $out -name res_side_by_side -groups {A B} -units 2 -order cc \
             -connect parallel -w 1.41 -l 4.6]
     }
-    list [check_cell $cell] [llength [failures $cell]] [string match {*apart along the row, past 0.0050 um (cc,*} [failures $cell]]
+    list [check_cell $out $cell] [llength [check_failures $out $cell]] [string match {*apart along the row, past 0.0050 um (cc,*} [check_failures $out $cell]]
 } {0 1 1}
 
 test check-array-2 {a clean common-centroid capacitor array passes, rows and columns ended by dummies} {
     set cell [lepus::caparray -out $out -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 2]
-    list [check_cell $cell] [regexp -all -line {^dummies: column .* 1 recorded$} [report $cell]] \
+    list [check_cell $out $cell] [regexp -all -line {^dummies: column .* 1 recorded$} [report $cell]] \
         [regexp -all -line {^dummies: row .* 1 recorded$} [report $cell]]
 } {1 8 2}
 
@@ -209,7 +198,7 @@ test check-units-1 {a resistor unit drawn at another length than its subcircuit 
     set text [read_text $out/spice/$cell.spice]
     regsub {(XA1 [^\n]*) l=4\.6} $text {\1 l=4.7} text
     write_text $out/spice/$cell.spice $text
-    list [check_cell $cell] [failures $cell]
+    list [check_cell $out $cell] [check_failures $out $cell]
 } {0 {{fail: the subcircuit has 1 groups of sky130_fd_pr__res_high_po_1p41 w 1.41 l 4.7, the extraction none} {fail: sky130_fd_pr__res_high_po_1p41 w 1.41 l 4.6 forms groups of 2,2 devices, the subcircuit 1,2} {fail: 6 units of sky130_fd_pr__res_high_po_1p41 w 1.41 l 4.6 are drawn, the subcircuit lists 5} {fail: 0 units of sky130_fd_pr__res_high_po_1p41 w 1.41 l 4.7 are drawn, the subcircuit lists 1}}}
 
 test check-units-2 {a capacitor unit listed at another width fails} {
@@ -218,18 +207,18 @@ test check-units-2 {a capacitor unit listed at another width fails} {
     set text [read_text $out/spice/$cell.spice]
     regsub {(XB2 [^\n]*) w=4 } $text {\1 w=4.1 } text
     write_text $out/spice/$cell.spice $text
-    list [check_cell $cell] [lsearch -all -inline [failures $cell] {*units of*}]
+    list [check_cell $out $cell] [lsearch -all -inline [check_failures $out $cell] {*units of*}]
 } {0 {{fail: 18 units of sky130_fd_pr__cap_mim_m3_1 w 4 l 4 are drawn, the subcircuit lists 17} {fail: 0 units of sky130_fd_pr__cap_mim_m3_1 w 4.1 l 4 are drawn, the subcircuit lists 1}}}
 
 # the review R17 limit: a one-pair row cannot be past two pitches
 test check-limit-1 {a one-pair interdigitated row, two pitches between its centroids, is failed} {
     set cell [lepus::pair -out $out -pattern id -w 1 -l 0.15 -fingers 2]
-    check_cell $cell
+    check_cell $out $cell
 } 0
 
 test check-series-1 {series chains group by the chain they form} {
     set cell [lepus::resarray -out $out -groups {A B C D} -units 2 -order cc -connect series -w 1.41 -l 4.6]
-    list [check_cell $cell] [lmap {name x y} [centroids $cell] {set name}]
+    list [check_cell $out $cell] [lmap {name x y} [centroids $cell] {set name}]
 } {1 {{P_A to N_A} {P_B to N_B} {P_C to N_C} {P_D to N_D}}}
 
 # worst pick and bounds, in doubled nm
@@ -308,20 +297,20 @@ test check-bound-3 {no ideal interdigitated row is failed by rounding} {
 test check-missing-1 {a missing extraction of a subcell fails} -body {
     global out
     set cell [turned_parent]
-    check_cell turned_parent
+    check_cell $out turned_parent
     file delete $out/report/ext/turned_parent/$cell.ext
     lepus::check_extracted turned_parent [dict create mag $out/mag spice $out/spice ext $out/report/ext/turned_parent]
 } -returnCodes error -match glob -result {lepus: no extraction */pair_nfet01v8lvt_id_w1_l0p15_f2.ext}
 
 test check-missing-2 {a cell with no layout fails the check and says why} {
     global out
-    list [check_cell no_such_cell] [failures no_such_cell]
+    list [check_cell $out no_such_cell] [check_failures $out no_such_cell]
 } [list 0 [list "fail: the check could not run: lepus: no layout [file join $out mag no_such_cell.mag]"]]
 
 test check-garbled-1 {a garbled device line fails} -body {
     global out
     set cell [lepus::pair -out $out -pattern cc -w 1 -l 0.15 -fingers 2]
-    check_cell $cell
+    check_cell $out $cell
     set folder $out/report/ext/$cell
     set text [read_text $folder/$cell.ext]
     regsub -line {^device msubckt (\S+) (-?\d+) } $text {device msubckt \1 x } text
@@ -336,7 +325,7 @@ test check-empty-1 {an extraction with no devices fails} {
     property lepus_pattern cc
     property lepus_dummies 0
     lepus::save_cell ring_only $out/mag
-    list [check_cell ring_only] [failures ring_only]
+    list [check_cell $out ring_only] [check_failures $out ring_only]
 } {0 {{fail: the extraction of ring_only holds no device} {fail: ring_only records a ring around no device}}}
 
 test check-property-1 {a cell without its pattern property fails} {
@@ -345,7 +334,7 @@ test check-property-1 {a cell without its pattern property fails} {
     set text [read_text $out/mag/$cell.mag]
     regsub -line {^string lepus_pattern cc\n} $text {} text
     write_text $out/mag/$cell.mag $text
-    list [check_cell $cell] [failures $cell]
+    list [check_cell $out $cell] [check_failures $out $cell]
 } {0 {{fail: no_pattern has devices but no lepus_pattern property}}}
 
 test check-property-2 {a cell without its ring property fails} {
@@ -354,7 +343,7 @@ test check-property-2 {a cell without its ring property fails} {
     set text [read_text $out/mag/$cell.mag]
     regsub -line {^string lepus_ring 1\n} $text {} text
     write_text $out/mag/$cell.mag $text
-    list [check_cell $cell] [failures $cell]
+    list [check_cell $out $cell] [check_failures $out $cell]
 } {0 {{fail: no_ring has no lepus_ring property}}}
 
 test check-mag-1 {an unparsed layout line fails} -body {

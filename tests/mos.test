@@ -10,60 +10,32 @@ namespace eval op {
     source [file join $::root benches worst_mismatch.tcl]
 }
 
-proc try_build {kind args} {
-    global out
-    if {[catch {lepus::$kind -out $out {*}$args} result]} {
-        return "refused: $result"
-    }
-    return "built $result"
-}
-
-# gate and diffusions of each device, with model and size, sorted
-proc device_ends {devices} {
-    lsort [lmap device $devices {
-        list [lepus::device_ends $device] [dict get $device model] [dict get $device w] [dict get $device l]
-    }]
-}
-
-# the subcircuit and the extracted layout hold the same devices on the same nets
-proc compare_with_extraction {kind args} {
-    global out
-    set cell [lepus::$kind -out $out {*}$args]
-    set ext [lepus::extract_cell $out/mag/$cell.mag $out/ext]
-    set drawn [device_ends [lepus::ext_devices $ext]]
-    set listed [device_ends [lindex [lepus::subcircuit_devices $out/spice/$cell.spice] 0]]
-    if {$drawn ne $listed} {
-        return "layout: $drawn\nsubcircuit: $listed"
-    }
-    return [llength $drawn]
-}
-
 test mos-extract-1 {a quad of two fingers a device} {
-    compare_with_extraction quad -w 0.5 -l 0.15 -fingers 2
+    compare_with_extraction $out ends_and_sizes quad -w 0.5 -l 0.15 -fingers 2
 } 10
 
 test mos-extract-2 {the mixer's quad, four 0.95 um fingers a device} {
-    compare_with_extraction quad -w 0.95 -l 0.15 -fingers 4
+    compare_with_extraction $out ends_and_sizes quad -w 0.95 -l 0.15 -fingers 4
 } 18
 
 test mos-extract-3 {a device without dummies} {
-    compare_with_extraction device -w 1 -l 0.15 -fingers 3 -dummies 0
+    compare_with_extraction $out ends_and_sizes device -w 1 -l 0.15 -fingers 3 -dummies 0
 } 3
 
 test mos-extract-4 {the replica diode, its gate on its drain} {
-    compare_with_extraction device -w 0.95 -l 0.15 -fingers 4 -diode 1
+    compare_with_extraction $out ends_and_sizes device -w 0.95 -l 0.15 -fingers 4 -diode 1
 } 6
 
 test mos-extract-5 {an interdigitated mirror of ratio 3} {
-    compare_with_extraction mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 3
+    compare_with_extraction $out ends_and_sizes mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 3
 } 10
 
 test mos-extract-6 {a common-centroid mirror of ratio 1, OUT at both row ends} {
-    compare_with_extraction mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1
+    compare_with_extraction $out ends_and_sizes mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1
 } 6
 
 test mos-extract-7 {a common-centroid mirror of ratio 2 with two dummies a side} {
-    compare_with_extraction mirror -pattern cc -w 2 -l 0.5 -fingers 4 -ratio 2 -dummies 2
+    compare_with_extraction $out ends_and_sizes mirror -pattern cc -w 2 -l 0.5 -fingers 4 -ratio 2 -dummies 2
 } 16
 
 test mos-ports-1 {the quad's ports} {
@@ -118,55 +90,55 @@ test mos-gates-1 {the quad's four gate tracks are alike} {
 
 # refusals just past each limit, and the limit accepted
 test mos-refuse-1 {a quad of three fingers a device is refused} {
-    try_build quad -w 1 -l 0.15 -fingers 3
+    try_build $out quad -w 1 -l 0.15 -fingers 3
 } {refused: lepus: -fingers 3 per device has no exact centroid in an ABCD DCBA quad; use an even count}
 
 test mos-refuse-2 {a quad of two fingers a device is accepted} {
-    try_build quad -w 1 -l 0.15 -fingers 2
+    try_build $out quad -w 1 -l 0.15 -fingers 2
 } {built quad_nfet01v8lvt_w1_l0p15_f2}
 
 test mos-refuse-3 {a common-centroid mirror whose reference has an odd count is refused, naming both parameters} {
-    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 3 -ratio 2
+    try_build $out mirror -pattern cc -w 1 -l 0.15 -fingers 3 -ratio 2
 } {refused: lepus: -fingers 3 with -ratio 2 has no exact centroid in a common-centroid mirror, whose reference is drawn in units of two fingers; use an even count}
 
 test mos-refuse-4 {the same ratio with an even reference is accepted} {
-    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 2
+    try_build $out mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 2
 } {built mirror_nfet01v8lvt_cc_w1_l0p15_f2_r2}
 
 test mos-refuse-5 {an interdigitated mirror of an odd reference is refused} {
-    try_build mirror -pattern id -w 1 -l 0.15 -fingers 1 -ratio 2
+    try_build $out mirror -pattern id -w 1 -l 0.15 -fingers 1 -ratio 2
 } {refused: lepus: -fingers 1 is odd; a mirror is drawn in units of two fingers that share a drain}
 
 test mos-refuse-6 {a ratio of zero is refused} {
-    try_build mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 0
+    try_build $out mirror -pattern id -w 1 -l 0.15 -fingers 2 -ratio 0
 } {refused: lepus: -ratio "0" is not a number above 0}
 
 test mos-refuse-7 {a ratio that leaves an odd output count is refused, naming the ratio} {
-    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1.5
+    try_build $out mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio 1.5
 } {refused: lepus: -ratio 1.5 with -fingers 2 gives 3 output fingers, which do not fill units of two fingers}
 
 test mos-refuse-7b {the same ratio of a four-finger reference is accepted} {
-    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 4 -ratio 1.5
+    try_build $out mirror -pattern cc -w 1 -l 0.15 -fingers 4 -ratio 1.5
 } {built mirror_nfet01v8lvt_cc_w1_l0p15_f4_r1p5}
 
 test mos-refuse-7c {a ratio that is no number is refused} {
-    try_build mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio two
+    try_build $out mirror -pattern cc -w 1 -l 0.15 -fingers 2 -ratio two
 } {refused: lepus: -ratio "two" is not a number above 0}
 
 test mos-refuse-8 {a quad width off the grid is refused} {
-    try_build quad -w 0.951 -l 0.15 -fingers 2
+    try_build $out quad -w 0.951 -l 0.15 -fingers 2
 } {refused: lepus: -w 0.951 um is off the 5 nm grid}
 
 test mos-refuse-9 {a device length past the longest model bin is refused} {
-    try_build device -w 1 -l 20.3 -fingers 2
+    try_build $out device -w 1 -l 20.3 -fingers 2
 } {refused: lepus: -w 1 um with -l 20.3 um falls in no model bin of nfet_01v8_lvt}
 
 test mos-refuse-10 {a mirror finger just under the least width is refused} {
-    try_build mirror -pattern cc -w 0.415 -l 0.15 -fingers 2 -ratio 1
+    try_build $out mirror -pattern cc -w 0.415 -l 0.15 -fingers 2 -ratio 1
 } {refused: lepus: -w 0.415 um is below the least finger width 0.42 um of nfet_01v8_lvt}
 
 test mos-refuse-11 {an unknown mirror pattern is refused} {
-    try_build mirror -pattern abab -w 1 -l 0.15 -fingers 2 -ratio 1
+    try_build $out mirror -pattern abab -w 1 -l 0.15 -fingers 2 -ratio 1
 } {refused: lepus: -pattern abab is unknown; use id or cc}
 
 # mirror sequences: common-centroid rows are palindromes and interdigitated
@@ -230,17 +202,6 @@ test mos-sequence-5 {the bias mirror, four reference fingers to thirty, is a pal
 } {1 1 4 30}
 
 # the layout rule check on the new kinds
-proc check_cell {cell} {
-    global out
-    lassign [lepus::check $cell -mag $out/mag -spice $out/spice -out $out/report] passed
-    return $passed
-}
-
-proc failures {cell} {
-    global out
-    regexp -all -inline -line {^fail: .*$} [read_text $out/report/$cell.txt]
-}
-
 test mos-check-1 {clean cells of every new kind pass the layout rule check} {
     global out
     set result {}
@@ -250,7 +211,7 @@ test mos-check-1 {clean cells of every new kind pass the layout rule check} {
         {mirror -pattern id -w 2 -l 0.5 -fingers 2 -ratio 4}
         {mirror -pattern cc -w 4 -l 1 -fingers 4 -ratio 2}
     } {
-        lappend result [check_cell [lepus::[lindex $call 0] -out $out {*}[lrange $call 1 end]]]
+        lappend result [check_cell $out [lepus::[lindex $call 0] -out $out {*}[lrange $call 1 end]]]
     }
     set result
 } {1 1 1 1}
@@ -265,10 +226,10 @@ test mos-check-2 {a quad with two devices' units exchanged keeps its netlist and
     } {
         lepus::quad -out $out -name quad_exchanged -w 0.95 -l 0.15 -fingers 4
     }
-    set same [expr {[device_ends [lindex [lepus::subcircuit_devices $out/spice/$clean.spice] 0]] eq
-        [device_ends [lindex [lepus::subcircuit_devices $out/spice/quad_exchanged.spice] 0]]}]
-    list $same [check_cell quad_exchanged] \
-        [string match {*lie * um apart along the row, past 0.0050 um (cc,*} [failures quad_exchanged]]
+    set same [expr {[ends_and_sizes [lindex [lepus::subcircuit_devices $out/spice/$clean.spice] 0]] eq
+        [ends_and_sizes [lindex [lepus::subcircuit_devices $out/spice/quad_exchanged.spice] 0]]}]
+    list $same [check_cell $out quad_exchanged] \
+        [string match {*lie * um apart along the row, past 0.0050 um (cc,*} [check_failures $out quad_exchanged]]
 } {1 0 1}
 
 test mos-check-3 {a mirror with its ring cut fails} {
@@ -284,7 +245,7 @@ test mos-check-3 {a mirror with its ring cut fails} {
     erase
     select top cell
     save
-    list [check_cell $cell] [llength [lsearch -all [failures $cell] {*the ring's * (ptap) is open*}]]
+    list [check_cell $out $cell] [llength [lsearch -all [check_failures $out $cell] {*the ring's * (ptap) is open*}]]
 } {0 3}
 
 test mos-check-4 {a single-device cell holding two groups fails} {
@@ -293,16 +254,10 @@ test mos-check-4 {a single-device cell holding two groups fails} {
     set text [read_text $out/mag/$cell.mag]
     regsub -line {^string lepus_pattern cc$} $text {string lepus_pattern single} text
     write_text $out/mag/$cell.mag $text
-    list [check_cell $cell] [failures $cell]
+    list [check_cell $out $cell] [check_failures $out $cell]
 } {0 {{fail: pair_as_single records one device but holds 2 groups of sky130_fd_pr__nfet_01v8_lvt w 1 l 0.15}}}
 
 # the op bench's worst pick over quads and mirrors
-proc worst_of {log} {
-    set cells [op::expected_cells [file join $::cases op_mos.sp]]
-    lassign [op::worst $cells [op::currents [file join $::cases $log]]] cell value
-    return [list $cell [format %.4f $value]]
-}
-
 test mos-op-1 {a quad's worst device against the mean of four, worked in closed form: 0.03 over 1.01} {
     format %.4f [op::worst_from_mean 1.0e-4 1.0e-4 1.0e-4 1.04e-4]
 } 2.9703
@@ -312,15 +267,15 @@ test mos-op-2 {a mirror's ratio error against ratio times its reference, worked 
 } 2.5000
 
 test mos-op-3 {the worst cell is picked when it comes after the other} {
-    worst_of op_mos_mirror_worst.log
+    worst_in op_mos.sp op_mos_mirror_worst.log
 } {mirror_nfet01v8lvt_cc_w1_l0p15_f2_r4 2.5000}
 
 test mos-op-4 {the worst cell is picked when it comes before the other} {
-    worst_of op_mos_quad_worst.log
+    worst_in op_mos.sp op_mos_quad_worst.log
 } {quad_nfet01v8lvt_w1_l0p15_f2 2.9703}
 
 test mos-op-5 {a missing mirror current fails} -body {
-    worst_of op_mos_missing.log
+    worst_in op_mos.sp op_mos_missing.log
 } -returnCodes error -result {mirror_nfet01v8lvt_cc_w1_l0p15_f2_r4 has 1 currents, not 2}
 
 test mos-op-6 {a device that reports no current fails} -body {

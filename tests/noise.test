@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 namespace eval files {
     source [file join $::root benches files.tcl]
 }
@@ -16,7 +18,7 @@ proc noise_params {} {
 proc lone_feed_noise {} {
     set folder [file join $::scratch noise]
     file mkdir $folder
-    set relative [string range $folder [string length $::root/] end]
+    set relative [project_relative $folder]
     set channel [open [file join $folder lone_feed.sp] w]
     puts $channel "lone feed resistor noise"
     puts $channel "xfeed vbias 0 0 feed_res"

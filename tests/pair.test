@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set out [file join $::scratch pair]
 
 test pair-sequence-1 {common-centroid row of two fingers a device} {
@@ -28,42 +30,24 @@ test pair-strips-3 {two devices cannot share a drain strip} -body {
 } -returnCodes error -result {lepus: fingers B and A would share a drain strip}
 
 # the subcircuit and the extracted layout hold the same devices
-proc device_sizes {devices} {
-    lsort [lmap device $devices {
-        list [dict get $device model] [dict get $device w] [dict get $device l]
-    }]
-}
-
-proc compare_with_extraction {args} {
-    global out
-    set cell [lepus::pair -out $out {*}$args]
-    set ext [lepus::extract_cell $out/mag/$cell.mag $out/ext]
-    set drawn [device_sizes [lepus::ext_devices $ext]]
-    set listed [device_sizes [lepus::spice_devices $out/spice/$cell.spice]]
-    if {$drawn ne $listed} {
-        return "layout: $drawn\nsubcircuit: $listed"
-    }
-    return [llength $drawn]
-}
-
 test pair-extract-1 {interdigitated pair, two fingers a device} {
-    compare_with_extraction -pattern id -w 1 -l 0.15 -fingers 2
+    compare_with_extraction $out model_sizes pair -pattern id -w 1 -l 0.15 -fingers 2
 } 6
 
 test pair-extract-2 {interdigitated pair, odd finger count} {
-    compare_with_extraction -pattern id -w 0.5 -l 0.2 -fingers 3
+    compare_with_extraction $out model_sizes pair -pattern id -w 0.5 -l 0.2 -fingers 3
 } 8
 
 test pair-extract-3 {common-centroid pair, four fingers a device} {
-    compare_with_extraction -pattern cc -w 2 -l 0.15 -fingers 4
+    compare_with_extraction $out model_sizes pair -pattern cc -w 2 -l 0.15 -fingers 4
 } 10
 
 test pair-extract-4 {common-centroid pair, two dummies at each end} {
-    compare_with_extraction -pattern cc -w 1 -l 0.5 -fingers 2 -dummies 2
+    compare_with_extraction $out model_sizes pair -pattern cc -w 1 -l 0.5 -fingers 2 -dummies 2
 } 8
 
 test pair-extract-5 {pair without dummies, beside a cell of the same sizes with them} {
-    compare_with_extraction -pattern id -w 1 -l 0.15 -fingers 2 -dummies 0
+    compare_with_extraction $out model_sizes pair -pattern id -w 1 -l 0.15 -fingers 2 -dummies 0
 } 4
 
 test pair-ports-1 {the subcircuit ports follow the layout's port order} {

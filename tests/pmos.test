@@ -9,57 +9,21 @@ namespace eval op {
     source [file join $::root benches worst_mismatch.tcl]
 }
 
-proc try_build {kind args} {
-    global out
-    if {[catch {lepus::$kind -out $out -device pfet_01v8_lvt {*}$args} result]} {
-        return "refused: $result"
-    }
-    return "built $result"
-}
-
-proc device_ends {devices} {
-    lsort [lmap device $devices {
-        list [lepus::device_ends $device] [dict get $device model] [dict get $device w] [dict get $device l]
-    }]
-}
-
 # the subcircuit and the extracted layout hold the same devices on the same nets
-proc compare_with_extraction {kind args} {
-    global out
-    set cell [lepus::$kind -out $out -device pfet_01v8_lvt {*}$args]
-    set ext [lepus::extract_cell $out/mag/$cell.mag $out/ext]
-    set drawn [device_ends [lepus::ext_devices $ext]]
-    set listed [device_ends [lindex [lepus::subcircuit_devices $out/spice/$cell.spice] 0]]
-    if {$drawn ne $listed} {
-        return "layout: $drawn\nsubcircuit: $listed"
-    }
-    return [llength $drawn]
-}
-
-proc drc_errors {cell} {
-    global out
-    load [file normalize $out/mag/$cell.mag] -silent
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    return [drc listall count total]
-}
-
 test pmos-extract-1 {an interdigitated pfet pair} {
-    compare_with_extraction pair -pattern id -w 1 -l 0.35 -fingers 2
+    compare_with_extraction $out ends_and_sizes pair -device pfet_01v8_lvt -pattern id -w 1 -l 0.35 -fingers 2
 } 6
 
 test pmos-extract-2 {a common-centroid pfet pair of four fingers a device} {
-    compare_with_extraction pair -pattern cc -w 2 -l 0.5 -fingers 4
+    compare_with_extraction $out ends_and_sizes pair -device pfet_01v8_lvt -pattern cc -w 2 -l 0.5 -fingers 4
 } 10
 
 test pmos-extract-3 {an interdigitated pfet mirror of ratio 4} {
-    compare_with_extraction mirror -pattern id -w 2 -l 1 -fingers 2 -ratio 4
+    compare_with_extraction $out ends_and_sizes mirror -device pfet_01v8_lvt -pattern id -w 2 -l 1 -fingers 2 -ratio 4
 } 12
 
 test pmos-extract-4 {the bias mirror, four 5/4 um units to thirty, common-centroid} {
-    compare_with_extraction mirror -pattern cc -w 5 -l 4 -fingers 4 -ratio 7.5
+    compare_with_extraction $out ends_and_sizes mirror -device pfet_01v8_lvt -pattern cc -w 5 -l 4 -fingers 4 -ratio 7.5
 } 36
 
 test pmos-extract-5 {the body of every pfet and dummy is the well, the substrate ring a port of its own} {
@@ -79,18 +43,18 @@ test pmos-drc-1 {pfet pair and mirror cells are clean in Magic's full rules} {
         {pair -pattern cc -w 4 -l 1 -fingers 8 -dummies 2}
         {mirror -pattern cc -w 5 -l 4 -fingers 4 -ratio 7.5}
     } {
-        lappend result [drc_errors [lepus::[lindex $call 0] -out $out -device pfet_01v8_lvt {*}[lrange $call 1 end]]]
+        lappend result [drc_errors $out/mag/[lepus::[lindex $call 0] -out $out -device pfet_01v8_lvt {*}[lrange $call 1 end]].mag]
     }
     set result
 } {0 0 0}
 
 # refusals just past each limit, and the limit accepted
 test pmos-refuse-1 {a pfet length just under 0.35 um is refused} {
-    try_build pair -pattern cc -w 1 -l 0.345 -fingers 2
+    try_build $out pair -device pfet_01v8_lvt -pattern cc -w 1 -l 0.345 -fingers 2
 } {refused: lepus: -l 0.345 um is below the least length 0.35 um of pfet_01v8_lvt}
 
 test pmos-refuse-2 {a pfet length of 0.35 um is accepted} {
-    try_build pair -pattern cc -w 1 -l 0.35 -fingers 2
+    try_build $out pair -device pfet_01v8_lvt -pattern cc -w 1 -l 0.35 -fingers 2
 } {built pair_pfet01v8lvt_cc_w1_l0p35_f2}
 
 test pmos-bin-1 {a pfet length just past the longest model bin is refused} -body {
@@ -102,20 +66,10 @@ test pmos-bin-2 {the longest binned pfet length is accepted} {
 } {}
 
 test pmos-refuse-3 {a pfet mirror length under 0.35 um is refused} {
-    try_build mirror -pattern id -w 1 -l 0.3 -fingers 2 -ratio 1
+    try_build $out mirror -device pfet_01v8_lvt -pattern id -w 1 -l 0.3 -fingers 2 -ratio 1
 } {refused: lepus: -l 0.3 um is below the least length 0.35 um of pfet_01v8_lvt}
 
 # the n-well ring under the layout rule check
-proc check_cell {cell} {
-    global out
-    lassign [lepus::check $cell -mag $out/mag -spice $out/spice -out $out/report] passed
-    return $passed
-}
-
-proc failures {cell} {
-    global out
-    regexp -all -inline -line {^fail: .*$} [read_text $out/report/$cell.txt]
-}
 
 # a 1 um gap in the middle of one side of the n+ ring, some layers or all
 proc well_ring_gap {cell side {layers ""}} {
@@ -148,22 +102,22 @@ proc well_ring_gap {cell side {layers ""}} {
 
 test pmos-ring-clean {a clean pfet pair passes with both rings closed} {
     set cell [lepus::pair -out $out -device pfet_01v8_lvt -name pmos_clean -pattern cc -w 1 -l 0.35 -fingers 2]
-    list [check_cell $cell] [regexp -all -line {^ring: .* closes around all 6 devices$} [read_text $out/report/$cell.txt]]
+    list [check_cell $out $cell] [regexp -all -line {^ring: .* closes around all 6 devices$} [read_text $out/report/$cell.txt]]
 } {1 6}
 
 foreach side {left right bottom top} {
     test pmos-ring-$side {a gap in one side of the n+ ring fails in every layer} {
         set cell [lepus::pair -out $out -device pfet_01v8_lvt -name pmos_gap_$side -pattern cc -w 1 -l 0.35 -fingers 2]
         well_ring_gap $cell $side
-        list [check_cell $cell] [lmap line [failures $cell] {regexp -inline {the ring's [^)]*\)} $line}]
+        list [check_cell $out $cell] [lmap line [check_failures $out $cell] {regexp -inline {the ring's [^)]*\)} $line}]
     } {0 {{{the ring's tap diffusion (ntap)}} {{the ring's local interconnect (ntap)}} {{the ring's metal1 (ntap)}}}}
 }
 
 test pmos-ring-metal1 {an n+ ring cut in metal1 only fails in metal1 only} {
     set cell [lepus::pair -out $out -device pfet_01v8_lvt -name pmos_cut_metal1 -pattern cc -w 1 -l 0.35 -fingers 2]
     well_ring_gap $cell right metal1
-    set passed [check_cell $cell]
-    list $passed [lmap line [failures $cell] {regexp -inline {the ring's [^)]*\)} $line}]
+    set passed [check_cell $out $cell]
+    list $passed [lmap line [check_failures $out $cell] {regexp -inline {the ring's [^)]*\)} $line}]
 } {0 {{{the ring's metal1 (ntap)}}}}
 
 test pmos-guardring-1 {the public n+ ring: both rings closed, clean in Magic's full rules} {
@@ -178,7 +132,7 @@ test pmos-guardring-1 {the public n+ ring: both rings closed, clean in Magic's f
         set shapes [lepus::connected_shapes [lepus::layer_boxes $mag $kind]]
         lappend closed [llength $shapes] [lepus::shape_encloses_point [lindex $shapes 0] {*}$centre]
     }
-    list $outer $closed [drc_errors nwell_ring]
+    list $outer $closed [drc_errors $out/mag/nwell_ring.mag]
 } {{-1.3 -1.3 7.3 5.3} {1 1 1 1} 0}
 
 test pmos-guardring-2 {an unknown tap is refused} -body {
@@ -187,22 +141,16 @@ test pmos-guardring-2 {an unknown tap is refused} -body {
 } -returnCodes error -result {lepus: -tap x is unknown; use p or n}
 
 # the op bench's worst pick over pMOS groups
-proc worst_of {log} {
-    set cells [op::expected_cells [file join $::cases op_pmos.sp]]
-    lassign [op::worst $cells [op::currents [file join $::cases $log]]] cell value
-    return [list $cell [format %.4f $value]]
-}
-
 test pmos-op-1 {the worst pMOS cell is picked when it comes after the other} {
-    worst_of op_pmos_mirror_worst.log
+    worst_in op_pmos.sp op_pmos_mirror_worst.log
 } {mirror_pfet01v8lvt_cc_w5_l4_f4_r7p5 1.0000}
 
 test pmos-op-2 {the worst pMOS cell is picked when it comes before the other} {
-    worst_of op_pmos_pair_worst.log
+    worst_in op_pmos.sp op_pmos_pair_worst.log
 } {pair_pfet01v8lvt_cc_w1_l0p35_f2 2.0000}
 
 test pmos-op-3 {a missing pMOS current fails} -body {
-    worst_of op_pmos_missing.log
+    worst_in op_pmos.sp op_pmos_missing.log
 } -returnCodes error -result {no currents for mirror_pfet01v8lvt_cc_w5_l4_f4_r7p5}
 
 test pmos-op-4 {pMOS cells hang from the supply with their substrate ring at ground} {

@@ -1,32 +1,17 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set out [file join $::scratch resarray]
-
-# full Magic DRC of the cell being edited
-proc drc_errors {} {
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    return [drc listall count total]
-}
-
-proc unit_sizes {devices} {
-    lsort [lmap device $devices {
-        list [dict get $device model] [dict get $device w] [dict get $device l]
-    }]
-}
 
 # DRC first, so that extraction follows a full check in the same session
 proc check_array {args} {
     global out
     set cell [lepus::resarray -out $out {*}$args]
-    load [file normalize $out/mag/$cell.mag] -silent
-    set errors [drc_errors]
-    set ext [lepus::extract_cell $out/mag/$cell.mag $out/ext]
-    set drawn [unit_sizes [lepus::ext_devices $ext]]
-    set listed [unit_sizes [lepus::spice_devices $out/spice/$cell.spice]]
+    set errors [drc_errors $out/mag/$cell.mag]
+    set drawn [model_sizes [extracted_devices $out $cell]]
+    set listed [model_sizes [lepus::spice_devices $out/spice/$cell.spice]]
     if {$drawn ne $listed} {
         return "layout: $drawn\nsubcircuit: $listed"
     }
@@ -38,15 +23,7 @@ proc try_array {args} {
     if {[catch {lepus::resarray -out $out {*}$args} result]} {
         return "refused: $result"
     }
-    load [file normalize $out/mag/$result.mag] -silent
-    return "built $result drc [drc_errors]"
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return "built $result drc [drc_errors $out/mag/$result.mag]"
 }
 
 test resarray-nets-1 {parallel units join their group's two ports} {

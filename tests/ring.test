@@ -1,16 +1,9 @@
 package require tcltest
 namespace import -force tcltest::*
 
-set out [file join $::scratch ring]
+source [file join $::root tests helpers.tcl]
 
-# full Magic DRC of the cell being edited
-proc drc_errors {} {
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    return [drc listall count total]
-}
+set out [file join $::scratch ring]
 
 proc ring_cell {name args} {
     lepus::start_cell $name

@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set out [file join $::scratch roles]
 set cases [file join $::root tests cases]
 source [file join $::root layout roles.tcl]
@@ -9,13 +11,6 @@ set role_names {
     pp_stage1_res pp_stage1_cap pp_stage2_res pp_stage2_cap pp_stage3_res pp_stage3_cap
     pp_stage4_res pp_stage4_cap coupling_cap baseband_cap isolation_res feed_res
     bypass_cap decoupling_cap
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc subcircuit_ports {cell} {
@@ -30,10 +25,9 @@ proc subcircuit_ports {cell} {
 # terminal nets, sorted for a resistor and top plate first for a MIM unit.
 # The extraction lists a resistor as {substrate body end end} and a MIM
 # unit with a substrate named None.
-proc extracted_units {cell} {
-    global out
+proc extracted_role_units {cell} {
     set units {}
-    foreach device [lepus::ext_devices [lepus::extract_cell $out/mag/$cell.mag $out/ext]] {
+    foreach device [extracted_devices $::out $cell] {
         set model [dict get $device model]
         set nets [dict get $device nets]
         set size "$model [dict get $device w] [dict get $device l]"
@@ -46,7 +40,7 @@ proc extracted_units {cell} {
     return $units
 }
 
-proc listed_units {cell} {
+proc listed_role_units {cell} {
     global out
     set units {}
     foreach device [lepus::spice_devices $out/spice/$cell.spice] {
@@ -100,25 +94,24 @@ proc series_joined {units ports} {
     }
 }
 
-proc compare_with_extraction {cell} {
+proc compare_role_with_extraction {cell} {
     set ports [subcircuit_ports $cell]
-    set drawn [series_joined [extracted_units $cell] $ports]
-    set listed [series_joined [listed_units $cell] $ports]
+    set drawn [series_joined [extracted_role_units $cell] $ports]
+    set listed [series_joined [listed_role_units $cell] $ports]
     if {$drawn ne $listed} {
         return "layout: $drawn\nsubcircuit: $listed"
     }
-    return [list [llength [listed_units $cell]] units match]
+    return [list [llength [listed_role_units $cell]] units match]
 }
 
 # Group of every used unit from the extraction, found from the port that
 # its chain reaches, and the count of groups and of distinct group centroids.
 # Units have one size and orientation, so corners stand for centres, and
 # sums are cross-multiplied by the group sizes to stay exact.
-proc group_centroids {cell} {
-    global out
+proc role_centroids {cell} {
     set ports [subcircuit_ports $cell]
     set units {}
-    foreach device [lepus::ext_devices [lepus::extract_cell $out/mag/$cell.mag $out/ext]] {
+    foreach device [extracted_devices $::out $cell] {
         set nets [lsearch -all -inline -not -exact [dict get $device nets] None]
         if {![string match *cap_mim* [dict get $device model]]} {
             set nets [lrange $nets 2 3]
@@ -204,13 +197,13 @@ test roles-build-1 {every role cell is built under its role name} {
 
 foreach cell $role_names {
     test roles-extract-$cell "$cell lists exactly the units that extraction finds" {
-        lindex [compare_with_extraction $cell] end
+        lindex [compare_role_with_extraction $cell] end
     } match
 }
 
 test roles-centroid-1 {the groups of every role cell share one centroid} {
     lmap cell $role_names {
-        list $cell {*}[group_centroids $cell]
+        list $cell {*}[role_centroids $cell]
     }
 } {{pp_stage1_res 4 1} {pp_stage1_cap 4 1} {pp_stage2_res 4 1} {pp_stage2_cap 4 1} {pp_stage3_res 4 1} {pp_stage3_cap 4 1} {pp_stage4_res 4 1} {pp_stage4_cap 4 1} {coupling_cap 2 1} {baseband_cap 4 1} {isolation_res 2 1} {feed_res 1 1} {bypass_cap 1 1} {decoupling_cap 1 1}}
 
@@ -245,7 +238,7 @@ test roles-series-1 {the subcircuit of every resistor role has one inner net a s
         }
         set ports [subcircuit_ports $cell]
         set inner {}
-        foreach unit [listed_units $cell] {
+        foreach unit [listed_role_units $cell] {
             foreach net [lindex $unit 1] {
                 if {$net ni $ports} {
                     lappend inner $net

@@ -1,6 +1,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $::root tests helpers.tcl]
+
 set cases [file join $::root tests cases]
 set input_path [file join $::root lib sizing_input.txt]
 
@@ -26,13 +28,6 @@ proc committed_design {} {
 
 proc size_case {name} {
     sizing::size_network [kit] [sizing::read_input [file join $::cases $name]]
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # One ngspice run in its own folder under build/tests, on one thread.

@@ -249,7 +249,7 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 | `make roles` | builds the tile's passive role cells from `lib/params.tcl` |
 | `make check` | runs the layout rule check on every built library cell |
 | `make` | builds every primitive layout and netlist and the role cells, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
-| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder |
+| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
@@ -268,5 +268,5 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 | layout/ | the scripts that build every primitive cell and the tile's role cells, and the layout rule check's driver |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configurations, the locked limits copy, pending items |
-| tests/ | tcltest suites, tests/cases (inputs written here), tests/misses (known failing tests) |
+| tests/ | tcltest suites and the procedures they share (tests/helpers.tcl), tests/cases (inputs written here), tests/misses (known failing tests) |
 | doc/ | design review table, LO tile design notes, noise study, crossing study |
