@@ -352,7 +352,7 @@ test check-mag-1 {an unparsed layout line fails} -body {
 
 test check-mag-2 {a layout of an unknown technology fails} -body {
     lepus::read_mag [file join $cases check_nokit.mag]
-} -returnCodes error -match glob -result {lepus: * is drawn for nokit, which the check does not know}
+} -returnCodes error -match glob -result {lepus: * is drawn for nokit, which the layout reader does not know}
 
 test check-ext-1 {an arrayed use is not read} -body {
     lepus::read_ext [file join $cases check_array_use.ext]

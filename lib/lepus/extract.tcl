@@ -196,7 +196,7 @@ proc lepus::read_mag {path} {
             tech {
                 set tech [lindex $line 1]
                 if {![dict exists $lambda $tech]} {
-                    error "lepus: $path is drawn for $tech, which the check does not know"
+                    error "lepus: $path is drawn for $tech, which the layout reader does not know"
                 }
             }
             magscale {

@@ -24,7 +24,7 @@ proc lepus::res_model {w} {
 # Width and length (nm) of a res_high_po unit against the kit's least size.
 # The kit's generators give lmin 0.5 um, but the body is drawn 0.16 um
 # shorter than l, and a body under 0.35 um fails the width rule of xhrpoly
-# (poly.1a), so the least length here is 0.51 um.
+# (P+ poly.1a), so the least length here is 0.51 um.
 proc lepus::validate_res_size {w l} {
     if {$w < [rule res_wmin]} {
         error "lepus: -w [um $w] um is below the least width [um [rule res_wmin]] um of res_high_po"
