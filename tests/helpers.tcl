@@ -1,9 +1,5 @@
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+# read_text and the other readers the bench scripts share
+source [file join $::root benches files.tcl]
 
 proc write_text {path text} {
     set channel [open $path w]
