@@ -89,7 +89,7 @@ proc lepus::caparray {args} {
     foreach group $groups {
         lappend tracks N_$group B
     }
-    set pitch [expr {[rule via2] + [rule m2_space]}]
+    set pitch [expr {[rule via2] + [rule shielded_track_space]}]
     set patch [expr {int(ceil(sqrt([rule m3_area]) / 10.0)) * 10}]
     set clear [expr {[rule mim_m3_space] + $patch / 2}]
     set track_span [expr {([llength $tracks] - 1) * $pitch}]
@@ -122,6 +122,7 @@ proc lepus::caparray {args} {
     set offset [expr {$tab + [rule plate_tab_space]}]
     set half_patch [expr {$patch / 2}]
     set shield [rule shield_half_width]
+    set strip [expr {[rule m3_width] / 2}]
 
     # Every used unit's tabs reach the deepest track of their kind, past
     # their own via, so that all groups carry the same tab metal whatever
@@ -140,18 +141,36 @@ proc lepus::caparray {args} {
             set owner [dict get $place $row,$column]
             mim_unit $x $y $w $l
 
-            # A metal4 shield on B in the gap to the next unit, down to the
-            # first B track, turns the coupling between neighbouring top
-            # plates into coupling to B. Without it the group at both row
-            # ends, beside the dummies, carried 0.43 fF more to B than the
-            # inner groups.
+            # A shield on B in the gap to the next unit, metal4 between the
+            # top plates and metal3 between the bottom plates, turns the
+            # coupling between neighbouring units into coupling to B.
+            # Without the metal4 the group at both row ends, beside the
+            # dummies, carried 0.43 fF more to B than the inner groups, and
+            # without the metal3 neighbouring bottom plates coupled by 0.3 fF
+            # in a 2.53 um array, and only the neighbouring groups of the
+            # order did. In a row that carries group tracks the shield runs on
+            # down the channel with a via2 on every B track, because the plate
+            # tabs of neighbouring units run side by side there.
             if {$column < $grid_columns - 1} {
                 set xs [on_grid [expr {$x + $w + ($x_pitch - $w) / 2.0}]]
                 set ys [expr {$y - $clear}]
-                rect metal4 [expr {$xs - $shield}] [expr {$ys - $half_patch}] [expr {$xs + $shield}] [expr {$y + $l}]
-                rect metal3 [expr {$xs - $half_patch}] [expr {$ys - $half_patch}] [expr {$xs + $half_patch}] [expr {$ys + $half_patch}]
-                cut_at via2 $xs $ys
+                set bottom $ys
+                if {$row >= $dummies && $row < $dummies + $rows} {
+                    set bottom [expr {$ys - $track_span}]
+                }
+                set top_end [expr {$y + $l + [rule mim_m3]}]
+                rect metal4 [expr {$xs - $shield}] [expr {$bottom - $half_patch}] [expr {$xs + $shield}] $top_end
+                rect metal3 [expr {$xs - $strip}] [expr {$bottom - $half_patch}] [expr {$xs + $strip}] $top_end
                 cut_at via3 $xs $ys
+                set step 0
+                foreach net $tracks {
+                    set yb [expr {$ys - $step * $pitch}]
+                    if {$net eq "B" && $yb >= $bottom} {
+                        rect metal3 [expr {$xs - $half_patch}] [expr {$yb - $half_patch}] [expr {$xs + $half_patch}] [expr {$yb + $half_patch}]
+                        cut_at via2 $xs $yb
+                    }
+                    incr step
+                }
             }
             if {$owner eq ""} {
                 set top B

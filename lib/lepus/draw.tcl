@@ -40,6 +40,7 @@ namespace eval lepus {
     dict set rule via2 280                  ;# via2.1a + 2 * via2.4
     dict set rule via2_end 45               ;# via2.4a - via2.4
     dict set rule via3 320                  ;# via3.1 + 2 * via3.4
+    dict set rule m3_width 300              ;# met3.1
     dict set rule m3_area 240000            ;# met3.6, in nm^2
 
     # tap rings and wells
@@ -69,11 +70,14 @@ namespace eval lepus {
     dict set rule ring_margin 400           ;# space inside a tap ring around what it encloses
     dict set rule li_length_extra 10        ;# on the least strip li length that li.6 gives
     dict set rule track_space_extra 20      ;# on the least metal space in every track and spine pitch
+    dict set rule shielded_track_space 400  ;# between a resistor array's group track and its B tracks
+    dict set rule shielded_unit_space 800   ;# between resistor units, above poly.9, room for the B strips
+    dict set rule head_track_space 200      ;# resistor head to the nearest track's metal2, met1.2 to a strip's via1
     dict set rule first_track_space 140     ;# poly end cap or resistor head to the nearest track's metal2
     dict set rule strap_half_width 100      ;# metal2 strap from a track below to one above
     dict set rule dummy_bar_extra 60        ;# on li.3 from the diffusion to a dummy island's li bar
     dict set rule resistor_ring_extra 20    ;# on res_diff_space from the outer units to the ring
-    dict set rule mim_pitch_extra 60        ;# on capm.11 and mim_m3 in the MIM column pitch
+    dict set rule mim_pitch_extra 1440      ;# on capm.11 and mim_m3 in the MIM column pitch, capm.11 both sides of a met3.1 shield
     dict set rule plate_tab_extra 60        ;# plate tab side past its via2
     dict set rule plate_tab_space 200       ;# plate tab to the MIM unit's centre line
     dict set rule shield_half_width 200     ;# metal4 shield between MIM units

@@ -106,7 +106,7 @@ proc lepus::resarray {args} {
     # marker that reaches into each head
     set body [expr {$l - 2 * [rule res_marker]}]
     set head [rule res_head]
-    set pitch [expr {$w + [rule res_space]}]
+    set pitch [expr {$w + [rule shielded_unit_space]}]
     start_cell $cell
     set count [llength $owners]
     set centres {}
@@ -125,12 +125,15 @@ proc lepus::resarray {args} {
     # One metal2 track a net, above and below the row, each across the whole
     # row. Tracks go by their place in the chain, groups in order above and
     # in reverse order below, so every group has the same length of metal1
-    # from heads to tracks.
+    # from heads to tracks. A track of B stands on each side of every group
+    # track, so that neighbouring groups couple to B and not to each other
+    # (review R20).
     lassign [res_nets $owners $connect] heads ends
     set half [expr {[rule via1] / 2}]
     set reach [expr {$half + [rule via1_end]}]
-    set track_pitch [expr {[rule via1] + [rule m2_space] + [rule track_space_extra]}]
+    set track_pitch [expr {[rule via1] + [rule shielded_track_space]}]
     set tracks [dict create]
+    set shields {}
     foreach side {0 1} sign {1 -1} {
         set chains [dict create]
         foreach owner $owners pair $heads {
@@ -140,30 +143,35 @@ proc lepus::resarray {args} {
             }
         }
         set sequence [expr {$side ? [lreverse $groups] : $groups}]
-        set y [expr {$side ? -$head - [rule first_track_space] - $half : $body + $head + [rule first_track_space] + $half}]
+        set y [expr {$side ? -$head - [rule head_track_space] - $half : $body + $head + [rule head_track_space] + $half}]
+        lappend shields $y
         for {set rank 0} {$rank < [llength [dict get $chains [lindex $groups 0]]]} {incr rank} {
             foreach group $sequence {
-                dict set tracks [lindex [dict get $chains $group] $rank] $y
-                set last($side) $y
                 set y [expr {$y + $sign * $track_pitch}]
+                dict set tracks [lindex [dict get $chains $group] $rank] $y
+                set y [expr {$y + $sign * $track_pitch}]
+                lappend shields $y
             }
         }
+        set last($side) $y
     }
     dict for {net y} $tracks {
         rect metal2 [expr {[lindex $centres 0] - $reach}] [expr {$y - $half}] \
             [expr {[lindex $centres end] + $reach}] [expr {$y + $half}]
     }
 
-    # metal1 from each head to its track
+    # Metal1 from each head to its track and on to the farthest group track
+    # of its side, so that every group has the same metal1 and crosses the
+    # same tracks, whatever the place of its own.
     set m1 [expr {[rule via1] / 2}]
+    set farthest_top [expr {$last(0) - $track_pitch + $reach}]
+    set farthest_bottom [expr {$last(1) + $track_pitch - $reach}]
     foreach x $centres pair $heads {
         lassign $pair top bottom
-        set y [dict get $tracks $top]
-        rect metal1 [expr {$x - $m1}] $body [expr {$x + $m1}] [expr {$y + $reach}]
-        via1 $x $y
-        set y [dict get $tracks $bottom]
-        rect metal1 [expr {$x - $m1}] [expr {$y - $reach}] [expr {$x + $m1}] 0
-        via1 $x $y
+        rect metal1 [expr {$x - $m1}] $body [expr {$x + $m1}] $farthest_top
+        via1 $x [dict get $tracks $top]
+        rect metal1 [expr {$x - $m1}] $farthest_bottom [expr {$x + $m1}] 0
+        via1 $x [dict get $tracks $bottom]
     }
 
     set margin [rule ring_margin]
@@ -171,9 +179,38 @@ proc lepus::resarray {args} {
     set y2 [expr {$last(0) + $reach + $margin}]
     set outer [ring [list $x1 $y1 $x2 $y2] psubdiff psc]
 
+    # B tracks from ring side to ring side
+    set band [expr {[rule tap_width] / 2}]
+    foreach y $shields {
+        set left [expr {$x1 - $band}]
+        set right [expr {$x2 + $band}]
+        via1 $left $y
+        via1 $right $y
+        rect metal2 [expr {$left - $reach}] [expr {$y - $half}] [expr {$right + $reach}] [expr {$y + $half}]
+    }
+
+    # Strips of local interconnect and metal1 on B in the gap between every
+    # two units, the metal1 across every B track. Without them the heads of
+    # neighbouring units of different groups coupled by 0.31 fF, and only the
+    # neighbouring groups of the order did (review R20).
+    set gap [rule shielded_unit_space]
+    set li_half [expr {$gap / 2 - [rule li_space]}]
+    set m1_half [expr {$gap / 2 - [rule m1_space]}]
+    set li_low [expr {-$head}]
+    set li_high [expr {$body + $head}]
+    set inset [expr {[rule m1_end]}]
+    for {set i -$dummies} {$i < $count + $dummies - 1} {incr i} {
+        set x [expr {$i * $pitch + $w + $gap / 2}]
+        rect locali [expr {$x - $li_half}] $li_low [expr {$x + $li_half}] $li_high
+        cut_line mcon y $x [expr {$li_low + $inset}] [expr {$li_high - $inset}] [rule mcon] [rule mcon_space]
+        rect metal1 [expr {$x - $m1_half}] $last(1) [expr {$x + $m1_half}] $last(0)
+        foreach y $shields {
+            via1 $x $y
+        }
+    }
+
     # dummy heads joined in metal1 to the ring's sides
     if {$dummies} {
-        set band [expr {[rule tap_width] / 2}]
         set inner_left [expr {-$pitch + $w}]
         set inner_right [expr {$count * $pitch}]
         foreach {low high} [list [expr {-$head}] 0 $body [expr {$body + $head}]] {

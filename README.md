@@ -121,6 +121,8 @@ res_highpo_cc_g4_u2_ser_w1p41_l4p6
 
 The generator refuses a width below 0.35 um, a length below 0.51 um (the body would fall under the least xhrpoly width), and a width within 10 nm below one of the kit's fixed-width models, which Magic would extract as that model. Ports are P_g and N_g on metal2 for each group g in the order given, then B on the ring's metal1. For a series group P_g is the first unit of the chain and N_g the last. Each P label sits at the left end of its track and each N label at the right end, so the current through every unit crosses one row length of metal2.
 
+Each net of a group has a metal2 track across the whole row, and a track of B stands on each side of every group track, so that no two groups' tracks lie side by side. In a parallel group the P track lies above the row and the N track below it, so a cell's input and output tracks are on opposite sides. A series chain of an even number of units ends on the side it starts from, and there too a track of B separates its two ends. Every unit's metal1 reaches the farthest group track of its side, so that every group has the same metal1 and crosses the same tracks. Strips of local interconnect and metal1 on B stand in the gap between every two units, which is 0.8 um wide for them. What coupling between groups is left comes mostly from the crossings of metal1 and tracks, and it is nearly alike for every two groups. Without the tracks and strips of B only the neighbouring groups of the order coupled, by up to 10 fF in the first polyphase stage, which acts as a polyphase capacitor of the wrong sense (review R20).
+
 ### Capacitor arrays
 
 ```
@@ -128,7 +130,7 @@ The generator refuses a width below 0.35 um, a length below 0.51 um (the body wo
 cap_mim_cc_g4_u2_w2p7_l2p7
 ```
 
-`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring. A metal4 shield on B stands in the gap between neighbouring units. Without it the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates.
+`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring. A shield on B stands in the gap between neighbouring units, metal4 between the top plates and metal3 between the bottom plates, and runs on down the channel of tracks, where the plate tabs of neighbouring units run side by side. Without the metal4 the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates. Without the metal3 only the neighbouring groups of the order coupled. The metal3 shield keeps the capm.11 space of 1.34 um from both units, which sets the column gap at 2.98 um.
 
 | option | meaning | default |
 |---|---|---|
@@ -138,7 +140,7 @@ cap_mim_cc_g4_u2_w2p7_l2p7
 | -dummies | rings of dummy units around the used ones; 0 allowed | 1 |
 | -ring, -name, -kit, -out | as for pairs | |
 
-Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13 fF to 15 fF of wiring capacitance to B in the 2.7 um array of the primitives set, which the sizing of a small capacitor must allow for.
+Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13.5 fF (top plate) to 15.8 fF (bottom plate) of wiring capacitance to B in the 2.7 um array of the primitives set (`signoff extract signoff/primitives.toml cap_mim_cc_g4_u2_w2p7_l2p7`), which the sizing of a small capacitor must allow for.
 
 ## Layout rule check
 
