@@ -1,0 +1,869 @@
+variable study_folder build/study/roles
+variable base_config signoff/lo_tile.toml
+variable limits_file signoff/lo_tile.limits.toml
+variable path_schematic cells/lo_path.spice
+variable params_file lib/params.tcl
+variable extracted_folder build/extracted
+variable passes {schematic extracted extracted_ground}
+variable condition_count 15
+variable figure_names {image_ratio_dbc phase_error_deg amplitude_imbalance_db gain_db}
+variable coupling_fraction 0.01
+variable polyphase_nodes {
+    line_p line_n
+    s1_ip s1_qp s1_in s1_qn
+    s2_ip s2_qp s2_in s2_qn
+    s3_ip s3_qp s3_in s3_qn
+    gate_ip gate_qp gate_in gate_qn
+}
+
+# The plan's margin budget for the extracted role cells under the schematic,
+# as {figure sense limit}. The amplitude imbalance has no step of its own.
+variable budget {
+    image_ratio_dbc        greatest {max -45}
+    phase_error_deg        greatest {max 1}
+    amplitude_imbalance_db greatest {}
+    gain_db                least    {min -13}
+}
+
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# extracted netlists
+
+# One subcircuit of signoff extract as a dict: name, ports, devices (the
+# terminal nets of each X line) and capacitors ({net net farads} of each C
+# line). Anything else between .subckt and .ends fails.
+proc parse_netlist {text} {
+    set netlist [dict create name "" ports {} devices {} capacitors {}]
+    set inside 0
+    foreach entry [joined_lines $text] {
+        lassign $entry number line
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [string match {\**} [lindex $fields 0]]} continue
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            if {$inside || [dict get $netlist name] ne ""} {
+                error "a second .subckt on line $number"
+            }
+            dict set netlist name [lindex $fields 1]
+            dict set netlist ports [lrange $fields 2 end]
+            set inside 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            error "line $number lies outside the subcircuit: $line"
+        }
+        switch -glob -- $first {
+            x* {
+                set terminals {}
+                foreach field [lrange $fields 1 end] {
+                    if {[string first = $field] >= 0} break
+                    lappend terminals $field
+                }
+                if {[llength $terminals] < 3} {
+                    error "unparsed device on line $number: $line"
+                }
+                dict lappend netlist devices [lrange $terminals 0 end-1]
+            }
+            c* {
+                if {[llength $fields] != 4 || ![finite_number [lindex $fields 3]] || [lindex $fields 3] < 0} {
+                    error "unparsed capacitor on line $number: $line"
+                }
+                dict lappend netlist capacitors [lrange $fields 1 3]
+            }
+            default {
+                error "unparsed line $number: $line"
+            }
+        }
+    }
+    if {[dict get $netlist name] eq ""} {
+        error "no .subckt line"
+    }
+    if {$inside} {
+        error "no .ends line"
+    }
+    if {"B" ni [dict get $netlist ports]} {
+        error "subcircuit [dict get $netlist name] has no port B"
+    }
+    return $netlist
+}
+
+# The lines of a netlist with continuation lines joined, each as {number
+# line} with the number of its first line.
+proc joined_lines {text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+    return $lines
+}
+
+# The text with every capacitor between two nets that are both not B taken
+# out, so that only the wiring to B stays.
+proc ground_only {text} {
+    set lines {}
+    foreach entry [joined_lines $text] {
+        set line [lindex $entry 1]
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match {[Cc]*} [lindex $fields 0]] && [llength $fields] == 4
+                && [lindex $fields 1] ne "B" && [lindex $fields 2] ne "B"} {
+            continue
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# tile nets
+
+# The tile nets of the one instance of cell in the schematic text, in port
+# order.
+proc instance_nets {schematic cell} {
+    set found {}
+    foreach line [split $schematic \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match {[Xx]*} [lindex $fields 0]] && [lindex $fields end] eq $cell} {
+            lappend found [lrange $fields 1 end-1]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] instances of $cell in the tile schematic, not 1"
+    }
+    return [lindex $found 0]
+}
+
+# role cells placed in the schematic text, in its order
+proc placed_cells {schematic cells} {
+    set placed {}
+    foreach line [split $schematic \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match {[Xx]*} [lindex $fields 0]] && [lindex $fields end] in $cells} {
+            lappend placed [lindex $fields end]
+        }
+    }
+    return $placed
+}
+
+proc port_nets {netlist nets} {
+    set ports [dict get $netlist ports]
+    if {[llength $ports] != [llength $nets]} {
+        error "[dict get $netlist name] has [llength $ports] ports, its instance [llength $nets] nets"
+    }
+    set map [dict create]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    return $map
+}
+
+# Each net's group: a port P_g or N_g is in group g, an inner net in the
+# group of the ports it reaches through devices without passing B. Nets that
+# reach no port have no group.
+proc net_groups {netlist} {
+    set parent [dict create]
+    foreach device [dict get $netlist devices] {
+        set nets [lsearch -all -inline -exact -not $device B]
+        foreach net $nets {
+            if {![dict exists $parent $net]} {
+                dict set parent $net $net
+            }
+        }
+        foreach net [lrange $nets 1 end] {
+            set a [net_root $parent [lindex $nets 0]]
+            set b [net_root $parent $net]
+            if {$a ne $b} {
+                dict set parent $b $a
+            }
+        }
+    }
+
+    set root_groups [dict create]
+    foreach port [dict get $netlist ports] {
+        if {$port eq "B"} continue
+        if {![regexp {^[PN]_(\w+)$} $port -> group]} {
+            error "port $port of [dict get $netlist name] names no group"
+        }
+        set root [expr {[dict exists $parent $port] ? [net_root $parent $port] : $port}]
+        if {[dict exists $root_groups $root] && [dict get $root_groups $root] ne $group} {
+            error "groups [dict get $root_groups $root] and $group of [dict get $netlist name] are joined through devices"
+        }
+        dict set root_groups $root $group
+    }
+
+    set groups [dict create]
+    foreach net [concat [dict get $netlist ports] [dict keys $parent]] {
+        if {$net eq "B"} continue
+        set root [expr {[dict exists $parent $net] ? [net_root $parent $net] : $net}]
+        if {[dict exists $root_groups $root]} {
+            dict set groups $net [dict get $root_groups $root]
+        }
+    }
+    return $groups
+}
+
+proc net_root {parent net} {
+    while {[dict get $parent $net] ne $net} {
+        set net [dict get $parent $net]
+    }
+    return $net
+}
+
+# Capacitors between the same two nets, added, as {a b farads} with a
+# before b.
+proc summed_capacitors {netlist} {
+    set sums [dict create]
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor a b value
+        if {$a eq $b} continue
+        set key [lsort [list $a $b]]
+        dict set sums $key [expr {([dict exists $sums $key] ? [dict get $sums $key] : 0) + $value}]
+    }
+    set result {}
+    dict for {key value} $sums {
+        lappend result [list {*}$key $value]
+    }
+    return $result
+}
+
+# Couplings of one role cell between nets that are not ground, as a dict
+# of phase (two groups on two tile nets) and group (the two nets of one
+# group) lists, each entry {a b tile_a tile_b farads}, greatest first. An
+# inner net lands on no tile net.
+proc couplings {netlist nets} {
+    set map [port_nets $netlist $nets]
+    set groups [net_groups $netlist]
+    set result [dict create phase {} group {}]
+    foreach capacitor [summed_capacitors $netlist] {
+        lassign $capacitor a b value
+        set tiles {}
+        foreach net [list $a $b] {
+            lappend tiles [expr {[dict exists $map $net] ? [dict get $map $net] : ""}]
+        }
+        lassign $tiles tile_a tile_b
+        if {"vss" in $tiles} continue
+        foreach net [list $a $b] {
+            if {![dict exists $groups $net]} {
+                error "net $net of [dict get $netlist name] reaches no port through devices"
+            }
+        }
+        if {[dict get $groups $a] eq [dict get $groups $b]} {
+            dict lappend result group [list $a $b $tile_a $tile_b $value]
+        } elseif {$tile_a eq "" || $tile_a ne $tile_b} {
+            dict lappend result phase [list $a $b $tile_a $tile_b $value]
+        }
+    }
+    foreach kind {phase group} {
+        dict set result $kind [lsort -real -decreasing -index 4 [dict get $result $kind]]
+    }
+    return $result
+}
+
+proc net_text {net tile} {
+    expr {$tile eq "" ? "$net (inner)" : "$net ($tile)"}
+}
+
+proc fF {farads {digits 3}} {
+    format %.${digits}f [expr {$farads * 1e15}]
+}
+
+# The coupling check of one polyphase role cell: every coupling between
+# two phase nets above the fraction of the stage's branch capacitance.
+proc coupling_failures {cell netlist nets branch} {
+    variable coupling_fraction
+    set bound [expr {$coupling_fraction * $branch}]
+    set failures {}
+    foreach coupling [dict get [couplings $netlist $nets] phase] {
+        lassign $coupling a b tile_a tile_b value
+        if {$value > $bound} {
+            lappend failures "$cell: [net_text $a $tile_a] to [net_text $b $tile_b] [fF $value 4] fF, above [fF $bound 4] fF ([format %g [expr {100 * $coupling_fraction}]] % of [fF $branch] fF)"
+        }
+    }
+    return $failures
+}
+
+# The stage's branch capacitance from the parameters, for pp_stageK_res and
+# pp_stageK_cap.
+proc branch_capacitance {cell params} {
+    if {![regexp {^pp_stage(\d+)_(res|cap)$} $cell -> stage]} {
+        error "$cell is no polyphase role cell"
+    }
+    set key stage${stage}_capacitor_value
+    if {![dict exists $params $key] || ![finite_number [dict get $params $key]] || [dict get $params $key] <= 0} {
+        error "the parameters give no $key"
+    }
+    return [dict get $params $key]
+}
+
+# Wiring capacitance from each port of a role cell to vss, as a dict from
+# tile net to {port farads}.
+proc ground_wiring {netlist nets} {
+    set map [port_nets $netlist $nets]
+    set result [dict create]
+    foreach capacitor [summed_capacitors $netlist] {
+        lassign $capacitor a b value
+        foreach {net other} [list $a $b $b $a] {
+            if {![dict exists $map $net] || ![dict exists $map $other]} continue
+            set tile [dict get $map $net]
+            if {$tile eq "vss" || [dict get $map $other] ne "vss"} continue
+            dict lappend result $tile [list $net $value]
+        }
+    }
+    return $result
+}
+
+# The wiring table of the polyphase nodes over every role cell placed in
+# the schematic, as a dict from node to {farads contributions}, each
+# contribution {cell port farads}.
+proc wiring_table {netlists schematic nodes} {
+    set table [dict create]
+    foreach node $nodes {
+        dict set table $node [list 0 {}]
+    }
+    foreach cell [placed_cells $schematic [dict keys $netlists]] {
+        set netlist [dict get $netlists $cell]
+        dict for {tile entries} [ground_wiring $netlist [instance_nets $schematic $cell]] {
+            if {![dict exists $table $tile]} continue
+            lassign [dict get $table $tile] total contributions
+            foreach entry $entries {
+                lassign $entry port value
+                set total [expr {$total + $value}]
+                lappend contributions [list $cell $port $value]
+            }
+            dict set table $tile [list $total $contributions]
+        }
+    }
+    dict for {node entry} $table {
+        if {![llength [lindex $entry 1]]} {
+            error "no role cell carries wiring on $node"
+        }
+    }
+    return $table
+}
+
+# The sizing input's form of the wiring table, in fF.
+proc wiring_text {table header} {
+    set lines [lmap line $header {string cat "# " $line}]
+    dict for {node entry} $table {
+        lappend lines [format "wiring_%s_ff %.3f" $node [expr {[lindex $entry 0] * 1e15}]]
+    }
+    return [join $lines \n]\n
+}
+
+# worst picks
+
+# The greatest and the least of a dict from condition to value, as
+# {value condition}; the first listed wins a tie.
+proc greatest {values} {
+    set result {}
+    dict for {condition value} $values {
+        if {![llength $result] || $value > [lindex $result 0]} {
+            set result [list $value $condition]
+        }
+    }
+    return $result
+}
+
+proc least {values} {
+    set result {}
+    dict for {condition value} $values {
+        if {![llength $result] || $value < [lindex $result 0]} {
+            set result [list $value $condition]
+        }
+    }
+    return $result
+}
+
+# The worst of each figure over the conditions of a pass, as a dict from
+# figure to {value condition}.
+proc pass_worst {figures} {
+    variable budget
+    set result [dict create]
+    foreach {name sense limit} $budget {
+        set values [dict create]
+        dict for {condition condition_figures} $figures {
+            dict set values $condition [dict get $condition_figures $name]
+        }
+        dict set result $name [$sense $values]
+    }
+    return $result
+}
+
+proc budget_text {name} {
+    set limit [lindex [dict get [budget_entries] $name] 1]
+    if {![llength $limit]} {
+        return "none"
+    }
+    lassign $limit kind value
+    expr {$kind eq "max" ? "at most $value" : "at least $value"}
+}
+
+proc budget_entries {} {
+    variable budget
+    set entries [dict create]
+    foreach {name sense limit} $budget {
+        dict set entries $name [list $sense $limit]
+    }
+    return $entries
+}
+
+proc budget_verdict {name value} {
+    set limit [lindex [dict get [budget_entries] $name] 1]
+    if {![llength $limit]} {
+        return "-"
+    }
+    lassign $limit kind bound
+    if {$kind eq "max"} {
+        return [expr {$value <= $bound ? "met" : "missed"}]
+    }
+    expr {$value >= $bound ? "met" : "missed"}
+}
+
+# reading signoff sim
+
+# The condition lines of signoff sim's output, as a dict from condition
+# ("CORNER temp=T") to {shown more folder}: the figures on the line, the
+# count that signoff cut from it, and the run folder.
+proc console_conditions {output} {
+    set runs ""
+    set lines {}
+    foreach line [split $output \n] {
+        regexp {; runs in (\S+)$} $line -> runs
+        if {[regexp {^ac (\S+) temp=(\S+): (.*)$} $line -> corner temp rest]} {
+            lappend lines [list $corner $temp $rest]
+        }
+    }
+    if {$runs eq ""} {
+        error "no run folder in the output"
+    }
+    set conditions [dict create]
+    foreach entry $lines {
+        lassign $entry corner temp rest
+        set condition "$corner temp=$temp"
+        if {[dict exists $conditions $condition]} {
+            error "$condition is printed twice"
+        }
+        if {![regexp {^\w+=} $rest]} {
+            error "no figures at $condition: $rest"
+        }
+        set more 0
+        regexp {^(.*) and (\d+) more$} $rest -> rest more
+        set shown [dict create]
+        foreach field [split $rest ,] {
+            set field [string trim $field]
+            if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
+                error "unparsed figure \"$field\" at $condition"
+            }
+            if {![finite_number $value]} {
+                error "garbled value \"$value\" of ac.$name at $condition"
+            }
+            dict set shown $name $value
+        }
+        dict set conditions $condition [list $shown $more [file join $runs ac ${corner}_temp_$temp]]
+    }
+    return $conditions
+}
+
+# "name = value" lines of a post script's log
+proc log_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
+        set value [string trim $value]
+        if {![finite_number $value]} {
+            error "garbled value \"$value\" of ac.$name"
+        }
+        if {[dict exists $figures $name]} {
+            error "ac.$name is printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The logged figures of one condition, checked against signoff's line, which
+# gives five digits where the log gives four decimals.
+proc checked_figures {shown more logged} {
+    variable figure_names
+    if {[dict size $logged] != [dict size $shown] + $more} {
+        error "the log holds [dict size $logged] figures, signoff printed [expr {[dict size $shown] + $more}]"
+    }
+    dict for {name value} $shown {
+        if {![dict exists $logged $name]} {
+            error "ac.$name is printed by signoff but not in the log"
+        }
+        set logged_value [dict get $logged $name]
+        if {abs($logged_value - $value) > 1e-4 * abs($logged_value) + 1e-4} {
+            error "ac.$name is $value in signoff's line but $logged_value in the log"
+        }
+    }
+    set result [dict create]
+    foreach name $figure_names {
+        if {![dict exists $logged $name]} {
+            error "no figure ac.$name"
+        }
+        dict set result $name [dict get $logged $name]
+    }
+    return $result
+}
+
+# Every condition's four figures from signoff sim's output and each run's
+# post.log, as a dict from condition to a dict of figures.
+proc pass_figures {output} {
+    variable condition_count
+    set figures [dict create]
+    dict for {condition entry} [console_conditions $output] {
+        lassign $entry shown more folder
+        set log [file join $folder post.log]
+        if {![file exists $log]} {
+            error "no post.log at $condition in $folder"
+        }
+        if {[catch {checked_figures $shown $more [log_figures [read_text $log]]} result]} {
+            error "$condition: $result"
+        }
+        dict set figures $condition $result
+    }
+    if {[dict size $figures] != $condition_count} {
+        error "[dict size $figures] conditions, not $condition_count"
+    }
+    return $figures
+}
+
+# variants
+
+proc variant_config {cells schematic} {
+    variable limits_file
+    set names [lmap cell $cells {string cat \" $cell \"}]
+    set lines [list "include = \"$limits_file\"" "" "\[library\]" \
+        "cells = \[[join $names {, }]\]" "layout = \"build/mag/{cell}.mag\"" \
+        "schematic = \"$schematic\"" "parasitics = \"c\""]
+    foreach cell {lo_path lo_bias lo_tile} {
+        lappend lines "" "\[\[cell\]\]" "name = \"$cell\"" "layout = \"\"" \
+            "schematic = \"cells/$cell.spice\"" "parasitics = \"rc\""
+    }
+    lappend lines "" "\[\[bench\]\]" "name = \"ac\"" "deck = \"benches/ac.sp\"" \
+        "post = \"tclsh benches/ac_figures.tcl\""
+    return [join $lines \n]\n
+}
+
+# One pass's folder and configuration. The extracted passes carry copies of
+# the extracted netlists, which the configuration takes as the role cells'
+# subcircuits.
+proc write_variant {folder pass cells texts} {
+    set pass_folder [file join $folder $pass]
+    file delete -force $pass_folder
+    file mkdir $pass_folder
+    switch -- $pass {
+        schematic {
+            set schematic "build/spice/{cell}.spice"
+        }
+        extracted - extracted_ground {
+            foreach cell $cells {
+                set text [dict get $texts $cell]
+                if {$pass eq "extracted_ground"} {
+                    set text [ground_only $text]
+                }
+                write_text [file join $pass_folder cells $cell.spice] $text
+            }
+            set schematic [file join $pass_folder cells {{cell}.spice}]
+        }
+        default {
+            error "unknown pass $pass"
+        }
+    }
+    set config [file join $pass_folder study.toml]
+    write_text $config [variant_config $cells $schematic]
+    return $config
+}
+
+# signoff sim exits non-zero when a row is missed, which an extracted pass
+# may well do, so its status is not read. Every condition must still give
+# its four figures.
+proc run_pass {folder pass cells texts} {
+    set config [write_variant $folder $pass $cells $texts]
+    set runs [file join $folder $pass runs]
+    catch {exec signoff sim $config ac --samples 0 -j 4 --out $runs 2>@1} output
+    write_text [file join $folder $pass sim.out] $output
+    if {[catch {pass_figures $output} figures]} {
+        error "pass $pass: $figures\n$output"
+    }
+    return $figures
+}
+
+# extraction
+
+# Each built role cell must have been drawn with the units of lib/params.tcl,
+# because the wiring table names that sizing. A role's parameters carry its
+# name with res and cap spelled out, and pp_ dropped.
+proc check_built {folder cells params} {
+    set stale {}
+    foreach cell $cells {
+        set layout [file join $folder $cell.mag]
+        if {![file exists $layout]} {
+            error "no layout $layout; run make roles"
+        }
+        if {![regexp -line {^string lepus_parameters \S+ (.*)$} [read_text $layout] -> options]} {
+            error "$layout records no lepus_parameters"
+        }
+        if {![regexp {^(?:pp_)?(\w+)_(res|cap)$} $cell -> role kind]} {
+            error "$cell is no resistor or capacitor role"
+        }
+        if {$kind eq "res"} {
+            set prefix ${role}_resistor
+            set expected [list -units [param $params ${prefix}_units] \
+                -l [param $params ${prefix}_unit_l] -w [param $params ${prefix}_unit_w]]
+            if {[dict exists $params ${prefix}_series]} {
+                lappend expected -connect [expr {[dict get $params ${prefix}_series] ? "series" : "parallel"}]
+            }
+        } else {
+            set prefix ${role}_capacitor
+            set side [param $params ${prefix}_unit_side]
+            set expected [list -units [param $params ${prefix}_units] -w $side -l $side]
+        }
+        foreach {option value} $expected {
+            set built [expr {[dict exists $options $option] ? [dict get $options $option] : "none"}]
+            if {$built ne $value && !([string is double -strict $built] && $built == $value)} {
+                lappend stale "$cell was built with $option $built, lib/params.tcl gives $value"
+            }
+        }
+    }
+    if {[llength $stale]} {
+        error "[join $stale \n]\nrun make roles"
+    }
+}
+
+proc param {params key} {
+    if {![dict exists $params $key]} {
+        error "lib/params.tcl has no $key"
+    }
+    dict get $params $key
+}
+
+# Old netlists are deleted first, so that a cell that signoff fails to
+# extract cannot pass on a stale file.
+proc extract_cells {cells} {
+    variable base_config
+    variable extracted_folder
+    foreach cell $cells {
+        file delete [file join $extracted_folder $cell.spice]
+    }
+    if {[catch {exec signoff extract $base_config {*}$cells 2>@1} output]} {
+        error "signoff extract failed: $output"
+    }
+}
+
+proc read_extracted {folder cells} {
+    set texts [dict create]
+    foreach cell $cells {
+        set path [file join $folder $cell.spice]
+        if {![file exists $path]} {
+            error "no extracted netlist $path"
+        }
+        dict set texts $cell [read_text $path]
+    }
+    return $texts
+}
+
+proc parse_all {texts} {
+    set netlists [dict create]
+    dict for {cell text} $texts {
+        if {[catch {parse_netlist $text} netlist]} {
+            error "$cell: $netlist"
+        }
+        if {[dict get $netlist name] ne $cell} {
+            error "the extracted netlist of $cell holds [dict get $netlist name]"
+        }
+        dict set netlists $cell $netlist
+    }
+    return $netlists
+}
+
+proc polyphase_cells {params} {
+    set cells {}
+    foreach kind {res cap} {
+        for {set stage 1} {$stage <= [dict get $params stage_count]} {incr stage} {
+            lappend cells pp_stage${stage}_$kind
+        }
+    }
+    return $cells
+}
+
+# The coupling check on the extracted polyphase role cells in folder: fails
+# with every coupling between two phase nets above its bound.
+proc check_couplings {folder cells} {
+    variable path_schematic
+    variable params_file
+    set params [read_params $params_file]
+    set schematic [read_text $path_schematic]
+    set netlists [parse_all [read_extracted $folder $cells]]
+    set failures {}
+    foreach cell $cells {
+        lappend failures {*}[coupling_failures $cell [dict get $netlists $cell] \
+            [instance_nets $schematic $cell] [branch_capacitance $cell $params]]
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return [llength $cells]
+}
+
+# tables
+
+proc markdown {rows} {
+    set lines {}
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+        if {[llength $lines] == 1} {
+            lappend lines "|[string repeat ---| [llength $row]]"
+        }
+    }
+    join $lines \n
+}
+
+proc pass_table {worst_by_pass} {
+    variable budget
+    set rows [list {pass figure worst at budget verdict}]
+    dict for {pass worst} $worst_by_pass {
+        foreach {name sense limit} $budget {
+            lassign [dict get $worst $name] value condition
+            lappend rows [list $pass ac.$name $value $condition [budget_text $name] [budget_verdict $name $value]]
+        }
+    }
+    markdown $rows
+}
+
+proc wiring_rows {table} {
+    set rows [list {node "to vss (fF)" contributions}]
+    dict for {node entry} $table {
+        lassign $entry total contributions
+        set parts [lmap contribution $contributions {
+            lassign $contribution cell port value
+            string cat "$cell $port " [fF $value]
+        }]
+        lappend rows [list $node [fF $total] [join $parts {, }]]
+    }
+    markdown $rows
+}
+
+# the largest couplings of each role cell that lands on a polyphase node
+proc coupling_rows {netlists schematic params} {
+    variable coupling_fraction
+    variable polyphase_nodes
+    set rows [list {cell "largest between phases" fF bound verdict "largest within a group" fF}]
+    foreach cell [placed_cells $schematic [dict keys $netlists]] {
+        set nets [instance_nets $schematic $cell]
+        set touches 0
+        foreach net $nets {
+            if {$net in $polyphase_nodes} {
+                set touches 1
+            }
+        }
+        if {!$touches} continue
+        set netlist [dict get $netlists $cell]
+        set found [couplings $netlist $nets]
+        set row [list $cell]
+        set phase [lindex [dict get $found phase] 0]
+        if {[llength $phase]} {
+            lassign $phase a b tile_a tile_b value
+            lappend row "[net_text $a $tile_a] to [net_text $b $tile_b]" [fF $value]
+        } else {
+            lappend row none -
+            set value 0
+        }
+        if {[regexp {^pp_stage\d+_(res|cap)$} $cell]} {
+            set bound [expr {$coupling_fraction * [branch_capacitance $cell $params]}]
+            lappend row [fF $bound] [expr {$value > $bound ? "over" : "within"}]
+        } else {
+            lappend row - -
+        }
+        set group [lindex [dict get $found group] 0]
+        if {[llength $group]} {
+            lassign $group a b tile_a tile_b value
+            lappend row "[net_text $a $tile_a] to [net_text $b $tile_b]" [fF $value]
+        } else {
+            lappend row none -
+        }
+        lappend rows $row
+    }
+    markdown $rows
+}
+
+proc sizing_header {path params} {
+    set lines [list \
+        "Generated by tclsh benches/role_study.tcl -wiring $path; do not edit." \
+        "Wiring capacitance in fF from each polyphase node of the tile to vss, summed" \
+        "over the role cells of cells/lo_path.spice as extracted by signoff extract," \
+        "built from lib/params.tcl with the polyphase stages below. Routes and the" \
+        "quads' gate tracks are not included."]
+    for {set stage 1} {$stage <= [dict get $params stage_count]} {incr stage} {
+        set connect [expr {[dict get $params stage${stage}_resistor_series] ? "series" : "parallel"}]
+        lappend lines [format "stage %d resistor %s %s units of l %s um, capacitor %s units of side %s um" $stage \
+            [dict get $params stage${stage}_resistor_units] $connect [dict get $params stage${stage}_resistor_unit_l] \
+            [dict get $params stage${stage}_capacitor_units] [dict get $params stage${stage}_capacitor_unit_side]]
+    }
+    return $lines
+}
+
+proc main {arguments} {
+    variable study_folder
+    variable base_config
+    variable params_file
+    variable path_schematic
+    variable extracted_folder
+    variable passes
+    variable polyphase_nodes
+
+    set wiring_path ""
+    foreach {option value} $arguments {
+        if {$option ne "-wiring" || $value eq ""} {
+            error "usage: tclsh benches/role_study.tcl ?-wiring PATH?"
+        }
+        set wiring_path $value
+    }
+
+    set params [read_params $params_file]
+    set cells [config_cells $base_config]
+    check_built build/mag $cells $params
+    extract_cells $cells
+    set texts [read_extracted $extracted_folder $cells]
+    set netlists [parse_all $texts]
+    set schematic [read_text $path_schematic]
+
+    # three passes
+    set worst_by_pass [dict create]
+    foreach pass $passes {
+        dict set worst_by_pass $pass [pass_worst [run_pass $study_folder $pass $cells $texts]]
+    }
+
+    # wiring and couplings
+    set wiring [wiring_table $netlists $schematic $polyphase_nodes]
+    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[coupling_rows $netlists $schematic $params]\n"
+    write_text $study_folder/table.md $text
+    puts -nonewline $text
+    if {$wiring_path ne ""} {
+        write_text $wiring_path [wiring_text $wiring [sizing_header $wiring_path $params]]
+        puts "\nwiring table written to $wiring_path"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {main $argv} problem]} {
+        puts stderr "role_study: $problem"
+        exit 1
+    }
+}

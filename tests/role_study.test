@@ -1,0 +1,204 @@
+package require tcltest
+namespace import -force tcltest::*
+
+source [file join $::root tests helpers.tcl]
+
+set cases [file join $::root tests cases]
+
+namespace eval role_study {
+    source [file join $::root benches role_study.tcl]
+}
+
+# A case output with its runs in a folder of the test's own. Each
+# condition's post.log holds the figures of its line, or is the case log
+# that logs names for it.
+proc role_pass_case {output {logs {}}} {
+    set runs [file join [tcltest::temporaryDirectory] role_runs]
+    file delete -force $runs
+    set text [read_text [file join $::cases $output]]
+    foreach {whole corner temp rest} [regexp -all -inline -line {^ac (\S+) temp=(\S+): (.*)$} $text] {
+        set folder [file join $runs ac ${corner}_temp_$temp]
+        file mkdir $folder
+        set condition "$corner temp=$temp"
+        if {[dict exists $logs $condition]} {
+            file copy [file join $::cases [dict get $logs $condition]] [file join $folder post.log]
+            continue
+        }
+        set lines [lmap {whole name value} [regexp -all -inline {(\w+)=([^,\s]+)} $rest] {
+            string cat "$name = $value"
+        }]
+        write_text [file join $folder post.log] [join $lines \n]\n
+    }
+    role_study::pass_figures [string map [list RUNS $runs] $text]
+}
+
+proc role_case_netlist {name} {
+    role_study::parse_netlist [read_text [file join $::cases $name]]
+}
+
+# the two-branch case cell with both ends of each branch on tile nets, at a
+# branch capacitance of 100 fF
+proc role_case_check {name} {
+    role_study::coupling_failures two_branch [role_case_netlist $name] {line_p s1_ip line_p s1_qp vss} 100e-15
+}
+
+proc role_case_wiring {} {
+    set netlists [dict create two_res [role_case_netlist role_wiring_res.spice] two_cap [role_case_netlist role_wiring_cap.spice]]
+    set table [role_study::wiring_table $netlists [read_text [file join $::cases role_wiring_path.spice]] \
+        {line_p line_n s1_ip s1_qp}]
+    set result {}
+    dict for {node entry} $table {
+        lappend result $node [role_study::fF [lindex $entry 0]]
+    }
+    return $result
+}
+
+# The worst of each row that signoff prints, as {row value condition}.
+proc signoff_worst_rows {output} {
+    set rows {}
+    foreach {whole row value condition} [regexp -all -inline -line \
+            {^row (\w+), (?:met|missed) on the schematic: (\S+) .* at (\S+ temp=\S+);} $output] {
+        lappend rows [list $row $value $condition]
+    }
+    return $rows
+}
+
+test role_study-worst-1 {the greatest value is picked, listed first or last} {
+    list [role_study::greatest {{tt temp=27} -50.2734 {ff temp=125} -32.1626}] \
+        [role_study::greatest {{ff temp=125} -32.1626 {tt temp=27} -50.2734}]
+} {{-32.1626 {ff temp=125}} {-32.1626 {ff temp=125}}}
+
+test role_study-worst-2 {the least value is picked, listed first or last} {
+    list [role_study::least {{tt temp=125} -15.2770 {ss temp=-40} -14.9660}] \
+        [role_study::least {{ss temp=-40} -14.9660 {tt temp=125} -15.2770}]
+} {{-15.2770 {tt temp=125}} {-15.2770 {tt temp=125}}}
+
+test role_study-worst-3 {a value at the budget is met and one past it missed} {
+    list [role_study::budget_verdict image_ratio_dbc -45] [role_study::budget_verdict image_ratio_dbc -44.9999] \
+        [role_study::budget_verdict gain_db -13] [role_study::budget_verdict gain_db -13.0001] \
+        [role_study::budget_verdict amplitude_imbalance_db 5]
+} {met missed met missed -}
+
+test role_study-pass-1 {the worst of each figure over a pass's conditions} {
+    role_study::pass_worst [role_pass_case role_study_pass.out]
+} {image_ratio_dbc {-50.273 {ff_slow_passives temp=125}} phase_error_deg {0.3501 {ff_slow_passives temp=125}} amplitude_imbalance_db {0.0041 {ff_slow_passives temp=125}} gain_db {-9.0541 {ss_fast_passives temp=-40}}}
+
+test role_study-pass-2 {a line that signoff cut is completed from the post log} {
+    dict get [role_pass_case role_study_cut.out {{ff_slow_passives temp=125} role_study_cut_post.log}] {ff_slow_passives temp=125}
+} {image_ratio_dbc -50.2734 phase_error_deg 0.3501 amplitude_imbalance_db 0.0041 gain_db -8.8216}
+
+test role_study-pass-3 {a condition whose run gave no figures fails} -body {
+    role_pass_case role_study_failed.out
+} -returnCodes error -match glob -result {no figures at ss temp=125: the post of bench ac exited with 1: *}
+
+test role_study-pass-4 {a condition without one of the four figures fails} -body {
+    role_pass_case role_study_no_gain.out
+} -returnCodes error -result {ss temp=-40: no figure ac.gain_db}
+
+test role_study-pass-5 {a missing condition fails} -body {
+    role_pass_case role_study_short.out
+} -returnCodes error -result {14 conditions, not 15}
+
+test role_study-pass-6 {a garbled value on signoff's line fails} -body {
+    role_pass_case role_study_garbled.out
+} -returnCodes error -result {garbled value "nan" of ac.gain_db at tt temp=125}
+
+test role_study-pass-7 {a garbled figure line in the post log fails} -body {
+    role_pass_case role_study_pass.out {{ff_slow_passives temp=125} role_study_garbled_post.log}
+} -returnCodes error -result {ff_slow_passives temp=125: garbled value "0.35O1" of ac.phase_error_deg}
+
+test role_study-extract-1 {a missing extracted netlist fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] role_extracted]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases role_wiring_res.spice] [file join $folder pp_stage1_res.spice]
+    role_study::read_extracted $folder {pp_stage1_res pp_stage2_res}
+} -returnCodes error -match glob -result {no extracted netlist */role_extracted/pp_stage2_res.spice}
+
+test role_study-extract-2 {a role cell built with other units than lib/params.tcl fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] role_mag]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder pp_stage4_res.mag] "magic\n<< properties >>\nstring lepus_parameters resarray -groups {A B C D} -units 2 -order cc -connect series -w 1.410 -l 7.115 -dummies 1 -ring 1 -kit sky130A\n<< end >>\n"
+    role_study::check_built $folder pp_stage4_res [read_params [file join $::root lib params.tcl]]
+} -returnCodes error -result "pp_stage4_res was built with -l 7.115, lib/params.tcl gives 3.995\nrun make roles"
+
+test role_study-extract-3 {a capacitor role cell built with other units than lib/params.tcl fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] role_mag]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder coupling_cap.mag] "magic\n<< properties >>\nstring lepus_parameters caparray -groups {P N} -units 2 -order cc -w 24.850 -l 24.850 -rows {} -dummies 0 -ring 1 -kit sky130A\n<< end >>\n"
+    role_study::check_built $folder coupling_cap [read_params [file join $::root lib params.tcl]]
+} -returnCodes error -result "coupling_cap was built with -units 2, lib/params.tcl gives 4\nrun make roles"
+
+test role_study-extract-4 {the ground pass keeps the devices and the wiring to B only} {
+    set netlist [role_study::parse_netlist [role_study::ground_only [read_text [file join $::cases role_coupling_past.spice]]]]
+    list [llength [dict get $netlist devices]] [dict get $netlist capacitors]
+} {4 {{B N_A 5e-15}}}
+
+test role_study-coupling-1 {couplings are sorted into phase pairs and group pairs, parallel ones added, one tile net left out} {
+    set found [role_study::couplings [role_case_netlist role_coupling_past.spice] {line_p s1_ip line_p s1_qp vss}]
+    list [lmap entry [dict get $found phase] {lreplace $entry 4 4 [role_study::fF [lindex $entry 4] 4]}] \
+        [lmap entry [dict get $found group] {lreplace $entry 4 4 [role_study::fF [lindex $entry 4] 4]}]
+} {{{N_A N_B s1_ip s1_qp 1.0001} {B_1 N_A {} s1_ip 0.9000}} {{N_A P_A s1_ip line_p 5.0000}}}
+
+test role_study-coupling-2 {a phase coupling just past 1 % of the branch fails} {
+    role_case_check role_coupling_past.spice
+} {{two_branch: N_A (s1_ip) to N_B (s1_qp) 1.0001 fF, above 1.0000 fF (1 % of 100.000 fF)}}
+
+test role_study-coupling-3 {a phase coupling just inside 1 % of the branch passes} {
+    role_case_check role_coupling_within.spice
+} {}
+
+test role_study-coupling-4 {a garbled capacitor line fails} -body {
+    role_case_check role_coupling_garbled.spice
+} -returnCodes error -result {unparsed capacitor on line 10: Cw3 N_A N_B 6e-16f}
+
+test role_study-coupling-5 {a wiring net that reaches no port fails, because a coupling through it would go unseen} -body {
+    role_case_check role_coupling_floating.spice
+} -returnCodes error -result {net F_1 of two_branch reaches no port through devices}
+
+test role_study-wiring-1 {the wiring to vss of each node is summed over the cells' ports} {
+    role_case_wiring
+} {line_p 41.500 line_n 23.000 s1_ip 12.750 s1_qp 31.000}
+
+test role_study-wiring-2 {the sizing input's form of the wiring table} {
+    set table [dict create line_p {41.5e-15 {}} s1_ip {12.75e-15 {}}]
+    role_study::wiring_text $table {{made by a test}}
+} "# made by a test\nwiring_line_p_ff 41.500\nwiring_s1_ip_ff 12.750\n"
+
+# The schematic pass and signoff's own run of the sign-off configuration's
+# ac rows, each in a folder of the test's own.
+test role_study-run-1 {the schematic pass gives the worst figures that signoff's rows print} -body {
+    set folder [project_relative [file join $::scratch role_study]]
+    set cells [config_cells signoff/lo_tile.toml]
+    set worst [role_study::pass_worst [role_study::run_pass $folder schematic $cells {}]]
+    catch {exec signoff sim signoff/lo_tile.toml ac --samples 0 -j 4 --out $folder/reference 2>@1} output
+    set rows [signoff_worst_rows $output]
+    if {[llength $rows] != 4} {
+        error "signoff printed [llength $rows] rows:\n$output"
+    }
+    set differences {}
+    foreach {row figure} {image_ratio image_ratio_dbc phase_error phase_error_deg amplitude_imbalance amplitude_imbalance_db gain gain_db} {
+        set printed [lsearch -inline -index 0 $rows $row]
+        lassign [dict get $worst $figure] value condition
+        if {$value != [lindex $printed 1] || $condition ne [lindex $printed 2]} {
+            lappend differences "$figure: $value at $condition, signoff $printed"
+        }
+    }
+    join $differences \n
+} -result {}
+
+# The eight polyphase role cells as built. This fails until the resistor and
+# capacitor arrays are redrawn with B tracks between signal tracks (review R20).
+test role_study-cells-1 {no coupling between two phase nets of a polyphase role cell exceeds 1 % of its branch} -body {
+    set params [read_params [file join $::root lib params.tcl]]
+    set cells [role_study::polyphase_cells $params]
+    role_study::check_built build/mag $cells $params
+    role_study::extract_cells $cells
+    role_study::check_couplings build/extracted $cells
+} -result 8
+
+file delete -force [file join [tcltest::temporaryDirectory] role_runs] \
+    [file join [tcltest::temporaryDirectory] role_extracted] [file join [tcltest::temporaryDirectory] role_mag]
+cleanupTests
