@@ -254,3 +254,161 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
 The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study. The noise study of this project chooses them afresh.
 
 The polyphase capacitor cells carry wiring capacitance that the ideal sizing leaves out. In the last stage each top plate, which the schematic puts on a gate, carries about 12.5 fF to the ring against 28.7 fF of capacitor. It enters the figures with the extracted lo_path.
+
+Study of the extracted role cells
+---------------------------------
+
+The plan budgets the margin of the LO rows step by step. With the role cells' extracted netlists in place of their subcircuits under the tile schematic, the worst over the five corners and three temperatures must stay at or below -45 dBc of image ratio and 1 degree of phase error, and at or above -13 dB of gain. The study measures this step before lo_path is drawn, and separates what the cells' couplings between nets cost from what their wiring to ground costs (review R20 and R21).
+
+``tclsh benches/role_study.tcl``, run from the project root after ``make roles``, checks that every built role cell was drawn with the units of ``lib/params.tcl`` and runs ``signoff extract signoff/lo_tile.toml`` on every role cell of that configuration's library. It then runs the ac bench in three passes. Each pass writes a configuration of its own with the role cells of ``signoff/lo_tile.toml``, the tile schematics from ``cells/`` and the ac bench alone, and runs it at the specification's corners and temperatures.
+
+.. code-block:: none
+
+   signoff sim build/study/roles/PASS/study.toml ac --samples 0 -j 4 --out build/study/roles/PASS/runs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Subcircuits of the role cells
+   * - schematic
+     - the generators' subcircuits in ``build/spice``
+   * - extracted
+     - copies of the extracted netlists in ``build/study/roles/extracted/cells``
+   * - extracted_ground
+     - the same netlists without any capacitor between two nets other than B, so that only the wiring to B stays
+
+The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The run takes about 12 s, prints three tables and writes them to ``build/study/roles/table.md``. The study and the test ``role_study-cells-1`` both rewrite the role cells' files in ``build/extracted``, so run them one at a time.
+
+The wiring table gives, for each polyphase node, the capacitance to B of every role cell port that lands on it through the instance lines of ``cells/lo_path.spice``, where B lands on vss. It leaves out couplings to other nets, routes and the quads' gate tracks. With ``-wiring PATH`` the script also writes the table in the form that ``lib/sizing.tcl`` reads, one line ``wiring_NODE_ff VALUE`` a node in fF, after comment lines that name the command and each polyphase stage's units as ``lib/params.tcl`` gives them.
+
+The coupling check reads the extracted netlist of each polyphase role cell and fails on every coupling between two phase nets above 1 % of the stage's branch capacitance, ``stageK_capacitor_value``. A port's net belongs to the port's group, and an inner net to the group of the ports it reaches through the cell's devices without passing B. Two nets are different phase nets when their groups differ and they land on different tile nets. P_A and P_B of pp_stage1_res both land on line_p and so are one net. A coupling between the two nets of one group lies across that group's own branch and is listed apart. Capacitors between the same two nets are added first, and a wiring net that reaches no port stops the check, because a coupling through it would go unseen. The test ``role_study-cells-1`` runs the check in CI on the eight polyphase cells as built.
+
+The figures below are the run of ``tclsh benches/role_study.tcl`` on the role cells built from the committed ``lib/params.tcl``, before the arrays are redrawn. Each cell gives the worst value and where it falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Image ratio (dBc)
+     - Phase error (deg)
+     - Amplitude imbalance (dB)
+     - Gain (dB)
+   * - budget
+     - at most -45
+     - at most 1
+     - none
+     - at least -13
+   * - schematic
+     - -50.2734 (ff_slow_passives, 125 C)
+     - 0.3501 (ff_slow_passives, 125 C)
+     - 0.0041 (ff_slow_passives, 125 C)
+     - -9.0541 (ss_fast_passives, -40 C)
+   * - extracted
+     - -32.1626 (ff_slow_passives, 125 C)
+     - 2.7882 (ff_slow_passives, 125 C)
+     - 0.1608 (ss_fast_passives, -40 C)
+     - -15.2770 (tt, 125 C)
+   * - extracted_ground
+     - -47.2266 (ff_slow_passives, 125 C)
+     - 0.4985 (ff_slow_passives, 125 C)
+     - 0.0262 (ss_fast_passives, -40 C)
+     - -13.7604 (ff, 125 C)
+
+The schematic pass gives the worst figures of the sign-off's ac rows to the printed digit (test ``role_study-run-1``). The extracted role cells miss all three items of the budget. Without their couplings between nets they meet the image ratio and the phase error and still miss the gain by 0.76 dB, so the couplings cost the image ratio and the phase, and the wiring to ground costs the gain.
+
+The next table gives the wiring to vss of each stage output and gate in fF, summed over the role cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - ip
+     - qp
+     - in
+     - qn
+   * - s1
+     - 78.416
+     - 74.227
+     - 73.176
+     - 75.597
+   * - s2
+     - 50.155
+     - 47.693
+     - 46.835
+     - 47.996
+   * - s3
+     - 34.377
+     - 32.738
+     - 32.058
+     - 32.305
+   * - gate
+     - 13.749
+     - 13.192
+     - 13.224
+     - 13.939
+
+The input lines carry 170.530 fF (line_p) and 176.680 fF (line_n). The capacitor cells, coupling_cap among them, give 86 % to 95 % of every node's wiring, and the resistor cells the rest.
+
+The last table gives the largest coupling of each role cell that lands on a polyphase node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Between phase nets
+     - fF
+     - Bound (fF)
+     - Within one group (fF)
+   * - coupling_cap
+     - N_N (lo_n) to N_P (lo_p)
+     - 5.403
+     - none
+     - 212.820
+   * - isolation_res
+     - two inner nets of the P and N chains
+     - 7.405
+     - none
+     - 0.528
+   * - pp_stage1_res
+     - N_C (s1_in) to N_D (s1_qn)
+     - 10.030
+     - 7.568
+     - none
+   * - pp_stage1_cap
+     - N_C (line_n) to N_D (line_p)
+     - 1.555
+     - 7.568
+     - 32.758
+   * - pp_stage2_res
+     - N_C (s2_in) to N_D (s2_qn)
+     - 4.930
+     - 2.544
+     - none
+   * - pp_stage2_cap
+     - N_B (s1_in) to N_C (s1_qn)
+     - 1.025
+     - 2.544
+     - 11.461
+   * - pp_stage3_res
+     - N_C (s3_in) to N_D (s3_qn)
+     - 2.379
+     - 0.856
+     - none
+   * - pp_stage3_cap
+     - N_B (s2_in) to N_C (s2_qn)
+     - 0.878
+     - 0.856
+     - 4.252
+   * - pp_stage4_res
+     - inner nets of the C and D chains
+     - 2.379
+     - 0.287
+     - 0.391
+   * - pp_stage4_cap
+     - N_B (s3_in) to N_C (s3_qn)
+     - 0.770
+     - 0.287
+     - 1.791
+
+The check fails on 32 couplings in six cells. Every resistor cell fails, because its tracks of neighbouring groups run side by side along the row. pp_stage3_cap and pp_stage4_cap fail by their bottom-plate tracks. ``role_study-cells-1`` stays in ``tests/misses`` until the arrays are redrawn with a B track between every two signal tracks.

@@ -236,7 +236,13 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 
 ### Studies outside CI
 
-`tclsh benches/finger_study.tcl` compares mixer and replica finger widths, and `tclsh benches/crossing_study.tcl` runs each bench once at the corner crossings that the specification's ranges allow. Both write into `build/study/` and run every simulation through `signoff sim`. The LO tile design notes and the Crossing run of the LO tile schematic give their results.
+| command | what it studies | results in |
+|---|---|---|
+| `tclsh benches/finger_study.tcl` | mixer and replica finger widths | LO tile design notes |
+| `tclsh benches/crossing_study.tcl` | each bench once at the corner crossings that the specification's ranges allow | Crossing run of the LO tile schematic |
+| `tclsh benches/role_study.tcl` | the ac bench with the role cells' extracted netlists under the tile schematic against the plan's margin budget, and with `-wiring PATH` the wiring table that `lib/sizing.tcl` reads | LO tile design notes |
+
+Each writes into `build/study/` and runs every simulation through `signoff sim`. The role study needs the role cells built (`make roles`).
 
 ### Gate-bias nominal
 
