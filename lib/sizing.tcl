@@ -1,28 +1,28 @@
 variable sizing_keys {
-    band_low_ghz band_high_ghz frequency_points stages pole_spread impedance_ratio
+    band_low_ghz band_high_ghz frequency_points stages pole_spread impedance_ratio impedance_divisor
     resistor_w_um resistor_l_um temperature_c
     capacitor_side_min_um capacitor_side_max_um
     source_resistance_ohm coupling_capacitance_pf
     mixer_finger_width_um mixer_fingers mixer_length_um mixer_gates_per_phase mixer_gate_voltage
-    mixer_gate_capacitance_ff_per_um wiring_capacitance_ff
-    rc_low rc_high image_ratio_limit_dbc
+    mixer_gate_capacitance_ff_per_um route_allowance_ff gate_track_allowance_ff
+    rc_low rc_high image_ratio_limit_dbc gain_min_db
     fault_image_ratio_dbc fault_factor
     bias_unit_w_um bias_unit_l_um bias_reference_units bias_source_units gate_bias_nominal_v
     baseband_capacitance_pf decoupling_capacitance_pf bypass_capacitance_pf
     isolation_resistance_kohm feed_resistance_kohm bias_resistor_w_um bias_resistor_l_max_um
 }
 variable sizing_integer_keys {
-    frequency_points stages mixer_fingers mixer_gates_per_phase bias_reference_units bias_source_units
+    frequency_points stages impedance_divisor mixer_fingers mixer_gates_per_phase
+    bias_reference_units bias_source_units
 }
 
-proc read_input {path} {
-    variable sizing_keys
-    variable sizing_integer_keys
+# One key and one number a line, every key of keys exactly once.
+proc read_numbers {path keys {integer_keys {}}} {
     set channel [open $path]
     set text [read $channel]
     close $channel
 
-    set input [dict create]
+    set values [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -33,27 +33,67 @@ proc read_input {path} {
             error "unparsed line $number in $path: $line"
         }
         lassign $fields key value
-        if {$key ni $sizing_keys} {
+        if {$key ni $keys} {
             error "unknown key $key on line $number of $path"
         }
-        if {[dict exists $input $key]} {
+        if {[dict exists $values $key]} {
             error "key $key is given twice in $path"
         }
-        if {$key in $sizing_integer_keys} {
+        if {$key in $integer_keys} {
             if {![string is integer -strict $value]} {
                 error "$key on line $number of $path is not a whole number: $value"
             }
         } elseif {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "$key on line $number of $path is not a number: $value"
         }
-        dict set input $key $value
+        dict set values $key $value
     }
-    foreach key $sizing_keys {
-        if {![dict exists $input $key]} {
+    foreach key $keys {
+        if {![dict exists $values $key]} {
             error "key $key is missing from $path"
         }
     }
-    return $input
+    return $values
+}
+
+proc read_input {path} {
+    variable sizing_keys
+    variable sizing_integer_keys
+    read_numbers $path $sizing_keys $sizing_integer_keys
+}
+
+# polyphase nodes, named as in cells/lo_path.spice
+
+proc stage_outputs {stage stages} {
+    set prefix [expr {$stage == $stages ? "gate" : "s$stage"}]
+    lmap phase {ip qp in qn} {string cat $prefix _ $phase}
+}
+
+proc polyphase_nodes {stages} {
+    set nodes {line_p line_n}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend nodes {*}[stage_outputs $stage $stages]
+    }
+    return $nodes
+}
+
+# Wiring capacitance to ground (fF) of every node of a design of the given
+# stage count, by node name.
+proc read_wiring {path stages} {
+    if {![file exists $path]} {
+        error "the wiring file $path is missing"
+    }
+    set nodes [polyphase_nodes $stages]
+    set values [read_numbers $path [lmap node $nodes {string cat wiring_ $node _ff}]]
+    set wiring [dict create]
+    foreach node $nodes {
+        set value [dict get $values wiring_${node}_ff]
+        if {$value < 0} {
+            error "wiring_${node}_ff in $path is negative: $value"
+        }
+        dict set wiring $node $value
+    }
+    return $wiring
 }
 
 # kit models
@@ -304,6 +344,9 @@ proc check_input {models input} {
         if {$impedance_ratio < 1} {
             error "impedance_ratio must be at least 1 (resistance rising toward the mixer)"
         }
+        if {$impedance_divisor < 1} {
+            error "impedance_divisor must be at least 1"
+        }
         foreach key {capacitor_side_min_um capacitor_side_max_um} {
             set side [set $key]
             if {$side < [dict get $models mim_wmin] || $side > [dict get $models mim_wmax]} {
@@ -322,8 +365,10 @@ proc check_input {models input} {
                 error "$key must be above 0"
             }
         }
-        if {$wiring_capacitance_ff < 0} {
-            error "wiring_capacitance_ff must not be negative"
+        foreach key {route_allowance_ff gate_track_allowance_ff} {
+            if {[set $key] < 0} {
+                error "$key must not be negative"
+            }
         }
         if {$rc_low <= 0 || $rc_low > 1 || $rc_high < 1} {
             error "rc_low must be in (0, 1] and rc_high at least 1"
@@ -425,10 +470,12 @@ proc csolve {a b} {
 # network
 
 # The ideal network of a design: per stage the four branch resistances (ohm)
-# and capacitances (F), the coupling capacitance, source resistance and load
-# per phase. Every R and C of the polyphase and the coupling capacitors move
-# by the square root of rc_scale each, so every RC product moves by rc_scale.
-# A fault scales the resistor of the first branch of the last stage.
+# and capacitances (F), the coupling capacitance, source resistance, mixer
+# load per phase, and the shunt capacitance to ground of every node by name.
+# Every R and C of the polyphase and the coupling capacitors move by the
+# square root of rc_scale each, so every RC product moves by rc_scale. The
+# load and the shunts stay as they are. A fault scales the resistor of the
+# first branch of the last stage.
 proc network {design {rc_scale 1.0} {fault 0.0}} {
     set share [expr {sqrt($rc_scale)}]
     set stages {}
@@ -446,28 +493,36 @@ proc network {design {rc_scale 1.0} {fault 0.0}} {
     }
     return [dict create stages $stages \
         coupling [expr {[dict get $design coupling value] * $share}] \
-        source [dict get $design source] load [dict get $design load]]
+        source [dict get $design source] load [dict get $design load] \
+        shunts [dict get $design shunts]]
 }
 
 # Phasors at one frequency (Hz) for an ideal differential source of 1 V
 # behind the source resistance on each side: the lo_p and lo_n pins and the
 # four gates in the order ip qp in qn. Branch m of a stage has its resistor
 # from input m and its capacitor from input m + 1 (Q+ to I+, I- to Q+, Q- to
-# I-, I+ to Q-), so the network passes I = cos(wt), Q = sin(wt).
+# I-, I+ to Q-), so the network passes I = cos(wt), Q = sin(wt). Each
+# node's shunt to ground joins the diagonal of the node's row.
 proc transfer {network frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
     set zero {0.0 0.0}
-    set load [list 0.0 [expr {$w * [dict get $network load]}]]
+    set stages [dict get $network stages]
+    set count [llength $stages]
+    set shunts [dict get $network shunts]
+    set load [dict get $network load]
     set next {}
-    for {set m 0} {$m < 4} {incr m} {
+    set m 0
+    foreach gate [stage_outputs $count $count] {
         set row [lrepeat 4 $zero]
-        lset row $m $load
+        lset row $m [list 0.0 [expr {$w * ($load + [dict get $shunts $gate])}]]
         lappend next $row
+        incr m
     }
 
     # from the load back to the lines: the stage's output map and input admittance
     set maps {}
-    foreach stage [lreverse [dict get $network stages]] {
+    set previous $count
+    foreach stage [lreverse $stages] {
         lassign $stage resistors capacitors
         set a [lrepeat 4 [lrepeat 4 $zero]]
         for {set m 0} {$m < 4} {incr m} {
@@ -501,6 +556,16 @@ proc transfer {network frequency} {
             }
             lappend next $row
         }
+
+        # wiring of the previous stage's outputs
+        incr previous -1
+        if {$previous > 0} {
+            set m 0
+            foreach node [stage_outputs $previous $count] {
+                lset next $m $m [cadd [lindex $next $m $m] [list 0.0 [expr {$w * [dict get $shunts $node]}]]]
+                incr m
+            }
+        }
     }
 
     # first-stage inputs tied in pairs: ip and qp on line p, in and qn on line n
@@ -524,11 +589,13 @@ proc transfer {network frequency} {
     set g [list [expr {1.0 / [dict get $network source]}] 0.0]
     set y [list 0.0 [expr {$w * [dict get $network coupling]}]]
     set minus [list [expr {-[lindex $y 0]}] [expr {-[lindex $y 1]}]]
+    set wire_p [list 0.0 [expr {$w * [dict get $shunts line_p]}]]
+    set wire_n [list 0.0 [expr {$w * [dict get $shunts line_n]}]]
     set matrix [list \
         [list [cadd $g $y] $zero $minus $zero] \
         [list $zero [cadd $g $y] $zero $minus] \
-        [list $minus $zero [cadd $y [lindex $lines 0 0]] [lindex $lines 0 1]] \
-        [list $zero $minus [lindex $lines 1 0] [cadd $y [lindex $lines 1 1]]]]
+        [list $minus $zero [cadd [cadd $y $wire_p] [lindex $lines 0 0]] [lindex $lines 0 1]] \
+        [list $zero $minus [lindex $lines 1 0] [cadd [cadd $y $wire_n] [lindex $lines 1 1]]]]
     set drive [list [list [cmul $g {0.5 0.0}]] [list [cmul $g {-0.5 0.0}]] [list $zero] [list $zero]]
     set nodes [lmap row [csolve $matrix $drive] {lindex $row 0}]
     lassign $nodes pin_p pin_n line_p line_n
@@ -663,7 +730,23 @@ proc pole_targets {input} {
     return $targets
 }
 
-proc size_network {models input} {
+# Shunt capacitance (F) of every node: its wiring (fF) with the route
+# allowance, and the gate track allowance on the gates.
+proc node_shunts {input wiring} {
+    set stages [dict get $input stages]
+    set gates [stage_outputs $stages $stages]
+    set shunts [dict create]
+    foreach node [polyphase_nodes $stages] {
+        set value [expr {[dict get $wiring $node] + [dict get $input route_allowance_ff]}]
+        if {$node in $gates} {
+            set value [expr {$value + [dict get $input gate_track_allowance_ff]}]
+        }
+        dict set shunts $node [expr {1e-15 * $value}]
+    }
+    return $shunts
+}
+
+proc size_network {models input wiring} {
     check_input $models $input
     set two_pi [expr {2 * acos(-1)}]
     set stages [dict get $input stages]
@@ -673,7 +756,8 @@ proc size_network {models input} {
     set k 0
     foreach target [pole_targets $input] {
         incr k
-        set resistor [resistor_units $models $input [expr {$unit / pow([dict get $input impedance_ratio], $stages - $k)}]]
+        set level [expr {pow([dict get $input impedance_ratio], $stages - $k) * [dict get $input impedance_divisor]}]
+        set resistor [resistor_units $models $input [expr {$unit / $level}]]
         check_resistor_unit $models [dict get $resistor w] [dict get $resistor l]
         set wanted [expr {1.0 / ($two_pi * $target * [dict get $resistor value])}]
         set capacitor [capacitor_units $models $input "stage $k capacitor" $wanted]
@@ -693,19 +777,26 @@ proc size_network {models input} {
     }
     dict set design source [dict get $input source_resistance_ohm]
     dict set design load [expr {1e-15 * ([dict get $input mixer_gates_per_phase] * [mixer_width $input] \
-        * [dict get $input mixer_gate_capacitance_ff_per_um] + [dict get $input wiring_capacitance_ff])}]
+        * [dict get $input mixer_gate_capacitance_ff_per_um])}]
+    dict set design shunts [node_shunts $input $wiring]
 
-    # image ratio at nominal and the RC extremes
+    # image ratio and gain at nominal and the RC extremes
     set limit [dict get $input image_ratio_limit_dbc]
+    set floor [dict get $input gain_min_db]
+    set band_high [dict get $input band_high_ghz]
     foreach {name scale} [list nominal 1.0 high [dict get $input rc_high] low [dict get $input rc_low]] {
         set scaled [network $design $scale]
         set figures [band_figures $scaled $input]
-        dict set figures gain [gain_db $scaled [expr {[dict get $input band_high_ghz] * 1e9}]]
+        dict set figures gain [gain_db $scaled [expr {$band_high * 1e9}]]
         dict set design figures $name $figures
         lassign [dict get $figures image] frequency value
         if {$value > $limit} {
             error [format "the image ratio with RC x%g is %.1f dBc at %.3f GHz, above the limit %g dBc" \
                 $scale $value [expr {$frequency * 1e-9}] $limit]
+        }
+        if {[dict get $figures gain] < $floor} {
+            error [format "the gain with RC x%g is %.2f dB at %.3f GHz, below the floor %g dB" \
+                $scale [dict get $figures gain] $band_high $floor]
         }
     }
 
@@ -805,17 +896,17 @@ proc parameter_list {design input} {
     return $values
 }
 
-proc params_header {source comment} {
+proc params_header {sources comment} {
     lmap line [list \
-        "Generated by lib/sizing.tcl from $source and the kit's models; do not edit." \
+        "Generated by lib/sizing.tcl from [join $sources {, }] and the kit's models; do not edit." \
         "Resistance in ohm, capacitance in F, pole in Hz, voltage in V and lengths" \
         "in um. The fault error is a fraction of one last-stage branch."] {
         string cat $comment " " $line
     }
 }
 
-proc params_tcl {design input source} {
-    set lines [params_header $source #]
+proc params_tcl {design input sources} {
+    set lines [params_header $sources #]
     lappend lines "namespace eval lepus {}" "set lepus::params \[dict create\]"
     foreach {name value} [parameter_list $design $input] {
         lappend lines "dict set lepus::params $name $value"
@@ -823,8 +914,8 @@ proc params_tcl {design input source} {
     return [join $lines \n]\n
 }
 
-proc params_spice {design input source} {
-    set lines [params_header $source *]
+proc params_spice {design input sources} {
+    set lines [params_header $sources *]
     foreach {name value} [parameter_list $design $input] {
         lappend lines ".param $name = $value"
     }
@@ -859,6 +950,9 @@ proc sizing_report {design input} {
             [expr {1e-3 * [dict get $resistor value]}] [dict get $resistor units] [dict get $resistor w] [dict get $resistor l]]
     }
     lappend lines [format "mixer load %.2f fF per phase" [expr {1e15 * [dict get $design load]}]]
+    set shunts [dict values [dict get $design shunts]]
+    lappend lines [format "wiring to ground %.2f fF to %.2f fF a node, allowances included" \
+        [expr {1e15 * [tcl::mathfunc::min {*}$shunts]}] [expr {1e15 * [tcl::mathfunc::max {*}$shunts]}]]
     lappend lines "" [format "%-8s %10s %12s %10s %12s %14s" \
         RC "gain (dB)" "image (dBc)" "at (GHz)" "phase (deg)" "imbalance (dB)"]
     foreach {name scale} [list nominal 1.0 high [dict get $input rc_high] low [dict get $input rc_low]] {
@@ -867,8 +961,8 @@ proc sizing_report {design input} {
         lappend lines [format "x%-7g %10.2f %12.2f %10.3f %12.3f %14.4f" $scale [dict get $figures gain] \
             $image [expr {1e-9 * $frequency}] [lindex [dict get $figures phase] 1] [lindex [dict get $figures amplitude] 1]]
     }
-    lappend lines "" [format "gain is one gate at %g GHz against the differential voltage at lo_p and lo_n" \
-        [dict get $input band_high_ghz]]
+    lappend lines "" [format "gain is one gate at %g GHz against the differential voltage at lo_p and lo_n, floor %g dB" \
+        [dict get $input band_high_ghz] [dict get $input gain_min_db]]
     set fault [dict get $design fault]
     lassign [dict get $fault image] frequency image
     lappend lines [format "last-stage resistor error to %g dBc: %+.2f %%" \
@@ -878,7 +972,7 @@ proc sizing_report {design input} {
     return [join $lines \n]
 }
 
-# The input as named in the generated files: relative to the project root
+# A source as named in the generated files: relative to the project root
 # when it lies inside it.
 proc input_name {root input} {
     set input [file normalize $input]
@@ -897,7 +991,7 @@ proc write_text {path text} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    lassign $argv input tcl spice
+    lassign $argv input tcl spice wiring
     if {$input eq ""} {
         set input $root/lib/sizing_input.txt
     }
@@ -907,19 +1001,23 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {$spice eq ""} {
         set spice $root/cells/params.spice
     }
+    if {$wiring eq ""} {
+        set wiring $root/lib/sizing_wiring.txt
+    }
     if {![info exists env(PDK_ROOT)]} {
         puts stderr "sizing: PDK_ROOT is not set"
         exit 1
     }
     if {[catch {
         set parsed [read_input $input]
-        set design [size_network [kit_models $env(PDK_ROOT)/sky130A] $parsed]
+        set node_wiring [read_wiring $wiring [dict get $parsed stages]]
+        set design [size_network [kit_models $env(PDK_ROOT)/sky130A] $parsed $node_wiring]
     } problem]} {
         puts stderr "sizing: $problem"
         exit 1
     }
-    set source [input_name $root $input]
-    write_text $tcl [params_tcl $design $parsed $source]
-    write_text $spice [params_spice $design $parsed $source]
+    set sources [list [input_name $root $input] [input_name $root $wiring]]
+    write_text $tcl [params_tcl $design $parsed $sources]
+    write_text $spice [params_spice $design $parsed $sources]
     puts [sizing_report $design $parsed]
 }

@@ -97,7 +97,8 @@ proc closed_form {} {
         source [file join $::root lib sizing.tcl]
     }
     set input [sizing_form::read_input [file join $::root lib sizing_input.txt]]
-    set design [sizing_form::size_network [sizing_form::kit_models $::env(PDK_ROOT)/sky130A] $input]
+    set wiring [sizing_form::read_wiring [file join $::root lib sizing_wiring.txt] [dict get $input stages]]
+    set design [sizing_form::size_network [sizing_form::kit_models $::env(PDK_ROOT)/sky130A] $input $wiring]
     set network [sizing_form::network $design]
     lassign [sizing_form::differential [dict get [sizing_form::transfer $network 1.8e9] gates]] i q
     list [sizing_form::gain_db $network 1.8e9] [sizing_form::image_ratio_db $i $q]

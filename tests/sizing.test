@@ -5,6 +5,7 @@ source [file join $::root tests helpers.tcl]
 
 set cases [file join $::root tests cases]
 set input_path [file join $::root lib sizing_input.txt]
+set wiring_path [file join $::root lib sizing_wiring.txt]
 
 # the sizing script, loaded here for its procedures
 namespace eval sizing {
@@ -21,13 +22,29 @@ proc kit {} {
 
 proc committed_design {} {
     if {![info exists ::sizing_design]} {
-        set ::sizing_design [sizing::size_network [kit] [sizing::read_input $::input_path]]
+        set input [sizing::read_input $::input_path]
+        set ::sizing_design [sizing::size_network [kit] $input \
+            [sizing::read_wiring $::wiring_path [dict get $input stages]]]
     }
     return $::sizing_design
 }
 
-proc size_case {name} {
-    sizing::size_network [kit] [sizing::read_input [file join $::cases $name]]
+proc size_case {name {wiring ""}} {
+    set input [sizing::read_input [file join $::cases $name]]
+    set wiring [expr {$wiring eq "" ? $::wiring_path : [file join $::cases $wiring]}]
+    sizing::size_network [kit] $input [sizing::read_wiring $wiring [dict get $input stages]]
+}
+
+proc size_wired {wiring} {
+    set input [sizing::read_input $::input_path]
+    sizing::size_network [kit] $input [sizing::read_wiring [file join $::cases $wiring] [dict get $input stages]]
+}
+
+# a wiring case in F by node, converted here and not by the script
+proc case_shunts {name stages} {
+    dict map {node value} [sizing::read_wiring [file join $::cases $name] $stages] {
+        expr {$value * 1e-15}
+    }
 }
 
 # One ngspice run in its own folder under build/tests, on one thread.
@@ -61,8 +78,9 @@ proc spice_value {output label} {
 }
 
 # The ideal network as an ngspice deck: 1 V differential source, 50 ohm each
-# side, coupling capacitors, first-stage inputs tied in pairs, and each
-# stage's capacitor to I+ from Q+, to Q+ from I-, to I- from Q-, to Q- from I+.
+# side, coupling capacitors, first-stage inputs tied in pairs, each stage's
+# capacitor to I+ from Q+, to Q+ from I-, to I- from Q-, to Q- from I+, and
+# each node's shunt to ground. Nodes are named as in cells/lo_path.spice.
 # The lines hold 1 Tohm to ground, the DC path the bias resistors give.
 proc ideal_deck {network frequency} {
     set names {ip qp in qn}
@@ -84,7 +102,7 @@ proc ideal_deck {network frequency} {
         lassign $stage resistors capacitors
         set outputs [dict create]
         foreach name $names {
-            dict set outputs $name [expr {$k == $count ? "gate_$name" : "stage${k}_$name"}]
+            dict set outputs $name [expr {$k == $count ? "gate_$name" : "s${k}_$name"}]
         }
         foreach name $names from $feed resistor $resistors capacitor $capacitors {
             lappend lines "r${k}_$name [dict get $inputs $name] [dict get $outputs $name] [format %.9g $resistor]"
@@ -94,6 +112,9 @@ proc ideal_deck {network frequency} {
     }
     foreach name $names {
         lappend lines "cload_$name gate_$name 0 [format %.9g [dict get $network load]]"
+    }
+    dict for {node shunt} [dict get $network shunts] {
+        lappend lines "cwire_$node $node 0 [format %.9g $shunt]"
     }
     lappend lines ".control" "ac lin 1 $frequency $frequency"
     foreach name $names {
@@ -113,20 +134,36 @@ proc spice_transfer {output name} {
     return [list $re $im]
 }
 
-# Phases whose script transfer differs from ngspice by 0.5 dB or 1 degree.
-proc transfer_misses {network frequency name} {
-    set output [run_spice $name [ideal_deck $network $frequency]]
+# closed-form transfer of each gate against the differential pin voltage
+proc script_transfers {network frequency} {
     set result [sizing::transfer $network $frequency]
     lassign [dict get $result pins] pin_p pin_n
     set pins [sizing::csub $pin_p $pin_n]
+    lmap gate [dict get $result gates] {sizing::cdiv $gate $pins}
+}
+
+proc spice_transfers {network frequency name} {
+    set output [run_spice $name [ideal_deck $network $frequency]]
+    lmap phase {ip qp in qn} {spice_transfer $output $phase}
+}
+
+# least gate gain (dB) and image ratio (dBc) of ip qp in qn transfers
+proc transfer_figures {transfers} {
+    lassign $transfers ip qp in qn
+    set gain [tcl::mathfunc::min {*}[lmap gate $transfers {expr {20 * log10([sizing::cabs $gate])}}]]
+    list $gain [sizing::image_ratio_db [sizing::csub $ip $in] [sizing::csub $qp $qn]]
+}
+
+# Phases whose script transfer differs from ngspice by 0.5 dB or 1 degree,
+# or by the limits given.
+proc transfer_misses {network frequency name {db_limit 0.5} {degree_limit 1}} {
+    set spices [spice_transfers $network $frequency $name]
     set misses {}
-    foreach name {ip qp in qn} gate [dict get $result gates] {
-        set script [sizing::cdiv $gate $pins]
-        set spice [spice_transfer $output $name]
+    foreach name {ip qp in qn} script [script_transfers $network $frequency] spice $spices {
         set db [expr {20 * log10([sizing::cabs $script] / [sizing::cabs $spice])}]
         set degrees [expr {([sizing::carg $script] - [sizing::carg $spice]) * 180 / acos(-1)}]
         set degrees [expr {fmod($degrees + 540.0, 360.0) - 180}]
-        if {abs($db) >= 0.5 || abs($degrees) >= 1} {
+        if {abs($db) >= $db_limit || abs($degrees) >= $degree_limit} {
             lappend misses [format "%s %.3f dB %.3f deg" $name $db $degrees]
         }
     }
@@ -151,6 +188,85 @@ test sizing-spice-3 {the gates carry I = cos(wt), Q = sin(wt) in the ngspice run
     set output [run_spice sequence [ideal_deck [sizing::network [committed_design]] 1.8e9]]
     lassign [lmap name {ip qp in qn} {spice_transfer $output $name}] ip qp in qn
     expr {[sizing::image_ratio_db [sizing::csub $ip $in] [sizing::csub $qp $qn]] < -50}
+} 1
+
+# wiring in the closed form
+
+proc uneven_network {} {
+    set network [sizing::network [committed_design]]
+    dict set network shunts [case_shunts sizing_wiring_uneven.txt 4]
+    return $network
+}
+
+test sizing-spice-4 {with a different shunt on every node the transfer matches ngspice at 1.8 GHz} {
+    transfer_misses [uneven_network] 1.8e9 uneven_high
+} {}
+
+test sizing-spice-5 {with a different shunt on every node the transfer matches ngspice at 0.9 GHz} {
+    transfer_misses [uneven_network] 0.9e9 uneven_low
+} {}
+
+# The two solutions agree to about 1e-4 degree. The closer limit also sees
+# the 5 fF on line_p, which moves no gate by 0.5 dB or 1 degree.
+test sizing-spice-6 {with a different shunt on every node the transfer matches ngspice within 0.01 dB and 0.01 degree} {
+    concat [transfer_misses [uneven_network] 1.8e9 uneven_high_close 0.01 0.01] \
+        [transfer_misses [uneven_network] 0.9e9 uneven_low_close 0.01 0.01]
+} {}
+
+test sizing-spice-7 {uneven wiring raises the closed-form image ratio at 0.9 GHz as far as in ngspice} {
+    set network [uneven_network]
+    set script [lindex [transfer_figures [script_transfers $network 0.9e9]] 1]
+    set spice [lindex [transfer_figures [spice_transfers $network 0.9e9 uneven_image]] 1]
+    list [format %.1f $script] [expr {abs($script - $spice) < 0.05}]
+} {-33.0 1}
+
+# The script's own path from the wiring file to the gain, against ngspice
+# with the test's 10 fF: a wiring counted twice or at half would move the
+# loss by more than a dB.
+test sizing-spice-8 {10 fF of wiring on every node lowers the gain at 1.8 GHz as in ngspice} {
+    set wired [size_wired sizing_wiring_uniform.txt]
+    set loss [expr {[dict get [committed_design] figures nominal gain] - [dict get $wired figures nominal gain]}]
+    set network [sizing::network [committed_design]]
+    set bare [lindex [transfer_figures [spice_transfers $network 1.8e9 bare]] 0]
+    dict set network shunts [dict map {node value} [dict get $network shunts] {expr {10e-15}}]
+    set spice_loss [expr {$bare - [lindex [transfer_figures [spice_transfers $network 1.8e9 uniform]] 0]}]
+    list [format %.2f $loss] [expr {abs($loss - $spice_loss) < 0.01}]
+} {1.87 1}
+
+test sizing-wiring-1 {uneven wiring from the file is refused by the image ratio limit} -body {
+    size_wired sizing_wiring_uneven.txt
+} -returnCodes error -result {the image ratio with RC x1 is -33.0 dBc at 0.900 GHz, above the limit -45 dBc}
+
+test sizing-wiring-2 {a route allowance gives every node the shunt of wiring of its size} {
+    set input [sizing::read_input $::input_path]
+    dict set input route_allowance_ff 10
+    set allowed [sizing::node_shunts $input [sizing::read_wiring $::wiring_path 4]]
+    dict set input route_allowance_ff 0
+    set wired [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_uniform.txt] 4]]
+    expr {$allowed eq $wired}
+} 1
+
+test sizing-wiring-3 {the gate track allowance is added to the four gates only} {
+    set input [sizing::read_input $::input_path]
+    dict set input gate_track_allowance_ff 7
+    set shunts [sizing::node_shunts $input [sizing::read_wiring $::wiring_path 4]]
+    set loaded {}
+    dict for {node shunt} $shunts {
+        if {$shunt != 0} {
+            lappend loaded $node [format %.3g [expr {$shunt * 1e15}]]
+        }
+    }
+    list [dict size $shunts] $loaded
+} {18 {gate_ip 7 gate_qp 7 gate_in 7 gate_qn 7}}
+
+test sizing-wiring-4 {the nodes are the stage nets of cells/lo_path.spice} {
+    set nets {}
+    foreach line [split [read_text [file join $::root cells lo_path.spice]] \n] {
+        if {[regexp {^xstage\d+_(res|cap) (.*) vss pp_stage\d+_(res|cap)$} $line -> kind nodes]} {
+            lappend nets {*}$nodes
+        }
+    }
+    expr {[lsort -unique $nets] eq [lsort [sizing::polyphase_nodes 4]]}
 } 1
 
 # figures
@@ -278,7 +394,7 @@ test sizing-unit-10 {the bypass capacitor takes units in fours} {
 # image ratio limit
 
 test sizing-limit-1 {three stages cannot hold the image ratio} -body {
-    size_case sizing_three_stages.txt
+    size_case sizing_three_stages.txt sizing_wiring_three_stages.txt
 } -returnCodes error -result {the image ratio with RC x1 is -40.5 dBc at 0.910 GHz, above the limit -45 dBc}
 
 test sizing-limit-2 {a narrow pole spread cannot hold the image ratio} -body {
@@ -297,6 +413,14 @@ test sizing-limit-5 {a fault factor below 2 is refused} -body {
     size_case sizing_fault_factor.txt
 } -returnCodes error -result {fault_factor must be at least 2}
 
+test sizing-limit-6 {a gain floor just above the worst closed-form gain is refused} -body {
+    size_case sizing_gain_floor_past.txt
+} -returnCodes error -result {the gain with RC x0.7 is -8.86 dB at 1.800 GHz, below the floor -8.855 dB}
+
+test sizing-limit-7 {a gain floor just below the worst closed-form gain is accepted} {
+    format %.3f [dict get [size_case sizing_gain_floor_at.txt] figures low gain]
+} -8.859
+
 # input file
 
 test sizing-input-1 {a missing input fails} -body {
@@ -313,7 +437,7 @@ test sizing-input-3 {a missing key fails} -body {
 
 test sizing-input-4 {a word where a number is wanted fails} -body {
     sizing::read_input [file join $cases sizing_word.txt]
-} -returnCodes error -match glob -result {source_resistance_ohm on line 21 of * is not a number: fifty}
+} -returnCodes error -match glob -result {source_resistance_ohm on line 23 of * is not a number: fifty}
 
 test sizing-input-5 {a fraction where a whole number is wanted fails} -body {
     sizing::read_input [file join $cases sizing_fraction.txt]
@@ -321,11 +445,62 @@ test sizing-input-5 {a fraction where a whole number is wanted fails} -body {
 
 test sizing-input-6 {an unknown key fails} -body {
     sizing::read_input [file join $cases sizing_unknown_key.txt]
-} -returnCodes error -match glob -result {unknown key rc_hot on line 36 of *}
+} -returnCodes error -match glob -result {unknown key rc_hot on line 43 of *}
 
 test sizing-input-7 {a key given twice fails} -body {
     sizing::read_input [file join $cases sizing_twice.txt]
 } -returnCodes error -match glob -result {key rc_low is given twice in *}
+
+test sizing-input-8 {a negative allowance is refused} -body {
+    size_case sizing_allowance_negative.txt
+} -returnCodes error -result {route_allowance_ff must not be negative}
+
+test sizing-input-9 {an impedance divisor below 1 is refused} -body {
+    size_case sizing_divisor_zero.txt
+} -returnCodes error -result {impedance_divisor must be at least 1}
+
+# wiring file
+
+test sizing-wiring-5 {a missing wiring file fails} -body {
+    sizing::read_wiring [file join $cases sizing_wiring_no_such_file.txt] 4
+} -returnCodes error -match glob -result {the wiring file */sizing_wiring_no_such_file.txt is missing}
+
+test sizing-wiring-6 {a node without its key fails} -body {
+    sizing::read_wiring [file join $cases sizing_wiring_missing_key.txt] 4
+} -returnCodes error -match glob -result {key wiring_s2_qn_ff is missing from *}
+
+test sizing-wiring-7 {a key for no node of the design fails} -body {
+    sizing::read_wiring [file join $cases sizing_wiring_unknown_key.txt] 4
+} -returnCodes error -match glob -result {unknown key wiring_s4_ip_ff on line 21 of *}
+
+test sizing-wiring-8 {a node given twice fails} -body {
+    sizing::read_wiring [file join $cases sizing_wiring_twice.txt] 4
+} -returnCodes error -match glob -result {key wiring_s1_in_ff is given twice in *}
+
+test sizing-wiring-9 {a garbled value fails} -body {
+    sizing::read_wiring [file join $cases sizing_wiring_garbled.txt] 4
+} -returnCodes error -match glob -result {wiring_s1_qp_ff on line 7 of * is not a number: 1,5}
+
+test sizing-wiring-10 {a negative value fails} -body {
+    sizing::read_wiring [file join $cases sizing_wiring_negative.txt] 4
+} -returnCodes error -match glob -result {wiring_gate_in_ff in * is negative: -2.5}
+
+test sizing-wiring-11 {a four-stage wiring file does not fit three stages} -body {
+    sizing::read_wiring $::wiring_path 3
+} -returnCodes error -match glob -result {unknown key wiring_s3_ip_ff on line * of *}
+
+# impedance divisor
+
+test sizing-divisor-1 {a divisor of 2 halves every R and doubles every C, and stage 4 becomes two parallel units} {
+    set halved [size_case sizing_divisor_two.txt]
+    set scaled {}
+    foreach stage [dict get [committed_design] stages] other [dict get $halved stages] {
+        lappend scaled [expr {abs([dict get $other resistor value] / [dict get $stage resistor value] - 0.5) < 0.001
+            && abs([dict get $other capacitor value] / [dict get $stage capacitor value] - 2) < 0.01}]
+    }
+    set last [dict get [lindex [dict get $halved stages] end] resistor]
+    list $scaled [dict get $last units] [dict get $last series]
+} {{1 1 1 1} 2 0}
 
 # kit constants against ngspice with the kit's models
 
@@ -418,16 +593,16 @@ test sizing-kit-3 {the input's mixer gate capacitance matches ngspice within 5 %
 # generated files
 
 test sizing-files-1 {the committed lib/params.tcl is the one the script writes now} {
-    set text [sizing::params_tcl [committed_design] [sizing::read_input $::input_path] lib/sizing_input.txt]
+    set text [sizing::params_tcl [committed_design] [sizing::read_input $::input_path] {lib/sizing_input.txt lib/sizing_wiring.txt}]
     expr {$text eq [read_text [file join $::root lib params.tcl]]}
 } 1
 
 test sizing-files-2 {the committed cells/params.spice is the one the script writes now} {
-    set text [sizing::params_spice [committed_design] [sizing::read_input $::input_path] lib/sizing_input.txt]
+    set text [sizing::params_spice [committed_design] [sizing::read_input $::input_path] {lib/sizing_input.txt lib/sizing_wiring.txt}]
     expr {$text eq [read_text [file join $::root cells params.spice]]}
 } 1
 
-test sizing-files-3 {both files name the script in their first line and hold the same values} {
+test sizing-files-3 {both files name the script and its two sources in their first line and hold the same values} {
     set tcl [split [read_text [file join $::root lib params.tcl]] \n]
     set spice [split [read_text [file join $::root cells params.spice]] \n]
     set from_tcl [dict create]
@@ -442,9 +617,33 @@ test sizing-files-3 {both files name the script in their first line and hold the
             dict set from_spice $name $value
         }
     }
-    list [string match "# Generated by lib/sizing.tcl *" [lindex $tcl 0]] \
-        [string match "\\* Generated by lib/sizing.tcl *" [lindex $spice 0]] \
+    set first "Generated by lib/sizing.tcl from lib/sizing_input.txt, lib/sizing_wiring.txt and *"
+    list [string match "# $first" [lindex $tcl 0]] [string match "\\* $first" [lindex $spice 0]] \
         [expr {[dict size $from_tcl] > 0 && $from_tcl eq $from_spice}]
 } {1 1 1}
+
+# the script's command line
+
+# The script run on the committed input and a wiring file, writing into its
+# own folder: the exit status, its output and the folder.
+proc run_sizing {name wiring} {
+    set folder [file join $::scratch sizing $name]
+    file mkdir $folder
+    set status [catch {exec tclsh [file join $::root lib sizing.tcl] $::input_path \
+        [file join $folder params.tcl] [file join $folder params.spice] $wiring} output]
+    list $status $output $folder
+}
+
+test sizing-script-1 {the fourth argument names the wiring file, and the written files name it as a source} {
+    lassign [run_sizing wired [file join $::cases sizing_wiring_uniform.txt]] status output folder
+    list $status [lindex [split [read_text [file join $folder params.tcl]] \n] 0] \
+        [regexp -line {^wiring to ground 10.00 fF to 10.00 fF a node} $output]
+} {0 {# Generated by lib/sizing.tcl from lib/sizing_input.txt, tests/cases/sizing_wiring_uniform.txt and the kit's models; do not edit.} 1}
+
+test sizing-script-2 {a missing wiring file stops the script with its name and writes nothing} {
+    lassign [run_sizing unwired [file join $::cases sizing_wiring_no_such_file.txt]] status output folder
+    list $status [string match "sizing: the wiring file */sizing_wiring_no_such_file.txt is missing" $output] \
+        [file exists [file join $folder params.tcl]]
+} {1 1 0}
 
 cleanupTests
