@@ -163,7 +163,7 @@ The fault guard_ring_segment of `signoff/primitives.toml` deletes the right side
 
 ## Polyphase sizing
 
-`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors and the mixer gates as capacitors. Every RC product is also moved to x0.70 and x1.39, and the design is refused if the worst image ratio in band rises above the input's limit. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input and the two written files may be given as the script's three arguments, in that order.
+`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt`, the wiring file `lib/sizing_wiring.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors, the mixer gates as capacitors and a wiring capacitance to ground on every polyphase node. Every RC product is also moved to x0.70 and x1.39. The design is refused if the worst image ratio in band rises above the input's limit, or if the gain at `band_high_ghz` falls below `gain_min_db`, at nominal or at either RC product. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input, the two written files and the wiring file may be given as the script's four arguments, in that order, and both written files name the input and the wiring file they come from.
 
 The committed input gives the table below (`tclsh lib/sizing.tcl`).
 
@@ -180,7 +180,29 @@ The committed input gives the table below (`tclsh lib/sizing.tcl`).
 | x1.39 | -8.25 dB | -53.4 dBc |
 | x0.70 | -8.86 dB | -49.8 dBc |
 
-The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. The ideal network leaves out wiring and the resistors' own capacitance. A 29.8 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +60 % (-24.8 dBc). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. The committed wiring file and allowances are zero, so these figures leave out wiring, and the ideal network always leaves out the resistors' own capacitance. The committed floor `gain_min_db` is -12 dB. A 29.8 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +60 % (-24.8 dBc). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+
+### Wiring and impedance level
+
+Each polyphase node carries a capacitance to ground, the sum of the parts below. The nodes are named as in `cells/lo_path.spice`. They are the input lines line_p and line_n, the outputs s1_ip, s1_qp, s1_in and s1_qn to those of stage N-1 for the input's `stages` N, and the gates gate_ip, gate_qp, gate_in and gate_qn, which are the last stage's outputs.
+
+| key | file | nodes | stands for |
+|---|---|---|---|
+| `wiring_<node>_ff` | `lib/sizing_wiring.txt` | its own node | the extracted role cells' wiring |
+| `route_allowance_ff` | `lib/sizing_input.txt` | every node | the routes between cells in the tile layout |
+| `gate_track_allowance_ff` | `lib/sizing_input.txt` | the four gates | the quads' gate tracks |
+
+`lib/sizing_wiring.txt` has the input's format, one key and one number in fF a line with `#` comment lines, and holds one key for every node of the design, for example `wiring_line_p_ff`, `wiring_s2_qn_ff` and `wiring_gate_ip_ff`. `tclsh benches/role_study.tcl -wiring lib/sizing_wiring.txt` writes it from the extracted role cells. Until that study has run, the committed file holds zeros. A missing file, a node without its key, a key that names no node of the design, a key given twice, and a value that is not a number or is negative stop the script with a message that names the file and the fault. The values may differ from phase to phase, so an uneven wiring shows in the image ratio as well as in the gain. The wiring and the mixer load keep their values when the RC products move.
+
+`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING` with the row's input and wiring file. `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node, and `tests/cases/sizing_divisor_two.txt` is the committed input with `impedance_divisor 2`.
+
+| input | wiring file | nominal gain | gain at x1.39 | gain at x0.70 |
+|---|---|---|---|---|
+| lib/sizing_input.txt | tests/cases/sizing_wiring_uniform.txt | -10.40 dB | -10.18 dB | -10.64 dB |
+| tests/cases/sizing_divisor_two.txt | lib/sizing_wiring.txt | -9.22 dB | -8.62 dB | -9.93 dB |
+| tests/cases/sizing_divisor_two.txt | tests/cases/sizing_wiring_uniform.txt | -10.19 dB | -9.63 dB | -10.84 dB |
+
+The worst image ratio in band stays at -49.8 dBc in all three. The same run with the committed input and `tests/cases/sizing_wiring_uneven.txt`, which gives each node a different value from 5 fF to 90 fF, is refused with an image ratio of -33.0 dBc at 0.9 GHz.
 
 ## The LO tile
 
@@ -263,7 +285,7 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 | path | contents |
 |---|---|
 | lib/lepus/ | generators, drawing core, bin table, layout and extraction readers, geometry, layout rule check |
-| lib/sizing.tcl | polyphase sizing, its input `lib/sizing_input.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
+| lib/sizing.tcl | polyphase sizing, its inputs `lib/sizing_input.txt` and `lib/sizing_wiring.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
 | cells/ | the tile's hand-written schematics and the parameters they include |
 | layout/ | the scripts that build every primitive cell and the tile's role cells, and the layout rule check's driver |
 | benches/ | ngspice decks and their scripts |
