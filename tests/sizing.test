@@ -502,6 +502,15 @@ test sizing-divisor-1 {a divisor of 2 halves every R and doubles every C, and st
     list $scaled [dict get $last units] [dict get $last series]
 } {{1 1 1 1} 2 0}
 
+test sizing-divisor-2 {a divisor of 3 divides every stage resistance by 3 within 2 %} {
+    set divided [size_case sizing_divisor_three.txt]
+    set scaled {}
+    foreach stage [dict get [committed_design] stages] other [dict get $divided stages] {
+        lappend scaled [expr {abs(3 * [dict get $other resistor value] / [dict get $stage resistor value] - 1) < 0.02}]
+    }
+    return $scaled
+} {1 1 1 1}
+
 # kit constants against ngspice with the kit's models
 
 proc kit_run {} {

@@ -204,6 +204,8 @@ Each polyphase node carries a capacitance to ground, the sum of the parts below.
 
 The worst image ratio in band stays at -49.8 dBc in all three. The same run with the committed input and `tests/cases/sizing_wiring_uneven.txt`, which gives each node a different value from 5 fF to 90 fF, is refused with an image ratio of -33.0 dBc at 0.9 GHz.
 
+An odd divisor of 3 or more leaves the last stage an odd number of full-value units, which the even-unit rule rounds. With `tests/cases/sizing_divisor_three.txt` the last stage gets four parallel units, 599.2 ohm where the target is a third of the 2396.7 ohm unit. The test sizing-divisor-2 stays in `tests/misses` for this reason.
+
 ## The LO tile
 
 The tile is designed schematic first. `cells/lo_path.spice` holds the coupling capacitors, the isolation resistors, the four polyphase stages, the baseband capacitors and the eight mixer devices. `cells/lo_bias.spice` holds the reference and source mirror, the replica, the feed resistor and the bypass and decoupling capacitors. `cells/lo_tile.spice` joins the two. Every passive is an instance of a role cell, so the schematic carries every unit and dummy that the layout will hold. The MOS devices are plain device lines, one a finger, sized by `.param` values from `cells/params.spice`. The Q mixer's outputs are crossed onto rf_p and rf_n, so that Q lagging I by 90 degrees gives the upper sideband.
