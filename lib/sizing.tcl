@@ -78,18 +78,24 @@ proc polyphase_nodes {stages} {
 }
 
 # Wiring capacitance to ground (fF) of every node of a design of the given
-# stage count, by node name.
+# stage count, by node name, and the wiring capacitance in parallel with each
+# stage's branch capacitor (fF), as branch_stageK.
 proc read_wiring {path stages} {
     if {![file exists $path]} {
         error "the wiring file $path is missing"
     }
     set nodes [polyphase_nodes $stages]
-    set values [read_numbers $path [lmap node $nodes {string cat wiring_ $node _ff}]]
+    set names [lmap node $nodes {string cat wiring_ $node _ff}]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend nodes branch_stage$stage
+        lappend names branch_stage${stage}_ff
+    }
+    set values [read_numbers $path $names]
     set wiring [dict create]
-    foreach node $nodes {
-        set value [dict get $values wiring_${node}_ff]
+    foreach node $nodes name $names {
+        set value [dict get $values $name]
         if {$value < 0} {
-            error "wiring_${node}_ff in $path is negative: $value"
+            error "$name in $path is negative: $value"
         }
         dict set wiring $node $value
     }
@@ -472,9 +478,11 @@ proc csolve {a b} {
 # The ideal network of a design: per stage the four branch resistances (ohm)
 # and capacitances (F), the coupling capacitance, source resistance, mixer
 # load per phase, and the shunt capacitance to ground of every node by name.
-# Every R and C of the polyphase and the coupling capacitors move by the
-# square root of rc_scale each, so every RC product moves by rc_scale. The
-# load and the shunts stay as they are. A fault scales the resistor of the
+# A branch capacitance is the MIM units' value and the role cell's wiring in
+# parallel with them. Every R, MIM value and coupling capacitor moves by the
+# square root of rc_scale, so every RC product moves by about rc_scale. The
+# load, the shunts and the branch wiring stay as they are, as in an
+# extracted netlist at the kit's corners. A fault scales the resistor of the
 # first branch of the last stage.
 proc network {design {rc_scale 1.0} {fault 0.0}} {
     set share [expr {sqrt($rc_scale)}]
@@ -483,7 +491,7 @@ proc network {design {rc_scale 1.0} {fault 0.0}} {
     set index 0
     foreach stage [dict get $design stages] {
         set r [expr {[dict get $stage resistor value] * $share}]
-        set c [expr {[dict get $stage capacitor value] * $share}]
+        set c [expr {[dict get $stage capacitor value] * $share + [dict get $stage branch]}]
         set resistors [list $r $r $r $r]
         if {$index == $last} {
             lset resistors 0 [expr {$r * (1 + $fault)}]
@@ -760,9 +768,17 @@ proc size_network {models input wiring} {
         set resistor [resistor_units $models $input [expr {$unit / $level}]]
         check_resistor_unit $models [dict get $resistor w] [dict get $resistor l]
         set wanted [expr {1.0 / ($two_pi * $target * [dict get $resistor value])}]
-        set capacitor [capacitor_units $models $input "stage $k capacitor" $wanted]
-        set pole [expr {1.0 / ($two_pi * [dict get $resistor value] * [dict get $capacitor value])}]
-        dict lappend design stages [dict create resistor $resistor capacitor $capacitor \
+
+        # The role cell's wiring in parallel with the branch capacitor counts
+        # toward the pole, so the MIM units take the rest.
+        set branch [expr {1e-15 * [dict get $wiring branch_stage$k]}]
+        if {$branch >= $wanted} {
+            error [format "the branch wiring of stage %d, %.2f fF, is not below its capacitance %.2f fF" \
+                $k [expr {$branch * 1e15}] [expr {$wanted * 1e15}]]
+        }
+        set capacitor [capacitor_units $models $input "stage $k capacitor" [expr {$wanted - $branch}]]
+        set pole [expr {1.0 / ($two_pi * [dict get $resistor value] * ([dict get $capacitor value] + $branch))}]
+        dict lappend design stages [dict create resistor $resistor capacitor $capacitor branch $branch \
             target $target pole $pole error [expr {100.0 * ($pole / $target - 1)}]]
     }
     # The bypass capacitor takes units in fours, so that its one group folds
@@ -924,17 +940,18 @@ proc params_spice {design input sources} {
 
 proc sizing_report {design input} {
     set lines {}
-    lappend lines [format "%-6s %8s %6s %-9s %8s %8s %6s %7s %10s %10s %7s" \
-        stage "R (ohm)" units connection "l (um)" "C (fF)" units "side" "pole (GHz)" realised "error %"]
+    lappend lines [format "%-6s %8s %6s %-9s %8s %8s %6s %7s %11s %10s %10s %7s" \
+        stage "R (ohm)" units connection "l (um)" "C (fF)" units "side" "wiring (fF)" "pole (GHz)" realised "error %"]
     set k 0
     foreach stage [dict get $design stages] {
         incr k
         set resistor [dict get $stage resistor]
         set capacitor [dict get $stage capacitor]
-        lappend lines [format "%-6d %8.1f %6d %-9s %8.3f %8.2f %6d %7.3f %10.4f %10.4f %7.3f" \
+        lappend lines [format "%-6d %8.1f %6d %-9s %8.3f %8.2f %6d %7.3f %11.2f %10.4f %10.4f %7.3f" \
             $k [dict get $resistor value] [dict get $resistor units] \
             [expr {[dict get $resistor series] ? "series" : "parallel"}] [dict get $resistor l] \
             [expr {1e15 * [dict get $capacitor value]}] [dict get $capacitor units] [dict get $capacitor side] \
+            [expr {1e15 * [dict get $stage branch]}] \
             [expr {1e-9 * [dict get $stage target]}] [expr {1e-9 * [dict get $stage pole]}] [dict get $stage error]]
     }
     lappend lines "" [format "resistor unit %g um by %g um: %.1f ohm" \

@@ -91,7 +91,8 @@ proc ac_run {name {swap 0}} {
     return $::ac_runs($name)
 }
 
-# the sizing script's closed form for the committed design at 1.8 GHz
+# The sizing script's closed form for the committed design at 1.8 GHz,
+# without the wiring and the allowances, which the schematic does not hold.
 proc closed_form {} {
     namespace eval sizing_form {
         source [file join $::root lib sizing.tcl]
@@ -99,6 +100,8 @@ proc closed_form {} {
     set input [sizing_form::read_input [file join $::root lib sizing_input.txt]]
     set wiring [sizing_form::read_wiring [file join $::root lib sizing_wiring.txt] [dict get $input stages]]
     set design [sizing_form::size_network [sizing_form::kit_models $::env(PDK_ROOT)/sky130A] $input $wiring]
+    dict set design stages [lmap stage [dict get $design stages] {dict set stage branch 0.0}]
+    dict set design shunts [dict map {node value} [dict get $design shunts] {expr {0.0}}]
     set network [sizing_form::network $design]
     lassign [sizing_form::differential [dict get [sizing_form::transfer $network 1.8e9] gates]] i q
     list [sizing_form::gain_db $network 1.8e9] [sizing_form::image_ratio_db $i $q]

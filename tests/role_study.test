@@ -115,21 +115,31 @@ test role_study-extract-1 {a missing extracted netlist fails} -body {
     role_study::read_extracted $folder {pp_stage1_res pp_stage2_res}
 } -returnCodes error -match glob -result {no extracted netlist */role_extracted/pp_stage2_res.spice}
 
+# Both cases take lib/params.tcl's own values and change one, so that they
+# hold at any sizing.
 test role_study-extract-2 {a role cell built with other units than lib/params.tcl fails} -body {
     set folder [file join [tcltest::temporaryDirectory] role_mag]
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder pp_stage4_res.mag] "magic\n<< properties >>\nstring lepus_parameters resarray -groups {A B C D} -units 2 -order cc -connect series -w 1.410 -l 7.115 -dummies 1 -ring 1 -kit sky130A\n<< end >>\n"
-    role_study::check_built $folder pp_stage4_res [read_params [file join $::root lib params.tcl]]
-} -returnCodes error -result "pp_stage4_res was built with -l 7.115, lib/params.tcl gives 3.995\nrun make roles"
+    set params [read_params [file join $::root lib params.tcl]]
+    set connect [expr {[dict get $params stage4_resistor_series] ? "series" : "parallel"}]
+    set length [format %.3f [expr {[dict get $params stage4_resistor_unit_l] + 3.125}]]
+    write_text [file join $folder pp_stage4_res.mag] "magic\n<< properties >>\nstring lepus_parameters resarray -groups {A B C D} -units [dict get $params stage4_resistor_units] -order cc -connect $connect -w [dict get $params stage4_resistor_unit_w] -l $length -dummies 1 -ring 1 -kit sky130A\n<< end >>\n"
+    list [catch {role_study::check_built $folder pp_stage4_res $params} problem] \
+        [expr {$problem eq "pp_stage4_res was built with -l $length, lib/params.tcl gives [dict get $params stage4_resistor_unit_l]\nrun make roles"}]
+} -result {1 1}
 
 test role_study-extract-3 {a capacitor role cell built with other units than lib/params.tcl fails} -body {
     set folder [file join [tcltest::temporaryDirectory] role_mag]
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder coupling_cap.mag] "magic\n<< properties >>\nstring lepus_parameters caparray -groups {P N} -units 2 -order cc -w 24.850 -l 24.850 -rows {} -dummies 0 -ring 1 -kit sky130A\n<< end >>\n"
-    role_study::check_built $folder coupling_cap [read_params [file join $::root lib params.tcl]]
-} -returnCodes error -result "coupling_cap was built with -units 2, lib/params.tcl gives 4\nrun make roles"
+    set params [read_params [file join $::root lib params.tcl]]
+    set side [dict get $params coupling_capacitor_unit_side]
+    set units [expr {[dict get $params coupling_capacitor_units] + 2}]
+    write_text [file join $folder coupling_cap.mag] "magic\n<< properties >>\nstring lepus_parameters caparray -groups {P N} -units $units -order cc -w $side -l $side -rows {} -dummies 0 -ring 1 -kit sky130A\n<< end >>\n"
+    list [catch {role_study::check_built $folder coupling_cap $params} problem] \
+        [expr {$problem eq "coupling_cap was built with -units $units, lib/params.tcl gives [dict get $params coupling_capacitor_units]\nrun make roles"}]
+} -result {1 1}
 
 test role_study-extract-4 {the ground pass keeps the devices and the wiring to B only} {
     set netlist [role_study::parse_netlist [role_study::ground_only [read_text [file join $::cases role_coupling_past.spice]]]]
@@ -164,8 +174,20 @@ test role_study-wiring-1 {the wiring to vss of each node is summed over the cell
 
 test role_study-wiring-2 {the sizing input's form of the wiring table} {
     set table [dict create line_p {41.5e-15 {}} s1_ip {12.75e-15 {}}]
-    role_study::wiring_text $table {{made by a test}}
-} "# made by a test\nwiring_line_p_ff 41.500\nwiring_s1_ip_ff 12.750\n"
+    role_study::wiring_text $table {3.25e-15} {{made by a test}}
+} "# made by a test\nwiring_line_p_ff 41.5\nwiring_s1_ip_ff 12.8\nbranch_stage1_ff 3.2\n"
+
+# Group A couples its plates by 6 fF, group B by 2 fF and 1 fF, and the
+# 0.5 fF between the groups is no branch wiring, so the mean is 4.5 fF.
+test role_study-branch-1 {the branch wiring is the mean over the groups of the couplings between a group's own nets} {
+    set netlists [dict create pp_stage1_cap [role_case_netlist role_branch_cap.spice]]
+    set schematic "xstage1_cap s1_ip line_p s1_qp line_n vss pp_stage1_cap\n"
+    role_study::fF [lindex [role_study::branch_wiring $netlists $schematic 1] 0]
+} 4.500
+
+test role_study-branch-2 {a stage without its extracted capacitor cell fails} -body {
+    role_study::branch_wiring [dict create] "xstage1_cap s1_ip line_p s1_qp line_n vss pp_stage1_cap\n" 1
+} -returnCodes error -result {no extracted netlist of pp_stage1_cap}
 
 # The schematic pass and signoff's own run of the sign-off configuration's
 # ac rows, each in a folder of the test's own.

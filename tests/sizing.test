@@ -29,22 +29,33 @@ proc committed_design {} {
     return $::sizing_design
 }
 
-proc size_case {name {wiring ""}} {
+# Cases size with no wiring unless they name their own, so that they do not
+# move with the committed wiring file.
+proc size_case {name {wiring sizing_wiring_zero.txt}} {
     set input [sizing::read_input [file join $::cases $name]]
-    set wiring [expr {$wiring eq "" ? $::wiring_path : [file join $::cases $wiring]}]
-    sizing::size_network [kit] $input [sizing::read_wiring $wiring [dict get $input stages]]
+    sizing::size_network [kit] $input [sizing::read_wiring [file join $::cases $wiring] [dict get $input stages]]
+}
+
+# the reference input, with no wiring or with a wiring case
+proc reference_design {} {
+    if {![info exists ::sizing_reference]} {
+        set ::sizing_reference [size_case sizing_reference.txt]
+    }
+    return $::sizing_reference
 }
 
 proc size_wired {wiring} {
-    set input [sizing::read_input $::input_path]
-    sizing::size_network [kit] $input [sizing::read_wiring [file join $::cases $wiring] [dict get $input stages]]
+    size_case sizing_reference.txt $wiring
 }
 
 # a wiring case in F by node, converted here and not by the script
 proc case_shunts {name stages} {
-    dict map {node value} [sizing::read_wiring [file join $::cases $name] $stages] {
-        expr {$value * 1e-15}
+    set wiring [sizing::read_wiring [file join $::cases $name] $stages]
+    set shunts [dict create]
+    foreach node [sizing::polyphase_nodes $stages] {
+        dict set shunts $node [expr {[dict get $wiring $node] * 1e-15}]
     }
+    return $shunts
 }
 
 # One ngspice run in its own folder under build/tests, on one thread.
@@ -193,7 +204,7 @@ test sizing-spice-3 {the gates carry I = cos(wt), Q = sin(wt) in the ngspice run
 # wiring in the closed form
 
 proc uneven_network {} {
-    set network [sizing::network [committed_design]]
+    set network [sizing::network [reference_design]]
     dict set network shunts [case_shunts sizing_wiring_uneven.txt 4]
     return $network
 }
@@ -225,8 +236,8 @@ test sizing-spice-7 {uneven wiring raises the closed-form image ratio at 0.9 GHz
 # loss by more than a dB.
 test sizing-spice-8 {10 fF of wiring on every node lowers the gain at 1.8 GHz as in ngspice} {
     set wired [size_wired sizing_wiring_uniform.txt]
-    set loss [expr {[dict get [committed_design] figures nominal gain] - [dict get $wired figures nominal gain]}]
-    set network [sizing::network [committed_design]]
+    set loss [expr {[dict get [reference_design] figures nominal gain] - [dict get $wired figures nominal gain]}]
+    set network [sizing::network [reference_design]]
     set bare [lindex [transfer_figures [spice_transfers $network 1.8e9 bare]] 0]
     dict set network shunts [dict map {node value} [dict get $network shunts] {expr {10e-15}}]
     set spice_loss [expr {$bare - [lindex [transfer_figures [spice_transfers $network 1.8e9 uniform]] 0]}]
@@ -238,18 +249,18 @@ test sizing-wiring-1 {uneven wiring from the file is refused by the image ratio 
 } -returnCodes error -result {the image ratio with RC x1 is -33.0 dBc at 0.900 GHz, above the limit -45 dBc}
 
 test sizing-wiring-2 {a route allowance gives every node the shunt of wiring of its size} {
-    set input [sizing::read_input $::input_path]
+    set input [sizing::read_input [file join $::cases sizing_reference.txt]]
     dict set input route_allowance_ff 10
-    set allowed [sizing::node_shunts $input [sizing::read_wiring $::wiring_path 4]]
+    set allowed [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_zero.txt] 4]]
     dict set input route_allowance_ff 0
     set wired [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_uniform.txt] 4]]
     expr {$allowed eq $wired}
 } 1
 
 test sizing-wiring-3 {the gate track allowance is added to the four gates only} {
-    set input [sizing::read_input $::input_path]
+    set input [sizing::read_input [file join $::cases sizing_reference.txt]]
     dict set input gate_track_allowance_ff 7
-    set shunts [sizing::node_shunts $input [sizing::read_wiring $::wiring_path 4]]
+    set shunts [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_zero.txt] 4]]
     set loaded {}
     dict for {node shunt} $shunts {
         if {$shunt != 0} {
@@ -489,12 +500,48 @@ test sizing-wiring-11 {a four-stage wiring file does not fit three stages} -body
     sizing::read_wiring $::wiring_path 3
 } -returnCodes error -match glob -result {unknown key wiring_s3_ip_ff on line * of *}
 
+# branch wiring
+
+test sizing-branch-1 {branch wiring of 30 fF in stage 1 and 10 fF in stage 4 comes off those stages' MIM units} {
+    set branched [size_wired sizing_wiring_branch.txt]
+    set result {}
+    foreach stage [dict get [reference_design] stages] other [dict get $branched stages] wanted {30 0 0 10} {
+        set less [expr {1e15 * ([dict get $stage capacitor value] - [dict get $other capacitor value])}]
+        lappend result [expr {abs($less - $wanted) < 0.3}]
+    }
+    return $result
+} {1 1 1 1}
+
+test sizing-branch-2 {branch wiring keeps the realised pole of its stage} {
+    set branched [size_wired sizing_wiring_branch.txt]
+    set result {}
+    foreach stage [dict get [reference_design] stages] other [dict get $branched stages] {
+        lappend result [expr {abs([dict get $other pole] / [dict get $stage target] - 1) < 0.005}]
+    }
+    return $result
+} {1 1 1 1}
+
+test sizing-branch-3 {the closed form adds the branch wiring to the MIM value of every branch} {
+    set branched [size_wired sizing_wiring_branch.txt]
+    set stage [lindex [dict get $branched stages] end]
+    set network [sizing::network $branched]
+    format %.2f [expr {1e15 * ([lindex [dict get $network stages] end 1 2] - [dict get $stage capacitor value])}]
+} 10.00
+
+test sizing-branch-4 {branch wiring at the stage's capacitance is refused} -body {
+    size_wired sizing_wiring_branch_large.txt
+} -returnCodes error -result {the branch wiring of stage 4, 40.00 fF, is not below its capacitance 28.77 fF}
+
+test sizing-branch-5 {negative branch wiring is refused} -body {
+    sizing::read_wiring [file join $::cases sizing_wiring_branch_negative.txt] 4
+} -returnCodes error -match glob -result {branch_stage2_ff in */sizing_wiring_branch_negative.txt is negative: -1}
+
 # impedance divisor
 
 test sizing-divisor-1 {a divisor of 2 halves every R and doubles every C, and stage 4 becomes two parallel units} {
     set halved [size_case sizing_divisor_two.txt]
     set scaled {}
-    foreach stage [dict get [committed_design] stages] other [dict get $halved stages] {
+    foreach stage [dict get [reference_design] stages] other [dict get $halved stages] {
         lappend scaled [expr {abs([dict get $other resistor value] / [dict get $stage resistor value] - 0.5) < 0.001
             && abs([dict get $other capacitor value] / [dict get $stage capacitor value] - 2) < 0.01}]
     }
@@ -505,7 +552,7 @@ test sizing-divisor-1 {a divisor of 2 halves every R and doubles every C, and st
 test sizing-divisor-2 {a divisor of 3 divides every stage resistance by 3 within 2 %} {
     set divided [size_case sizing_divisor_three.txt]
     set scaled {}
-    foreach stage [dict get [committed_design] stages] other [dict get $divided stages] {
+    foreach stage [dict get [reference_design] stages] other [dict get $divided stages] {
         lappend scaled [expr {abs(3 * [dict get $other resistor value] / [dict get $stage resistor value] - 1) < 0.02}]
     }
     return $scaled
@@ -638,7 +685,7 @@ test sizing-files-3 {both files name the script and its two sources in their fir
 proc run_sizing {name wiring} {
     set folder [file join $::scratch sizing $name]
     file mkdir $folder
-    set status [catch {exec tclsh [file join $::root lib sizing.tcl] $::input_path \
+    set status [catch {exec tclsh [file join $::root lib sizing.tcl] [file join $::cases sizing_reference.txt] \
         [file join $folder params.tcl] [file join $folder params.spice] $wiring} output]
     list $status $output $folder
 }
@@ -647,7 +694,7 @@ test sizing-script-1 {the fourth argument names the wiring file, and the written
     lassign [run_sizing wired [file join $::cases sizing_wiring_uniform.txt]] status output folder
     list $status [lindex [split [read_text [file join $folder params.tcl]] \n] 0] \
         [regexp -line {^wiring to ground 10.00 fF to 10.00 fF a node} $output]
-} {0 {# Generated by lib/sizing.tcl from lib/sizing_input.txt, tests/cases/sizing_wiring_uniform.txt and the kit's models; do not edit.} 1}
+} {0 {# Generated by lib/sizing.tcl from tests/cases/sizing_reference.txt, tests/cases/sizing_wiring_uniform.txt and the kit's models; do not edit.} 1}
 
 test sizing-script-2 {a missing wiring file stops the script with its name and writes nothing} {
     lassign [run_sizing unwired [file join $::cases sizing_wiring_no_such_file.txt]] status output folder

@@ -194,8 +194,8 @@ proc lepus::resarray {args} {
     # neighbouring units of different groups coupled by 0.31 fF, and only the
     # neighbouring groups of the order did (review R20).
     set gap [rule shielded_unit_space]
-    set li_half [expr {$gap / 2 - [rule li_space]}]
-    set m1_half [expr {$gap / 2 - [rule m1_space]}]
+    set li_half [expr {[rule li_width] / 2}]
+    set m1_half [expr {[rule mcon] / 2 + [rule m1_side]}]
     set li_low [expr {-$head}]
     set li_high [expr {$body + $head}]
     set inset [expr {[rule m1_end]}]
