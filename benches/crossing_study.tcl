@@ -33,13 +33,6 @@ variable crossings {
     {tt_hot_low_passives     tt low     125 1.2}
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # limits
 proc toml_value {text} {
     set text [string trim $text]
@@ -374,7 +367,7 @@ proc main {} {
     check_ranges $crossings $rows
 
     set config $crossing_folder/crossing.toml
-    write_file $config [crossing_config $base_config $crossings]
+    write_text $config [crossing_config $base_config $crossings]
     if {[catch {exec signoff validate $config 2>@1} problem]} {
         error "signoff refuses $config: $problem"
     }
@@ -441,7 +434,7 @@ proc main {} {
     }
 
     set text "[markdown $table]\n\n[markdown $worst_table]\n"
-    write_file $crossing_folder/table.md "<!-- written by benches/crossing_study.tcl -->\n$text"
+    write_text $crossing_folder/table.md "<!-- written by benches/crossing_study.tcl -->\n$text"
     puts -nonewline $text
     puts "\nconfiguration $config, runs under $crossing_folder/runs"
 }

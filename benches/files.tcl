@@ -5,6 +5,13 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc finite_number {value} {
     expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
 }

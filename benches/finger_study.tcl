@@ -51,13 +51,6 @@ proc total_width {candidate} {
     expr {[dict get $candidate width] * [dict get $candidate fingers]}
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc finger_lines {prefix drain gate source body width fingers} {
     set lines {}
     for {set finger 1} {$finger <= $fingers} {incr finger} {
@@ -296,11 +289,11 @@ proc main {} {
         lappend bias_names vrep_$name idd_$name
     }
 
-    write_file $folder/finger_study_bias.spice [bias_cell $all]
-    write_file $folder/finger_study_gate.spice [gate_cell $all]
-    write_file $folder/bias.sp [bias_deck $all]
-    write_file $folder/gate.sp [gate_deck $all]
-    write_file $config [study_config $folder]
+    write_text $folder/finger_study_bias.spice [bias_cell $all]
+    write_text $folder/finger_study_gate.spice [gate_cell $all]
+    write_text $folder/bias.sp [bias_deck $all]
+    write_text $folder/gate.sp [gate_deck $all]
+    write_text $config [study_config $folder]
 
     # nominal, and the gate capacitance at the nominal levels
     set nominal_condition {tt 27 1.2}
@@ -368,7 +361,7 @@ proc main {} {
         }
     }
     set table [join $lines \n]
-    write_file $folder/table.md "<!-- written by benches/finger_study.tcl -->\n$table\n"
+    write_text $folder/table.md "<!-- written by benches/finger_study.tcl -->\n$table\n"
     puts $table
     puts ""
     puts "row figure: magnitude of the deviation from the tt, 27 C, 1.2 V level plus $::tolerance_pct %, limit $::deviation_limit_pct %"

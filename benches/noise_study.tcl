@@ -10,12 +10,6 @@ variable condition_count 15
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A series chain of res_high_po_1p41 units of the role cells' length from
 # one net to another, as device lines.
 proc chain {name from to units length} {

@@ -27,13 +27,6 @@ variable budget {
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # extracted netlists
 
 # One subcircuit of signoff extract as a dict: name, ports, devices (the

@@ -1,12 +1,6 @@
 # read_text and the other readers the bench scripts share
 source [file join $::root benches files.tcl]
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A library procedure replaced by body for one script, then restored. The
 # tests use it to plant a deliberate test bug in a generator for one build.
 proc with_procedure {name arguments body script} {
