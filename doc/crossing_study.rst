@@ -6,7 +6,7 @@ The specification judges the LO tile at five corners, each at -40 C, 27 C and 12
 Design
 ------
 
-The run takes the tile schematic as it stands, with the mixer and replica of four 0.95 um fingers and 30 source units (LO tile design notes) and the feed, isolation and bypass values of the noise study. It adds fourteen corners. Where a crossing names no passives, resistors and capacitors are typical. The ss crossing names only its transistors and so runs with typical passives, between the ss corner's high and the ss_fast_passives corner's low.
+The run takes the tile schematic as it stands, with the mixer and replica of four 0.95 um fingers and 30 source units and the polyphase network at half the first impedance with 10 pF coupling capacitors (LO tile design notes), and the feed, isolation and bypass values of the noise study. It adds fourteen corners. Where a crossing names no passives, resistors and capacitors are typical. The ss crossing names only its transistors and so runs with typical passives, between the ss corner's high and the ss_fast_passives corner's low.
 
 .. list-table::
    :header-rows: 1
@@ -88,115 +88,115 @@ Each figure comes from the run of ``tclsh benches/crossing_study.tcl`` in the fo
      - Supply current (uA)
      - Gate bias (%)
    * - ss_cold_1v3
-     - -58.14
-     - 0.142
-     - 0.0003
-     - -8.94
-     - 8.28
+     - -57.15
+     - 0.159
+     - 0.0000
+     - -8.34
+     - 9.23
      - 84.0
      - 11.39
    * - ff_hot_1v1_low_passives
-     - -56.16
-     - 0.178
-     - 0.0001
-     - -9.02
-     - 11.81
+     - -56.29
+     - 0.176
+     - 0.0000
+     - -8.43
+     - 13.52
      - 84.3
      - 13.01
    * - sf_cold_1v1
-     - -58.38
-     - 0.138
-     - 0.0003
-     - -8.94
-     - 8.27
+     - -57.23
+     - 0.158
+     - 0.0000
+     - -8.34
+     - 9.21
      - 83.5
      - 6.35
    * - sf_cold_1v3
-     - -58.38
-     - 0.138
-     - 0.0003
-     - -8.94
-     - 8.27
+     - -57.23
+     - 0.158
+     - 0.0000
+     - -8.34
+     - 9.21
      - 84.3
      - 6.26
    * - sf_hot_1v1
-     - -57.35
-     - 0.155
-     - 0.0007
-     - -8.92
-     - 10.63
+     - -58.71
+     - 0.133
+     - 0.0000
+     - -8.30
+     - 11.69
      - 84.0
      - 13.45
    * - sf_hot_1v3
-     - -57.35
-     - 0.155
-     - 0.0007
-     - -8.92
-     - 10.63
+     - -58.71
+     - 0.133
+     - 0.0000
+     - -8.30
+     - 11.69
      - 84.8
      - 13.32
    * - fs_cold_1v1
-     - -58.38
-     - 0.138
-     - 0.0003
-     - -8.93
-     - 8.27
+     - -57.23
+     - 0.158
+     - 0.0000
+     - -8.34
+     - 9.21
      - 80.6
      - 12.89
    * - fs_cold_1v3
-     - -58.38
-     - 0.138
-     - 0.0003
-     - -8.94
-     - 8.27
+     - -57.23
+     - 0.158
+     - 0.0000
+     - -8.34
+     - 9.21
      - 84.2
      - 13.35
    * - fs_hot_1v1
-     - -57.35
-     - 0.155
-     - 0.0007
-     - -8.91
-     - 10.62
+     - -58.71
+     - 0.133
+     - 0.0000
+     - -8.29
+     - 11.69
      - 80.6
      - 5.03
    * - fs_hot_1v3
-     - -57.35
-     - 0.155
-     - 0.0007
-     - -8.91
-     - 10.63
+     - -58.71
+     - 0.133
+     - 0.0000
+     - -8.29
+     - 11.69
      - 85.0
      - 5.77
    * - tt_cold_high_passives
-     - -59.37
-     - 0.123
-     - 0.0027
-     - -8.84
-     - 7.40
+     - -58.25
+     - 0.140
+     - 0.0000
+     - -8.23
+     - 7.97
      - 83.9
      - 3.56
    * - tt_hot_high_passives
-     - -51.13
-     - 0.317
-     - 0.0040
-     - -8.83
-     - 9.44
+     - -58.25
+     - 0.140
+     - 0.0000
+     - -8.19
+     - 10.07
      - 84.4
      - 4.02
    * - tt_cold_low_passives
-     - -54.82
-     - 0.208
-     - 0.0001
-     - -9.05
-     - 9.12
+     - -49.75
+     - 0.373
+     - 0.0000
+     - -8.49
+     - 10.59
      - 83.9
      - 3.56
    * - tt_hot_low_passives
-     - -56.16
-     - 0.178
-     - 0.0001
-     - -9.02
-     - 11.82
+     - -56.30
+     - 0.175
+     - 0.0000
+     - -8.43
+     - 13.55
      - 84.4
      - 4.02
 
@@ -213,33 +213,33 @@ The worst of each row over the crossings is set beside the worst at the specific
      - At
    * - image_ratio
      - at most -30 dBc
-     - -51.13 dBc
-     - tt_hot_high_passives
-     - -50.27 dBc
-     - ff_slow_passives, 125 C
+     - -49.75 dBc
+     - tt_cold_low_passives
+     - -48.90 dBc
+     - ss_fast_passives, -40 C
    * - phase_error
      - at most 3 deg
-     - 0.317 deg
-     - tt_hot_high_passives
-     - 0.350 deg
-     - ff_slow_passives, 125 C
+     - 0.373 deg
+     - tt_cold_low_passives
+     - 0.411 deg
+     - ss_fast_passives, -40 C
    * - amplitude_imbalance
      - at most 1 dB
-     - 0.0040 dB
-     - tt_hot_high_passives
-     - 0.0041 dB
-     - ff_slow_passives, 125 C
+     - 0.0000 dB
+     - every crossing
+     - 0.0000 dB
+     - every corner
    * - gain
      - at least -15 dB
-     - -9.05 dB
+     - -8.49 dB
      - tt_cold_low_passives
-     - -9.05 dB
+     - -8.49 dB
      - ss_fast_passives, -40 C
    * - noise
      - at most 30 nV/rtHz
-     - 11.82 nV/rtHz
+     - 13.55 nV/rtHz
      - tt_hot_low_passives
-     - 11.84 nV/rtHz
+     - 13.58 nV/rtHz
      - ss_fast_passives, 125 C
    * - supply_current
      - at most 150 uA
@@ -261,6 +261,6 @@ Every row is met at every crossing. No design change follows from the run.
 
 The gate_bias row is the only one that the crossings move past the specification's corners. sf at 125 C and 1.1 V reads 13.45 %, 0.44 points above the worst of the sign-off and 1.55 points inside the row, as the finger study foresaw for this condition. fs at -40 C and 1.3 V follows at 13.35 %. On the fs side the higher supply is the worse one (12.89 % at 1.1 V), while on the sf side it is the lower one. The bias figures do not depend on the passives, so both tt crossings at one temperature read the same, and ff at 125 C and 1.1 V with low passives repeats the 13.01 % of the ff and ff_slow_passives corners.
 
-The ac figures follow the RC products and temperature, and hardly the transistors. sf and fs at one temperature give the same image ratio, phase error and amplitude imbalance at both supplies, and their gain differs by 0.01 dB at most. tt with high passives at 125 C gives the worst image ratio of the crossings, 0.86 dB better than ff_slow_passives at 125 C. tt with low passives at -40 C gives the least gain, equal to ss_fast_passives at -40 C within 0.01 dB.
+The ac figures follow the RC products and temperature, and hardly the transistors. sf and fs at one temperature give the same image ratio, phase error and amplitude imbalance at both supplies, and their gain differs by 0.01 dB at most. tt with low passives at -40 C gives the worst image ratio and phase error of the crossings, 0.85 dB and 0.038 degrees better than ss_fast_passives at -40 C, and the least gain, equal to ss_fast_passives at -40 C within 0.01 dB.
 
 fs at 1.1 V draws 80.6 uA at both temperatures, 4 % to 5 % less than at 1.3 V. The noise at the bias node stays below the specification's worst at every crossing.

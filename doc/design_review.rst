@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan found nineteen failure cases, R1 to R19. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
+The design review of the plan found twenty-two failure cases, R1 to R22. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
 
 .. list-table::
    :header-rows: 1
@@ -12,7 +12,7 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - Covered by
    * - R1
      - Removing the bypass capacitor may leave the bias noise under the row, because the coupling capacitors and the isolation resistors bypass the bias node.
-     - The noise bench terminates lo_p and lo_n in 50 ohm as the ac bench does, and the isolation resistors are 500 kohm a side. The noise study (Noise study of the bias node, Results) reads at least 47.1 nV/rtHz without the bypass capacitor and shows that 125 kohm a side would fall to 30.9 nV/rtHz. ``signoff run signoff/lo_tile.toml`` passes the [[fault]] ``bypass_capacitor`` against ``spec:noise/schematic``. Its move to ``spec:noise`` with the layout is pending as ``lepus:fault:bypass_capacitor`` (plan step 9).
+     - The noise bench terminates lo_p and lo_n in 50 ohm as the ac bench does, and the isolation resistors are 500 kohm a side. The noise study (Noise study of the bias node, Results) reads at least 46.0 nV/rtHz without the bypass capacitor and shows that 125 kohm a side would fall to 26.6 nV/rtHz. ``signoff run signoff/lo_tile.toml`` passes the [[fault]] ``bypass_capacitor`` against ``spec:noise/schematic``. Its move to ``spec:noise`` with the layout is pending as ``lepus:fault:bypass_capacitor`` (plan step 9).
    * - R2
      - A stored gate-bias nominal with a loose tolerance, or a signed deviation, misjudges the gate_bias row.
      - The bias bench's post script ``benches/gate_bias.tcl`` prints the magnitude of the worst gate's deviation from the nominal in ``lib/params.tcl`` plus 0.1 % (tests ``bias-gate-1`` to ``bias-gate-10``, and ``bias-run-2`` against the levels printed by one signoff run). The row is met on the schematic at 13.01 % (``signoff run signoff/lo_tile.toml``). ``benches/check_nominal.tcl`` runs in ``.ci/run`` after the sign-off run and fails when the run's tt, 27 C, 1.2 V level is more than 0.1 % from the stored nominal (tests ``nominal-1`` to ``nominal-10``). It reads the schematic's row until the tile has a layout, and the switch to the extracted row is on the pending row ``lo_tile:spec:gate_bias``.
@@ -39,13 +39,13 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The primitives sign-off and the tile sign-off are timed by ``.ci/run``. The capacitor array takes a unit size, so a bypass capacitor is a few large units (test ``caparray-extract-3``, four 20 um units without dummies), and the sizing script gives each capacitor the fewest even number of units whose side fits the kit's limits (the 5 pF coupling capacitor is four 24.85 um units). With the ac and bias benches on the schematic and the resistor fault, ``signoff run signoff/lo_tile.toml`` took 38 s on 8 cores. The extracted tile is timed when its layout exists (plan step 9).
    * - R10
      - The noise margin needs the bypass capacitor sized with the feed resistor.
-     - The noise study chose feed resistor, isolation resistors and bypass capacitor together over every corner and temperature (Noise study of the bias node). The design reads at most 11.8 nV/rtHz with the capacitor, where 20 pF would read 21.0 nV/rtHz.
+     - The noise study chose feed resistor, isolation resistors and bypass capacitor together over every corner and temperature (Noise study of the bias node). The design reads at most 13.6 nV/rtHz with the capacitor, where 20 pF would read 24.1 nV/rtHz.
    * - R11
      - Coupling capacitors and the last-stage capacitor were left out of the sizing.
-     - The sizing script models the coupling capacitors and the mixer gates in its nodal solution, whose transfer to each gate matches an ngspice AC run of the same ideal netlist within 0.5 dB and 1 degree (tests ``sizing-spice-1`` and ``sizing-spice-2``). It refuses a capacitor below one unit of the kit's least side (``sizing-unit-2`` to ``sizing-unit-5``) and splits the 30 fF last stage into two 2.53 um units a branch.
+     - The sizing script models the coupling capacitors and the mixer gates in its nodal solution, whose transfer to each gate matches an ngspice AC run of the same ideal netlist within 0.5 dB and 1 degree (tests ``sizing-spice-1`` and ``sizing-spice-2``). It refuses a capacitor below one unit of the kit's least side (``sizing-unit-2`` to ``sizing-unit-5``) and gives the 54.5 fF last stage two 3.54 um units a branch.
    * - R12
      - The RC corner shift is larger than planned.
-     - The sizing script moves every RC product to x0.70 and x1.39 and refuses a design whose worst image ratio in band is above the input's limit of -45 dBc (tests ``sizing-limit-1`` to ``sizing-limit-4``). The committed design reads -53.4 dBc at x1.39 and -49.8 dBc at x0.70 in the ideal network (``tclsh lib/sizing.tcl``).
+     - The sizing script moves every RC product to x0.70 and x1.39 and refuses a design whose worst image ratio in band is above the input's limit of -45 dBc (tests ``sizing-limit-1`` to ``sizing-limit-4``). The committed design reads -53.6 dBc at x1.39 and -49.9 dBc at x0.70 in the ideal network with the role cells' wiring and the allowances (``tclsh lib/sizing.tcl``).
    * - R13
      - With the LO a positive sequence at the gates and like-named pins joined, the usual baseband gives the lower sideband, so the tile could pass while every user's spectrum is inverted.
      - The tile schematic crosses the Q mixer's outputs, so rf_p carries the I LO times bb_i and the negative Q LO times bb_q (test ``schematic-mixer-3``). The ssb bench that drives Q lagging I and takes the upper sideband as wanted is pending as ``lepus:bench:ssb`` (plan step 11).
@@ -57,16 +57,25 @@ The design review of the plan found nineteen failure cases, R1 to R19. This tabl
      - The finger study (``tclsh benches/finger_study.tcl``, LO tile design notes, section Mixer and replica finger width) compared 49 finger widths, counts and replica currents on signoff's combined library. The sizing input takes four fingers of 0.95 um and 30 source units, and the schematics write mixer and replica one line per finger (tests ``schematic-mixer-1``, ``schematic-bias-1`` and ``schematic-bias-2``). The gate_bias row is met on the schematic at 13.01 % at ff, 125 C and 1.1 V. The mixer's quad (four 0.95 um fingers a device) and the replica diode (``lepus::device -diode 1`` of the same fingers) are primitive cells of ``signoff/primitives.toml``. sf and fs wait for the crossing run, pending as ``lepus:doc:crossing_study``.
    * - R16
      - A polyphase role cell whose branches have one unit each can never pass the centroid check.
-     - The sizing script gives every branch an even number of resistor and capacitor units and turns the one-unit last stage into two series units of half the value (the committed ``lib/params.tcl``, held by ``sizing-files-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells of ``layout/roles.tcl`` draw every group of two or more in order cc with an even unit count, and their groups share one centroid after extraction (test ``roles-centroid-1``). ``make check`` passes on all fourteen role cells in ``.ci/run``.
+     - The sizing script gives every branch an even number of resistor and capacitor units and turns a branch of one resistor unit into two series units of half the value. At the committed impedance the last stage is two parallel full-value units (the committed ``lib/params.tcl``, held by ``sizing-files-1``, and ``sizing-divisor-1``). Both array generators refuse an odd count in order ``cc`` (tests ``groups-3``, ``caparray-units-3``), and the capacitor array's groups share one centroid after extraction (``caparray-centroid-1`` to ``caparray-centroid-4``). The role cells of ``layout/roles.tcl`` draw every group of two or more in order cc with an even unit count, and their groups share one centroid after extraction (test ``roles-centroid-1``). ``make check`` passes on all fourteen role cells in ``.ci/run``.
    * - R17
      - A correct interdigitated row sat on the centroid bound.
      - The layout rule check compares offsets in whole nm, cross-multiplied by the group sizes, against two finger pitches plus 5 nm. None of 390 ideal AABB rows (2 to 6 pairs, 13 pitches, 6 origins) is failed (test ``check-bound-3``), an offset on each bound passes and one just past it fails (``check-bound-1``, ``check-bound-2``, ``check-bound-4``), and a medium pair redrawn AAAABBBB fails at four pitches (``check-id-1``). A common-centroid pair whose drain-sharing units are exchanged keeps its netlist and fails (``check-cc-1``). The one-pair row cannot exceed the bound, and its case ``check-limit-1`` stays in ``tests/misses`` as a limit of the check. Every interdigitated mirror of 2 to 8 reference fingers and ratio 1 to 8 keeps its centroids within two finger pitches (``mos-sequence-2``).
    * - R18
      - The resistor fault came six steps after the row it guards.
-     - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+29.5 %) and writes the fault size, +59 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault ``tests/faults/polyphase_resistor.patch`` mis-sizes branch A of the last stage's resistor cell in layout and subcircuit, and ``signoff run signoff/lo_tile.toml`` passes it as a [[fault]] against ``spec:image_ratio/schematic`` (-23.7 dBc at worst). Its move to ``spec:image_ratio`` waits for the tile layout, pending as ``lepus:fault:polyphase_resistor`` (plan step 9).
+     - The sizing script computes the last-stage branch error that brings the ideal network to -30 dBc (+28.2 %) and writes the fault size, +57 %, to both parameter files. Its transfer with that branch mis-sized matches ngspice (test ``sizing-spice-2``), and a fault factor below 2 is refused (``sizing-limit-5``). The fault ``tests/faults/polyphase_resistor.patch`` mis-sizes branch A of the last stage's resistor cell in layout and subcircuit, and ``signoff run signoff/lo_tile.toml`` passes it as a [[fault]] against ``spec:image_ratio/schematic`` (-24.2 dBc at worst). Its move to ``spec:image_ratio`` waits for the tile layout, pending as ``lepus:fault:polyphase_resistor`` (plan step 9).
    * - R19
      - The kit's plain ngspice library gives res_high_po_1p41 no thermal noise.
      - Every noise run goes through ``signoff sim`` or ``signoff run``, which load the kit's combined library, and the noise study says so. The bench was compared with a lone feed resistor at 1 kHz, 128.75 nV/rtHz against sqrt(4kTR) = 128.74 nV/rtHz (test ``noise-feed-1``). The zero of the plain library itself was not rerun here.
+   * - R20
+     - Neighbouring phase tracks in the role cells couple, three pairs of four, which acts as a polyphase capacitor of the wrong sense.
+     - Both array generators put a track of B on each side of every group track and a shield on B in every gap between units, local interconnect and metal1 strips in the resistor arrays and metal3 and metal4 in the capacitor arrays, and a parallel resistor group has its input track above the row and its output track below. The study of the extracted role cells (``tclsh benches/role_study.tcl``, LO tile design notes, section Study of the extracted role cells) reads -50.99 dBc and 0.322 degrees at worst with the role cells' extracted netlists under the tile schematic, against -32.16 dBc and 2.788 degrees before. The largest coupling left between two phase nets is 2.52 fF in pp_stage1_res, 17 % of its bound, and the nearest to its bound is 0.315 fF in pp_stage4_res, 58 % of it. The test ``role_study-cells-1`` fails any coupling between phase nets above 1 % of the stage's branch capacitance in the eight polyphase cells as built, and ``role_study-coupling-2`` and ``role_study-coupling-3`` hold the check to a case just past and one just inside the bound. The tile's buses between stages come with the lo_path layout, pending as ``lepus:cell:lo_tile`` (plan step 8).
+   * - R21
+     - The role cells' wiring to ground takes the gain to the row, and the sizing cannot see it.
+     - The sizing script takes a wiring capacitance to ground for every polyphase node and the wiring across each stage's branch capacitor from ``lib/sizing_wiring.txt``, which the study writes from the extracted role cells, and stated allowances for routes and gate tracks. Its closed form with a different shunt on every node matches an ngspice AC run of the same ideal netlist within 0.01 dB and 0.01 degree (tests ``sizing-spice-4`` to ``sizing-spice-8``), the branch wiring comes off the MIM units and keeps the poles (``sizing-branch-1`` to ``sizing-branch-5``), and a gain below ``gain_min_db`` is refused (``sizing-limit-6``, ``sizing-limit-7``). The committed design halves the stage impedance and doubles the coupling capacitors to 10 pF, and the study reads -12.72 dB of gain at worst with the extracted role cells, against -15.28 dB before. The allowances are estimates until the study of the extracted lo_path, pending as ``lepus:sizing:allowances`` (plan step 8).
+   * - R22
+     - Faults planted in a role cell would not reach the tile, because the resistor fault rebuilds only the role cells and the bypass fault builds nothing.
+     - Not covered yet. The tile scripts must place cells from their built bounding boxes and route to the ports read from each .mag, both faults must build with ``make roles tile``, and a test must build the tile with pp_stage4_res at the fault length. All three come with the lo_path layout, pending as ``lepus:fault:polyphase_resistor`` and ``lepus:fault:bypass_capacitor`` (plan steps 8 and 9).
 
 Second reading
 --------------

@@ -169,7 +169,7 @@ The stored nominal gate level is 0.745421 V, the schematic's level at tt, 27 C a
 LO rows on the schematic
 ------------------------
 
-``signoff run signoff/lo_tile.toml`` judges the four LO rows on the tile schematic with ``benches/ac.sp``, plain at five corners and three temperatures (15 runs a row) and as ``*_mismatch`` over 40 fixed-seed samples at tt and three temperatures (120 runs a row). The whole run, with DRC, LVS and extraction of the role cells and the resistor fault, took 38 s on 8 cores.
+``signoff run signoff/lo_tile.toml`` judges the four LO rows on the tile schematic with ``benches/ac.sp``, plain at five corners and three temperatures (15 runs a row) and as ``*_mismatch`` over 40 fixed-seed samples at tt and three temperatures (120 runs a row). The whole run, with DRC, LVS and extraction of the role cells and both faults, took 46 s on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -180,40 +180,42 @@ LO rows on the schematic
      - At
    * - image_ratio
      - at most -30 dBc
-     - -50.27 dBc
-     - ff_slow_passives, 125 C
+     - -48.90 dBc
+     - ss_fast_passives, -40 C
    * - phase_error
      - at most 3 degrees
-     - 0.350 degrees
-     - ff_slow_passives, 125 C
+     - 0.411 degrees
+     - ss_fast_passives, -40 C
    * - amplitude_imbalance
      - at most 1 dB
-     - 0.0041 dB
-     - ff_slow_passives, 125 C
+     - 0.0000 dB
+     - every condition
    * - gain
      - at least -15 dB
-     - -9.05 dB
+     - -8.49 dB
      - ss_fast_passives, -40 C
    * - image_ratio_mismatch
      - at most -30 dBc
-     - -45.22 dBc
-     - tt, -40 C, sample 5
+     - -47.39 dBc
+     - tt, 125 C, sample 34
    * - phase_error_mismatch
      - at most 3 degrees
-     - 0.625 degrees
-     - tt, -40 C, sample 5
+     - 0.488 degrees
+     - tt, 125 C, sample 34
    * - amplitude_imbalance_mismatch
      - at most 1 dB
-     - 0.0188 dB
-     - tt, 125 C, sample 15
+     - 0.0104 dB
+     - tt, -40 C, sample 40
    * - gain_mismatch
      - at least -15 dB
-     - -8.97 dB
-     - tt, -40 C, sample 29
+     - -8.35 dB
+     - tt, -40 C, sample 40
 
-At tt and 27 C the bench reads -8.92 dB of gain and -59.38 dBc of image ratio at 1.8 GHz, against -8.53 dB and -59.38 dBc from the sizing script's closed form with the mixer load as a capacitor (tests ``ac-form-1`` and ``ac-form-2``). With the Q gate probes swapped the image ratio reads +59.38 dBc (``ac-sense-1``).
+The schematic's role subcircuits hold the MIM units alone, which the sizing makes smaller by the wiring that each capacitor cell adds across its branches, so the schematic's poles lie 4.3 % to 5.5 % above the plan's and its worst image ratio falls at the low-RC corner. The extracted role cells put the poles back in place (section Study of the extracted role cells).
 
-The resistor fault lengthens both units of branch A of ``pp_stage4_res`` to the sizing script's fault length of 7.115 um, 60 % more resistance, in layout and subcircuit. The same run reads -23.74 dBc at ff_slow_passives and 125 C with it, and every one of the 15 runs is outside the row.
+At tt and 27 C the bench reads -8.32 dB of gain and -62.03 dBc of image ratio at 1.8 GHz, against -7.91 dB and -62.03 dBc from the sizing script's closed form of the same elements, the wiring and the allowances left out (``signoff sim signoff/lo_tile.toml ac --corner tt --at temp=27``, tests ``ac-form-1`` and ``ac-form-2``). With the Q gate probes swapped the image ratio turns positive (``ac-sense-1``).
+
+The resistor fault lengthens both units of branch A of ``pp_stage4_res`` to the sizing script's fault length of 15.13 um, 57 % more resistance, in layout and subcircuit. The same run reads -24.24 dBc at ff_slow_passives and 125 C with it, and every one of the 15 runs is outside the row.
 
 Passive role cells
 ------------------
@@ -226,16 +228,16 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
    * - Role
      - Value a group
      - Units a group
-   * - pp_stage1_res to pp_stage3_res
-     - 299.6, 599.2, 1198.4 ohm
-     - 8, 4, 2 parallel units of 1.41 um by 9.2 um
-   * - pp_stage4_res
-     - 2395.9 ohm
-     - 2 series units of 1.41 um by 3.995 um
+   * - pp_stage1_res to pp_stage4_res
+     - 149.8, 299.6, 599.2, 1198.4 ohm
+     - 16, 8, 4, 2 parallel units of 1.41 um by 9.2 um
    * - pp_stage1_cap to pp_stage4_cap
-     - 756.8, 254.4, 85.6, 28.7 fF
-     - 2 units of 13.605, 7.825, 4.475, 2.53 um
-   * - coupling_cap, baseband_cap
+     - 1451.6, 487.5, 163.3, 54.5 fF
+     - 2 units of 18.9, 10.89, 6.24, 3.54 um
+   * - coupling_cap
+     - 10 pF
+     - 6 units of 28.72 um
+   * - baseband_cap
      - 5 pF
      - 4 units of 24.85 um
    * - isolation_res
@@ -251,14 +253,15 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
      - 2 pF
      - 2 units of 22.21 um
 
-The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study. The noise study of this project chooses them afresh.
-
-The polyphase capacitor cells carry wiring capacitance that the ideal sizing leaves out. In the last stage each top plate, which the schematic puts on a gate, carries about 12.5 fF to the ring against 28.7 fF of capacitor. It enters the figures with the extracted lo_path.
+The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study, and the Noise study of the bias node confirms them with the 10 pF coupling capacitors.
 
 Study of the extracted role cells
 ---------------------------------
 
 The plan budgets the margin of the LO rows step by step. With the role cells' extracted netlists in place of their subcircuits under the tile schematic, the worst over the five corners and three temperatures must stay at or below -45 dBc of image ratio and 1 degree of phase error, and at or above -13 dB of gain. The study measures this step before lo_path is drawn, and separates what the cells' couplings between nets cost from what their wiring to ground costs (review R20 and R21).
+
+Method
+~~~~~~
 
 ``tclsh benches/role_study.tcl``, run from the project root after ``make roles``, checks that every built role cell was drawn with the units of ``lib/params.tcl`` and runs ``signoff extract signoff/lo_tile.toml`` on every role cell of that configuration's library. It then runs the ac bench in three passes. Each pass writes a configuration of its own with the role cells of ``signoff/lo_tile.toml``, the tile schematics from ``cells/`` and the ac bench alone, and runs it at the specification's corners and temperatures.
 
@@ -278,13 +281,16 @@ The plan budgets the margin of the LO rows step by step. With the role cells' ex
    * - extracted_ground
      - the same netlists without any capacitor between two nets other than B, so that only the wiring to B stays
 
-The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The run takes about 12 s, prints three tables and writes them to ``build/study/roles/table.md``. The study and the test ``role_study-cells-1`` both rewrite the role cells' files in ``build/extracted``, so run them one at a time.
+The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The run takes about 16 s, prints four tables and writes them to ``build/study/roles/table.md``. The study and the test ``role_study-cells-1`` both rewrite the role cells' files in ``build/extracted``, so run them one at a time.
 
-The wiring table gives, for each polyphase node, the capacitance to B of every role cell port that lands on it through the instance lines of ``cells/lo_path.spice``, where B lands on vss. It leaves out couplings to other nets, routes and the quads' gate tracks. With ``-wiring PATH`` the script also writes the table in the form that ``lib/sizing.tcl`` reads, one line ``wiring_NODE_ff VALUE`` a node in fF, after comment lines that name the command and each polyphase stage's units as ``lib/params.tcl`` gives them.
+The wiring table gives, for each polyphase node, the capacitance to B of every role cell port that lands on it through the instance lines of ``cells/lo_path.spice``, where B lands on vss. It leaves out couplings to other nets, routes and the quads' gate tracks. The branch table gives, for each stage, the coupling between the two plates of one group of ``pp_stageK_cap``, averaged over the four groups, which lies across the branch capacitor and adds to it. With ``-wiring PATH`` the script also writes both tables in the form that ``lib/sizing.tcl`` reads, one line ``wiring_NODE_ff VALUE`` a node and one line ``branch_stageK_ff VALUE`` a stage, in fF to 0.1 fF, after comment lines that name the command and each polyphase stage's units as ``lib/params.tcl`` gives them. At 0.1 fF a sizing whose unit sides move by one grid step writes the same file, so sizing, building and studying again settle on one pair of files. The committed ``lib/sizing_wiring.txt`` is such a pair with the committed ``lib/params.tcl`` (test ``role_study-wiring-3``).
 
 The coupling check reads the extracted netlist of each polyphase role cell and fails on every coupling between two phase nets above 1 % of the stage's branch capacitance, ``stageK_capacitor_value``. A port's net belongs to the port's group, and an inner net to the group of the ports it reaches through the cell's devices without passing B. Two nets are different phase nets when their groups differ and they land on different tile nets. P_A and P_B of pp_stage1_res both land on line_p and so are one net. A coupling between the two nets of one group lies across that group's own branch and is listed apart. Capacitors between the same two nets are added first, and a wiring net that reaches no port stops the check, because a coupling through it would go unseen. The test ``role_study-cells-1`` runs the check in CI on the eight polyphase cells as built.
 
-The figures below are the run of ``tclsh benches/role_study.tcl`` on the role cells built from the committed ``lib/params.tcl``, before the arrays are redrawn. Each cell gives the worst value and where it falls.
+Before the arrays were redrawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of ``tclsh benches/role_study.tcl`` took the role cells of the first sizing, 5 pF coupling capacitors and full impedance, with the resistor arrays' four group tracks side by side. Each cell gives the worst value and where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -315,9 +321,80 @@ The figures below are the run of ``tclsh benches/role_study.tcl`` on the role ce
      - 0.0262 (ss_fast_passives, -40 C)
      - -13.7604 (ff, 125 C)
 
-The schematic pass gives the worst figures of the sign-off's ac rows to the printed digit (test ``role_study-run-1``). The extracted role cells miss all three items of the budget. Without their couplings between nets they meet the image ratio and the phase error and still miss the gain by 0.76 dB, so the couplings cost the image ratio and the phase, and the wiring to ground costs the gain.
+The extracted role cells missed all three items of the budget. Without their couplings between nets they met the image ratio and the phase error and still missed the gain, so the couplings cost the image ratio and the phase, and the wiring to ground cost the gain. The coupling check failed on 32 couplings in six cells, the largest 10.03 fF between N_C and N_D of pp_stage1_res against a bound of 7.57 fF, and every resistor cell failed because its tracks of neighbouring groups ran side by side along the row. The wiring to vss was 170.5 fF and 176.7 fF on the lines, 73.2 fF to 78.4 fF on the stage 1 outputs and 13.2 fF to 13.9 fF on the gates.
 
-The next table gives the wiring to vss of each stage output and gate in fF, summed over the role cells.
+Attempts
+~~~~~~~~
+
+Each row below adds one change to the row above, and each is a run of ``tclsh benches/role_study.tcl`` on the role cells then built. The figures are the worst of the extracted pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Image ratio (dBc)
+     - Phase error (deg)
+     - Gain (dB)
+   * - first arrays and sizing
+     - -32.16 (ff_slow_passives, 125 C)
+     - 2.788 (ff_slow_passives, 125 C)
+     - -15.28 (tt, 125 C)
+   * - B tracks and strips in both arrays, the first sizing
+     - -43.71 (ff_slow_passives, 125 C)
+     - 0.679 (ff_slow_passives, 125 C)
+     - -15.87 (tt, 125 C)
+   * - impedance divisor 2, with the wiring of the row above
+     - -46.46 (ff_slow_passives, 125 C)
+     - 0.544 (ff_slow_passives, 125 C)
+     - -14.43 (ff, 125 C)
+   * - coupling capacitors of 10 pF
+     - -46.46 (ff_slow_passives, 125 C)
+     - 0.544 (ff_slow_passives, 125 C)
+     - -12.84 (ff, 125 C)
+   * - branch wiring in the sizing, least-width strips, settled wiring file
+     - -50.99 (ff_slow_passives, 125 C)
+     - 0.322 (ff_slow_passives, 125 C)
+     - -12.72 (tt, 125 C)
+
+The B tracks and strips moved the image ratio by 11.5 dB and the phase error below the budget, and cost 0.6 dB of gain in wiring to B. Halving the impedance gained 1.4 dB. The coupling capacitors lose more gain at the lower impedance, and doubling them gained 1.6 dB. The last row gained 4.5 dB of image ratio. A run with the branch wiring alone read -51.04 dBc, so the gain comes from counting the wiring between the capacitor plates, 4.3 % to 5.5 % of each branch, which had moved every pole down and the image ratio at the high-RC corner up.
+
+Committed design
+~~~~~~~~~~~~~~~~
+
+The run of ``tclsh benches/role_study.tcl`` on the role cells of the committed ``lib/params.tcl`` meets the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Image ratio (dBc)
+     - Phase error (deg)
+     - Amplitude imbalance (dB)
+     - Gain (dB)
+   * - budget
+     - at most -45
+     - at most 1
+     - none
+     - at least -13
+   * - schematic
+     - -48.9009 (ss_fast_passives, -40 C)
+     - 0.4112 (ss_fast_passives, -40 C)
+     - 0.0000 (tt, -40 C)
+     - -8.4945 (ss_fast_passives, -40 C)
+   * - extracted
+     - -50.9903 (ff_slow_passives, 125 C)
+     - 0.3221 (ff_slow_passives, 125 C)
+     - 0.0068 (ff, -40 C)
+     - -12.7153 (tt, 125 C)
+   * - extracted_ground
+     - -48.2803 (ss_fast_passives, -40 C)
+     - 0.4409 (ss_fast_passives, -40 C)
+     - 0.0057 (ff, 125 C)
+     - -12.5067 (ff, 125 C)
+
+The gain keeps 0.28 dB above the budget, the image ratio 6.0 dB and the phase error 0.68 degrees. The couplings left between nets cost 0.2 dB of gain. The ground pass reads a higher image ratio than the extracted pass because it also drops the wiring between the capacitor plates, which the sizing counts, so its poles lie above the plan's as the schematic's do.
+
+The next table gives the wiring to vss of each polyphase node in fF, summed over the role cells.
 
 .. list-table::
    :header-rows: 1
@@ -328,29 +405,48 @@ The next table gives the wiring to vss of each stage output and gate in fF, summ
      - in
      - qn
    * - s1
-     - 78.416
-     - 74.227
-     - 73.176
-     - 75.597
+     - 153.3
+     - 152.5
+     - 152.4
+     - 152.7
    * - s2
-     - 50.155
-     - 47.693
-     - 46.835
-     - 47.996
+     - 89.4
+     - 88.9
+     - 88.8
+     - 89.0
    * - s3
-     - 34.377
-     - 32.738
-     - 32.058
-     - 32.305
+     - 56.3
+     - 55.9
+     - 55.9
+     - 55.9
    * - gate
-     - 13.749
-     - 13.192
-     - 13.224
-     - 13.939
+     - 21.4
+     - 21.2
+     - 21.2
+     - 21.2
 
-The input lines carry 170.530 fF (line_p) and 176.680 fF (line_n). The capacitor cells, coupling_cap among them, give 86 % to 95 % of every node's wiring, and the resistor cells the rest.
+The input lines carry 328.8 fF (line_p) and 331.1 fF (line_n), of which the 10 pF coupling capacitor cell gives 99.9 fF and 102.2 fF. The resistor cells give 31 % to 52 % of a node's wiring and the capacitor cells the rest. Within a stage the four phases differ by at most 0.9 %.
 
-The last table gives the largest coupling of each role cell that lands on a polyphase node.
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wiring across a branch capacitor (fF)
+     - Share of the branch
+   * - 1
+     - 62.2
+     - 4.3 %
+   * - 2
+     - 21.4
+     - 4.4 %
+   * - 3
+     - 7.7
+     - 4.7 %
+   * - 4
+     - 3.0
+     - 5.5 %
+
+The last table gives the largest coupling of each role cell that lands on a polyphase node. Every polyphase cell is within its bound.
 
 .. list-table::
    :header-rows: 1
@@ -359,56 +455,45 @@ The last table gives the largest coupling of each role cell that lands on a poly
      - Between phase nets
      - fF
      - Bound (fF)
-     - Within one group (fF)
    * - coupling_cap
      - N_N (lo_n) to N_P (lo_p)
-     - 5.403
+     - 1.248
      - none
-     - 212.820
    * - isolation_res
-     - two inner nets of the P and N chains
-     - 7.405
+     - two inner nets of one chain
+     - 0.303
      - none
-     - 0.528
    * - pp_stage1_res
      - N_C (s1_in) to N_D (s1_qn)
-     - 10.030
-     - 7.568
-     - none
+     - 2.516
+     - 14.516
    * - pp_stage1_cap
-     - N_C (line_n) to N_D (line_p)
-     - 1.555
-     - 7.568
-     - 32.758
+     - N_A (line_p) to N_B (line_n)
+     - 0.298
+     - 14.516
    * - pp_stage2_res
      - N_C (s2_in) to N_D (s2_qn)
-     - 4.930
-     - 2.544
-     - none
+     - 1.258
+     - 4.875
    * - pp_stage2_cap
      - N_B (s1_in) to N_C (s1_qn)
-     - 1.025
-     - 2.544
-     - 11.461
+     - 0.311
+     - 4.875
    * - pp_stage3_res
      - N_C (s3_in) to N_D (s3_qn)
-     - 2.379
-     - 0.856
-     - none
+     - 0.629
+     - 1.633
    * - pp_stage3_cap
      - N_B (s2_in) to N_C (s2_qn)
-     - 0.878
-     - 0.856
-     - 4.252
+     - 0.306
+     - 1.633
    * - pp_stage4_res
-     - inner nets of the C and D chains
-     - 2.379
-     - 0.287
-     - 0.391
+     - N_C (gate_in) to N_D (gate_qn)
+     - 0.315
+     - 0.545
    * - pp_stage4_cap
      - N_B (s3_in) to N_C (s3_qn)
-     - 0.770
-     - 0.287
-     - 1.791
+     - 0.300
+     - 0.545
 
-The check fails on 32 couplings in six cells. Every resistor cell fails, because its tracks of neighbouring groups run side by side along the row. pp_stage3_cap and pp_stage4_cap fail by their bottom-plate tracks. ``role_study-cells-1`` stays in ``tests/misses`` until the arrays are redrawn with a B track between every two signal tracks.
+The couplings left in the resistor cells come mostly from the crossings of each unit's metal1 with the other groups' tracks, which every two groups share nearly alike. In pp_stage1_res the pairs of neighbouring groups in the order carry 2.3 fF to 2.5 fF and the others 1.6 fF. In the capacitor cells every two groups carry nearly the same coupling, 0.28 fF to 0.31 fF in pp_stage4_cap.

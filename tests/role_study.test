@@ -177,6 +177,16 @@ test role_study-wiring-2 {the sizing input's form of the wiring table} {
     role_study::wiring_text $table {3.25e-15} {{made by a test}}
 } "# made by a test\nwiring_line_p_ff 41.5\nwiring_s1_ip_ff 12.8\nbranch_stage1_ff 3.2\n"
 
+test role_study-wiring-3 {the committed wiring file names the stages of the committed parameters} {
+    set comments {}
+    foreach line [split [read_text [file join $::root lib sizing_wiring.txt]] \n] {
+        if {[string match "# *" $line]} {
+            lappend comments [string range $line 2 end]
+        }
+    }
+    expr {$comments eq [role_study::sizing_header lib/sizing_wiring.txt [read_params [file join $::root lib params.tcl]]]}
+} 1
+
 # Group A couples its plates by 6 fF, group B by 2 fF and 1 fF, and the
 # 0.5 fF between the groups is no branch wiring, so the mean is 4.5 fF.
 test role_study-branch-1 {the branch wiring is the mean over the groups of the couplings between a group's own nets} {

@@ -165,46 +165,47 @@ The fault guard_ring_segment of `signoff/primitives.toml` deletes the right side
 
 ## Polyphase sizing
 
-`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt`, the wiring file `lib/sizing_wiring.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors, the mixer gates as capacitors and a wiring capacitance to ground on every polyphase node. Every RC product is also moved to x0.70 and x1.39. The design is refused if the worst image ratio in band rises above the input's limit, or if the gain at `band_high_ghz` falls below `gain_min_db`, at nominal or at either RC product. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input, the two written files and the wiring file may be given as the script's four arguments, in that order, and both written files name the input and the wiring file they come from.
+`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt`, the wiring file `lib/sizing_wiring.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors, the mixer gates as capacitors, a wiring capacitance to ground on every polyphase node and the role cells' wiring in parallel with each branch capacitor. Every RC product is also moved to x0.70 and x1.39. The design is refused if the worst image ratio in band rises above the input's limit, or if the gain at `band_high_ghz` falls below `gain_min_db`, at nominal or at either RC product. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input, the two written files and the wiring file may be given as the script's four arguments, in that order, and both written files name the input and the wiring file they come from.
 
-The committed input gives the table below (`tclsh lib/sizing.tcl`).
+The committed input and wiring file give the table below (`tclsh lib/sizing.tcl`). C is the MIM units' value, and the wiring column is the role cell's wiring in parallel with each branch capacitor, which completes the pole.
 
-| stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | pole (GHz) |
-|---|---|---|---|---|---|
-| 1 | 299.6 | 8 parallel, l 9.2 um | 756.8 | 2 of 13.605 | 0.702 |
-| 2 | 599.2 | 4 parallel, l 9.2 um | 254.4 | 2 of 7.825 | 1.044 |
-| 3 | 1198.4 | 2 parallel, l 9.2 um | 85.6 | 2 of 4.475 | 1.552 |
-| 4 | 2395.9 | 2 series, l 3.995 um | 28.7 | 2 of 2.530 | 2.312 |
+| stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | branch wiring (fF) | pole (GHz) |
+|---|---|---|---|---|---|---|
+| 1 | 149.8 | 16 parallel, l 9.2 um | 1451.6 | 2 of 18.900 | 62.2 | 0.702 |
+| 2 | 299.6 | 8 parallel, l 9.2 um | 487.5 | 2 of 10.890 | 21.4 | 1.044 |
+| 3 | 599.2 | 4 parallel, l 9.2 um | 163.3 | 2 of 6.240 | 7.7 | 1.553 |
+| 4 | 1198.4 | 2 parallel, l 9.2 um | 54.5 | 2 of 3.540 | 3.0 | 2.311 |
 
 | RC products | gain at 1.8 GHz | worst image ratio in band |
 |---|---|---|
-| nominal | -8.53 dB | -59.4 dBc |
-| x1.39 | -8.25 dB | -53.4 dBc |
-| x0.70 | -8.86 dB | -49.8 dBc |
+| nominal | -13.25 dB | -59.1 dBc |
+| x1.39 | -13.10 dB | -53.6 dBc |
+| x0.70 | -13.42 dB | -49.9 dBc |
 
-The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. The committed wiring file and allowances are zero, so these figures leave out wiring, and the ideal network always leaves out the resistors' own capacitance. The committed floor `gain_min_db` is -12 dB. A 29.8 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +60 % (-24.8 dBc). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the route and gate-track allowances, 41.2 fF to 336.1 fF a node. The ideal network leaves out the couplings between nets and the resistors' own capacitance. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 28.2 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +57 % (-25.0 dBc, unit length 15.13 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
 
 ### Wiring and impedance level
 
 Each polyphase node carries a capacitance to ground, the sum of the parts below. The nodes are named as in `cells/lo_path.spice`. They are the input lines line_p and line_n, the outputs s1_ip, s1_qp, s1_in and s1_qn to those of stage N-1 for the input's `stages` N, and the gates gate_ip, gate_qp, gate_in and gate_qn, which are the last stage's outputs.
 
-| key | file | nodes | stands for |
+| key | file | applies to | stands for |
 |---|---|---|---|
-| `wiring_<node>_ff` | `lib/sizing_wiring.txt` | its own node | the extracted role cells' wiring |
-| `route_allowance_ff` | `lib/sizing_input.txt` | every node | the routes between cells in the tile layout |
-| `gate_track_allowance_ff` | `lib/sizing_input.txt` | the four gates | the quads' gate tracks |
+| `wiring_<node>_ff` | `lib/sizing_wiring.txt` | its own node | the extracted role cells' wiring to ground |
+| `branch_stage<k>_ff` | `lib/sizing_wiring.txt` | every branch capacitor of stage k | the capacitor cell's wiring between the two plates of one group |
+| `route_allowance_ff` | `lib/sizing_input.txt` | every node | the routes between cells in the tile layout, 5 fF |
+| `gate_track_allowance_ff` | `lib/sizing_input.txt` | the four gates | the quads' gate tracks and the routes to them, 15 fF |
 
-`lib/sizing_wiring.txt` has the input's format, one key and one number in fF a line with `#` comment lines, and holds one key for every node of the design, for example `wiring_line_p_ff`, `wiring_s2_qn_ff` and `wiring_gate_ip_ff`. `tclsh benches/role_study.tcl -wiring lib/sizing_wiring.txt` writes it from the extracted role cells. Until that study has run, the committed file holds zeros. A missing file, a node without its key, a key that names no node of the design, a key given twice, and a value that is not a number or is negative stop the script with a message that names the file and the fault. The values may differ from phase to phase, so an uneven wiring shows in the image ratio as well as in the gain. The wiring and the mixer load keep their values when the RC products move.
+`lib/sizing_wiring.txt` has the input's format, one key and one number in fF a line with `#` comment lines, and holds one key for every node and every stage of the design, for example `wiring_line_p_ff`, `wiring_s2_qn_ff`, `wiring_gate_ip_ff` and `branch_stage4_ff`. `tclsh benches/role_study.tcl -wiring lib/sizing_wiring.txt` writes it from the extracted role cells, and its comment lines name the command and the units of each stage that the cells were built with. The committed file comes from the role cells of the committed `lib/params.tcl`, so sizing, building and studying again leave both files as they are. A missing file, a node or stage without its key, a key that names no node or stage of the design, a key given twice, and a value that is not a number or is negative stop the script with a message that names the file and the fault. The values may differ from phase to phase, so an uneven wiring shows in the image ratio as well as in the gain. The wiring and the mixer load keep their values when the RC products move, as an extracted netlist's do at the kit's corners. The branch wiring is subtracted from each stage's capacitance target before the MIM units are chosen, and a branch wiring at or above the target is refused. The schematic, whose role subcircuits hold the MIM units alone, therefore has its poles 4.3 % to 5.5 % above the plan's.
 
-`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING` with the row's input and wiring file. `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node, and `tests/cases/sizing_divisor_two.txt` is the committed input with `impedance_divisor 2`.
+`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. The committed input takes 2 and coupling capacitors of 10 pF, and LO tile design notes, section Study of the extracted role cells, gives the attempts behind both. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING` with the row's input and wiring file. `tests/cases/sizing_reference.txt` is the input of the first wiring study, with 5 pF coupling capacitors, divisor 1 and no allowances, `tests/cases/sizing_divisor_two.txt` is the same with `impedance_divisor 2`, `tests/cases/sizing_wiring_zero.txt` holds no wiring and `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node.
 
 | input | wiring file | nominal gain | gain at x1.39 | gain at x0.70 |
 |---|---|---|---|---|
-| lib/sizing_input.txt | tests/cases/sizing_wiring_uniform.txt | -10.40 dB | -10.18 dB | -10.64 dB |
-| tests/cases/sizing_divisor_two.txt | lib/sizing_wiring.txt | -9.22 dB | -8.62 dB | -9.93 dB |
+| tests/cases/sizing_reference.txt | tests/cases/sizing_wiring_uniform.txt | -10.40 dB | -10.18 dB | -10.64 dB |
+| tests/cases/sizing_divisor_two.txt | tests/cases/sizing_wiring_zero.txt | -9.22 dB | -8.62 dB | -9.93 dB |
 | tests/cases/sizing_divisor_two.txt | tests/cases/sizing_wiring_uniform.txt | -10.19 dB | -9.63 dB | -10.84 dB |
 
-The worst image ratio in band stays at -49.8 dBc in all three. The same run with the committed input and `tests/cases/sizing_wiring_uneven.txt`, which gives each node a different value from 5 fF to 90 fF, is refused with an image ratio of -33.0 dBc at 0.9 GHz.
+The worst image ratio in band stays at -49.8 dBc in all three. The reference input with `tests/cases/sizing_wiring_uneven.txt`, which gives each node a different value from 5 fF to 90 fF, is refused with an image ratio of -33.0 dBc at 0.9 GHz.
 
 An odd divisor of 3 or more leaves the last stage an odd number of full-value units, which the even-unit rule rounds. With `tests/cases/sizing_divisor_three.txt` the last stage gets four parallel units, 599.2 ohm where the target is a third of the 2396.7 ohm unit. The test sizing-divisor-2 stays in `tests/misses` for this reason.
 
