@@ -187,19 +187,7 @@ proc run_line {output bench corner temp vdd} {
     if {$runs eq ""} {
         error "no run folder in the output of $bench at $corner"
     }
-    set more 0
-    regexp {^(.*) and (\d+) more$} $rest -> rest more
-    set shown [dict create]
-    foreach field [split $rest ,] {
-        set field [string trim $field]
-        if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
-            error "unparsed figure \"$field\" of $bench at $corner"
-        }
-        if {![finger::finite_number $value]} {
-            error "garbled value \"$value\" of $name of $bench at $corner"
-        }
-        dict set shown $name $value
-    }
+    lassign [finger::shown_figures $rest "of $bench at $corner"] shown more
     set folder ${corner}_temp_$line_temp
     if {$line_vdd ne ""} {
         append folder _vdd_$line_vdd
@@ -339,18 +327,6 @@ proc job_output {channel} {
     incr running -1
 }
 
-# table
-proc markdown {rows} {
-    set lines {}
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-        if {[llength $lines] == 1} {
-            lappend lines "|[string repeat ---| [llength $row]]"
-        }
-    }
-    join $lines \n
-}
-
 proc condition_text {crossing} {
     lassign $crossing name process passives temp vdd
     return "$process, $passives R and C, $temp C, $vdd V"
@@ -433,7 +409,7 @@ proc main {} {
             [dict get $row unit] $where [expr {[met $row $value] ? "yes" : "NO"}]]
     }
 
-    set text "[markdown $table]\n\n[markdown $worst_table]\n"
+    set text "[finger::markdown $table]\n\n[finger::markdown $worst_table]\n"
     write_text $crossing_folder/table.md "<!-- written by benches/crossing_study.tcl -->\n$text"
     puts -nonewline $text
     puts "\nconfiguration $config, runs under $crossing_folder/runs"

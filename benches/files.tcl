@@ -12,6 +12,30 @@ proc write_text {path text} {
     close $channel
 }
 
+# The figures of one line of signoff sim, "name=value, ... and N more",
+# as {dict more}. A field that is no name=value fails with where, or with
+# unparsed_where when given, and a value that is no finite number fails
+# with the figure's name after prefix and where.
+proc shown_figures {rest where {prefix ""} {unparsed_where ""}} {
+    if {$unparsed_where eq ""} {
+        set unparsed_where $where
+    }
+    set more 0
+    regexp {^(.*) and (\d+) more$} $rest -> rest more
+    set shown [dict create]
+    foreach field [split $rest ,] {
+        set field [string trim $field]
+        if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
+            error "unparsed figure \"$field\" $unparsed_where"
+        }
+        if {![finite_number $value]} {
+            error "garbled value \"$value\" of $prefix$name $where"
+        }
+        dict set shown $name $value
+    }
+    list $shown $more
+}
+
 proc finite_number {value} {
     expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
 }
@@ -45,4 +69,58 @@ proc config_cells {path} {
         error "the cells list in $path is empty"
     }
     return $cells
+}
+
+# "name = value" lines of a post script's log, each name after prefix in
+# the messages
+proc log_figures {text {prefix ""}} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
+        set value [string trim $value]
+        if {![finite_number $value]} {
+            error "garbled value \"$value\" of $prefix$name"
+        }
+        if {[dict exists $figures $name]} {
+            error "$prefix$name is printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The figures of a post script's log, checked against those signoff printed
+# for the run (shown, and a count of more) and for the names wanted. A
+# printed value may differ from the logged one by 1e-4 of it plus slack,
+# because signoff rounds to five digits.
+proc checked_figures {shown more logged names {prefix ""} {slack 1e-12}} {
+    if {[dict size $logged] != [dict size $shown] + $more} {
+        error "the log holds [dict size $logged] figures, signoff printed [expr {[dict size $shown] + $more}]"
+    }
+    dict for {name value} $shown {
+        if {![dict exists $logged $name]} {
+            error "$prefix$name is printed by signoff but not in the log"
+        }
+        set logged_value [dict get $logged $name]
+        if {abs($logged_value - $value) > 1e-4 * abs($logged_value) + $slack} {
+            error "$prefix$name is $value in signoff's line but $logged_value in the log"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $logged $name]} {
+            error "no figure $prefix$name"
+        }
+    }
+    return $logged
+}
+
+proc markdown {rows} {
+    set lines {}
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+        if {[llength $lines] == 1} {
+            lappend lines "|[string repeat ---| [llength $row]]"
+        }
+    }
+    join $lines \n
 }

@@ -184,58 +184,9 @@ proc console_line {output bench corner temp vdd} {
     if {$runs eq ""} {
         error "no run folder in the output of $bench at $corner, $temp C, $vdd V"
     }
-    set more 0
-    regexp {^(.*) and (\d+) more$} $rest -> rest more
-    set shown [dict create]
-    foreach field [split $rest ,] {
-        set field [string trim $field]
-        if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
-            error "unparsed figure \"$field\" of $bench at $corner, $temp C, $vdd V"
-        }
-        if {![finite_number $value]} {
-            error "garbled value \"$value\" of $name at $corner, $temp C, $vdd V"
-        }
-        dict set shown $name $value
-    }
+    lassign [shown_figures $rest "at $corner, $temp C, $vdd V" "" "of $bench at $corner, $temp C, $vdd V"] shown more
     set log [file join $runs $bench ${corner}_temp_${line_temp}_vdd_$line_vdd run.log]
     return [list $shown $more $log]
-}
-
-proc log_figures {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
-        set value [string trim $value]
-        if {![finite_number $value]} {
-            error "garbled value \"$value\" of $name"
-        }
-        if {[dict exists $figures $name]} {
-            error "$name is printed twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-proc checked_figures {shown more logged names} {
-    if {[dict size $logged] != [dict size $shown] + $more} {
-        error "the log holds [dict size $logged] figures, signoff printed [expr {[dict size $shown] + $more}]"
-    }
-    dict for {name value} $shown {
-        if {![dict exists $logged $name]} {
-            error "$name is printed by signoff but not in the log"
-        }
-        set logged_value [dict get $logged $name]
-        if {abs($logged_value - $value) > 1e-4 * abs($logged_value) + 1e-12} {
-            error "$name is $value in signoff's line but $logged_value in the log"
-        }
-    }
-    foreach name $names {
-        if {![dict exists $logged $name]} {
-            error "no figure $name"
-        }
-    }
-    return $logged
 }
 
 proc run_sim {config bench corner temp vdd names} {

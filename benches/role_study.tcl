@@ -481,71 +481,17 @@ proc console_conditions {output} {
         if {![regexp {^\w+=} $rest]} {
             error "no figures at $condition: $rest"
         }
-        set more 0
-        regexp {^(.*) and (\d+) more$} $rest -> rest more
-        set shown [dict create]
-        foreach field [split $rest ,] {
-            set field [string trim $field]
-            if {![regexp {^(\w+)=(\S+)$} $field -> name value]} {
-                error "unparsed figure \"$field\" at $condition"
-            }
-            if {![finite_number $value]} {
-                error "garbled value \"$value\" of ac.$name at $condition"
-            }
-            dict set shown $name $value
-        }
+        lassign [shown_figures $rest "at $condition" ac.] shown more
         dict set conditions $condition [list $shown $more [file join $runs ac ${corner}_temp_$temp]]
     }
     return $conditions
-}
-
-# "name = value" lines of a post script's log
-proc log_figures {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(\w+) = (.*)$} $line -> name value]} continue
-        set value [string trim $value]
-        if {![finite_number $value]} {
-            error "garbled value \"$value\" of ac.$name"
-        }
-        if {[dict exists $figures $name]} {
-            error "ac.$name is printed twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-# The logged figures of one condition, checked against signoff's line, which
-# gives five digits where the log gives four decimals.
-proc checked_figures {shown more logged} {
-    variable figure_names
-    if {[dict size $logged] != [dict size $shown] + $more} {
-        error "the log holds [dict size $logged] figures, signoff printed [expr {[dict size $shown] + $more}]"
-    }
-    dict for {name value} $shown {
-        if {![dict exists $logged $name]} {
-            error "ac.$name is printed by signoff but not in the log"
-        }
-        set logged_value [dict get $logged $name]
-        if {abs($logged_value - $value) > 1e-4 * abs($logged_value) + 1e-4} {
-            error "ac.$name is $value in signoff's line but $logged_value in the log"
-        }
-    }
-    set result [dict create]
-    foreach name $figure_names {
-        if {![dict exists $logged $name]} {
-            error "no figure ac.$name"
-        }
-        dict set result $name [dict get $logged $name]
-    }
-    return $result
 }
 
 # Every condition's four figures from signoff sim's output and each run's
 # post.log, as a dict from condition to a dict of figures.
 proc pass_figures {output} {
     variable condition_count
+    variable figure_names
     set figures [dict create]
     dict for {condition entry} [console_conditions $output] {
         lassign $entry shown more folder
@@ -553,10 +499,13 @@ proc pass_figures {output} {
         if {![file exists $log]} {
             error "no post.log at $condition in $folder"
         }
-        if {[catch {checked_figures $shown $more [log_figures [read_text $log]]} result]} {
-            error "$condition: $result"
+        # Signoff prints at most four decimals, so a small figure may
+        # differ from the log by 5e-5, and the check allows 1e-4 beside
+        # its relative bound.
+        if {[catch {checked_figures $shown $more [log_figures [read_text $log] ac.] $figure_names ac. 1e-4} logged]} {
+            error "$condition: $logged"
         }
-        dict set figures $condition $result
+        dict set figures $condition [dict create {*}[concat {*}[lmap name $figure_names {list $name [dict get $logged $name]}]]]
     }
     if {[dict size $figures] != $condition_count} {
         error "[dict size $figures] conditions, not $condition_count"
@@ -744,17 +693,6 @@ proc check_couplings {folder cells} {
 
 # tables
 
-proc markdown {rows} {
-    set lines {}
-    foreach row $rows {
-        lappend lines "| [join $row { | }] |"
-        if {[llength $lines] == 1} {
-            lappend lines "|[string repeat ---| [llength $row]]"
-        }
-    }
-    join $lines \n
-}
-
 proc pass_table {worst_by_pass} {
     variable budget
     set rows [list {pass figure worst at budget verdict}]
@@ -780,7 +718,6 @@ proc wiring_rows {table} {
     markdown $rows
 }
 
-# the largest couplings of each role cell that lands on a polyphase node
 proc branch_rows {branches} {
     set rows [list {stage "in parallel with a branch capacitor (fF)"}]
     set stage 0
@@ -790,6 +727,7 @@ proc branch_rows {branches} {
     markdown $rows
 }
 
+# the largest couplings of each role cell that lands on a polyphase node
 proc coupling_rows {netlists schematic params} {
     variable coupling_fraction
     variable polyphase_nodes
