@@ -53,21 +53,8 @@ proc write_variant {name changes bypass} {
         write_text $folder/$file.spice $text
     }
 
-    set roles {}
-    foreach line [split [read_text signoff/lo_tile.toml] \n] {
-        if {[regexp {^\s+"(\w+)",$} $line -> role]} {
-            lappend roles "\"$role\""
-        }
-    }
-    set lines [list "include = \"signoff/lo_tile.limits.toml\"" "" "\[library\]" \
-        "cells = \[[join $roles {, }]\]" "layout = \"build/mag/{cell}.mag\"" \
-        "schematic = \"build/spice/{cell}.spice\"" "parasitics = \"c\""]
-    foreach cell {lo_path lo_bias lo_tile} {
-        lappend lines "" "\[\[cell\]\]" "name = \"$cell\"" "layout = \"\"" \
-            "schematic = \"$folder/$cell.spice\"" "parasitics = \"rc\""
-    }
-    lappend lines "" "\[\[bench\]\]" "name = \"noise\"" "deck = \"benches/noise.sp\""
-    write_text $folder/study.toml [join $lines \n]\n
+    write_text $folder/study.toml [tile_study_config [config_cells signoff/lo_tile.toml] \
+        build/spice/{cell}.spice $folder {name noise deck benches/noise.sp}]
     return $folder/study.toml
 }
 

@@ -1,6 +1,5 @@
 variable study_folder build/study/roles
 variable base_config signoff/lo_tile.toml
-variable limits_file signoff/lo_tile.limits.toml
 variable path_schematic cells/lo_path.spice
 variable params_file lib/params.tcl
 variable extracted_folder build/extracted
@@ -515,21 +514,6 @@ proc pass_figures {output} {
 
 # variants
 
-proc variant_config {cells schematic} {
-    variable limits_file
-    set names [lmap cell $cells {string cat \" $cell \"}]
-    set lines [list "include = \"$limits_file\"" "" "\[library\]" \
-        "cells = \[[join $names {, }]\]" "layout = \"build/mag/{cell}.mag\"" \
-        "schematic = \"$schematic\"" "parasitics = \"c\""]
-    foreach cell {lo_path lo_bias lo_tile} {
-        lappend lines "" "\[\[cell\]\]" "name = \"$cell\"" "layout = \"\"" \
-            "schematic = \"cells/$cell.spice\"" "parasitics = \"rc\""
-    }
-    lappend lines "" "\[\[bench\]\]" "name = \"ac\"" "deck = \"benches/ac.sp\"" \
-        "post = \"tclsh benches/ac_figures.tcl\""
-    return [join $lines \n]\n
-}
-
 # One pass's folder and configuration. The extracted passes carry copies of
 # the extracted netlists, which the configuration takes as the role cells'
 # subcircuits.
@@ -556,7 +540,7 @@ proc write_variant {folder pass cells texts} {
         }
     }
     set config [file join $pass_folder study.toml]
-    write_text $config [variant_config $cells $schematic]
+    write_text $config [tile_study_config $cells $schematic cells {name ac deck benches/ac.sp post "tclsh benches/ac_figures.tcl"}]
     return $config
 }
 
