@@ -711,6 +711,15 @@ proc branch_rows {branches} {
     markdown $rows
 }
 
+# a coupling {a b tile_a tile_b farads} as its two table cells
+proc coupling_cells {coupling} {
+    if {![llength $coupling]} {
+        return {none -}
+    }
+    lassign $coupling a b tile_a tile_b value
+    list "[net_text $a $tile_a] to [net_text $b $tile_b]" [fF $value]
+}
+
 # the largest couplings of each role cell that lands on a polyphase node
 proc coupling_rows {netlists schematic params} {
     variable coupling_fraction
@@ -729,26 +738,15 @@ proc coupling_rows {netlists schematic params} {
         set found [couplings $netlist $nets]
         set row [list $cell]
         set phase [lindex [dict get $found phase] 0]
-        if {[llength $phase]} {
-            lassign $phase a b tile_a tile_b value
-            lappend row "[net_text $a $tile_a] to [net_text $b $tile_b]" [fF $value]
-        } else {
-            lappend row none -
-            set value 0
-        }
+        lappend row {*}[coupling_cells $phase]
+        set value [expr {[llength $phase] ? [lindex $phase 4] : 0}]
         if {[regexp {^pp_stage\d+_(res|cap)$} $cell]} {
             set bound [expr {$coupling_fraction * [branch_capacitance $cell $params]}]
             lappend row [fF $bound] [expr {$value > $bound ? "over" : "within"}]
         } else {
             lappend row - -
         }
-        set group [lindex [dict get $found group] 0]
-        if {[llength $group]} {
-            lassign $group a b tile_a tile_b value
-            lappend row "[net_text $a $tile_a] to [net_text $b $tile_b]" [fF $value]
-        } else {
-            lappend row none -
-        }
+        lappend row {*}[coupling_cells [lindex [dict get $found group] 0]]
         lappend rows $row
     }
     markdown $rows
