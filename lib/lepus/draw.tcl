@@ -55,7 +55,6 @@ namespace eval lepus {
     dict set rule res_lmin 510              ;# P+ poly.1a on the body, 2 * res_marker shorter
     dict set rule res_head 2160             ;# licon.1c + li.5, the kit's mask_clearance
     dict set rule res_marker 80             ;# the kit's l_delta
-    dict set rule res_space 480             ;# poly.9, the kit's res_spacing
     dict set rule res_diff_space 480        ;# poly.9, the kit's res_diff_spacing
 
     # cap_mim_m3_1, after the kit's sky130_fd_pr__cap_mim_m3_1 defaults and draw
@@ -70,8 +69,8 @@ namespace eval lepus {
     dict set rule ring_margin 400           ;# space inside a tap ring around what it encloses
     dict set rule li_length_extra 10        ;# on the least strip li length that li.6 gives
     dict set rule track_space_extra 20      ;# on the least metal space in every track and spine pitch
-    dict set rule shielded_track_space 400  ;# between a resistor array's group track and its B tracks
-    dict set rule shielded_unit_space 800   ;# between resistor units, above poly.9, room for the B strips
+    dict set rule shielded_track_space 400  ;# between an array's group track and its B tracks
+    dict set rule shielded_unit_space 800   ;# between resistor units, poly.9 (480) and room for the B strips
     dict set rule head_track_space 200      ;# resistor head to the nearest track's metal2, met1.2 to a strip's via1
     dict set rule first_track_space 140     ;# poly end cap or resistor head to the nearest track's metal2
     dict set rule strap_half_width 100      ;# metal2 strap from a track below to one above

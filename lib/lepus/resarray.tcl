@@ -198,7 +198,7 @@ proc lepus::resarray {args} {
     set m1_half [expr {[rule mcon] / 2 + [rule m1_side]}]
     set li_low [expr {-$head}]
     set li_high [expr {$body + $head}]
-    set inset [expr {[rule m1_end]}]
+    set inset [rule m1_end]
     for {set i -$dummies} {$i < $count + $dummies - 1} {incr i} {
         set x [expr {$i * $pitch + $w + $gap / 2}]
         rect locali [expr {$x - $li_half}] $li_low [expr {$x + $li_half}] $li_high
