@@ -7,13 +7,6 @@ variable passes {schematic extracted extracted_ground}
 variable condition_count 15
 variable figure_names {image_ratio_dbc phase_error_deg amplitude_imbalance_db gain_db}
 variable coupling_fraction 0.01
-variable polyphase_nodes {
-    line_p line_n
-    s1_ip s1_qp s1_in s1_qn
-    s2_ip s2_qp s2_in s2_qn
-    s3_ip s3_qp s3_in s3_qn
-    gate_ip gate_qp gate_in gate_qn
-}
 
 # The plan's margin budget for the extracted role cells under the schematic,
 # as {figure sense limit}. The amplitude imbalance has no step of its own.
@@ -25,6 +18,11 @@ variable budget {
 }
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+
+# the sizing script, for the names of the polyphase nodes
+namespace eval sizing {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] lib sizing.tcl]
+}
 
 # extracted netlists
 
@@ -721,15 +719,14 @@ proc coupling_cells {coupling} {
 }
 
 # the largest couplings of each role cell that lands on a polyphase node
-proc coupling_rows {netlists schematic params} {
+proc coupling_rows {netlists schematic params nodes} {
     variable coupling_fraction
-    variable polyphase_nodes
     set rows [list {cell "largest between phases" fF bound verdict "largest within a group" fF}]
     foreach cell [placed_cells $schematic [dict keys $netlists]] {
         set nets [instance_nets $schematic $cell]
         set touches 0
         foreach net $nets {
-            if {$net in $polyphase_nodes} {
+            if {$net in $nodes} {
                 set touches 1
             }
         }
@@ -776,7 +773,6 @@ proc main {arguments} {
     variable path_schematic
     variable extracted_folder
     variable passes
-    variable polyphase_nodes
 
     set wiring_path ""
     foreach {option value} $arguments {
@@ -801,9 +797,10 @@ proc main {arguments} {
     }
 
     # wiring and couplings
-    set wiring [wiring_table $netlists $schematic $polyphase_nodes]
+    set nodes [sizing::polyphase_nodes [dict get $params stage_count]]
+    set wiring [wiring_table $netlists $schematic $nodes]
     set branches [branch_wiring $netlists $schematic [dict get $params stage_count]]
-    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n[coupling_rows $netlists $schematic $params]\n"
+    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n[coupling_rows $netlists $schematic $params $nodes]\n"
     write_text $study_folder/table.md $text
     puts -nonewline $text
     if {$wiring_path ne ""} {
