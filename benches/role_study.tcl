@@ -502,7 +502,9 @@ proc pass_figures {output} {
         if {[catch {checked_figures $shown $more [log_figures [read_text $log] ac.] $figure_names ac. 1e-4} logged]} {
             error "$condition: $logged"
         }
-        dict set figures $condition [dict create {*}[concat {*}[lmap name $figure_names {list $name [dict get $logged $name]}]]]
+        foreach name $figure_names {
+            dict set figures $condition $name [dict get $logged $name]
+        }
     }
     if {[dict size $figures] != $condition_count} {
         error "[dict size $figures] conditions, not $condition_count"
