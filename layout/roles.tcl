@@ -43,6 +43,12 @@ proc roles::calls {} {
     lappend calls [resistor feed_res {A} series feed_resistor]
     lappend calls [capacitor bypass_cap {A} bypass_capacitor -dummies 0]
     lappend calls [capacitor decoupling_cap {A} decoupling_capacitor -dummies 0]
+
+    # the mixer device's fingers in each of a quad's four devices
+    foreach role {mixer_i mixer_q} {
+        lappend calls [list $role quad -device nfet_01v8_lvt -w [param mixer_finger_width] \
+            -l [param mixer_length] -fingers [param mixer_fingers]]
+    }
     return $calls
 }
 

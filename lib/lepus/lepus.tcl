@@ -3,7 +3,7 @@ namespace eval lepus {
     variable kit sky130A
 }
 
-foreach part {bins devices validate draw cell guardring spice groups row pair quad device mirror resarray caparray geometry extract check} {
+foreach part {bins devices validate draw route cell guardring spice groups row pair quad device mirror resarray caparray geometry extract check} {
     source [file join $lepus::here $part.tcl]
 }
 unset part
