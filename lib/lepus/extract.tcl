@@ -176,7 +176,8 @@ proc lepus::read_ext {path} {
 }
 
 # One .mag file as a dict of unit (nm), rects (type to a list of boxes in
-# nm), properties and the names of the cells it uses.
+# nm), properties, the names of the cells it uses and labels, each {text
+# type box} with the box in nm.
 proc lepus::read_mag {path} {
     variable lambda
     set lines [file_lines $path layout]
@@ -187,12 +188,21 @@ proc lepus::read_mag {path} {
     set rects [dict create]
     set properties [dict create]
     set uses {}
+    set labels {}
     foreach line $lines {
         if {[string trim $line] eq ""} continue
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
         set word [lindex [split $line] 0]
         switch -- $word {
-            magic - timestamp - transform - box - port - flabel - rlabel - array {}
+            magic - timestamp - transform - box - port - array {}
+            rlabel - flabel {
+                set pattern [expr {$word eq "rlabel" ? {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$}
+                    : {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$}}]
+                if {![regexp $pattern $line -> type x1 y1 x2 y2 text]} {
+                    error "lepus: unparsed line in $path: $line"
+                }
+                lappend labels [list $text $type [list $x1 $y1 $x2 $y2]]
+            }
             tech {
                 set tech [lindex $line 1]
                 if {![dict exists $lambda $tech]} {
@@ -244,7 +254,11 @@ proc lepus::read_mag {path} {
     dict for {layer boxes} $rects {
         dict set rects $layer [lmap box $boxes {lmap value $box {expr {$value * $unit}}}]
     }
-    return [dict create unit $unit rects $rects properties $properties uses $uses]
+    set labels [lmap label $labels {
+        lassign $label text type box
+        list $text $type [lmap value $box {expr {$value * $unit}}]
+    }]
+    return [dict create unit $unit rects $rects properties $properties uses $uses labels $labels]
 }
 
 # Boxes of the named types, each coordinate doubled so that centres stay whole.

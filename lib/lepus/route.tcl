@@ -11,17 +11,17 @@ namespace eval lepus {
         metal5 {1600 1600 4000000 {}} \
     ]
 
-    # Each via as {size below above}: Magic's contact size, which holds the
-    # least enclosure on all four sides, then the side of a square pad of
-    # the layer below and of the layer above that meets every enclosure
-    # rule of the cut. via1 takes via.5a and met2.5, via2 via2.4a and
-    # met3.4, via3 via3.5 and met4.3, via4 met5.3.
+    # Each via as {size cut below_all below_one above_all above_one}: Magic's
+    # contact size, the cut, and the enclosure of the cut by the layer below
+    # and the layer above on all sides and on two opposite sides. via1 takes
+    # via.4a, via.5a, met2.4 and met2.5, via2 via2.4, via2.4a and met3.4,
+    # via3 via3.4, via3.5 and met4.3, via4 via4.4 and met5.3.
     variable route_vias [dict create \
-        mcon {170 170 230} \
-        via1 {260 320 320} \
-        via2 {280 370 330} \
-        via3 {320 380 330} \
-        via4 {1180 1180 1420} \
+        mcon {170 170 0 0 30 60} \
+        via1 {260 150 55 85 55 85} \
+        via2 {280 200 40 85 65 65} \
+        via3 {320 200 60 90 65 65} \
+        via4 {1180 800 190 190 310 310} \
     ]
 }
 
@@ -73,58 +73,79 @@ proc lepus::wire {layer width points} {
     }
 }
 
-# Vias from one layer to another at (x, y), each with a square pad on the
-# metals it joins. A pad between two vias also meets its layer's least
-# area. The pads on the two end layers meet the enclosures only, so that
-# they fit a track of the least width and space, and the wire that lands
-# there gives the area.
-proc lepus::via_stack {from to x y} {
+# Vias from one layer to another at (x, y), each with a pad on the metals
+# it joins. A pad between two vias is square and meets its layer's least
+# area. A pad on an end layer meets the enclosures only, so that it fits a
+# track of the least width and space, and the wire that lands there gives
+# the area. An end layer's axis, x or y, names the way its wire runs: the
+# pad takes the larger enclosure along it and the smaller across it, and
+# with no axis it is square.
+proc lepus::via_stack {from to x y {from_axis ""} {to_axis ""}} {
     variable route_layers
     variable route_vias
     on_route_grid x $x
     on_route_grid y $y
     route_layer $from
     route_layer $to
+    foreach axis [list $from_axis $to_axis] {
+        if {$axis ni {"" x y}} {
+            error "lepus: a pad axis is x, y or empty, not \"$axis\""
+        }
+    }
     set layers [dict keys $route_layers]
     set low [lsearch $layers $from]
     set high [lsearch $layers $to]
+    set axes [dict create $from $from_axis $to $to_axis]
     if {$low > $high} {
         lassign [list $low $high] high low
     }
     if {$low == $high} {
         error "lepus: a via stack from $from to $to joins no two layers"
     }
+
+    # pads as {width height}, grown by each cut they hold
     set pads [dict create]
     set cuts {}
     for {set k $low} {$k < $high} {incr k} {
         set below [lindex $layers $k]
         set above [lindex $layers $k+1]
         set cut [lindex [dict get $route_layers $below] 3]
-        lassign [dict get $route_vias $cut] size pad_below pad_above
+        lassign [dict get $route_vias $cut] size hole below_all below_one above_all above_one
         lappend cuts $cut $size
-        if {[dict exists $pads $below]} {
-            set pad_below [expr {max($pad_below, [dict get $pads $below])}]
+        foreach layer [list $below $above] all [list $below_all $above_all] one [list $below_one $above_one] {
+            set axis [expr {[dict exists $axes $layer] ? [dict get $axes $layer] : ""}]
+            set across [expr {max($size, $hole + 2 * ($axis eq "" ? $one : $all))}]
+            set along [expr {max($size, $hole + 2 * $one)}]
+            set pad [expr {$axis eq "y" ? [list $across $along] : [list $along $across]}]
+            if {$axis eq ""} {
+                set pad [list $along $along]
+            }
+            if {[dict exists $pads $layer]} {
+                lassign [dict get $pads $layer] width height
+                set pad [list [expr {max($width, [lindex $pad 0])}] [expr {max($height, [lindex $pad 1])}]]
+            }
+            dict set pads $layer $pad
         }
-        dict set pads $below $pad_below
-        dict set pads $above $pad_above
     }
-    dict for {layer side} $pads {
+    dict for {layer pad} $pads {
+        lassign $pad width height
         if {$layer ni [list [lindex $layers $low] [lindex $layers $high]]} {
-            set area [lindex [dict get $route_layers $layer] 2]
-            set side [expr {max($side, 10 * int(ceil(sqrt($area) / 10.0)))}]
+            set least [expr {10 * int(ceil(sqrt([lindex [dict get $route_layers $layer] 2]) / 10.0))}]
+            set width [expr {max($width, $height, $least)}]
+            set height $width
         }
-        square $layer $x $y $side
+        centred $layer $x $y $width $height
     }
 
     # cuts after the pads, so that no metal paints over a contact
     foreach {cut size} $cuts {
-        square $cut $x $y $size
+        centred $cut $x $y $size $size
     }
 }
 
-# a square of side nm centred at (x, y), its edges on the 5 nm grid
-proc lepus::square {layer x y side} {
-    set side [expr {10 * int(ceil($side / 10.0))}]
-    set half [expr {$side / 2}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# a box of width and height centred at (x, y), its edges on the 5 nm grid
+proc lepus::centred {layer x y width height} {
+    set half_width [expr {5 * int(ceil($width / 10.0))}]
+    set half_height [expr {5 * int(ceil($height / 10.0))}]
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
