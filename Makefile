@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all primitives roles check signoff test generated clean
+.PHONY: all primitives roles tile check signoff test generated clean
 
 all: signoff
 
@@ -11,12 +11,16 @@ primitives:
 roles:
 	$(MAGIC) layout/roles.tcl < /dev/null
 
+# the tile's cells from the role cells as built
+tile:
+	$(MAGIC) layout/lo_path.tcl < /dev/null
+
 # the layout rule check on the cells as built; it builds nothing, so that a
 # fault planted in a built cell stays in place
 check:
 	$(MAGIC) layout/check.tcl < /dev/null
 
-signoff: primitives roles
+signoff: primitives roles tile
 	signoff run signoff/primitives.toml
 	signoff run signoff/lo_tile.toml
 

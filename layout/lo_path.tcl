@@ -1,0 +1,621 @@
+source lib/lepus/lepus.tcl
+source lib/params.tcl
+
+namespace eval lo_path {
+    variable folder build/mag
+
+    # Values in nm, project choices.
+    variable cell_space 3000        ;# between the rings of neighbouring cells
+    variable column_pitch 700       ;# signal and B columns of a crossing, centre to centre
+    variable column_width 330       ;# the via2 pad in metal3, so that two pads close together leave no notch
+    variable crossing_space 2000    ;# from a crossing's outer B column to a cell's ring
+    variable fan_space 1500         ;# from a quad's ring to its nearest source and drain column
+    variable row_pitch 800          ;# metal4 rows over a quad
+    variable strap_width 2000       ;# metal1 straps between rings
+    variable ring_space 3000        ;# from the outermost drawing to the outer ring
+
+    variable placed [dict create]
+    variable layouts [dict create]
+    variable metal2 {}
+    variable ports {lo_p lo_n bb_ip bb_in bb_qp bb_qn rf_p rf_n vbias gate_ip gate_in gate_qp gate_qn vss}
+}
+
+# layouts
+
+# A built cell's layout, read once: labels and the bounding box of its paint
+# and of its outermost p+ tap, in nm.
+proc lo_path::layout {cell} {
+    variable folder
+    variable layouts
+    if {[dict exists $layouts $cell]} {
+        return [dict get $layouts $cell]
+    }
+    set mag [lepus::read_mag [file join $folder $cell.mag]]
+    set all {}
+    dict for {type boxes} [dict get $mag rects] {
+        lappend all {*}$boxes
+    }
+    set taps [expr {[dict exists $mag rects psubdiff] ? [dict get $mag rects psubdiff] : {}}]
+    if {![llength $taps]} {
+        error "lo_path: $cell has no p+ tap ring"
+    }
+    set data [dict create bounds [extent $all] ring [extent $taps] labels [dict create]]
+    foreach label [dict get $mag labels] {
+        lassign $label text type box
+        dict set data labels $text [list $type $box]
+    }
+    dict set layouts $cell $data
+    return $data
+}
+
+proc lo_path::extent {boxes} {
+    set x1 [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
+    list $x1 $y1 $x2 $y2
+}
+
+# placement
+
+# Magic's orientations as {a b d e}: x' = a x + b y, y' = d x + e y.
+proc lo_path::matrix {orientation} {
+    set matrices {0 {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1}}
+    if {![dict exists $matrices $orientation]} {
+        error "lo_path: orientation $orientation is not one of [join [dict keys $matrices] {, }]"
+    }
+    dict get $matrices $orientation
+}
+
+proc lo_path::apply {transform x y} {
+    lassign $transform a b c d e f
+    list [expr {$a * $x + $b * $y + $c}] [expr {$d * $x + $e * $y + $f}]
+}
+
+proc lo_path::apply_box {transform box} {
+    lassign $box x1 y1 x2 y2
+    lassign [apply $transform $x1 $y1] u1 v1
+    lassign [apply $transform $x2 $y2] u2 v2
+    list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]
+}
+
+# Places cell as instance name with its bounding box's lower left corner at
+# (x, y), and checks that Magic put it there.
+proc lo_path::place {name cell orientation x y} {
+    variable placed
+    set data [layout $cell]
+    lassign [matrix $orientation] a b d e
+    lassign [apply_box [list $a $b 0 $d $e 0] [dict get $data bounds]] x1 y1
+    set transform [list $a $b [expr {$x - $x1}] $d $e [expr {$y - $y1}]]
+    set bounds [apply_box $transform [dict get $data bounds]]
+
+    box values [expr {$x / 5}] [expr {$y / 5}] [expr {$x / 5}] [expr {$y / 5}]
+    if {$orientation eq "0"} {
+        set instance [getcell $cell]
+    } else {
+        set instance [getcell $cell $orientation]
+    }
+    select cell $instance
+    identify $name
+    select cell $name
+    set drawn [lmap value [box values] {expr {5 * $value}}]
+    select clear
+    if {$drawn ne $bounds} {
+        error "lo_path: Magic placed $name at $drawn nm, not at $bounds nm"
+    }
+    dict set placed $name [dict create cell $cell transform $transform bounds $bounds \
+        ring [apply_box $transform [dict get $data ring]]]
+    return $bounds
+}
+
+proc lo_path::bounds {name} {
+    variable placed
+    dict get $placed $name bounds
+}
+
+proc lo_path::ring_box {name} {
+    variable placed
+    dict get $placed $name ring
+}
+
+# A port of a placed instance as {layer x y width height}: its label's
+# centre and size in lo_path's frame.
+proc lo_path::port {name port} {
+    variable placed
+    set cell [dict get $placed $name cell]
+    set labels [dict get [layout $cell] labels]
+    if {![dict exists $labels $port]} {
+        error "lo_path: $cell has no port $port"
+    }
+    lassign [dict get $labels $port] layer box
+    lassign [apply_box [dict get $placed $name transform] $box] x1 y1 x2 y2
+    list $layer [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+proc lo_path::port_y {name port} {
+    lindex [port $name $port] 2
+}
+
+# metal2 with its net, for the spacing check
+
+proc lo_path::metal2_rect {net x1 y1 x2 y2} {
+    variable metal2
+    lepus::rect metal2 $x1 $y1 $x2 $y2
+    lappend metal2 [list $net $x1 $y1 $x2 $y2]
+}
+
+# Every two metal2 boxes of lo_path's own routes on different nets must lie
+# met2.2 apart, so that a placement that brings two bands of stubs together
+# stops the build before DRC and LVS see it.
+proc lo_path::check_metal2 {} {
+    variable metal2
+    set space [lepus::rule m2_space]
+    set problems {}
+    set sorted [lsort -integer -index 2 $metal2]
+    for {set i 0} {$i < [llength $sorted]} {incr i} {
+        lassign [lindex $sorted $i] net x1 y1 x2 y2
+        for {set j [expr {$i + 1}]} {$j < [llength $sorted]} {incr j} {
+            lassign [lindex $sorted $j] other u1 v1 u2 v2
+            if {$v1 >= $y2 + $space} break
+            if {$net eq $other} continue
+            if {$u1 < $x2 + $space && $x1 < $u2 + $space && $v1 < $y2 + $space && $y1 < $v2 + $space} {
+                lappend problems "$net at ($x1 $y1 $x2 $y2) and $other at ($u1 $v1 $u2 $v2) nm"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error "lo_path: metal2 of different nets closer than met2.2:\n[join [lrange $problems 0 9] \n]"
+    }
+}
+
+# crossings
+
+# A crossing joins the ports of the cells on its two sides. Each of its four
+# nets has one metal3 column, every column spans the same height, and a B
+# column stands on each side of every signal column. Each tap is {instance
+# port column side shield}: the port's track runs on in metal2 across the
+# whole crossing, whatever its column, so every net of one cell takes the
+# same length and crosses the same columns. A net that holds two columns
+# takes a via on both from each of its stubs. With shield 1 the cell's B
+# tracks around the tap run on across the crossing too. Returns the
+# crossing's x span.
+proc lo_path::crossing {x0 nets taps} {
+    variable column_pitch
+    variable column_width
+    set count [llength $nets]
+    set columns {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend columns [expr {$x0 + (2 * $k + 1) * $column_pitch}]
+    }
+    set shields {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend shields [expr {$x0 + 2 * $k * $column_pitch}]
+    }
+    set pad [expr {([lepus::rule via2] + 90) / 2}]
+    set first [expr {[lindex $columns 0] - $pad}]
+    set last [expr {[lindex $columns end] + $pad}]
+    set low [expr {[lindex $shields 0] - $pad}]
+    set high [expr {[lindex $shields end] + $pad}]
+
+    # stubs and their vias
+    set ys {}
+    set groups [dict create]
+    foreach tap $taps {
+        lassign $tap instance port column side shield
+        lassign [port $instance $port] layer x y width height
+        if {$layer ne "metal2"} {
+            error "lo_path: $instance $port is on $layer, not metal2"
+        }
+        set net [lindex $nets $column]
+        set half [expr {$height / 2}]
+        if {$side eq "left"} {
+            metal2_rect $net $x [expr {$y - $half}] $last [expr {$y + $half}]
+        } else {
+            metal2_rect $net $first [expr {$y - $half}] $x [expr {$y + $half}]
+        }
+        foreach k [lsearch -all -exact $nets $net] {
+            lepus::via_stack metal2 metal3 [lindex $columns $k] $y x y
+        }
+        lappend ys $y
+        if {$shield} {
+            dict lappend groups [list $instance $side $height] [list $x $y]
+        }
+    }
+
+    # B stubs around each shielded group, at half its track spacing
+    set b_ys {}
+    dict for {group points} $groups {
+        lassign $group instance side height
+        set tracks [lsort -integer -unique [lmap point $points {lindex $point 1}]]
+        if {[llength $tracks] < 2} {
+            error "lo_path: $instance has one shielded track on its $side side, which gives no spacing"
+        }
+        set spacing [expr {[lindex $tracks 1] - [lindex $tracks 0]}]
+        foreach a [lrange $tracks 0 end-1] b [lrange $tracks 1 end] {
+            set spacing [expr {min($spacing, $b - $a)}]
+        }
+        set xs [lmap point $points {lindex $point 0}]
+        set inner [expr {$side eq "left" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+        set half [expr {$height / 2}]
+        set offsets [lsort -integer -unique [concat {*}[lmap y $tracks {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]]
+        foreach y $offsets {
+            if {$side eq "left"} {
+                metal2_rect B $inner [expr {$y - $half}] $high [expr {$y + $half}]
+            } else {
+                metal2_rect B $low [expr {$y - $half}] $inner [expr {$y + $half}]
+            }
+            lappend b_ys $y
+        }
+    }
+    set b_ys [lsort -integer -unique $b_ys]
+
+    # columns of one height
+    set half_pad [expr {330 / 2}]
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $half_pad}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + $half_pad}]
+    set half_column [expr {$column_width / 2}]
+    foreach x $columns {
+        lepus::rect metal3 [expr {$x - $half_column}] $bottom [expr {$x + $half_column}] $top
+    }
+    if {[llength $b_ys]} {
+        set bottom [expr {min($bottom, [lindex $b_ys 0] - $half_pad)}]
+        set top [expr {max($top, [lindex $b_ys end] + $half_pad)}]
+    }
+    foreach x $shields {
+        lepus::rect metal3 [expr {$x - $half_column}] $bottom [expr {$x + $half_column}] $top
+        foreach y $b_ys {
+            lepus::via_stack metal2 metal3 $x $y x y
+        }
+    }
+    return [list $low $high]
+}
+
+# A port's centre relative to the lower left corner of the cell's bounding
+# box once placed in an orientation.
+proc lo_path::relative {cell orientation port} {
+    set data [layout $cell]
+    lassign [matrix $orientation] a b d e
+    set transform [list $a $b 0 $d $e 0]
+    lassign [apply_box $transform [dict get $data bounds]] x1 y1
+    set labels [dict get $data labels]
+    if {![dict exists $labels $port]} {
+        error "lo_path: $cell has no port $port"
+    }
+    lassign [apply_box $transform [lindex [dict get $labels $port] 1]] u1 v1 u2 v2
+    list [expr {($u1 + $u2) / 2 - $x1}] [expr {($v1 + $v2) / 2 - $y1}]
+}
+
+proc lo_path::size {cell} {
+    lassign [dict get [layout $cell] bounds] x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+# The y span of the metal2 that a shielded band of ports draws in a
+# crossing: the tracks and the B tracks half a spacing beyond them.
+proc lo_path::band {name ports} {
+    set ys [lsort -integer [lmap port $ports {port_y $name $port}]]
+    set height [lindex [port $name [lindex $ports 0]] 4]
+    set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+    list [expr {[lindex $ys 0] - $spacing / 2 - $height / 2}] [expr {[lindex $ys end] + $spacing / 2 + $height / 2}]
+}
+
+# Places cell so that the given port's centre lands at y, its bounding box's
+# left edge at x.
+proc lo_path::place_at_port {name cell orientation x port y} {
+    lassign [relative $cell $orientation $port] - dy
+    place $name $cell $orientation $x [expr {$y - $dy}]
+}
+
+proc lo_path::node {stage phase} {
+    if {$stage == 0} {
+        return [dict get {ip line_p qp line_p in line_n qn line_n} $phase]
+    }
+    if {$stage == [dict get $lepus::params stage_count]} {
+        return gate_$phase
+    }
+    return s${stage}_$phase
+}
+
+proc lo_path::crossing_width {count} {
+    variable column_pitch
+    expr {2 * $count * $column_pitch}
+}
+
+# metal1 from the top of one ring to the bottom of the ring above it
+proc lo_path::tie {lower upper x} {
+    variable strap_width
+    set inset [expr {([lepus::rule tap_width] - [lepus::rule tap_m1]) / 2}]
+    set low [expr {[lindex $lower 3] - $inset - [lepus::rule tap_m1]}]
+    set high [expr {[lindex $upper 1] + $inset + [lepus::rule tap_m1]}]
+    set half [expr {$strap_width / 2}]
+    lepus::rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+}
+
+proc lo_path::centre_x {name} {
+    lassign [bounds $name] x1 - x2
+    lepus::on_grid [expr {($x1 + $x2) / 2.0}]
+}
+
+# Tracks of a placed cell run on in metal2 from their ports to x, with the
+# cell's B tracks half a spacing beyond them. Returns the ports' {net y
+# height} at x.
+proc lo_path::run_out {name ports nets x} {
+    set ys {}
+    set results {}
+    foreach port $ports net $nets {
+        lassign [port $name $port] layer px y - height
+        set half [expr {$height / 2}]
+        metal2_rect $net [expr {min($px, $x)}] [expr {$y - $half}] [expr {max($px, $x)}] [expr {$y + $half}]
+        lappend ys $y
+        lappend results [list $net $y $height]
+    }
+    set ys [lsort -integer $ys]
+    set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+    foreach y [lsort -integer -unique [concat {*}[lmap y $ys {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]] {
+        set px [lindex [port $name [lindex $ports 0]] 1]
+        metal2_rect B [expr {min($px, $x)}] [expr {$y - $half}] [expr {max($px, $x)}] [expr {$y + $half}]
+    }
+    return $results
+}
+
+proc lo_path::build {} {
+    variable cell_space
+    variable column_pitch
+    variable column_width
+    variable crossing_space
+    variable fan_space
+    variable row_pitch
+    variable ring_space
+    variable ports
+    set stages [dict get $lepus::params stage_count]
+    set phases {ip qp in qn}
+    set groups {A B C D}
+    set pad [expr {([lepus::rule via2] + 90) / 2}]
+
+    lepus::start_cell lo_path
+
+    # coupling capacitors at the left edge, the isolation resistors under them
+    set left [expr {[crossing_width 1] + $crossing_space}]
+    place_at_port coupling coupling_cap h $left P_P 0
+
+    # first stage: capacitor with its channel on y = 0, resistor above it
+    set x [expr {[lindex [bounds coupling] 2] + $crossing_space}]
+    set crossing_x($stages) 0
+    set crossing_x(0) $x
+    set x [expr {$x + [crossing_width 4] + $crossing_space}]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        place_at_port stage${stage}_cap pp_stage${stage}_cap h $x P_A 0
+        lassign [bounds stage${stage}_cap] - - right top
+        lassign [size pp_stage${stage}_res] width
+        set y [expr {$top + $cell_space}]
+
+        # the input band clear above the last stage's output band
+        if {$stage > 1} {
+            lassign [band stage[expr {$stage - 1}]_res {N_A N_B N_C N_D}] - floor
+            set ys [lmap group {A B C D} {lindex [relative pp_stage${stage}_res 0 P_$group] 1}]
+            set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+            set bottom [expr {[lindex $ys 0] - $spacing / 2 - 130}]
+            set y [expr {max($y, $floor + [lepus::rule m2_space] + 200 - $bottom)}]
+        }
+        place stage${stage}_res pp_stage${stage}_res 0 [expr {$right - $width}] $y
+        set crossing_x($stage) [expr {$right + $crossing_space}]
+        set x [expr {$crossing_x($stage) + [crossing_width 4] + $crossing_space}]
+    }
+
+    # isolation resistors under the coupling capacitors, their line band
+    # below the first stage's input band
+    lassign [band stage1_cap {N_A N_B N_C N_D}] floor
+    set ys [lmap port {N_P N_N} {lindex [relative isolation_res 0 $port] 1}]
+    set band_top [expr {[tcl::mathfunc::max {*}$ys] + abs([lindex $ys 1] - [lindex $ys 0]) / 2 + 130}]
+    lassign [size isolation_res] - height
+    set below_band [expr {$floor - [lepus::rule m2_space] - 200 - $band_top}]
+    set below_ring [expr {[lindex [bounds coupling] 1] - $cell_space - $height}]
+    place isolation_res isolation_res 0 $left [expr {min($below_band, $below_ring)}]
+
+    # crossings between stages
+    set taps {}
+    foreach column {0 2} port {P_P P_N} {
+        lappend taps [list coupling $port $column left 1]
+    }
+    foreach column {1 3} port {N_P N_N} {
+        lappend taps [list isolation_res $port $column left 1]
+    }
+    for {set stage 1} {$stage <= $stages + 1} {incr stage} {
+        set nets [lmap phase $phases {node [expr {$stage - 1}] $phase}]
+        if {$stage > 1} {
+            set before [expr {$stage - 1}]
+            set taps {}
+            foreach group $groups column {0 1 2 3} {
+                lappend taps [list stage${before}_res N_$group $column left 1]
+                lappend taps [list stage${before}_cap P_$group $column left 1]
+            }
+        }
+        if {$stage <= $stages} {
+            foreach group $groups column {0 1 2 3} {
+                lappend taps [list stage${stage}_res P_$group $column right 1]
+                lappend taps [list stage${stage}_cap N_$group [expr {($column + 1) % 4}] right 1]
+            }
+            crossing $crossing_x([expr {$stage - 1}]) $nets $taps
+        }
+    }
+    set gate_nets [lmap phase $phases {node $stages $phase}]
+    set gate_taps $taps
+
+    # mixer quads right of the last crossing: Q above the last stage's
+    # output band, I above Q
+    set fan_x [expr {$crossing_x($stages) + [crossing_width 4] + $crossing_space}]
+    set quad_x [expr {$fan_x + 3 * $column_pitch + $fan_space}]
+    lassign [band stage${stages}_cap {P_A P_B P_C P_D}] - cap_top
+    place_at_port mixer_q mixer_q 0 $quad_x G_A [expr {$cap_top + 400}]
+    place mixer_i mixer_i 0 $quad_x [expr {[lindex [bounds mixer_q] 3] + $cell_space}]
+    foreach quad {mixer_i mixer_q} columns {{0 2 0 2} {1 3 1 3}} {
+        foreach group $groups column $columns {
+            lappend gate_taps [list $quad G_$group $column right 0]
+        }
+    }
+    crossing $crossing_x($stages) $gate_nets $gate_taps
+
+    # sources and drains: a metal3 column a net left of each quad, a metal4
+    # row a net over it to the columns on its right
+    set right_x [expr {[lindex [bounds mixer_i] 2] + $fan_space}]
+    set right_nets {rf_p rf_n bb_ip bb_in bb_qp bb_qn}
+    set quad_nets {
+        mixer_i {D_A rf_p D_B rf_n D_C rf_n D_D rf_p S_A bb_ip S_B bb_ip S_C bb_in S_D bb_in}
+        mixer_q {D_A rf_n D_B rf_p D_C rf_p D_D rf_n S_A bb_qp S_B bb_qp S_C bb_qn S_D bb_qn}
+    }
+    set half_column [expr {$column_width / 2}]
+    set rows [dict create]
+    foreach quad {mixer_i mixer_q} {
+        set order [lsort -unique [dict values [dict get $quad_nets $quad]]]
+        set order [list {*}[lsearch -all -inline $order rf_*] {*}[lsearch -all -inline $order bb_*]]
+        lassign [bounds $quad] - qy1 - qy2
+        set middle [lepus::on_grid [expr {($qy1 + $qy2) / 2.0}]]
+        set spans [dict create]
+        set k 0
+        foreach net $order {
+            set row [expr {$middle + round(($k - 1.5) * $row_pitch)}]
+            dict set rows $quad $net $row
+            dict set spans $net [list $row $row]
+            incr k
+        }
+        dict for {port net} [dict get $quad_nets $quad] {
+            lassign [port $quad $port] - px y - height
+            set column [expr {$fan_x + [lsearch $order $net] * $column_pitch}]
+            set half [expr {$height / 2}]
+            metal2_rect $net [expr {$fan_x - $pad}] [expr {$y - $half}] $px [expr {$y + $half}]
+            lepus::via_stack metal2 metal3 $column $y x y
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+        }
+        foreach net $order {
+            set column [expr {$fan_x + [lsearch $order $net] * $column_pitch}]
+            lassign [dict get $spans $net] low high
+            lepus::rect metal3 [expr {$column - $half_column}] [expr {$low - 165}] [expr {$column + $half_column}] [expr {$high + 165}]
+            set row [dict get $rows $quad $net]
+            set target [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
+            lepus::via_stack metal3 metal4 $column $row y x
+            lepus::via_stack metal3 metal4 $target $row y x
+            lepus::wire metal4 $column_width [list $column $row $target $row]
+        }
+    }
+
+    # baseband capacitors right of the columns and below the quads
+    set baseband_x [expr {$right_x + [llength $right_nets] * $column_pitch + $crossing_space}]
+    lassign [size baseband_cap] - height
+    place baseband baseband_cap 0 $baseband_x [expr {[lindex [bounds mixer_q] 1] - $cell_space - $height}]
+    set bb_x [expr {$right_x + 2 * $column_pitch - $pad}]
+    set baseband_rows [run_out baseband {P_IP P_IN P_QP P_QN} {bb_ip bb_in bb_qp bb_qn} $bb_x]
+    foreach item $baseband_rows {
+        lassign $item net y
+        lepus::via_stack metal2 metal3 [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}] $y x y
+    }
+
+    # baseband capacitors' bottom plates to their own ring
+    set ring_x [expr {[lindex [ring_box baseband] 2] - [lepus::rule tap_width] / 2}]
+    foreach port {N_IP N_IN N_QP N_QN} {
+        lassign [port baseband $port] - px y - height
+        metal2_rect B $px [expr {$y - $height / 2}] $ring_x [expr {$y + $height / 2}]
+        lepus::via1 $ring_x $y
+    }
+
+    # isolation resistors' vbias band on a column left of them
+    set vbias_x [expr {$left - $crossing_space - [crossing_width 1]}]
+    crossing $vbias_x {vbias} {{isolation_res P_P 0 right 1} {isolation_res P_N 0 right 1}}
+
+    check_metal2
+
+    # outer ring around all that is drawn
+    select top cell
+    lassign [lmap value [box values] {expr {5 * $value}}] x1 y1 x2 y2
+    set inner [list [expr {$x1 - $ring_space}] [expr {$y1 - $ring_space}] [expr {$x2 + $ring_space}] [expr {$y2 + $ring_space}]]
+    set outer [lepus::ring $inner psubdiff psc]
+    lassign $outer X1 Y1 X2 Y2
+
+    # right columns: rf joins both quads' rows, baseband runs down to the edge
+    foreach net $right_nets {
+        set column [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
+        set ys {}
+        foreach quad {mixer_i mixer_q} {
+            if {[dict exists $rows $quad $net]} {
+                lappend ys [dict get $rows $quad $net]
+            }
+        }
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 165}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 165}]
+        if {[string match bb_* $net]} {
+            set low $Y1
+        }
+        lepus::rect metal3 [expr {$column - $half_column}] $low [expr {$column + $half_column}] $high
+    }
+
+    # ports at the edges
+    set edge [dict create]
+    foreach item [run_out coupling {N_P N_N} {lo_p lo_n} $X1] {
+        lassign $item net y height
+        dict set edge $net [list metal2 $X1 [expr {$y - $height / 2}] [expr {$X1 + 280}] [expr {$y + $height / 2}]]
+    }
+    foreach net {rf_p rf_n} {
+        set row [dict get $rows mixer_i $net]
+        set column [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
+        lepus::wire metal4 $column_width [list $column $row [expr {$X2 - $half_column}] $row]
+        dict set edge $net [list metal4 [expr {$X2 - 300}] [expr {$row - $half_column}] $X2 [expr {$row + $half_column}]]
+    }
+    foreach net {bb_ip bb_in bb_qp bb_qn} {
+        set column [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
+        dict set edge $net [list metal3 [expr {$column - $half_column}] $Y1 [expr {$column + $half_column}] [expr {$Y1 + 300}]]
+    }
+    set column [expr {$vbias_x + $column_pitch}]
+    lassign [port isolation_res P_P] - - y
+    lepus::rect metal3 [expr {$column - $half_column}] $Y1 [expr {$column + $half_column}] $y
+    dict set edge vbias [list metal3 [expr {$column - $half_column}] $Y1 [expr {$column + $half_column}] [expr {$Y1 + 300}]]
+
+    # gate nets at the gate end of their routes
+    foreach net {gate_ip gate_in gate_qp gate_qn} quad {mixer_i mixer_i mixer_q mixer_q} port {G_A G_B G_A G_B} {
+        lassign [port $quad $port] - px y - height
+        set x [expr {[lindex [ring_box $quad] 0] - 400}]
+        dict set edge $net [list metal2 [expr {$x - 140}] [expr {$y - $height / 2}] [expr {$x + 140}] [expr {$y + $height / 2}]]
+    }
+
+    # one ground: every ring tied to the ring above it or to the outer ring
+    set outer_top [list 0 0 0 [expr {$Y2}]]
+    set ceiling [list 0 $Y1 0 $Y2]
+    tie [ring_box coupling] [list 0 $Y2 0 0] [centre_x coupling]
+    tie [ring_box isolation_res] [ring_box coupling] [centre_x isolation_res]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        tie [ring_box stage${stage}_res] [list 0 $Y2 0 0] [centre_x stage${stage}_res]
+        tie [ring_box stage${stage}_cap] [ring_box stage${stage}_res] [centre_x stage${stage}_res]
+    }
+    tie [ring_box mixer_i] [list 0 $Y2 0 0] [centre_x mixer_i]
+    tie [ring_box mixer_q] [ring_box mixer_i] [centre_x mixer_q]
+    tie [list 0 0 0 $Y1] [ring_box baseband] [centre_x baseband]
+    tie [list 0 0 0 [expr {[lindex [ring_box isolation_res] 1] + 0}]] [ring_box isolation_res] [centre_x isolation_res]
+
+    # labels in the schematic's port order
+    set index 1
+    foreach net $ports {
+        if {$net eq "vss"} {
+            lepus::ring_pin vss $outer [expr {$Y1 + 1000}] $index
+        } else {
+            lassign [dict get $edge $net] layer a b c d
+            lepus::pin $net $layer $a $b $c $d $index
+        }
+        incr index
+    }
+    property lepus_ring 1
+    return $outer
+}
+
+# build only when Magic runs this file, not when a test sources it
+if {[file normalize [lindex $argv end]] ne [file normalize [info script]]} {
+    return
+}
+# An absolute search path, because Magic writes the path of each use as it
+# was found, and a relative one would be read from lo_path's own folder.
+addpath [file normalize build/mag]
+if {[catch {lo_path::build} problem]} {
+    puts stderr "lo_path: $problem"
+    exit 1
+}
+lepus::save_cell lo_path build/mag
+puts "built lo_path"
+quit -noprompt
