@@ -236,7 +236,7 @@ proc lo_path::crossing {x0 nets taps} {
         }
         set xs [lmap point $points {lindex $point 0}]
         set inner [expr {$side eq "left" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
-        set half [expr {$height / 2}]
+        set half [expr {[shield_width $spacing $height] / 2}]
         set offsets [lsort -integer -unique [concat {*}[lmap y $tracks {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]]
         foreach y $offsets {
             if {$side eq "left"} {
@@ -290,13 +290,24 @@ proc lo_path::size {cell} {
     list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
+# The width of the B track between two signal tracks of one cell, from
+# their spacing and width and the cells' shielded track space.
+proc lo_path::shield_width {spacing height} {
+    set width [expr {$spacing - $height - 2 * [lepus::rule shielded_track_space]}]
+    if {$width < [lepus::rule via1]} {
+        error "lo_path: tracks $height nm wide at $spacing nm leave no B track between them"
+    }
+    return $width
+}
+
 # The y span of the metal2 that a shielded band of ports draws in a
 # crossing: the tracks and the B tracks half a spacing beyond them.
 proc lo_path::band {name ports} {
     set ys [lsort -integer [lmap port $ports {port_y $name $port}]]
     set height [lindex [port $name [lindex $ports 0]] 4]
     set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
-    list [expr {[lindex $ys 0] - $spacing / 2 - $height / 2}] [expr {[lindex $ys end] + $spacing / 2 + $height / 2}]
+    set half [expr {[shield_width $spacing $height] / 2}]
+    list [expr {[lindex $ys 0] - $spacing / 2 - $half}] [expr {[lindex $ys end] + $spacing / 2 + $half}]
 }
 
 # Places cell so that the given port's centre lands at y, its bounding box's
@@ -351,6 +362,7 @@ proc lo_path::run_out {name ports nets x} {
     }
     set ys [lsort -integer $ys]
     set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+    set half [expr {[shield_width $spacing $height] / 2}]
     foreach y [lsort -integer -unique [concat {*}[lmap y $ys {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]] {
         set px [lindex [port $name [lindex $ports 0]] 1]
         metal2_rect B [expr {min($px, $x)}] [expr {$y - $half}] [expr {max($px, $x)}] [expr {$y + $half}]
@@ -378,13 +390,26 @@ proc lo_path::build {} {
     set left [expr {[crossing_width 1] + $crossing_space}]
     place_at_port coupling coupling_cap h $left P_P 0
 
-    # first stage: capacitor with its channel on y = 0, resistor above it
+    # stages: each capacitor with its channel on y = 0 where the bands
+    # allow, its resistor above it
     set x [expr {[lindex [bounds coupling] 2] + $crossing_space}]
     set crossing_x($stages) 0
     set crossing_x(0) $x
     set x [expr {$x + [crossing_width 4] + $crossing_space}]
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        place_at_port stage${stage}_cap pp_stage${stage}_cap h $x P_A 0
+        # the input band clear below the last stage's output band
+        lassign [relative pp_stage${stage}_cap h P_A] - y
+        set y [expr {-$y}]
+        if {$stage > 1} {
+            lassign [band stage[expr {$stage - 1}]_cap {P_A P_B P_C P_D}] floor
+            set ys [lsort -integer [lmap group {A B C D} {lindex [relative pp_stage${stage}_cap h N_$group] 1}]]
+            set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+            set height [lindex [dict get [layout pp_stage${stage}_cap] labels N_A] 1]
+            set height [expr {[lindex $height 3] - [lindex $height 1]}]
+            set top [expr {[lindex $ys end] + $spacing / 2 + [shield_width $spacing $height] / 2}]
+            set y [expr {min($y, $floor - [lepus::rule m2_space] - 200 - $top)}]
+        }
+        place stage${stage}_cap pp_stage${stage}_cap h $x $y
         lassign [bounds stage${stage}_cap] - - right top
         lassign [size pp_stage${stage}_res] width
         set y [expr {$top + $cell_space}]

@@ -1,7 +1,14 @@
 source lib/lepus/lepus.tcl
 source lib/params.tcl
 
-namespace eval roles {}
+# Group track widths (um) of the capacitor roles that carry the most
+# current. With tracks of the via's width the extracted lo_path lost 4.8 dB
+# of gain to the coupling capacitors' tracks and spines and 2.7 dB to the
+# first stage's, whose resistance is tens of ohms against a reactance of
+# 8.8 ohm and 61 ohm at 1.8 GHz.
+namespace eval roles {
+    variable track_widths {coupling_cap 2 pp_stage1_cap 2 pp_stage2_cap 1}
+}
 
 proc roles::param {key} {
     if {![dict exists $lepus::params $key]} {
@@ -16,7 +23,11 @@ proc roles::resistor {role groups connect prefix} {
 }
 
 proc roles::capacitor {role groups prefix args} {
+    variable track_widths
     set side [param ${prefix}_unit_side]
+    if {[dict exists $track_widths $role]} {
+        lappend args -track [dict get $track_widths $role]
+    }
     list $role caparray -groups $groups -units [param ${prefix}_units] -order cc \
         -w $side -l $side {*}$args
 }

@@ -39,6 +39,20 @@ proc lepus::mim_rows {order groups units rows} {
     return $best
 }
 
+# A via1 where a spine of width crosses a track of height. Where both are
+# wider than one via, the via fills their crossing, less the larger metal
+# enclosure on every side, so that Magic draws as many cuts as fit.
+proc lepus::spine_via {x y width height} {
+    set inset [expr {[rule via1_end]}]
+    if {$width <= [rule via1] || $height <= [rule via1]} {
+        via1 $x $y
+        return
+    }
+    set half_width [expr {max($width / 2 - $inset, [rule via1] / 2)}]
+    set half_height [expr {max($height / 2 - $inset, [rule via1] / 2)}]
+    rect via1 [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
 # a square cut of layer centred at (x, y)
 proc lepus::cut_at {layer x y} {
     set half [expr {[rule $layer] / 2}]
@@ -58,7 +72,7 @@ proc lepus::mim_unit {x y w l} {
 }
 
 proc lepus::caparray {args} {
-    set o [options {groups "" units "" order "" w "" l "" rows "" dummies 1 ring 1
+    set o [options {groups "" units "" order "" w "" l "" rows "" track "" dummies 1 ring 1
         name "" kit sky130A out build} {groups units order w l dummies ring kit out} $args]
     validate_kit [dict get $o kit]
     set w [nm w [dict get $o w]]
@@ -77,7 +91,12 @@ proc lepus::caparray {args} {
     set rows [mim_rows $order [llength $groups] $units [dict get $o rows]]
     set columns [expr {[llength $owners] / $rows}]
     set after [expr {$rows != [mim_rows $order [llength $groups] $units ""] ? "r$rows" : ""}]
-    set cell [cell_name [dict get $o name] $dummies [list cap_mim $order g[llength $groups] u$units] [list w $w l $l] $after]
+    set track [expr {[dict get $o track] eq "" ? [rule via2] : [nm track [dict get $o track]]}]
+    if {$track < [rule via2] || $track % 10} {
+        error "lepus: -track [um $track] um must be at least [um [rule via2]] um and a multiple of 0.01 um"
+    }
+    set after [string trim "$after [expr {$track != [rule via2] ? "t[string map {. p} [um $track]]" : ""}]"]
+    set cell [cell_name [dict get $o name] $dummies [list cap_mim $order g[llength $groups] u$units] [list w $w l $l] [join $after _]]
 
     # tracks in the channel below each row, nearest the row first: top plates,
     # then bottom plates, each between two tracks of the ring's net B, so that
@@ -89,10 +108,18 @@ proc lepus::caparray {args} {
     foreach group $groups {
         lappend tracks N_$group B
     }
-    set pitch [expr {[rule via2] + [rule shielded_track_space]}]
+    # Group tracks and their spines are -track wide, which lowers their
+    # resistance where a large capacitor carries much current; B tracks and
+    # spines keep the width of their vias. depth gives each track's distance
+    # below the first.
+    set widths [lmap net $tracks {expr {$net eq "B" ? [rule via2] : $track}}]
+    set depth {0}
+    foreach before [lrange $widths 0 end-1] after [lrange $widths 1 end] {
+        lappend depth [expr {[lindex $depth end] + ($before + $after) / 2 + [rule shielded_track_space]}]
+    }
     set patch [expr {int(ceil(sqrt([rule m3_area]) / 10.0)) * 10}]
     set clear [expr {[rule mim_m3_space] + $patch / 2}]
-    set track_span [expr {([llength $tracks] - 1) * $pitch}]
+    set track_span [lindex $depth end]
     set x_pitch [expr {$w + [rule mim_m3_space] + [rule mim_m3] + [rule mim_pitch_extra]}]
     set y_pitch [expr {$l + 2 * $clear + $track_span}]
 
@@ -164,7 +191,7 @@ proc lepus::caparray {args} {
                 cut_at via3 $xs $ys
                 set step 0
                 foreach net $tracks {
-                    set yb [expr {$ys - $step * $pitch}]
+                    set yb [expr {$ys - [lindex $depth $step]}]
                     if {$net eq "B" && $yb >= $bottom} {
                         rect metal3 [expr {$xs - $half_patch}] [expr {$yb - $half_patch}] [expr {$xs + $half_patch}] [expr {$yb + $half_patch}]
                         cut_at via2 $xs $yb
@@ -187,8 +214,8 @@ proc lepus::caparray {args} {
 
             # top plate: metal4 down to via3 and via2 on its track
             set xp [expr {$x + $centre - $offset}]
-            set yp [expr {$first - [lsearch $tracks $top] * $pitch}]
-            set end [expr {$owner eq "" ? $yp : $first - $deepest_top * $pitch}]
+            set yp [expr {$first - [lindex $depth [lsearch $tracks $top]]}]
+            set end [expr {$owner eq "" ? $yp : $first - [lindex $depth $deepest_top]}]
             rect metal4 [expr {$xp - $tab}] [expr {$end - $tab}] [expr {$xp + $tab}] [expr {$y + 2 * [rule mim_contact]}]
             rect metal3 [expr {$xp - $half_patch}] [expr {$yp - $half_patch}] [expr {$xp + $half_patch}] [expr {$yp + $half_patch}]
             cut_at via2 $xp $yp
@@ -196,8 +223,8 @@ proc lepus::caparray {args} {
 
             # bottom plate: metal3 down to via2 on its track
             set xn [expr {$x + $centre + $offset}]
-            set yn [expr {$first - [lsearch $tracks $bottom] * $pitch}]
-            set end [expr {$owner eq "" ? $yn : $first - $deepest_bottom * $pitch}]
+            set yn [expr {$first - [lindex $depth [lsearch $tracks $bottom]]}]
+            set end [expr {$owner eq "" ? $yn : $first - [lindex $depth $deepest_bottom]}]
             rect metal3 [expr {$xn - $tab}] [expr {$end - $tab}] [expr {$xn + $tab}] [expr {$y - [rule mim_m3] / 2}]
             cut_at via2 $xn $yn
             set lowest [expr {min($lowest, $yp - $half_patch, $end - $tab)}]
@@ -206,19 +233,23 @@ proc lepus::caparray {args} {
 
     # spines in metal1, top plates on the left and bottom plates on the
     # right, each between two spines of B, the first group innermost
-    set spine_pitch [expr {[rule via1] + [rule m1_space] + [rule track_space_extra]}]
+    set spine_space [expr {[rule m1_space] + [rule track_space_extra]}]
     set spine_clear [expr {[rule mim_m3] + [rule first_spine_space]}]
     set right_edge [expr {($grid_columns - 1) * $x_pitch + $w}]
     set spines {}
-    set step 0
-    foreach net [concat B [join [lmap group $groups {list P_$group B}]]] {
-        lappend spines [list $net [expr {-$spine_clear - $step * $spine_pitch}]]
-        incr step
-    }
-    set step 0
-    foreach net [concat B [join [lmap group $groups {list N_$group B}]]] {
-        lappend spines [list $net [expr {$right_edge + $spine_clear + $step * $spine_pitch}]]
-        incr step
+    set spine_width [dict create B [rule via1]]
+    foreach side {P N} sign {-1 1} start [list 0 $right_edge] {
+        set distance $spine_clear
+        set previous [rule via1]
+        foreach net [concat B [join [lmap group $groups {list ${side}_$group B}]]] {
+            set width [expr {$net eq "B" ? [rule via1] : $track}]
+            dict set spine_width $net $width
+            if {$net ne "B" || $distance != $spine_clear} {
+                set distance [expr {$distance + ($previous + $width) / 2 + $spine_space}]
+            }
+            lappend spines [list $net [expr {$start + $sign * $distance}]]
+            set previous $width
+        }
     }
     set spine [dict create]
     foreach item $spines {
@@ -227,7 +258,7 @@ proc lepus::caparray {args} {
             dict set spine $net $x
         }
     }
-    set outermost [expr {$spine_clear + 2 * [llength $groups] * $spine_pitch}]
+    set outermost [expr {-[lindex $spines [expr {2 * [llength $groups]}] 1]}]
     if {!$dummies} {
         set lowest [expr {min($lowest, -$clear - $track_span - $half_via)}]
     }
@@ -242,6 +273,7 @@ proc lepus::caparray {args} {
     # spine to the far end of the used units, so all have one length, and B
     # tracks run from ring to ring
     set half_track [expr {[rule via2] / 2}]
+    set half_group [expr {$track / 2}]
     set reach [expr {[rule via2] / 2 + [rule via2_end] + [rule track_end_extra]}]
     set first_used [expr {$dummies * $x_pitch + $centre}]
     set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]
@@ -250,7 +282,8 @@ proc lepus::caparray {args} {
         set in_use [expr {$row >= $dummies && $row < $dummies + $rows}]
         set step 0
         foreach net $tracks {
-            set y [expr {$first - $step * $pitch}]
+            set y [expr {$first - [lindex $depth $step]}]
+            set half [expr {$net eq "B" ? $half_track : $half_group}]
             incr step
             if {!$in_use && $step > 1} {
                 break
@@ -269,23 +302,23 @@ proc lepus::caparray {args} {
                 set left [expr {$first_used + $offset - $reach}]
                 set right [expr {[dict get $spine N_[lindex $groups end]] + $half_via}]
             }
-            rect metal2 $left [expr {$y - $half_track}] $right [expr {$y + $half_track}]
+            rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
             if {!$in_use} continue
             foreach item $spines {
                 lassign $item owner x
                 if {$owner eq $net} {
-                    via1 $x $y
+                    spine_via $x $y [dict get $spine_width $net] [expr {2 * $half}]
                 }
             }
         }
     }
 
     # every spine spans all tracks of the used rows, so that all have one length
-    set spine_half [expr {[rule via1] / 2}]
     set low [expr {$dummies * $y_pitch - $clear - $track_span - $half_via}]
     set high [expr {($dummies + $rows - 1) * $y_pitch - $clear + $half_via}]
     foreach item $spines {
-        set x [lindex $item 1]
+        lassign $item net x
+        set spine_half [expr {[dict get $spine_width $net] / 2}]
         rect metal1 [expr {$x - $spine_half}] $low [expr {$x + $spine_half}] $high
     }
     set outer [ring [list $x1 $y1 $x2 $y2] psubdiff psc]
@@ -296,9 +329,10 @@ proc lepus::caparray {args} {
     foreach group $groups {
         foreach net [list P_$group N_$group] {
             set x [dict get $spine $net]
-            set y [expr {$dummies * $y_pitch - $clear - [lsearch $tracks $net] * $pitch}]
-            pin $net metal2 [expr {$x - $spine_half}] [expr {$y - $half_track}] \
-                [expr {$x + $spine_half}] [expr {$y + $half_track}] $index
+            set y [expr {$dummies * $y_pitch - $clear - [lindex $depth [lsearch $tracks $net]]}]
+            set spine_half [expr {[dict get $spine_width $net] / 2}]
+            pin $net metal2 [expr {$x - $spine_half}] [expr {$y - $half_group}] \
+                [expr {$x + $spine_half}] [expr {$y + $half_group}] $index
             lappend ports $net
             incr index
         }
