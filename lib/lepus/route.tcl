@@ -14,10 +14,10 @@ namespace eval lepus {
     # Each via as {size below above}: Magic's contact size, which holds the
     # least enclosure on all four sides, then the side of a square pad of
     # the layer below and of the layer above that meets every enclosure
-    # rule of the cut. via1 takes via.5a and met2.5, via2 via2.4a and
-    # met3.4, via3 via3.5 and met4.3, via4 met5.3.
+    # rule of the cut. mcon takes met1.5, via1 via.5a and met2.5, via2
+    # via2.4a and met3.4, via3 via3.5 and met4.3, via4 met5.3.
     variable route_vias [dict create \
-        mcon {170 170 230} \
+        mcon {170 170 290} \
         via1 {260 320 320} \
         via2 {280 370 330} \
         via3 {320 380 330} \
