@@ -7,11 +7,13 @@ set out [file join $::scratch roles]
 set cases [file join $::root tests cases]
 source [file join $::root layout roles.tcl]
 
-set role_names {
+set passive_names {
     pp_stage1_res pp_stage1_cap pp_stage2_res pp_stage2_cap pp_stage3_res pp_stage3_cap
     pp_stage4_res pp_stage4_cap coupling_cap baseband_cap isolation_res feed_res
     bypass_cap decoupling_cap
 }
+set mixer_names {mixer_i mixer_q}
+set role_names [concat $passive_names $mixer_names]
 
 proc subcircuit_ports {cell} {
     global out
@@ -195,17 +197,33 @@ test roles-build-1 {every role cell is built under its role name} {
     roles::build $out
 } [list {*}$role_names]
 
-foreach cell $role_names {
+foreach cell $passive_names {
     test roles-extract-$cell "$cell lists exactly the units that extraction finds" {
         lindex [compare_role_with_extraction $cell] end
     } match
 }
 
-test roles-centroid-1 {the groups of every role cell share one centroid} {
-    lmap cell $role_names {
+foreach cell $mixer_names {
+    test roles-extract-$cell "$cell lists exactly the devices that extraction finds" {
+        global out
+        set drawn [ends_and_sizes [extracted_devices $out $cell]]
+        set listed [ends_and_sizes [lindex [lepus::subcircuit_devices $out/spice/$cell.spice] 0]]
+        expr {$drawn eq $listed ? "match" : "layout: $drawn\nsubcircuit: $listed"}
+    } match
+}
+
+test roles-centroid-1 {the groups of every passive role cell share one centroid} {
+    lmap cell $passive_names {
         list $cell {*}[role_centroids $cell]
     }
 } {{pp_stage1_res 4 1} {pp_stage1_cap 4 1} {pp_stage2_res 4 1} {pp_stage2_cap 4 1} {pp_stage3_res 4 1} {pp_stage3_cap 4 1} {pp_stage4_res 4 1} {pp_stage4_cap 4 1} {coupling_cap 2 1} {baseband_cap 4 1} {isolation_res 2 1} {feed_res 1 1} {bypass_cap 1 1} {decoupling_cap 1 1}}
+
+test roles-centroid-2 {the mixer quads pass the layout rule check, their four devices on one centroid} {
+    global out
+    lmap cell $mixer_names {
+        list $cell [check_cell $out $cell] [check_failures $out $cell]
+    }
+} {{mixer_i 1 {}} {mixer_q 1 {}}}
 
 test roles-ports-1 {polyphase cells carry one port pair a phase, then B} {
     lmap cell {pp_stage1_res pp_stage4_res pp_stage1_cap pp_stage4_cap} {subcircuit_ports $cell}
@@ -217,13 +235,49 @@ test roles-ports-2 {ports of the other role cells} {
     }
 } {{P_P N_P P_N N_N B} {P_IP N_IP P_IN N_IN P_QP N_QP P_QN N_QN B} {P_P N_P P_N N_N B} {P_A N_A B} {P_A N_A B} {P_A N_A B}}
 
+test roles-ports-3 {the mixer quads carry a drain, gate and source port a device, then B} {
+    lmap cell $mixer_names {subcircuit_ports $cell}
+} [lrepeat 2 {D_A D_B D_C D_D G_A G_B G_C G_D S_A S_B S_C S_D B}]
+
 test roles-properties-1 {every cell is common-centroid; dummies on all but the large capacitors} {
     global out
     lmap cell $role_names {
         load [file normalize $out/mag/$cell.mag] -silent
         list $cell [property lepus_pattern] [property lepus_dummies]
     }
-} {{pp_stage1_res cc 1} {pp_stage1_cap cc 1} {pp_stage2_res cc 1} {pp_stage2_cap cc 1} {pp_stage3_res cc 1} {pp_stage3_cap cc 1} {pp_stage4_res cc 1} {pp_stage4_cap cc 1} {coupling_cap cc 0} {baseband_cap cc 0} {isolation_res cc 1} {feed_res cc 1} {bypass_cap cc 0} {decoupling_cap cc 0}}
+} {{pp_stage1_res cc 1} {pp_stage1_cap cc 1} {pp_stage2_res cc 1} {pp_stage2_cap cc 1} {pp_stage3_res cc 1} {pp_stage3_cap cc 1} {pp_stage4_res cc 1} {pp_stage4_cap cc 1} {coupling_cap cc 0} {baseband_cap cc 0} {isolation_res cc 1} {feed_res cc 1} {bypass_cap cc 0} {decoupling_cap cc 0} {mixer_i cc 1} {mixer_q cc 1}}
+
+# The recorded options and the extracted devices both follow lib/params.tcl,
+# whose sizes are in um.
+test roles-mixer-1 {the quads are drawn with the mixer's finger width, length and finger count} {
+    global out
+    set params [read_params [file join $::root lib params.tcl]]
+    set w [dict get $params mixer_finger_width]
+    set l [dict get $params mixer_length]
+    set fingers [dict get $params mixer_fingers]
+    set wrong {}
+    foreach cell $mixer_names {
+        load [file normalize $out/mag/$cell.mag] -silent
+        set options [lrange [property lepus_parameters] 1 end]
+        foreach {option value} [list -device nfet_01v8_lvt -w $w -l $l -fingers $fingers] {
+            set built [expr {[dict exists $options $option] ? [dict get $options $option] : "none"}]
+            if {$built ne $value && !([string is double -strict $built] && $built == $value)} {
+                lappend wrong "$cell records $option $built, lib/params.tcl gives $value"
+            }
+        }
+        set devices [lmap device [extracted_devices $out $cell] {
+            if {[lepus::is_dummy $device]} continue
+            list [dict get $device model] [dict get $device w] [dict get $device l] [lindex [dict get $device nets] 1]
+        }]
+        set gates [lsort -unique [lmap device $devices {lindex $device 3}]]
+        set sizes [lsort -unique [lmap device $devices {lrange $device 0 2}]]
+        set expected [list sky130_fd_pr__nfet_01v8_lvt [expr {round($w * 1000)}] [expr {round($l * 1000)}]]
+        if {$sizes ne [list $expected] || $gates ne {G_A G_B G_C G_D} || [llength $devices] != 4 * $fingers} {
+            lappend wrong "$cell extracts [llength $devices] devices of $sizes on gates $gates"
+        }
+    }
+    set wrong
+} {}
 
 # a series group of n units has n - 1 links, a parallel group none
 test roles-series-1 {the subcircuit of every resistor role has one inner net a series link} {
