@@ -1,0 +1,16 @@
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = [
+    "pair_nfet01v8lvt_id_w1_l0p15_f2",
+    "pair_nfet01v8lvt_cc_w1_l0p15_f2",
+]
+layout = "build/mag/{cell}.mag"
+
+[[cell]]
+name = "tile_path"
+parasitics = "rc"
+
+[[cell]]
+name = "pair_nfet01v8lvt_id_w1_l0p15_f2"
+layout = ""

@@ -144,7 +144,7 @@ Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bott
 
 ## Layout rule check
 
-DRC and LVS do not see a broken centroid, a missing dummy or a cut guard ring, and LVS does not compare resistor bodies. `lib/lepus/check.tcl` checks these from the layout. `lepus::check CELL` extracts a cell from `build/mag` in Magic and reads the .ext file of every cell in its hierarchy. `make check` runs it on every library cell of `signoff/primitives.toml` and `signoff/lo_tile.toml` as built, and builds nothing, so that a fault planted in a built cell stays in place. `CHECK_CONFIGS` narrows it to some configurations, as in `make check CHECK_CONFIGS=signoff/primitives.toml`. A listed cell without a layout fails, and the message names the make target that builds it (`make primitives` or `make roles`). The check writes a report for each cell to `build/check/CELL.txt`, and its last line is `layout check: N cells passed, N failed`.
+DRC and LVS do not see a broken centroid, a missing dummy or a cut guard ring, and LVS does not compare resistor bodies. `lib/lepus/check.tcl` checks these from the layout. `lepus::check CELL` extracts a cell from `build/mag` in Magic and reads the .ext file of every cell in its hierarchy. `make check` runs it on the cells of `signoff/primitives.toml` and `signoff/lo_tile.toml` as built, and builds nothing, so that a fault planted in a built cell stays in place. In each configuration it checks the library cells first, then each `[[cell]]` whose layout is not "", in the file's order. A `[[cell]]` without a `layout` key takes the library's layout, and one without a name fails the run. `CHECK_CONFIGS` narrows it to some configurations, as in `make check CHECK_CONFIGS=signoff/primitives.toml`. A listed cell without a layout fails, and the message names the make targets that build it (`make primitives`, or `make roles tile` for the tile). The check writes a report for each cell to `build/check/CELL.txt`, and its last line is `layout check: N cells passed, N failed`.
 
 Each device's centre comes from the lower-left gate corner that the .ext file gives, the drawn W and L, and the orientation of the gate region in the cell's .mag file. It is taken through every use transform into the frame of the cell checked. Live devices of one cell instance are grouped by kind and terminal nets. MOS devices group by gate and diffusions. Resistor and capacitor units group by the parallel set or series chain they form, so that two units join when they lie between the same two nets or alone meet on a net that is not a port. The groups of one model and unit size form a matched set. Rows run along x in every generator cell.
 
@@ -280,7 +280,7 @@ Each writes into `build/study/` and runs every simulation through `signoff sim`.
 | command | what it does |
 |---|---|
 | `make roles` | builds the tile's passive role cells from `lib/params.tcl` |
-| `make check` | runs the layout rule check on every built library cell |
+| `make check` | runs the layout rule check on every built library cell and every cell of a configuration that names a layout |
 | `make` | builds every primitive layout and netlist and the role cells, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
 | `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
