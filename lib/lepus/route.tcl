@@ -75,9 +75,10 @@ proc lepus::wire {layer width points} {
 
 # Vias from one layer to another at (x, y), each with a square pad on the
 # metals it joins. A pad between two vias also meets its layer's least
-# area. The pads on the two end layers meet the enclosures only, so that
-# they fit a track of the least width and space, and the wire that lands
-# there gives the area.
+# area. The pads on the two end layers meet the enclosures only, and the
+# wire that lands there gives the area. Pads on metal1 to metal4 are wider
+# than a wire of the least width, so a stack there does not fit between
+# tracks at the least pitch.
 proc lepus::via_stack {from to x y} {
     variable route_layers
     variable route_vias
