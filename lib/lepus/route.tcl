@@ -75,9 +75,8 @@ proc lepus::wire {layer width points} {
 
 # Vias from one layer to another at (x, y), each with a pad on the metals
 # it joins. A pad between two vias is square and meets its layer's least
-# area. A pad on an end layer meets the enclosures only, so that it fits a
-# track of the least width and space, and the wire that lands there gives
-# the area. An end layer's axis, x or y, names the way its wire runs: the
+# area. A pad on an end layer meets the enclosures only, and the wire that
+# lands there gives the area. An end layer's axis, x or y, names the way its wire runs: the
 # pad takes the larger enclosure along it and the smaller across it, and
 # with no axis it is square.
 proc lepus::via_stack {from to x y {from_axis ""} {to_axis ""}} {
