@@ -9,8 +9,9 @@ namespace eval lo_path {
     variable column_pitch 700       ;# signal and B columns of a crossing, centre to centre
     variable column_width 330       ;# the via2 pad in metal3, so that two pads close together leave no notch
     variable crossing_space 2000    ;# from a crossing's outer B column to a cell's ring
+    variable stub_inset 500         ;# from a cell's ring to where its stubs widen
     variable fan_space 1500         ;# from a quad's ring to its nearest source and drain column
-    variable row_pitch 800          ;# metal4 rows over a quad
+    variable row_pitch 800          ;# the two rf rows on metal4
     variable strap_width 2000       ;# metal1 straps between rings
     variable ring_space 3000        ;# from the outermost drawing to the outer ring
 
@@ -180,6 +181,7 @@ proc lo_path::check_metal2 {} {
 # tracks around the tap run on across the crossing too. Returns the
 # crossing's x span.
 proc lo_path::crossing {x0 nets taps} {
+    variable stub_inset
     variable column_pitch
     variable column_width
     set count [llength $nets]
@@ -197,35 +199,18 @@ proc lo_path::crossing {x0 nets taps} {
     set low [expr {[lindex $shields 0] - $pad}]
     set high [expr {[lindex $shields end] + $pad}]
 
-    # stubs and their vias
-    set ys {}
+    # shielded groups and their track spacing
     set groups [dict create]
     foreach tap $taps {
         lassign $tap instance port column side shield
-        lassign [port $instance $port] layer x y width height
-        if {$layer ne "metal2"} {
-            error "lo_path: $instance $port is on $layer, not metal2"
-        }
-        set net [lindex $nets $column]
-        set half [expr {$height / 2}]
-        if {$side eq "left"} {
-            metal2_rect $net $x [expr {$y - $half}] $last [expr {$y + $half}]
-        } else {
-            metal2_rect $net $first [expr {$y - $half}] $x [expr {$y + $half}]
-        }
-        foreach k [lsearch -all -exact $nets $net] {
-            lepus::via_stack metal2 metal3 [lindex $columns $k] $y x y
-        }
-        lappend ys $y
         if {$shield} {
+            lassign [port $instance $port] - x y - height
             dict lappend groups [list $instance $side $height] [list $x $y]
         }
     }
-
-    # B stubs around each shielded group, at half its track spacing
-    set b_ys {}
+    set spacings [dict create]
     dict for {group points} $groups {
-        lassign $group instance side height
+        lassign $group instance side
         set tracks [lsort -integer -unique [lmap point $points {lindex $point 1}]]
         if {[llength $tracks] < 2} {
             error "lo_path: $instance has one shielded track on its $side side, which gives no spacing"
@@ -234,6 +219,49 @@ proc lo_path::crossing {x0 nets taps} {
         foreach a [lrange $tracks 0 end-1] b [lrange $tracks 1 end] {
             set spacing [expr {min($spacing, $b - $a)}]
         }
+        dict set spacings $instance,$side $spacing
+    }
+
+    # Stubs and their vias. Outside its cell a shielded stub widens to
+    # what its B tracks leave free, because a long stub of the track's
+    # width added up to a fifth of the first stage's resistance.
+    set ys {}
+    foreach tap $taps {
+        lassign $tap instance port column side shield
+        lassign [port $instance $port] layer x y width height
+        if {$layer ne "metal2"} {
+            error "lo_path: $instance $port is on $layer, not metal2"
+        }
+        set net [lindex $nets $column]
+        set half [expr {$height / 2}]
+        set wide $half
+        if {$shield} {
+            set spacing [dict get $spacings $instance,$side]
+            set free [expr {$spacing - [shield_width $spacing $height] - 2 * ([lepus::rule m2_space] + 60)}]
+            set wide [expr {max($half, 5 * ($free / 10))}]
+        }
+        lassign [ring_box $instance] x1 - x2
+        if {$side eq "left"} {
+            set edge [expr {$x2 + $stub_inset}]
+            metal2_rect $net $x [expr {$y - $half}] $edge [expr {$y + $half}]
+            metal2_rect $net $edge [expr {$y - $wide}] $last [expr {$y + $wide}]
+        } else {
+            set edge [expr {$x1 - $stub_inset}]
+            metal2_rect $net $first [expr {$y - $wide}] $edge [expr {$y + $wide}]
+            metal2_rect $net $edge [expr {$y - $half}] $x [expr {$y + $half}]
+        }
+        foreach k [lsearch -all -exact $nets $net] {
+            lepus::via_stack metal2 metal3 [lindex $columns $k] $y x y
+        }
+        lappend ys $y
+    }
+
+    # B stubs around each shielded group, at half its track spacing
+    set b_ys {}
+    dict for {group points} $groups {
+        lassign $group instance side height
+        set tracks [lsort -integer -unique [lmap point $points {lindex $point 1}]]
+        set spacing [dict get $spacings $instance,$side]
         set xs [lmap point $points {lindex $point 0}]
         set inner [expr {$side eq "left" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
         set half [expr {[shield_width $spacing $height] / 2}]
@@ -298,6 +326,23 @@ proc lo_path::shield_width {spacing height} {
         error "lo_path: tracks $height nm wide at $spacing nm leave no B track between them"
     }
     return $width
+}
+
+# The y span of a shielded band of ports of a cell in an orientation,
+# relative to the lower left corner of its bounding box.
+proc lo_path::relative_band {cell orientation ports} {
+    set ys [lsort -integer [lmap port $ports {lindex [relative $cell $orientation $port] 1}]]
+    lassign [lindex [dict get [layout $cell] labels [lindex $ports 0]] 1] - y1 - y2
+    set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+    set half [expr {[shield_width $spacing [expr {$y2 - $y1}]] / 2}]
+    list [expr {[lindex $ys 0] - $spacing / 2 - $half}] [expr {[lindex $ys end] + $spacing / 2 + $half}]
+}
+
+# The height from the outer edge of a quad's gate band to its far gate
+# track's via pad, the span that its gate stubs take in a crossing.
+proc lo_path::quad_band_height {cell} {
+    set ys [lmap group {A B C D} {lindex [relative $cell 0 G_$group] 1}]
+    expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys] + [lepus::rule via2] + 90}
 }
 
 # The y span of the metal2 that a shielded band of ports draws in a
@@ -390,51 +435,48 @@ proc lo_path::build {} {
     set left [expr {[crossing_width 1] + $crossing_space}]
     place_at_port coupling coupling_cap h $left P_P 0
 
-    # stages: each capacitor with its channel on y = 0 where the bands
-    # allow, its resistor above it
+    # Stages: each capacitor turned so that its channel lies near its top,
+    # on y = 0 where the bands allow, and its resistor above it. Bands of
+    # one crossing must not overlap, so each cell moves up until its band
+    # clears the band of the cell before it.
+    set margin [expr {[lepus::rule m2_space] + 200}]
     set x [expr {[lindex [bounds coupling] 2] + $crossing_space}]
-    set crossing_x($stages) 0
     set crossing_x(0) $x
     set x [expr {$x + [crossing_width 4] + $crossing_space}]
+    set quad_band [quad_band_height mixer_q]
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        # the input band clear below the last stage's output band
-        lassign [relative pp_stage${stage}_cap h P_A] - y
-        set y [expr {-$y}]
+        set cap pp_stage${stage}_cap
+        set res pp_stage${stage}_res
+        set y [expr {-[lindex [relative $cap 180 P_A] 1]}]
         if {$stage > 1} {
-            lassign [band stage[expr {$stage - 1}]_cap {P_A P_B P_C P_D}] floor
-            set ys [lsort -integer [lmap group {A B C D} {lindex [relative pp_stage${stage}_cap h N_$group] 1}]]
-            set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
-            set height [lindex [dict get [layout pp_stage${stage}_cap] labels N_A] 1]
-            set height [expr {[lindex $height 3] - [lindex $height 1]}]
-            set top [expr {[lindex $ys end] + $spacing / 2 + [shield_width $spacing $height] / 2}]
-            set y [expr {min($y, $floor - [lepus::rule m2_space] - 200 - $top)}]
+            set floor [lindex [band stage[expr {$stage - 1}]_cap {P_A P_B P_C P_D}] 1]
+            set y [expr {max($y, $floor + $margin - [lindex [relative_band $cap 180 {N_A N_B N_C N_D}] 0])}]
         }
-        place stage${stage}_cap pp_stage${stage}_cap h $x $y
+        place stage${stage}_cap $cap 180 $x $y
         lassign [bounds stage${stage}_cap] - - right top
-        lassign [size pp_stage${stage}_res] width
-        set y [expr {$top + $cell_space}]
+        lassign [size $res] width
 
-        # the input band clear above the last stage's output band
+        set y [expr {$top + $cell_space}]
         if {$stage > 1} {
-            lassign [band stage[expr {$stage - 1}]_res {N_A N_B N_C N_D}] - floor
-            set ys [lmap group {A B C D} {lindex [relative pp_stage${stage}_res 0 P_$group] 1}]
-            set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
-            set bottom [expr {[lindex $ys 0] - $spacing / 2 - 130}]
-            set y [expr {max($y, $floor + [lepus::rule m2_space] + 200 - $bottom)}]
+            set floor [lindex [band stage[expr {$stage - 1}]_res {N_A N_B N_C N_D}] 1]
+            set y [expr {max($y, $floor + $margin - [lindex [relative_band $res 0 {P_A P_B P_C P_D}] 0])}]
         }
-        place stage${stage}_res pp_stage${stage}_res 0 [expr {$right - $width}] $y
+
+        # the last resistor's outputs above the I quad's gates
+        if {$stage == $stages} {
+            set floor [expr {[lindex [band stage${stage}_cap {P_A P_B P_C P_D}] 1] + $margin + $quad_band}]
+            set y [expr {max($y, $floor + $margin - [lindex [relative_band $res 0 {N_A N_B N_C N_D}] 0])}]
+        }
+        place stage${stage}_res $res 0 [expr {$right - $width}] $y
         set crossing_x($stage) [expr {$right + $crossing_space}]
         set x [expr {$crossing_x($stage) + [crossing_width 4] + $crossing_space}]
     }
 
     # isolation resistors under the coupling capacitors, their line band
-    # below the first stage's input band
-    lassign [band stage1_cap {N_A N_B N_C N_D}] floor
-    set ys [lmap port {N_P N_N} {lindex [relative isolation_res 0 $port] 1}]
-    set band_top [expr {[tcl::mathfunc::max {*}$ys] + abs([lindex $ys 1] - [lindex $ys 0]) / 2 + 130}]
-    lassign [size isolation_res] - height
-    set below_band [expr {$floor - [lepus::rule m2_space] - 200 - $band_top}]
-    set below_ring [expr {[lindex [bounds coupling] 1] - $cell_space - $height}]
+    # below the coupling capacitors' band
+    set floor [lindex [band coupling {P_P P_N}] 0]
+    set below_band [expr {$floor - $margin - [lindex [relative_band isolation_res 0 {N_P N_N}] 1]}]
+    set below_ring [expr {[lindex [bounds coupling] 1] - $cell_space - [lindex [size isolation_res] 1]}]
     place isolation_res isolation_res 0 $left [expr {min($below_band, $below_ring)}]
 
     # crossings between stages
@@ -466,22 +508,25 @@ proc lo_path::build {} {
     set gate_nets [lmap phase $phases {node $stages $phase}]
     set gate_taps $taps
 
-    # mixer quads right of the last crossing: Q above the last stage's
-    # output band, I above Q
-    set fan_x [expr {$crossing_x($stages) + [crossing_width 4] + $crossing_space}]
-    set quad_x [expr {$fan_x + 3 * $column_pitch + $fan_space}]
-    lassign [band stage${stages}_cap {P_A P_B P_C P_D}] - cap_top
-    place_at_port mixer_q mixer_q 0 $quad_x G_A [expr {$cap_top + 400}]
-    place mixer_i mixer_i 0 $quad_x [expr {[lindex [bounds mixer_q] 3] + $cell_space}]
+    # Mixer quads right of the last crossing, turned so that their ports
+    # face right and their gate tracks face the last stage's output band, Q
+    # below it and I above it. The gate tracks run on across each quad to
+    # the crossing, so both quads' gate routes are mirror images.
+    set quad_x [expr {$crossing_x($stages) + [crossing_width 4] + $crossing_space}]
+    lassign [band stage${stages}_cap {P_A P_B P_C P_D}] low high
+    set gates {G_A G_B G_C G_D}
+    place mixer_q mixer_q h $quad_x [expr {$low - $margin - [lindex [relative_band mixer_q h $gates] 1]}]
+    place mixer_i mixer_i 180 $quad_x [expr {$high + $margin - [lindex [relative_band mixer_i 180 $gates] 0]}]
     foreach quad {mixer_i mixer_q} columns {{0 2 0 2} {1 3 1 3}} {
         foreach group $groups column $columns {
-            lappend gate_taps [list $quad G_$group $column right 0]
+            lappend gate_taps [list $quad G_$group $column right 1]
         }
     }
     crossing $crossing_x($stages) $gate_nets $gate_taps
 
-    # sources and drains: a metal3 column a net left of each quad, a metal4
-    # row a net over it to the columns on its right
+    # Sources and drains run right to a metal3 column a net. The rf columns
+    # join both quads, the baseband columns run down to the baseband
+    # capacitors and the edge.
     set right_x [expr {[lindex [bounds mixer_i] 2] + $fan_space}]
     set right_nets {rf_p rf_n bb_ip bb_in bb_qp bb_qn}
     set quad_nets {
@@ -489,38 +534,24 @@ proc lo_path::build {} {
         mixer_q {D_A rf_n D_B rf_p D_C rf_p D_D rf_n S_A bb_qp S_B bb_qp S_C bb_qn S_D bb_qn}
     }
     set half_column [expr {$column_width / 2}]
-    set rows [dict create]
+    set spans [dict create]
     foreach quad {mixer_i mixer_q} {
-        set order [lsort -unique [dict values [dict get $quad_nets $quad]]]
-        set order [list {*}[lsearch -all -inline $order rf_*] {*}[lsearch -all -inline $order bb_*]]
-        lassign [bounds $quad] - qy1 - qy2
-        set middle [lepus::on_grid [expr {($qy1 + $qy2) / 2.0}]]
-        set spans [dict create]
-        set k 0
-        foreach net $order {
-            set row [expr {$middle + round(($k - 1.5) * $row_pitch)}]
-            dict set rows $quad $net $row
-            dict set spans $net [list $row $row]
-            incr k
+        set far 0
+        dict for {port net} [dict get $quad_nets $quad] {
+            set far [expr {max($far, [lsearch $right_nets $net])}]
         }
+        set end [expr {$right_x + $far * $column_pitch + $pad}]
         dict for {port net} [dict get $quad_nets $quad] {
             lassign [port $quad $port] - px y - height
-            set column [expr {$fan_x + [lsearch $order $net] * $column_pitch}]
             set half [expr {$height / 2}]
-            metal2_rect $net [expr {$fan_x - $pad}] [expr {$y - $half}] $px [expr {$y + $half}]
-            lepus::via_stack metal2 metal3 $column $y x y
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-        }
-        foreach net $order {
-            set column [expr {$fan_x + [lsearch $order $net] * $column_pitch}]
-            lassign [dict get $spans $net] low high
-            lepus::rect metal3 [expr {$column - $half_column}] [expr {$low - 165}] [expr {$column + $half_column}] [expr {$high + 165}]
-            set row [dict get $rows $quad $net]
-            set target [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
-            lepus::via_stack metal3 metal4 $column $row y x
-            lepus::via_stack metal3 metal4 $target $row y x
-            lepus::wire metal4 $column_width [list $column $row $target $row]
+            metal2_rect $net $px [expr {$y - $half}] $end [expr {$y + $half}]
+            lepus::via_stack metal2 metal3 [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}] $y x y
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] a b
+                dict set spans $net [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
+            } else {
+                dict set spans $net [list $y $y]
+            }
         }
     }
 
@@ -556,17 +587,12 @@ proc lo_path::build {} {
     set outer [lepus::ring $inner psubdiff psc]
     lassign $outer X1 Y1 X2 Y2
 
-    # right columns: rf joins both quads' rows, baseband runs down to the edge
+    # right columns, the baseband ones down to the edge
     foreach net $right_nets {
         set column [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
-        set ys {}
-        foreach quad {mixer_i mixer_q} {
-            if {[dict exists $rows $quad $net]} {
-                lappend ys [dict get $rows $quad $net]
-            }
-        }
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 165}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 165}]
+        lassign [dict get $spans $net] low high
+        set low [expr {$low - 165}]
+        set high [expr {$high + 165}]
         if {[string match bb_* $net]} {
             set low $Y1
         }
@@ -579,9 +605,13 @@ proc lo_path::build {} {
         lassign $item net y height
         dict set edge $net [list metal2 $X1 [expr {$y - $height / 2}] [expr {$X1 + 280}] [expr {$y + $height / 2}]]
     }
-    foreach net {rf_p rf_n} {
-        set row [dict get $rows mixer_i $net]
+    # rf leaves on metal4 over the baseband columns from the top of its column
+    set top [expr {max([lindex [dict get $spans rf_p] 1], [lindex [dict get $spans rf_n] 1])}]
+    foreach net {rf_p rf_n} offset {1 2} {
         set column [expr {$right_x + [lsearch $right_nets $net] * $column_pitch}]
+        set row [expr {$top + $offset * $row_pitch}]
+        lepus::rect metal3 [expr {$column - $half_column}] [lindex [dict get $spans $net] 1] [expr {$column + $half_column}] $row
+        lepus::via_stack metal3 metal4 $column $row y x
         lepus::wire metal4 $column_width [list $column $row [expr {$X2 - $half_column}] $row]
         dict set edge $net [list metal4 [expr {$X2 - 300}] [expr {$row - $half_column}] $X2 [expr {$row + $half_column}]]
     }

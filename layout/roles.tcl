@@ -55,10 +55,12 @@ proc roles::calls {} {
     lappend calls [capacitor bypass_cap {A} bypass_capacitor -dummies 0]
     lappend calls [capacitor decoupling_cap {A} decoupling_capacitor -dummies 0]
 
-    # the mixer device's fingers in each of a quad's four devices
+    # The mixer device's fingers in each of a quad's four devices. The
+    # gate tracks are shielded, because unshielded they coupled gate_ip to
+    # gate_in by 9.6 fF in the extracted lo_path.
     foreach role {mixer_i mixer_q} {
         lappend calls [list $role quad -device nfet_01v8_lvt -w [param mixer_finger_width] \
-            -l [param mixer_length] -fingers [param mixer_fingers]]
+            -l [param mixer_length] -fingers [param mixer_fingers] -shield 1]
     }
     return $calls
 }

@@ -53,6 +53,21 @@ proc lepus::spine_via {x y width height} {
     rect via1 [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
+# A cut of layer centred at (x, y) over the crossing of two wires of the
+# given half widths: one cut where either is narrow, else a contact that
+# fills the crossing less the larger enclosure, so that Magic draws as many
+# cuts as fit.
+proc lepus::via_area {layer x y half_width half_height} {
+    set inset [rule via2_end]
+    set half [expr {[rule $layer] / 2}]
+    if {$half_width - $inset <= $half || $half_height - $inset <= $half} {
+        cut_at $layer $x $y
+        return
+    }
+    rect $layer [expr {$x - $half_width + $inset}] [expr {$y - $half_height + $inset}] \
+        [expr {$x + $half_width - $inset}] [expr {$y + $half_height - $inset}]
+}
+
 # a square cut of layer centred at (x, y)
 proc lepus::cut_at {layer x y} {
     set half [expr {[rule $layer] / 2}]
@@ -144,10 +159,16 @@ proc lepus::caparray {args} {
     set centre [on_grid [expr {$w / 2.0}]]
     # The top plate's tab lies left of the unit's centre and the bottom
     # plate's right of it, far enough apart for metal3 spacing between the
-    # via patch and the bottom tab.
-    set tab [expr {[rule via2] / 2 + [rule plate_tab_extra]}]
+    # via patch and the bottom tab. Wide tracks take tabs as wide, with vias
+    # over all of each crossing.
+    set tab [expr {max([rule via2] / 2 + [rule plate_tab_extra], $track / 2)}]
     set offset [expr {$tab + [rule plate_tab_space]}]
+    if {2 * ($offset + $tab) > $w} {
+        error "lepus: -track [um $track] um needs units of at least [um [expr {2 * ($offset + $tab)}]] um a side for its plate tabs"
+    }
     set half_patch [expr {$patch / 2}]
+    set half_track [expr {[rule via2] / 2}]
+    set half_group [expr {$track / 2}]
     set shield [rule shield_half_width]
     set strip [expr {[rule m3_width] / 2}]
 
@@ -217,17 +238,20 @@ proc lepus::caparray {args} {
             set yp [expr {$first - [lindex $depth [lsearch $tracks $top]]}]
             set end [expr {$owner eq "" ? $yp : $first - [lindex $depth $deepest_top]}]
             rect metal4 [expr {$xp - $tab}] [expr {$end - $tab}] [expr {$xp + $tab}] [expr {$y + 2 * [rule mim_contact]}]
-            rect metal3 [expr {$xp - $half_patch}] [expr {$yp - $half_patch}] [expr {$xp + $half_patch}] [expr {$yp + $half_patch}]
-            cut_at via2 $xp $yp
-            cut_at via3 $xp $yp
+            set across [expr {$top eq "B" ? $half_track : $half_group}]
+            set patch_x [expr {max($half_patch, $tab)}]
+            set patch_y [expr {max($half_patch, $across)}]
+            rect metal3 [expr {$xp - $patch_x}] [expr {$yp - $patch_y}] [expr {$xp + $patch_x}] [expr {$yp + $patch_y}]
+            via_area via2 $xp $yp $tab $across
+            via_area via3 $xp $yp $tab $across
 
             # bottom plate: metal3 down to via2 on its track
             set xn [expr {$x + $centre + $offset}]
             set yn [expr {$first - [lindex $depth [lsearch $tracks $bottom]]}]
             set end [expr {$owner eq "" ? $yn : $first - [lindex $depth $deepest_bottom]}]
             rect metal3 [expr {$xn - $tab}] [expr {$end - $tab}] [expr {$xn + $tab}] [expr {$y - [rule mim_m3] / 2}]
-            cut_at via2 $xn $yn
-            set lowest [expr {min($lowest, $yp - $half_patch, $end - $tab)}]
+            via_area via2 $xn $yn $tab [expr {$bottom eq "B" ? $half_track : $half_group}]
+            set lowest [expr {min($lowest, $yp - $patch_y, $end - $tab)}]
         }
     }
 
@@ -272,8 +296,7 @@ proc lepus::caparray {args} {
     # metal2 tracks of each row; every group track runs from the outermost
     # spine to the far end of the used units, so all have one length, and B
     # tracks run from ring to ring
-    set half_track [expr {[rule via2] / 2}]
-    set half_group [expr {$track / 2}]
+
     set reach [expr {[rule via2] / 2 + [rule via2_end] + [rule track_end_extra]}]
     set first_used [expr {$dummies * $x_pitch + $centre}]
     set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]

@@ -32,11 +32,13 @@ proc lepus::mos_ports {device ports} {
 # gates maps an owner to its gate net. below and above list the track nets
 # under and over the row, nearest first. Each strap {low high} joins a track
 # below to a track above with metal2 at the row's left end, left of every
-# other track. Returns a dict of tracks (net to y), strips, gates, owners,
+# other track. With shield 1 a B track runs beside every track above, from
+# ring side to ring side, so that neighbouring gate tracks couple to B and
+# not to each other. Returns a dict of tracks (net to y), strips, gates, owners,
 # strip nets, the strip nets beside each finger, the ring's outer box and the
 # bottom of the box it encloses (y1), and for a device in a well the
 # substrate ring, all in nm.
-proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} {
+proc lepus::draw_row {device w l islands gates below above dummies {straps {}} {shield 0}} {
     set all_owners {}
     set all_nets {}
     set fingers {}
@@ -87,9 +89,20 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} 
         set y [expr {$y - $pitch}]
     }
     set y [expr {$pad_y + 2 * $pitch}]
-    foreach net $above {
-        dict set tracks $net $y
-        set y [expr {$y + $pitch}]
+    set shields {}
+    if {$shield} {
+        set shield_pitch [expr {[rule via1] + [rule shielded_track_space]}]
+        lappend shields $y
+        foreach net $above {
+            dict set tracks $net [expr {$y + $shield_pitch}]
+            set y [expr {$y + 2 * $shield_pitch}]
+            lappend shields $y
+        }
+    } else {
+        foreach net $above {
+            dict set tracks $net $y
+            set y [expr {$y + $pitch}]
+        }
     }
     set m1 [expr {[rule contact] / 2 + [rule m1_side]}]
     foreach x $strips net $all_nets column $columns {
@@ -126,7 +139,20 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}}} 
 
     set y1 [expr {[dict get $tracks [lindex $below end]] - $reach - $margin}]
     set y2 [expr {[dict get $tracks [lindex $above end]] + $reach + $margin}]
+    if {[llength $shields]} {
+        set y2 [expr {[lindex $shields end] + $reach + $margin}]
+    }
     set outer [ring [list $x1 $y1 $x2 $y2] [device_info $device tap] [device_info $device tapcontact]]
+
+    # B tracks from ring side to ring side, on the tap ring's metal1
+    set band [expr {[rule tap_width] / 2}]
+    foreach y $shields {
+        set left [expr {$x1 - $band}]
+        set right [expr {$x2 + $band}]
+        via1 $left $y
+        via1 $right $y
+        rect metal2 [expr {$left - $reach}] [expr {$y - $half}] [expr {$right + $reach}] [expr {$y + $half}]
+    }
     set row [dict create tracks $tracks strips $strips gates $centres owners $all_owners \
         nets $all_nets fingers $fingers outer $outer y1 $y1]
     set well [device_info $device well]
