@@ -10,6 +10,7 @@ namespace eval lo_path {
     variable column_width 330       ;# the via2 pad in metal3, so that two pads close together leave no notch
     variable crossing_space 2000    ;# from a crossing's outer B column to a cell's ring
     variable stub_inset 500         ;# from a cell's ring to where its stubs widen
+    variable long_stub 20000        ;# a stub longer than this outside its cell widens
     variable fan_space 1500         ;# from a quad's ring to its nearest source and drain column
     variable row_pitch 800          ;# the two rf rows on metal4
     variable strap_width 2000       ;# metal1 straps between rings
@@ -182,6 +183,7 @@ proc lo_path::check_metal2 {} {
 # crossing's x span.
 proc lo_path::crossing {x0 nets taps} {
     variable stub_inset
+    variable long_stub
     variable column_pitch
     variable column_width
     set count [llength $nets]
@@ -222,9 +224,10 @@ proc lo_path::crossing {x0 nets taps} {
         dict set spacings $instance,$side $spacing
     }
 
-    # Stubs and their vias. Outside its cell a shielded stub widens to
-    # what its B tracks leave free, because a long stub of the track's
-    # width added up to a fifth of the first stage's resistance.
+    # Stubs and their vias. Outside its cell a long shielded stub widens
+    # to what its B tracks leave free, because a long stub of the track's
+    # width added up to a fifth of the first stage's resistance. A short
+    # one keeps the track's width, which carries less capacitance.
     set ys {}
     foreach tap $taps {
         lassign $tap instance port column side shield
@@ -235,12 +238,13 @@ proc lo_path::crossing {x0 nets taps} {
         set net [lindex $nets $column]
         set half [expr {$height / 2}]
         set wide $half
-        if {$shield} {
+        lassign [ring_box $instance] x1 - x2
+        set run [expr {$side eq "left" ? $last - $x2 : $x1 - $first}]
+        if {$shield && $run > $long_stub} {
             set spacing [dict get $spacings $instance,$side]
             set free [expr {$spacing - [shield_width $spacing $height] - 2 * ([lepus::rule m2_space] + 60)}]
             set wide [expr {max($half, 5 * ($free / 10))}]
         }
-        lassign [ring_box $instance] x1 - x2
         if {$side eq "left"} {
             set edge [expr {$x2 + $stub_inset}]
             metal2_rect $net $x [expr {$y - $half}] $edge [expr {$y + $half}]
