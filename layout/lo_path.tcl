@@ -11,6 +11,12 @@ namespace eval lo_path {
     variable crossing_space 2000    ;# from a crossing's outer B column to a cell's ring
     variable stub_inset 500         ;# from a cell's ring to where its stubs widen
     variable long_stub 20000        ;# a stub longer than this outside its cell widens
+
+    # Signal columns of the crossings before the first and second stages,
+    # which carry the lines' and the first stage's currents, are wide. With
+    # the least width the first crossing's columns alone put 13 ohm between
+    # the coupling capacitors and the first stage.
+    variable signal_columns {0 2000 1 1000}
     variable fan_space 1500         ;# from a quad's ring to its nearest source and drain column
     variable row_pitch 800          ;# the two rf rows on metal4
     variable strap_width 2000       ;# metal1 straps between rings
@@ -179,21 +185,27 @@ proc lo_path::check_metal2 {} {
 # whole crossing, whatever its column, so every net of one cell takes the
 # same length and crosses the same columns. A net that holds two columns
 # takes a via on both from each of its stubs. With shield 1 the cell's B
-# tracks around the tap run on across the crossing too. Returns the
+# tracks around the tap run on across the crossing too. The signal columns
+# are width wide, the B columns keep the least width. Returns the
 # crossing's x span.
-proc lo_path::crossing {x0 nets taps} {
+proc lo_path::crossing {x0 nets taps {width ""}} {
     variable stub_inset
     variable long_stub
     variable column_pitch
     variable column_width
-    set count [llength $nets]
-    set columns {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend columns [expr {$x0 + (2 * $k + 1) * $column_pitch}]
+    if {$width eq ""} {
+        set width $column_width
     }
-    set shields {}
-    for {set k 0} {$k <= $count} {incr k} {
-        lappend shields [expr {$x0 + 2 * $k * $column_pitch}]
+    set count [llength $nets]
+    set gap [expr {$column_pitch - $column_width}]
+    set columns {}
+    set shields [list $x0]
+    set x $x0
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x + $column_width / 2 + $gap + $width / 2}]
+        lappend columns $x
+        set x [expr {$x + $width / 2 + $gap + $column_width / 2}]
+        lappend shields $x
     }
     set pad [expr {([lepus::rule via2] + 90) / 2}]
     set first [expr {[lindex $columns 0] - $pad}]
@@ -231,7 +243,7 @@ proc lo_path::crossing {x0 nets taps} {
     set ys {}
     foreach tap $taps {
         lassign $tap instance port column side shield
-        lassign [port $instance $port] layer x y width height
+        lassign [port $instance $port] layer x y - height
         if {$layer ne "metal2"} {
             error "lo_path: $instance $port is on $layer, not metal2"
         }
@@ -256,6 +268,7 @@ proc lo_path::crossing {x0 nets taps} {
         }
         foreach k [lsearch -all -exact $nets $net] {
             lepus::via_stack metal2 metal3 [lindex $columns $k] $y x y
+            lepus::via_area via2 [lindex $columns $k] $y [expr {$width / 2}] $wide
         }
         lappend ys $y
     }
@@ -285,7 +298,7 @@ proc lo_path::crossing {x0 nets taps} {
     set half_pad [expr {330 / 2}]
     set bottom [expr {[tcl::mathfunc::min {*}$ys] - $half_pad}]
     set top [expr {[tcl::mathfunc::max {*}$ys] + $half_pad}]
-    set half_column [expr {$column_width / 2}]
+    set half_column [expr {$width / 2}]
     foreach x $columns {
         lepus::rect metal3 [expr {$x - $half_column}] $bottom [expr {$x + $half_column}] $top
     }
@@ -293,8 +306,9 @@ proc lo_path::crossing {x0 nets taps} {
         set bottom [expr {min($bottom, [lindex $b_ys 0] - $half_pad)}]
         set top [expr {max($top, [lindex $b_ys end] + $half_pad)}]
     }
+    set half_shield [expr {$column_width / 2}]
     foreach x $shields {
-        lepus::rect metal3 [expr {$x - $half_column}] $bottom [expr {$x + $half_column}] $top
+        lepus::rect metal3 [expr {$x - $half_shield}] $bottom [expr {$x + $half_shield}] $top
         foreach y $b_ys {
             lepus::via_stack metal2 metal3 $x $y x y
         }
@@ -376,9 +390,23 @@ proc lo_path::node {stage phase} {
     return s${stage}_$phase
 }
 
-proc lo_path::crossing_width {count} {
+# the signal column width of the crossing before stage + 1
+proc lo_path::signal_width {stage} {
+    variable signal_columns
+    if {[dict exists $signal_columns $stage]} {
+        return [dict get $signal_columns $stage]
+    }
+    variable column_width
+    return $column_width
+}
+
+proc lo_path::crossing_width {count {width ""}} {
     variable column_pitch
-    expr {2 * $count * $column_pitch}
+    variable column_width
+    if {$width eq ""} {
+        set width $column_width
+    }
+    expr {$count * (2 * $column_pitch - $column_width + $width)}
 }
 
 # metal1 from the top of one ring to the bottom of the ring above it
@@ -444,9 +472,10 @@ proc lo_path::build {} {
     # one crossing must not overlap, so each cell moves up until its band
     # clears the band of the cell before it.
     set margin [expr {[lepus::rule m2_space] + 200}]
-    set x [expr {[lindex [bounds coupling] 2] + $crossing_space}]
+    set line_x [expr {[lindex [bounds coupling] 2] + $crossing_space}]
+    set x [expr {$line_x + [crossing_width 2] + $crossing_space}]
     set crossing_x(0) $x
-    set x [expr {$x + [crossing_width 4] + $crossing_space}]
+    set x [expr {$x + [crossing_width 4 [signal_width 0]] + $crossing_space}]
     set quad_band [quad_band_height mixer_q]
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set cap pp_stage${stage}_cap
@@ -473,7 +502,7 @@ proc lo_path::build {} {
         }
         place stage${stage}_res $res 0 [expr {$right - $width}] $y
         set crossing_x($stage) [expr {$right + $crossing_space}]
-        set x [expr {$crossing_x($stage) + [crossing_width 4] + $crossing_space}]
+        set x [expr {$crossing_x($stage) + [crossing_width 4 [signal_width $stage]] + $crossing_space}]
     }
 
     # isolation resistors under the coupling capacitors, their line band
@@ -483,13 +512,22 @@ proc lo_path::build {} {
     set below_ring [expr {[lindex [bounds coupling] 1] - $cell_space - [lindex [size isolation_res] 1]}]
     place isolation_res isolation_res 0 $left [expr {min($below_band, $below_ring)}]
 
+    # The isolation resistors join the lines in a crossing of their own
+    # beside the coupling capacitors, so that the first crossing's columns
+    # need not reach down to them.
+    set taps {}
+    foreach column {0 1} port {P_P P_N} {
+        lappend taps [list coupling $port $column left 1]
+    }
+    foreach column {0 1} port {N_P N_N} {
+        lappend taps [list isolation_res $port $column left 1]
+    }
+    crossing $line_x {line_p line_n} $taps
+
     # crossings between stages
     set taps {}
     foreach column {0 2} port {P_P P_N} {
         lappend taps [list coupling $port $column left 1]
-    }
-    foreach column {1 3} port {N_P N_N} {
-        lappend taps [list isolation_res $port $column left 1]
     }
     for {set stage 1} {$stage <= $stages + 1} {incr stage} {
         set nets [lmap phase $phases {node [expr {$stage - 1}] $phase}]
@@ -506,7 +544,7 @@ proc lo_path::build {} {
                 lappend taps [list stage${stage}_res P_$group $column right 1]
                 lappend taps [list stage${stage}_cap N_$group [expr {($column + 1) % 4}] right 1]
             }
-            crossing $crossing_x([expr {$stage - 1}]) $nets $taps
+            crossing $crossing_x([expr {$stage - 1}]) $nets $taps [signal_width [expr {$stage - 1}]]
         }
     }
     set gate_nets [lmap phase $phases {node $stages $phase}]
