@@ -1,20 +1,35 @@
 variable study_folder build/study/roles
 variable base_config signoff/lo_tile.toml
 variable path_schematic cells/lo_path.spice
+variable path_layout build/mag/lo_path.mag
 variable params_file lib/params.tcl
 variable extracted_folder build/extracted
 variable passes {schematic extracted extracted_ground}
 variable condition_count 15
+variable sample_corner tt
+variable sample_count 40
+variable sample_group_count 3
 variable figure_names {image_ratio_dbc phase_error_deg amplitude_imbalance_db gain_db}
 variable coupling_fraction 0.01
 
-# The plan's margin budget for the extracted role cells under the schematic,
-# as {figure sense limit}. The amplitude imbalance has no step of its own.
+# the worse side of each figure
+variable senses {
+    image_ratio_dbc        greatest
+    phase_error_deg        greatest
+    amplitude_imbalance_db greatest
+    gain_db                least
+}
+
+# The plan's margin budget of each pass, as a limit by figure. The role
+# cells' passes take the step of the extracted role cells under the
+# schematic, and both lo_path passes the step of the extracted lo_path. The
+# amplitude imbalance has no step of its own.
 variable budget {
-    image_ratio_dbc        greatest {max -45}
-    phase_error_deg        greatest {max 1}
-    amplitude_imbalance_db greatest {}
-    gain_db                least    {min -13}
+    schematic        {image_ratio_dbc {max -45} phase_error_deg {max 1}   amplitude_imbalance_db {} gain_db {min -13}}
+    extracted        {image_ratio_dbc {max -45} phase_error_deg {max 1}   amplitude_imbalance_db {} gain_db {min -13}}
+    extracted_ground {image_ratio_dbc {max -45} phase_error_deg {max 1}   amplitude_imbalance_db {} gain_db {min -13}}
+    lo_path          {image_ratio_dbc {max -40} phase_error_deg {max 1.5} amplitude_imbalance_db {} gain_db {min -14}}
+    lo_path_mismatch {image_ratio_dbc {max -40} phase_error_deg {max 1.5} amplitude_imbalance_db {} gain_db {min -14}}
 }
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
@@ -27,10 +42,11 @@ namespace eval sizing {
 # extracted netlists
 
 # One subcircuit of signoff extract as a dict: name, ports, devices (the
-# terminal nets of each X line) and capacitors ({net net farads} of each C
-# line). Anything else between .subckt and .ends fails.
-proc parse_netlist {text} {
-    set netlist [dict create name "" ports {} devices {} capacitors {}]
+# terminal nets of each X line), capacitors ({net net farads} of each C
+# line) and resistors ({net net ohms} of each R line, which only a netlist
+# with resistance may hold). Anything else between .subckt and .ends fails.
+proc parse_subcircuit {text resistance} {
+    set netlist [dict create name "" ports {} devices {} capacitors {} resistors {}]
     set inside 0
     foreach entry [joined_lines $text] {
         lassign $entry number line
@@ -71,6 +87,15 @@ proc parse_netlist {text} {
                 }
                 dict lappend netlist capacitors [lrange $fields 1 3]
             }
+            r* {
+                if {!$resistance} {
+                    error "a resistor on line $number of a netlist without resistance: $line"
+                }
+                if {[llength $fields] != 4 || [catch {spice_number [lindex $fields 3]} ohms] || $ohms <= 0} {
+                    error "unparsed resistor on line $number: $line"
+                }
+                dict lappend netlist resistors [list {*}[lrange $fields 1 2] $ohms]
+            }
             default {
                 error "unparsed line $number: $line"
             }
@@ -82,10 +107,28 @@ proc parse_netlist {text} {
     if {$inside} {
         error "no .ends line"
     }
+    return $netlist
+}
+
+# A role cell's netlist, extracted with capacitance only.
+proc parse_netlist {text} {
+    set netlist [parse_subcircuit $text 0]
     if {"B" ni [dict get $netlist ports]} {
         error "subcircuit [dict get $netlist name] has no port B"
     }
     return $netlist
+}
+
+# the value of a SPICE number with its scale, such as 1m
+proc spice_number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word -> mantissa scale]} {
+        error "no number: $word"
+    }
+    if {$scale eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    expr {$mantissa * [dict get $scales [string tolower $scale]]}
 }
 
 # The lines of a netlist with continuation lines joined, each as {number
@@ -293,6 +336,10 @@ proc branch_capacitance {cell params} {
     if {![regexp {^pp_stage(\d+)_(res|cap)$} $cell -> stage]} {
         error "$cell is no polyphase role cell"
     }
+    stage_branch $params $stage
+}
+
+proc stage_branch {params stage} {
     set key stage${stage}_capacitor_value
     if {![dict exists $params $key] || ![finite_number [dict get $params $key]] || [dict get $params $key] <= 0} {
         error "the parameters give no $key"
@@ -406,12 +453,12 @@ proc least {values} {
     return $result
 }
 
-# The worst of each figure over the conditions of a pass, as a dict from
-# figure to {value condition}.
+# The worst of each figure over the conditions or samples of a pass, as a
+# dict from figure to {value condition}.
 proc pass_worst {figures} {
-    variable budget
+    variable senses
     set result [dict create]
-    foreach {name sense limit} $budget {
+    dict for {name sense} $senses {
         set values [dict create]
         dict for {condition condition_figures} $figures {
             dict set values $condition [dict get $condition_figures $name]
@@ -421,8 +468,16 @@ proc pass_worst {figures} {
     return $result
 }
 
-proc budget_text {name} {
-    set limit [lindex [dict get [budget_entries] $name] 1]
+proc budget_limit {pass name} {
+    variable budget
+    if {![dict exists $budget $pass $name]} {
+        error "no budget of $name for pass $pass"
+    }
+    dict get $budget $pass $name
+}
+
+proc budget_text {pass name} {
+    set limit [budget_limit $pass $name]
     if {![llength $limit]} {
         return "none"
     }
@@ -430,17 +485,8 @@ proc budget_text {name} {
     expr {$kind eq "max" ? "at most $value" : "at least $value"}
 }
 
-proc budget_entries {} {
-    variable budget
-    set entries [dict create]
-    foreach {name sense limit} $budget {
-        dict set entries $name [list $sense $limit]
-    }
-    return $entries
-}
-
-proc budget_verdict {name value} {
-    set limit [lindex [dict get [budget_entries] $name] 1]
+proc budget_verdict {pass name value} {
+    set limit [budget_limit $pass $name]
     if {![llength $limit]} {
         return "-"
     }
@@ -457,20 +503,10 @@ proc budget_verdict {name value} {
 # ("CORNER temp=T") to {shown more folder}: the figures on the line, the
 # count that signoff cut from it, and the run folder.
 proc console_conditions {output} {
-    set runs ""
-    set lines {}
-    foreach line [split $output \n] {
-        regexp {; runs in (\S+)$} $line -> runs
-        if {[regexp {^ac (\S+) temp=(\S+): (.*)$} $line -> corner temp rest]} {
-            lappend lines [list $corner $temp $rest]
-        }
-    }
-    if {$runs eq ""} {
-        error "no run folder in the output"
-    }
+    set runs [run_folder $output]
     set conditions [dict create]
-    foreach entry $lines {
-        lassign $entry corner temp rest
+    foreach line [split $output \n] {
+        if {![regexp {^ac (\S+) temp=(\S+): (.*)$} $line -> corner temp rest]} continue
         set condition "$corner temp=$temp"
         if {[dict exists $conditions $condition]} {
             error "$condition is printed twice"
@@ -482,6 +518,17 @@ proc console_conditions {output} {
         dict set conditions $condition [list $shown $more [file join $runs ac ${corner}_temp_$temp]]
     }
     return $conditions
+}
+
+proc run_folder {output} {
+    set runs ""
+    foreach line [split $output \n] {
+        regexp {; runs in (\S+)$} $line -> runs
+    }
+    if {$runs eq ""} {
+        error "no run folder in the output"
+    }
+    return $runs
 }
 
 # Every condition's four figures from signoff sim's output and each run's
@@ -512,15 +559,123 @@ proc pass_figures {output} {
     return $figures
 }
 
+# The mismatch lines of signoff sim's output, as a dict from group
+# ("CORNER temp=T") to {ranges more}: the least and the greatest of each
+# figure over the group's samples as signoff printed them, and the count of
+# figures that signoff cut from the line. Signoff prints no line for a
+# sample, and names one "CORNER temp=T sample N".
+proc console_samples {output} {
+    set groups [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^ac (\S+) temp=(\S+) mismatch: (.*)$} $line -> corner temp rest]} continue
+        set group "$corner temp=$temp"
+        if {[dict exists $groups $group]} {
+            error "the mismatch at $group is printed twice"
+        }
+        if {![regexp {^\w+=} $rest]} {
+            error "no figures at $group mismatch: $rest"
+        }
+        dict set groups $group [shown_ranges $rest "at $group mismatch"]
+    }
+    return $groups
+}
+
+# The figures of a mismatch line, "name=least..greatest(sigma s), ... and N
+# more", as {ranges more}. A figure that every sample gave alike is printed
+# as one value.
+proc shown_ranges {rest where} {
+    set more 0
+    regexp {^(.*) and (\d+) more$} $rest -> rest more
+    set ranges [dict create]
+    foreach field [split $rest ,] {
+        set field [string trim $field]
+        if {![regexp {^(\w+)=(\S.*)$} $field -> name value]} {
+            error "unparsed figure \"$field\" $where"
+        }
+        regexp {^(.*)\(sigma [^()]*\)$} $value -> value
+        set dots [string first .. $value]
+        if {$dots < 0} {
+            set range [list $value $value]
+        } else {
+            set range [list [string range $value 0 [expr {$dots - 1}]] [string range $value [expr {$dots + 2}] end]]
+        }
+        foreach bound $range {
+            if {![finite_number $bound]} {
+                error "garbled value \"$value\" of ac.$name $where"
+            }
+        }
+        dict set ranges $name $range
+    }
+    list $ranges $more
+}
+
+# Every sample's four figures from the output of signoff sim with samples
+# and each sample run's post.log, as a dict from sample to a dict of
+# figures. Each group must have run samples samples, and each figure's least
+# and greatest over a group's logs must be those that signoff printed.
+proc sample_figures {samples groups output} {
+    variable figure_names
+    set runs [run_folder $output]
+    set found [console_samples $output]
+    if {[dict size $found] != $groups} {
+        error "[dict size $found] mismatch groups, not $groups"
+    }
+    set figures [dict create]
+    dict for {group entry} $found {
+        lassign $entry ranges more
+        lassign [split $group] corner temp
+        set prefix [file join $runs ac ${corner}_[string map {= _} $temp]_sample]
+        set runs_found [llength [glob -nocomplain -types d ${prefix}_*]]
+        if {$runs_found != $samples} {
+            error "$runs_found sample runs at $group, not $samples"
+        }
+        set logged_by_sample [dict create]
+        for {set sample 1} {$sample <= $samples} {incr sample} {
+            set name "$group sample $sample"
+            set log [file join ${prefix}_$sample post.log]
+            if {![file exists $log]} {
+                error "no post.log at $name in ${prefix}_$sample"
+            }
+            if {[catch {checked_figures {} [expr {[dict size $ranges] + $more}] [log_figures [read_text $log] ac.] $figure_names ac.} logged]} {
+                error "$name: $logged"
+            }
+            dict set logged_by_sample $name $logged
+            foreach figure $figure_names {
+                dict set figures $name $figure [dict get $logged $figure]
+            }
+        }
+        dict for {figure range} $ranges {
+            set values {}
+            dict for {name logged} $logged_by_sample {
+                if {![dict exists $logged $figure]} {
+                    error "ac.$figure is printed by signoff at $group mismatch but not in the log of $name"
+                }
+                lappend values [dict get $logged $figure]
+            }
+            set least [tcl::mathfunc::min {*}$values]
+            set greatest [tcl::mathfunc::max {*}$values]
+            # signoff rounds as on the condition lines
+            foreach printed $range value [list $least $greatest] {
+                if {abs($value - $printed) > 1e-4 * abs($value) + 1e-4} {
+                    error "at $group mismatch ac.$figure runs from [join $range { to }] in signoff's line but from $least to $greatest in the logs"
+                }
+            }
+        }
+    }
+    return $figures
+}
+
 # variants
 
 # One pass's folder and configuration. The extracted passes carry copies of
 # the extracted netlists, which the configuration takes as the role cells'
 # subcircuits.
 proc write_variant {folder pass cells texts} {
+    variable path_schematic
     set pass_folder [file join $folder $pass]
     file delete -force $pass_folder
     file mkdir $pass_folder
+    set cell_folder [file dirname $path_schematic]
     switch -- $pass {
         schematic {
             set schematic "build/spice/{cell}.spice"
@@ -535,25 +690,85 @@ proc write_variant {folder pass cells texts} {
             }
             set schematic [file join $pass_folder cells {{cell}.spice}]
         }
+        lo_path {
+            # Signoff reads lo_path from the .include in lo_tile.spice, in
+            # that file's folder, and not from lo_path's [[cell]]. So the
+            # tile's schematics are copied beside the extracted lo_path.
+            set schematic "build/spice/{cell}.spice"
+            set copies [file join $pass_folder cells]
+            file mkdir $copies
+            foreach path [glob -directory $cell_folder *.spice] {
+                file copy $path $copies
+            }
+            write_text [file join $copies [file tail $path_schematic]] [dict get $texts lo_path]
+            set cell_folder $copies
+        }
         default {
             error "unknown pass $pass"
         }
     }
     set config [file join $pass_folder study.toml]
-    write_text $config [tile_study_config $cells $schematic cells {name ac deck benches/ac.sp post "tclsh benches/ac_figures.tcl"}]
+    write_text $config [tile_study_config $cells $schematic $cell_folder {name ac deck benches/ac.sp post "tclsh benches/ac_figures.tcl"}]
     return $config
 }
 
-# signoff sim exits non-zero when a row is missed, which an extracted pass
-# may well do, so its status is not read. Every condition must still give
-# its four figures.
+# One run of signoff sim on a pass's configuration, its runs in folder name
+# and its output in name.out, read by reader. signoff sim exits non-zero
+# when a row is missed, which an extracted pass may well do, so its status
+# is not read. The reader fails unless every run gave its four figures.
+proc simulate {config name options reader label} {
+    set pass_folder [file dirname $config]
+    set runs [file join $pass_folder $name]
+    catch {exec signoff sim $config ac {*}$options -j 4 --out $runs 2>@1} output
+    write_text $runs.out $output
+    if {[catch {{*}$reader $output} figures]} {
+        error "pass $label: $figures\n$output"
+    }
+    return $figures
+}
+
 proc run_pass {folder pass cells texts} {
     set config [write_variant $folder $pass $cells $texts]
-    set runs [file join $folder $pass runs]
-    catch {exec signoff sim $config ac --samples 0 -j 4 --out $runs 2>@1} output
-    write_text [file join $folder $pass sim.out] $output
-    if {[catch {pass_figures $output} figures]} {
-        error "pass $pass: $figures\n$output"
+    simulate $config runs {--samples 0} pass_figures $pass
+}
+
+# The lo_path pass at every condition and at every mismatch sample, as a
+# dict from lo_path and lo_path_mismatch to the figures of each.
+proc run_path_pass {folder extracted cells} {
+    variable sample_corner
+    variable sample_count
+    variable sample_group_count
+    set text [path_text $extracted]
+    set netlist [path_netlist $text]
+    set config [write_variant $folder lo_path $cells [dict create lo_path $text]]
+    set resistors [llength [dict get $netlist resistors]]
+    set result [dict create]
+    dict set result lo_path [simulate $config runs {--samples 0} [list path_figures $resistors] lo_path]
+    dict set result lo_path_mismatch [simulate $config samples [list --corner $sample_corner --samples $sample_count] \
+        [list sample_figures $sample_count $sample_group_count] lo_path_mismatch]
+    return $result
+}
+
+# The figures of the lo_path pass's conditions. Each run's netlist must
+# hold the extracted lo_path, its resistors counted, because a run on the
+# schematic lo_path would give figures as well.
+proc path_figures {resistors output} {
+    set figures [pass_figures $output]
+    set netlists [glob -nocomplain [file join [run_folder $output] ac * cells.spice]]
+    if {![llength $netlists]} {
+        error "no run netlist cells.spice in [run_folder $output]"
+    }
+    foreach path $netlists {
+        set text [read_text $path]
+        set start [string first "\n.subckt lo_path " $text]
+        set end [string first "\n.ends lo_path" $text $start]
+        if {$start < 0 || $end < 0} {
+            error "$path holds no lo_path"
+        }
+        set found [llength [regexp -all -line -inline {^[Rr]\S*\s} [string range $text $start $end]]]
+        if {$found != $resistors} {
+            error "the lo_path of $path holds $found resistors, the extracted netlist $resistors"
+        }
     }
     return $figures
 }
@@ -562,7 +777,8 @@ proc run_pass {folder pass cells texts} {
 
 # Each built role cell must have been drawn with the units of lib/params.tcl,
 # because the wiring table names that sizing. A role's parameters carry its
-# name with res and cap spelled out, and pp_ dropped.
+# name with res and cap spelled out, and pp_ dropped. The mixer quads take
+# the mixer's finger width, length and fingers.
 proc check_built {folder cells params} {
     set stale {}
     foreach cell $cells {
@@ -570,23 +786,32 @@ proc check_built {folder cells params} {
         if {![file exists $layout]} {
             error "no layout $layout; run make roles"
         }
-        if {![regexp -line {^string lepus_parameters \S+ (.*)$} [read_text $layout] -> options]} {
+        if {![regexp -line {^string lepus_parameters (\S+) (.*)$} [read_text $layout] -> generator options]} {
             error "$layout records no lepus_parameters"
         }
-        if {![regexp {^(?:pp_)?(\w+)_(res|cap)$} $cell -> role kind]} {
-            error "$cell is no resistor or capacitor role"
-        }
-        if {$kind eq "res"} {
+        if {[regexp {^mixer_[iq]$} $cell]} {
+            set wanted quad
+            set expected [list -w [param $params mixer_finger_width] -l [param $params mixer_length] \
+                -fingers [param $params mixer_fingers]]
+        } elseif {[regexp {^(?:pp_)?(\w+)_res$} $cell -> role]} {
+            set wanted resarray
             set prefix ${role}_resistor
             set expected [list -units [param $params ${prefix}_units] \
                 -l [param $params ${prefix}_unit_l] -w [param $params ${prefix}_unit_w]]
             if {[dict exists $params ${prefix}_series]} {
                 lappend expected -connect [expr {[dict get $params ${prefix}_series] ? "series" : "parallel"}]
             }
-        } else {
+        } elseif {[regexp {^(?:pp_)?(\w+)_cap$} $cell -> role]} {
+            set wanted caparray
             set prefix ${role}_capacitor
             set side [param $params ${prefix}_unit_side]
             set expected [list -units [param $params ${prefix}_units] -w $side -l $side]
+        } else {
+            error "$cell is no resistor, capacitor or mixer role"
+        }
+        if {$generator ne $wanted} {
+            lappend stale "$cell was built by $generator, not $wanted"
+            continue
         }
         foreach {option value} $expected {
             set built [expr {[dict exists $options $option] ? [dict get $options $option] : "none"}]
@@ -675,15 +900,108 @@ proc check_couplings {folder cells} {
     return [llength $cells]
 }
 
+# lo_path
+
+# The study runs no pass without lo_path's.
+proc check_path_layout {path} {
+    if {![file exists $path]} {
+        error "no layout $path; run make tile"
+    }
+}
+
+# The extracted lo_path in folder, which must exist before its pass runs.
+proc path_text {folder} {
+    dict get [read_extracted $folder lo_path] lo_path
+}
+
+# The extracted lo_path, flat and with resistance. Its ports must follow
+# cells/lo_path.spice, whose order the tile's instance line takes.
+proc path_netlist {text} {
+    variable path_schematic
+    if {[catch {parse_subcircuit $text 1} netlist]} {
+        error "lo_path: $netlist"
+    }
+    if {[dict get $netlist name] ne "lo_path"} {
+        error "the extracted netlist of lo_path holds [dict get $netlist name]"
+    }
+    if {![llength [dict get $netlist resistors]]} {
+        error "the extracted lo_path holds no resistor; it is extracted with parasitics = \"rc\""
+    }
+    set ports [schematic_ports [read_text $path_schematic] lo_path]
+    if {[dict get $netlist ports] ne $ports} {
+        error "the extracted lo_path has ports [dict get $netlist ports], $path_schematic has $ports"
+    }
+    return $netlist
+}
+
+proc schematic_ports {text cell} {
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            return [lrange $fields 2 end]
+        }
+    }
+    error "no .subckt $cell in the schematic"
+}
+
+# the net of a piece, NET__* in an "rc" extraction
+proc piece_net {node} {
+    set end [string first __ $node]
+    expr {$end > 0 ? [string range $node 0 [expr {$end - 1}]] : $node}
+}
+
+# Couplings between two phase nets of a flat extracted netlist, every piece
+# folded into its net and the capacitors between the same two nets added,
+# as {a b farads} with a before b, greatest first. A phase net without a
+# capacitor fails, because its couplings would go unseen.
+proc path_couplings {netlist nodes} {
+    set sums [dict create]
+    set seen [dict create]
+    foreach capacitor [dict get $netlist capacitors] {
+        lassign $capacitor a b value
+        set a [piece_net $a]
+        set b [piece_net $b]
+        dict set seen $a 1
+        dict set seen $b 1
+        if {$a eq $b || $a ni $nodes || $b ni $nodes} continue
+        set key [lsort [list $a $b]]
+        dict set sums $key [expr {([dict exists $sums $key] ? [dict get $sums $key] : 0) + $value}]
+    }
+    foreach node $nodes {
+        if {![dict exists $seen $node]} {
+            error "no capacitor on phase net $node of [dict get $netlist name]"
+        }
+    }
+    set result {}
+    dict for {key value} $sums {
+        lappend result [list {*}$key $value]
+    }
+    lsort -real -decreasing -index 2 [lsort -index 0 [lsort -index 1 $result]]
+}
+
+# every coupling of lo_path above the fraction of the last stage's branch
+proc path_coupling_failures {couplings branch} {
+    variable coupling_fraction
+    set bound [expr {$coupling_fraction * $branch}]
+    set failures {}
+    foreach coupling $couplings {
+        lassign $coupling a b value
+        if {$value > $bound} {
+            lappend failures "lo_path: $a to $b [fF $value 4] fF, above [fF $bound 4] fF ([format %g [expr {100 * $coupling_fraction}]] % of [fF $branch] fF)"
+        }
+    }
+    return $failures
+}
+
 # tables
 
 proc pass_table {worst_by_pass} {
-    variable budget
+    variable figure_names
     set rows [list {pass figure worst at budget verdict}]
     dict for {pass worst} $worst_by_pass {
-        foreach {name sense limit} $budget {
+        foreach name $figure_names {
             lassign [dict get $worst $name] value condition
-            lappend rows [list $pass ac.$name $value $condition [budget_text $name] [budget_verdict $name $value]]
+            lappend rows [list $pass ac.$name $value $condition [budget_text $pass $name] [budget_verdict $pass $name $value]]
         }
     }
     markdown $rows
@@ -720,8 +1038,9 @@ proc coupling_cells {coupling} {
     list "[net_text $a $tile_a] to [net_text $b $tile_b]" [fF $value]
 }
 
-# the largest couplings of each role cell that lands on a polyphase node
-proc coupling_rows {netlists schematic params nodes} {
+# The largest couplings of each role cell that lands on a polyphase node,
+# and the rows in more after them.
+proc coupling_rows {netlists schematic params nodes more} {
     variable coupling_fraction
     set rows [list {cell "largest between phases" fF bound verdict "largest within a group" fF}]
     foreach cell [placed_cells $schematic [dict keys $netlists]] {
@@ -748,7 +1067,19 @@ proc coupling_rows {netlists schematic params nodes} {
         lappend row {*}[coupling_cells [lindex [dict get $found group] 0]]
         lappend rows $row
     }
-    markdown $rows
+    markdown [concat $rows $more]
+}
+
+# lo_path's largest coupling between phase nets, as a row of the coupling table
+proc path_coupling_row {couplings branch} {
+    variable coupling_fraction
+    set bound [expr {$coupling_fraction * $branch}]
+    set largest [lindex $couplings 0]
+    if {![llength $largest]} {
+        return [list lo_path none - [fF $bound] within - -]
+    }
+    lassign $largest a b value
+    list lo_path "$a to $b" [fF $value] [fF $bound] [expr {$value > $bound ? "over" : "within"}] - -
 }
 
 proc sizing_header {path params} {
@@ -773,6 +1104,7 @@ proc main {arguments} {
     variable base_config
     variable params_file
     variable path_schematic
+    variable path_layout
     variable extracted_folder
     variable passes
 
@@ -787,27 +1119,41 @@ proc main {arguments} {
     set params [read_params $params_file]
     set cells [config_cells $base_config]
     check_built build/mag $cells $params
-    extract_cells $cells
+    check_path_layout $path_layout
+    extract_cells [list {*}$cells lo_path]
     set texts [read_extracted $extracted_folder $cells]
     set netlists [parse_all $texts]
     set schematic [read_text $path_schematic]
 
-    # three passes
+    # lo_path's couplings
+    set stages [dict get $params stage_count]
+    set nodes [sizing::polyphase_nodes $stages]
+    set phase_pairs [path_couplings [path_netlist [path_text $extracted_folder]] $nodes]
+    set last_branch [stage_branch $params $stages]
+    set failures [path_coupling_failures $phase_pairs $last_branch]
+
+    # three passes on the role cells and two on lo_path
     set worst_by_pass [dict create]
     foreach pass $passes {
         dict set worst_by_pass $pass [pass_worst [run_pass $study_folder $pass $cells $texts]]
     }
+    dict for {pass figures} [run_path_pass $study_folder $extracted_folder $cells] {
+        dict set worst_by_pass $pass [pass_worst $figures]
+    }
 
     # wiring and couplings
-    set nodes [sizing::polyphase_nodes [dict get $params stage_count]]
     set wiring [wiring_table $netlists $schematic $nodes]
-    set branches [branch_wiring $netlists $schematic [dict get $params stage_count]]
-    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n[coupling_rows $netlists $schematic $params $nodes]\n"
+    set branches [branch_wiring $netlists $schematic $stages]
+    set couplings [coupling_rows $netlists $schematic $params $nodes [list [path_coupling_row $phase_pairs $last_branch]]]
+    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n$couplings\n"
     write_text $study_folder/table.md $text
     puts -nonewline $text
     if {$wiring_path ne ""} {
         write_text $wiring_path [wiring_text $wiring $branches [sizing_header $wiring_path $params]]
         puts "\nwiring table written to $wiring_path"
+    }
+    if {[llength $failures]} {
+        error "couplings between phase nets above the bound:\n[join $failures \n]"
     }
 }
 

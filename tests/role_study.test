@@ -13,6 +13,10 @@ namespace eval role_study {
 # condition's post.log holds the figures of its line, or is the case log
 # that logs names for it.
 proc role_pass_case {output {logs {}}} {
+    role_study::pass_figures [role_pass_runs $output $logs]
+}
+
+proc role_pass_runs {output logs} {
     set runs [file join [tcltest::temporaryDirectory] role_runs]
     file delete -force $runs
     set text [read_text [file join $::cases $output]]
@@ -29,7 +33,34 @@ proc role_pass_case {output {logs {}}} {
         }]
         write_text [file join $folder post.log] [join $lines \n]\n
     }
-    role_study::pass_figures [string map [list RUNS $runs] $text]
+    string map [list RUNS $runs] $text
+}
+
+# A case output of a run with samples, each sample's post.log written from
+# its line "CORNER temp=T sample N: name=value, ..." in the case log, read
+# for three samples in each of two groups.
+proc role_samples_case {output log} {
+    set runs [file join [tcltest::temporaryDirectory] role_runs]
+    file delete -force $runs
+    foreach {whole corner temp sample rest} [regexp -all -inline -line {^(\S+) temp=(\S+) sample (\d+): (.*)$} \
+            [read_text [file join $::cases $log]]] {
+        set lines [lmap {whole name value} [regexp -all -inline {(\w+)=([^,\s]+)} $rest] {
+            string cat "$name = $value"
+        }]
+        write_text [file join $runs ac ${corner}_temp_${temp}_sample_$sample post.log] [join $lines \n]\n
+    }
+    role_study::sample_figures 3 2 [string map [list RUNS $runs] [read_text [file join $::cases $output]]]
+}
+
+# the couplings of a flat lo_path case between four phase nets
+proc role_path_case {name} {
+    set netlist [role_study::path_netlist [read_text [file join $::cases $name]]]
+    role_study::path_couplings $netlist {line_p line_n s1_ip s1_qp}
+}
+
+proc role_path_largest {name} {
+    lassign [lindex [role_path_case $name] 0] a b value
+    list $a $b [role_study::fF $value 4]
 }
 
 proc role_case_netlist {name} {
@@ -74,10 +105,19 @@ test role_study-worst-2 {the least value is picked, listed first or last} {
 } {{-15.2770 {tt temp=125}} {-15.2770 {tt temp=125}}}
 
 test role_study-worst-3 {a value at the budget is met and one past it missed} {
-    list [role_study::budget_verdict image_ratio_dbc -45] [role_study::budget_verdict image_ratio_dbc -44.9999] \
-        [role_study::budget_verdict gain_db -13] [role_study::budget_verdict gain_db -13.0001] \
-        [role_study::budget_verdict amplitude_imbalance_db 5]
+    list [role_study::budget_verdict extracted image_ratio_dbc -45] [role_study::budget_verdict extracted image_ratio_dbc -44.9999] \
+        [role_study::budget_verdict extracted gain_db -13] [role_study::budget_verdict extracted gain_db -13.0001] \
+        [role_study::budget_verdict extracted amplitude_imbalance_db 5]
 } {met missed met missed -}
+
+test role_study-worst-4 {both lo_path passes take the budget of the extracted lo_path} {
+    lmap pass {lo_path lo_path_mismatch} {
+        list [role_study::budget_verdict $pass image_ratio_dbc -40] [role_study::budget_verdict $pass image_ratio_dbc -39.9999] \
+            [role_study::budget_verdict $pass phase_error_deg 1.5] [role_study::budget_verdict $pass phase_error_deg 1.5001] \
+            [role_study::budget_verdict $pass gain_db -14] [role_study::budget_verdict $pass gain_db -14.0001] \
+            [role_study::budget_text $pass amplitude_imbalance_db]
+    }
+} {{met missed met missed met missed none} {met missed met missed met missed none}}
 
 test role_study-pass-1 {the worst of each figure over a pass's conditions} {
     role_study::pass_worst [role_pass_case role_study_pass.out]
@@ -106,6 +146,31 @@ test role_study-pass-6 {a garbled value on signoff's line fails} -body {
 test role_study-pass-7 {a garbled figure line in the post log fails} -body {
     role_pass_case role_study_pass.out {{ff_slow_passives temp=125} role_study_garbled_post.log}
 } -returnCodes error -result {ff_slow_passives temp=125: garbled value "0.35O1" of ac.phase_error_deg}
+
+test role_study-samples-1 {the worst of each figure over the samples, the worst sample first or last} {
+    list [role_study::pass_worst [role_samples_case role_samples.out role_samples_first.log]] \
+        [role_study::pass_worst [role_samples_case role_samples.out role_samples_last.log]]
+} {{image_ratio_dbc {-47.3406 {tt temp=-40 sample 1}} phase_error_deg {0.4914 {tt temp=-40 sample 1}} amplitude_imbalance_db {0.0198 {tt temp=125 sample 2}} gain_db {-12.8870 {tt temp=125 sample 1}}} {image_ratio_dbc {-47.3406 {tt temp=-40 sample 3}} phase_error_deg {0.4914 {tt temp=-40 sample 3}} amplitude_imbalance_db {0.0198 {tt temp=125 sample 2}} gain_db {-12.8870 {tt temp=125 sample 3}}}}
+
+test role_study-samples-2 {a missing sample fails} -body {
+    role_samples_case role_samples.out role_samples_missing.log
+} -returnCodes error -result {2 sample runs at tt temp=125, not 3}
+
+test role_study-samples-3 {a missing mismatch line fails} -body {
+    role_samples_case role_samples_short.out role_samples_first.log
+} -returnCodes error -result {1 mismatch groups, not 2}
+
+test role_study-samples-4 {a garbled figure in a sample's log fails} -body {
+    role_samples_case role_samples.out role_samples_garbled.log
+} -returnCodes error -result {tt temp=125 sample 2: garbled value "0.12Z6" of ac.phase_error_deg}
+
+test role_study-samples-5 {a garbled range on signoff's mismatch line fails} -body {
+    role_samples_case role_samples_garbled.out role_samples_first.log
+} -returnCodes error -result {garbled value "-12.734..nan" of ac.gain_db at tt temp=-40 mismatch}
+
+test role_study-samples-6 {a range on signoff's line that the logs do not give fails} -body {
+    role_samples_case role_samples.out role_samples_off.log
+} -returnCodes error -result {at tt temp=-40 mismatch ac.gain_db runs from -12.734 to -12.701 in signoff's line but from -12.7340 to -12.6810 in the logs}
 
 test role_study-extract-1 {a missing extracted netlist fails} -body {
     set folder [file join [tcltest::temporaryDirectory] role_extracted]
@@ -146,6 +211,17 @@ test role_study-extract-4 {the ground pass keeps the devices and the wiring to B
     list [llength [dict get $netlist devices]] [dict get $netlist capacitors]
 } {4 {{B N_A 5e-15}}}
 
+test role_study-extract-5 {a mixer quad built with other fingers than lib/params.tcl fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] role_mag]
+    file delete -force $folder
+    file mkdir $folder
+    set params [read_params [file join $::root lib params.tcl]]
+    set fingers [expr {[dict get $params mixer_fingers] + 2}]
+    write_text [file join $folder mixer_q.mag] "magic\n<< properties >>\nstring lepus_parameters quad -device nfet_01v8_lvt -w [dict get $params mixer_finger_width] -l [dict get $params mixer_length] -fingers $fingers -dummies 1 -ring 1 -kit sky130A\n<< end >>\n"
+    list [catch {role_study::check_built $folder mixer_q $params} problem] \
+        [expr {$problem eq "mixer_q was built with -fingers $fingers, lib/params.tcl gives [dict get $params mixer_fingers]\nrun make roles"}]
+} -result {1 1}
+
 test role_study-coupling-1 {couplings are sorted into phase pairs and group pairs, parallel ones added, one tile net left out} {
     set found [role_study::couplings [role_case_netlist role_coupling_past.spice] {line_p s1_ip line_p s1_qp vss}]
     list [lmap entry [dict get $found phase] {lreplace $entry 4 4 [role_study::fF [lindex $entry 4] 4]}] \
@@ -167,6 +243,54 @@ test role_study-coupling-4 {a garbled capacitor line fails} -body {
 test role_study-coupling-5 {a wiring net that reaches no port fails, because a coupling through it would go unseen} -body {
     role_case_check role_coupling_floating.spice
 } -returnCodes error -result {net F_1 of two_branch reaches no port through devices}
+
+test role_study-path-1 {a phase coupling of lo_path just past 1 % of the branch fails} {
+    role_study::path_coupling_failures [role_path_case role_path_past.spice] 100e-15
+} {{lo_path: s1_ip to s1_qp 1.0001 fF, above 1.0000 fF (1 % of 100.000 fF)}}
+
+test role_study-path-2 {a phase coupling of lo_path just inside 1 % of the branch passes} {
+    role_study::path_coupling_failures [role_path_case role_path_within.spice] 100e-15
+} {}
+
+test role_study-path-3 {unequal couplings give the same largest pair whichever is listed first} {
+    list [role_path_largest role_path_largest_first.spice] [role_path_largest role_path_largest_last.spice]
+} {{s1_ip s1_qp 0.7000} {s1_ip s1_qp 0.7000}}
+
+test role_study-path-4 {pieces NET__* are folded into their nets before the couplings are added} {
+    list [lmap coupling [role_path_case role_path_pieces.spice] {
+        lassign $coupling a b value
+        list $a $b [role_study::fF $value 4]
+    }] [role_study::path_coupling_failures [role_path_case role_path_pieces.spice] 100e-15]
+} {{{s1_ip s1_qp 1.1000} {line_n line_p 0.2000}} {{lo_path: s1_ip to s1_qp 1.1000 fF, above 1.0000 fF (1 % of 100.000 fF)}}}
+
+test role_study-path-5 {a garbled resistor line fails} -body {
+    role_path_case role_path_garbled.spice
+} -returnCodes error -result {lo_path: unparsed resistor on line 8: Rw1 line_n line_n__n1 2,5}
+
+test role_study-path-6 {a phase net without a capacitor fails, because its couplings would go unseen} -body {
+    role_study::path_couplings [role_study::path_netlist [read_text [file join $::cases role_path_past.spice]]] {line_p s1_ip s1_in}
+} -returnCodes error -result {no capacitor on phase net s1_in of lo_path}
+
+test role_study-path-7 {the lo_path pass without an extracted netlist fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] role_extracted]
+    file delete -force $folder
+    file mkdir $folder
+    role_study::run_path_pass [project_relative [file join $::scratch role_study]] $folder [config_cells signoff/lo_tile.toml]
+} -returnCodes error -match glob -result {no extracted netlist */role_extracted/lo_path.spice}
+
+test role_study-path-8 {the study stops without lo_path's layout} -body {
+    role_study::check_path_layout [file join [tcltest::temporaryDirectory] lo_path.mag]
+} -returnCodes error -match glob -result {no layout */lo_path.mag; run make tile}
+
+# A run on the schematic lo_path gives figures too, as when a configuration
+# names the extracted netlist only in lo_path's [[cell]].
+test role_study-path-9 {a lo_path run whose netlist lacks the extracted resistors fails} -body {
+    set text [role_pass_runs role_study_pass.out {}]
+    foreach folder [glob [file join [tcltest::temporaryDirectory] role_runs ac *]] {
+        write_text [file join $folder cells.spice] "* lo_tile\n[read_text [file join $::root cells lo_path.spice]]"
+    }
+    role_study::path_figures 2 $text
+} -returnCodes error -match glob -result {the lo_path of */cells.spice holds 0 resistors, the extracted netlist 2}
 
 test role_study-wiring-1 {the wiring to vss of each node is summed over the cells' ports} {
     role_case_wiring
