@@ -263,7 +263,7 @@ The plan budgets the margin of the LO rows step by step. With the role cells' ex
 Method
 ~~~~~~
 
-``tclsh benches/role_study.tcl``, run from the project root after ``make roles``, checks that every built role cell was drawn with the units of ``lib/params.tcl`` and runs ``signoff extract signoff/lo_tile.toml`` on every role cell of that configuration's library. It then runs the ac bench in three passes. Each pass writes a configuration of its own with the role cells of ``signoff/lo_tile.toml``, the tile schematics from ``cells/`` and the ac bench alone, and runs it at the specification's corners and temperatures.
+``tclsh benches/role_study.tcl``, run from the project root after ``make roles`` and ``make tile``, checks that every built role cell was drawn with the units of ``lib/params.tcl``, each mixer quad with ``mixer_finger_width``, ``mixer_length`` and ``mixer_fingers``, and runs ``signoff extract signoff/lo_tile.toml`` on every role cell of that configuration's library and on lo_path in one call. It then runs the ac bench in three passes on the role cells and in the lo_path pass (section The lo_path pass). Each pass writes a configuration of its own with the role cells of ``signoff/lo_tile.toml``, the tile schematics from ``cells/`` and the ac bench alone, and runs it at the specification's corners and temperatures.
 
 .. code-block:: none
 
@@ -281,7 +281,7 @@ Method
    * - extracted_ground
      - the same netlists without any capacitor between two nets other than B, so that only the wiring to B stays
 
-The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The run takes about 16 s, prints four tables and writes them to ``build/study/roles/table.md``. The study and the test ``role_study-cells-1`` both rewrite the role cells' files in ``build/extracted``, so run them one at a time.
+The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The three passes on the role cells take about 16 s. The run prints four tables and writes them to ``build/study/roles/table.md``. The study and the test ``role_study-cells-1`` both rewrite the role cells' files in ``build/extracted``, so run them one at a time.
 
 The wiring table gives, for each polyphase node, the capacitance to B of every role cell port that lands on it through the instance lines of ``cells/lo_path.spice``, where B lands on vss. It leaves out couplings to other nets, routes and the quads' gate tracks. The branch table gives, for each stage, the coupling between the two plates of one group of ``pp_stageK_cap``, averaged over the four groups, which lies across the branch capacitor and adds to it. With ``-wiring PATH`` the script also writes both tables in the form that ``lib/sizing.tcl`` reads, one line ``wiring_NODE_ff VALUE`` a node and one line ``branch_stageK_ff VALUE`` a stage, in fF to 0.1 fF, after comment lines that name the command and each polyphase stage's units as ``lib/params.tcl`` gives them. At 0.1 fF a sizing whose unit sides move by one grid step writes the same file, so sizing, building and studying again settle on one pair of files. The committed ``lib/sizing_wiring.txt`` is such a pair with the committed ``lib/params.tcl`` (test ``role_study-wiring-3``).
 
@@ -497,3 +497,21 @@ The last table gives the largest coupling of each role cell that lands on a poly
      - 0.545
 
 The couplings left in the resistor cells come mostly from the crossings of each unit's metal1 with the other groups' tracks, which every two groups share nearly alike. In pp_stage1_res the pairs of neighbouring groups in the order carry 2.3 fF to 2.5 fF and the others 1.6 fF. In the capacitor cells every two groups carry nearly the same coupling, 0.28 fF to 0.31 fF in pp_stage4_cap.
+
+The lo_path pass
+~~~~~~~~~~~~~~~~
+
+The plan's next step puts the extracted lo_path in place of ``cells/lo_path.spice`` under the tile schematic, with ``cells/lo_tile.spice`` and ``cells/lo_bias.spice`` as they are. Over the five corners and three temperatures, and over the 40 mismatch samples at tt at each temperature, the worst must stay at or below -40 dBc of image ratio and 1.5 degrees of phase error, and at or above -14 dB of gain. The study stops before any pass when ``build/mag/lo_path.mag`` is missing, with a message that names ``make tile``.
+
+Signoff extracts lo_path with ``parasitics = "rc"`` to ``build/extracted/lo_path.spice``, one flat subcircuit with the ports in the order of ``cells/lo_path.spice`` and the nets named as there. Each net is split into pieces joined by resistors, and every piece but one is named NET__ followed by a suffix. The script deletes the old netlist before the extraction, and stops on a netlist that holds no resistor or whose ports differ from the schematic's.
+
+Signoff takes lo_path from the ``.include`` in ``lo_tile.spice``, read from that file's own folder, and not from lo_path's ``[[cell]]``. The pass therefore copies the files of ``cells/`` to ``build/study/roles/lo_path/cells`` and writes the extracted netlist there as ``lo_path.spice``. Every condition's run netlist must hold as many resistors in lo_path as the extracted netlist, so that a run on the schematic lo_path cannot pass unseen. The pass runs the configuration twice.
+
+.. code-block:: none
+
+   signoff sim build/study/roles/lo_path/study.toml ac --samples 0 -j 4 --out build/study/roles/lo_path/runs
+   signoff sim build/study/roles/lo_path/study.toml ac --corner tt --samples 40 -j 4 --out build/study/roles/lo_path/samples
+
+The first run is read as the role cells' passes are and gives the row lo_path of the pass table. The second also runs the three plain conditions at tt, which the script leaves to the first. For each temperature signoff prints one mismatch line with the least and the greatest of each figure over its samples, and names a sample ``tt temp=T sample N``. The script reads the four figures of every sample from its run's ``post.log``, and the least and the greatest over each temperature's logs must be those of signoff's line. A missing mismatch line, a count of sample runs other than 40, a sample without all four figures and a garbled value stop the script. The worst sample of each figure gives the row lo_path_mismatch. The role cells' rows keep their own budget, and the verdict of every row is taken against its own pass's budget.
+
+The coupling check on lo_path folds every piece NET__* into NET and adds the capacitors between the same two nets. It then compares each pair of different phase nets, the polyphase nodes that ``polyphase_nodes`` of ``lib/sizing.tcl`` names from line_p and line_n to gate_qn, against 1 % of the last stage's branch capacitance, ``stageN_capacitor_value`` with N the stage count. A phase net without any capacitor stops the check, because its couplings would go unseen. The coupling table gains a row lo_path with the largest pair, and after the tables the script lists every pair above the bound and exits with status 1. Tests ``role_study-path-1`` to ``role_study-path-9`` and ``role_study-samples-1`` to ``role_study-samples-6`` hold the check and the reading of the samples to small cases.

@@ -267,9 +267,9 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 |---|---|---|
 | `tclsh benches/finger_study.tcl` | mixer and replica finger widths | LO tile design notes |
 | `tclsh benches/crossing_study.tcl` | each bench once at the corner crossings that the specification's ranges allow | Crossing run of the LO tile schematic |
-| `tclsh benches/role_study.tcl` | the ac bench with the role cells' extracted netlists under the tile schematic against the plan's margin budget, and with `-wiring PATH` the wiring table that `lib/sizing.tcl` reads | LO tile design notes |
+| `tclsh benches/role_study.tcl` | the ac bench with the role cells' extracted netlists and then the extracted lo_path under the tile schematic, each against its step of the plan's margin budget, the couplings between lo_path's phase nets, and with `-wiring PATH` the wiring table that `lib/sizing.tcl` reads | LO tile design notes |
 
-Each writes into `build/study/` and runs every simulation through `signoff sim`. The role study needs the role cells built (`make roles`).
+Each writes into `build/study/` and runs every simulation through `signoff sim`. The role study needs the role cells and lo_path built (`make roles` and `make tile`), and stops without lo_path.
 
 ### Gate-bias nominal
 
