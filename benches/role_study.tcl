@@ -979,13 +979,32 @@ proc path_couplings {netlist nodes} {
     lsort -real -decreasing -index 2 [lsort -index 0 [lsort -index 1 $result]]
 }
 
-# every coupling of lo_path above the fraction of the last stage's branch
-proc path_coupling_failures {couplings branch} {
+# Pairs of phase nets that are the two ends of one branch, sorted: a
+# resistor joins input m to output m and a capacitor output m to input
+# m + 1. A coupling between them lies across the branch and adds to it.
+proc branch_pairs {stages} {
+    set inputs [list line_p line_p line_n line_n]
+    set pairs {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set outputs [sizing::stage_outputs $stage $stages]
+        foreach input $inputs output $outputs next [concat [lrange $inputs 1 end] [lindex $inputs 0]] {
+            lappend pairs [lsort [list $input $output]] [lsort [list $output $next]]
+        }
+        set inputs $outputs
+    }
+    lsort -unique $pairs
+}
+
+# Every coupling of lo_path between two phase nets that no branch joins,
+# above the fraction of the last stage's branch.
+proc path_coupling_failures {couplings branch stages} {
     variable coupling_fraction
     set bound [expr {$coupling_fraction * $branch}]
+    set across [branch_pairs $stages]
     set failures {}
     foreach coupling $couplings {
         lassign $coupling a b value
+        if {[list $a $b] in $across} continue
         if {$value > $bound} {
             lappend failures "lo_path: $a to $b [fF $value 4] fF, above [fF $bound 4] fF ([format %g [expr {100 * $coupling_fraction}]] % of [fF $branch] fF)"
         }
@@ -1070,16 +1089,38 @@ proc coupling_rows {netlists schematic params nodes more} {
     markdown [concat $rows $more]
 }
 
-# lo_path's largest coupling between phase nets, as a row of the coupling table
-proc path_coupling_row {couplings branch} {
+# lo_path's largest coupling between phase nets that no branch joins, and
+# its largest across a branch, as a row of the coupling table
+proc path_coupling_row {couplings branch stages} {
     variable coupling_fraction
     set bound [expr {$coupling_fraction * $branch}]
-    set largest [lindex $couplings 0]
-    if {![llength $largest]} {
-        return [list lo_path none - [fF $bound] within - -]
+    set across [branch_pairs $stages]
+    set between {}
+    set within {}
+    foreach coupling $couplings {
+        lassign $coupling a b
+        if {[list $a $b] in $across} {
+            if {![llength $within]} {
+                set within $coupling
+            }
+        } elseif {![llength $between]} {
+            set between $coupling
+        }
     }
-    lassign $largest a b value
-    list lo_path "$a to $b" [fF $value] [fF $bound] [expr {$value > $bound ? "over" : "within"}] - -
+    set row [list lo_path]
+    if {[llength $between]} {
+        lassign $between a b value
+        lappend row "$a to $b" [fF $value] [fF $bound] [expr {$value > $bound ? "over" : "within"}]
+    } else {
+        lappend row none - [fF $bound] within
+    }
+    if {[llength $within]} {
+        lassign $within a b value
+        lappend row "$a to $b" [fF $value]
+    } else {
+        lappend row - -
+    }
+    return $row
 }
 
 proc sizing_header {path params} {
@@ -1130,7 +1171,7 @@ proc main {arguments} {
     set nodes [sizing::polyphase_nodes $stages]
     set phase_pairs [path_couplings [path_netlist [path_text $extracted_folder]] $nodes]
     set last_branch [stage_branch $params $stages]
-    set failures [path_coupling_failures $phase_pairs $last_branch]
+    set failures [path_coupling_failures $phase_pairs $last_branch $stages]
 
     # three passes on the role cells and two on lo_path
     set worst_by_pass [dict create]
@@ -1144,7 +1185,7 @@ proc main {arguments} {
     # wiring and couplings
     set wiring [wiring_table $netlists $schematic $nodes]
     set branches [branch_wiring $netlists $schematic $stages]
-    set couplings [coupling_rows $netlists $schematic $params $nodes [list [path_coupling_row $phase_pairs $last_branch]]]
+    set couplings [coupling_rows $netlists $schematic $params $nodes [list [path_coupling_row $phase_pairs $last_branch $stages]]]
     set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n$couplings\n"
     write_text $study_folder/table.md $text
     puts -nonewline $text

@@ -245,12 +245,20 @@ test role_study-coupling-5 {a wiring net that reaches no port fails, because a c
 } -returnCodes error -result {net F_1 of two_branch reaches no port through devices}
 
 test role_study-path-1 {a phase coupling of lo_path just past 1 % of the branch fails} {
-    role_study::path_coupling_failures [role_path_case role_path_past.spice] 100e-15
+    role_study::path_coupling_failures [role_path_case role_path_past.spice] 100e-15 4
 } {{lo_path: s1_ip to s1_qp 1.0001 fF, above 1.0000 fF (1 % of 100.000 fF)}}
 
 test role_study-path-2 {a phase coupling of lo_path just inside 1 % of the branch passes} {
-    role_study::path_coupling_failures [role_path_case role_path_within.spice] 100e-15
+    role_study::path_coupling_failures [role_path_case role_path_within.spice] 100e-15 4
 } {}
+
+test role_study-path-10 {couplings across a branch are left to the branch, whatever their size} {
+    role_study::path_coupling_failures [role_path_case role_path_branch.spice] 100e-15 4
+} {}
+
+test role_study-path-11 {each stage's resistors join input m to output m and its capacitors output m to input m + 1} {
+    role_study::branch_pairs 2
+} {{gate_in s1_in} {gate_in s1_qn} {gate_ip s1_ip} {gate_ip s1_qp} {gate_qn s1_ip} {gate_qn s1_qn} {gate_qp s1_in} {gate_qp s1_qp} {line_n s1_in} {line_n s1_qn} {line_n s1_qp} {line_p s1_ip} {line_p s1_qn} {line_p s1_qp}}
 
 test role_study-path-3 {unequal couplings give the same largest pair whichever is listed first} {
     list [role_path_largest role_path_largest_first.spice] [role_path_largest role_path_largest_last.spice]
@@ -260,7 +268,7 @@ test role_study-path-4 {pieces NET__* are folded into their nets before the coup
     list [lmap coupling [role_path_case role_path_pieces.spice] {
         lassign $coupling a b value
         list $a $b [role_study::fF $value 4]
-    }] [role_study::path_coupling_failures [role_path_case role_path_pieces.spice] 100e-15]
+    }] [role_study::path_coupling_failures [role_path_case role_path_pieces.spice] 100e-15 4]
 } {{{s1_ip s1_qp 1.1000} {line_n line_p 0.2000}} {{lo_path: s1_ip to s1_qp 1.1000 fF, above 1.0000 fF (1 % of 100.000 fF)}}}
 
 test role_study-path-5 {a garbled resistor line fails} -body {
