@@ -208,8 +208,9 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
         lappend shields $x
     }
     set pad [expr {([lepus::rule via2] + 90) / 2}]
-    set first [expr {[lindex $columns 0] - $pad}]
-    set last [expr {[lindex $columns end] + $pad}]
+    set reach [expr {max($pad, $width / 2 + [lepus::rule via2_end])}]
+    set first [expr {[lindex $columns 0] - $reach}]
+    set last [expr {[lindex $columns end] + $reach}]
     set low [expr {[lindex $shields 0] - $pad}]
     set high [expr {[lindex $shields end] + $pad}]
 
@@ -241,6 +242,7 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
     # width added up to a fifth of the first stage's resistance. A short
     # one keeps the track's width, which carries less capacitance.
     set ys {}
+    set reaches {}
     foreach tap $taps {
         lassign $tap instance port column side shield
         lassign [port $instance $port] layer x y - height
@@ -271,6 +273,7 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
             lepus::via_area via2 [lindex $columns $k] $y [expr {$width / 2}] $wide
         }
         lappend ys $y
+        lappend reaches [expr {max($wide, 165)}]
     }
 
     # B stubs around each shielded group, at half its track spacing
@@ -294,10 +297,10 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
     }
     set b_ys [lsort -integer -unique $b_ys]
 
-    # columns of one height
+    # columns of one height, over every via area
     set half_pad [expr {330 / 2}]
-    set bottom [expr {[tcl::mathfunc::min {*}$ys] - $half_pad}]
-    set top [expr {[tcl::mathfunc::max {*}$ys] + $half_pad}]
+    set bottom [tcl::mathfunc::min {*}[lmap y $ys reach $reaches {expr {$y - $reach}}]]
+    set top [tcl::mathfunc::max {*}[lmap y $ys reach $reaches {expr {$y + $reach}}]]
     set half_column [expr {$width / 2}]
     foreach x $columns {
         lepus::rect metal3 [expr {$x - $half_column}] $bottom [expr {$x + $half_column}] $top

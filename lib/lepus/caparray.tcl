@@ -297,7 +297,8 @@ proc lepus::caparray {args} {
     # spine to the far end of the used units, so all have one length, and B
     # tracks run from ring to ring
 
-    set reach [expr {[rule via2] / 2 + [rule via2_end] + [rule track_end_extra]}]
+    set reach [expr {max([rule via2] / 2 + [rule via2_end], $tab) + [rule track_end_extra]}]
+    set spine_end [expr {max($half_via, $track / 2 + [rule via1_end])}]
     set first_used [expr {$dummies * $x_pitch + $centre}]
     set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]
     for {set row 0} {$row < $grid_rows} {incr row} {
@@ -319,11 +320,11 @@ proc lepus::caparray {args} {
                 set left [expr {$left - $half_via}]
                 set right [expr {$right + $half_via}]
             } elseif {[string match P_* $net]} {
-                set left [expr {[dict get $spine P_[lindex $groups end]] - $half_via}]
+                set left [expr {[dict get $spine P_[lindex $groups end]] - $spine_end}]
                 set right [expr {$last_used - $offset + $reach}]
             } else {
                 set left [expr {$first_used + $offset - $reach}]
-                set right [expr {[dict get $spine N_[lindex $groups end]] + $half_via}]
+                set right [expr {[dict get $spine N_[lindex $groups end]] + $spine_end}]
             }
             rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
             if {!$in_use} continue
