@@ -75,7 +75,7 @@ The design review of the plan found twenty-two failure cases, R1 to R22. This ta
      - The sizing script takes a wiring capacitance to ground for every polyphase node and the wiring across each stage's branch capacitor from ``lib/sizing_wiring.txt``, which the study writes from the extracted role cells, and stated allowances for routes and gate tracks. Its closed form with a different shunt on every node matches an ngspice AC run of the same ideal netlist within 0.01 dB and 0.01 degree (tests ``sizing-spice-4`` to ``sizing-spice-8``), the branch wiring comes off the MIM units and keeps the poles (``sizing-branch-1`` to ``sizing-branch-5``), and a gain below ``gain_min_db`` is refused (``sizing-limit-6``, ``sizing-limit-7``). The committed design halves the stage impedance and doubles the coupling capacitors to 10 pF, and the study reads -12.72 dB of gain at worst with the extracted role cells, against -15.28 dB before. The allowances are estimates until the study of the extracted lo_path, pending as ``lepus:sizing:allowances`` (plan step 8).
    * - R22
      - Faults planted in a role cell would not reach the tile, because the resistor fault rebuilds only the role cells and the bypass fault builds nothing.
-     - ``layout/lo_path.tcl`` places each role cell from its built bounding box and routes to the port positions read from its .mag. The tests of ``tests/fault_tile.test`` apply ``tests/faults/polyphase_resistor.patch`` to a copy of the committed project, build it with ``make primitives roles tile`` and run ``signoff run signoff/lo_tile.toml --only drc,lvs`` there once. pp_stage4_res grows by the fault's extra length of 5.93 um over the main build (test ``fault_tile-size-1``), and lo_path is rebuilt around it with its instance grown as much (``fault_tile-instance-1``). The run ends with a verdict and prints both checks (``fault_tile-signoff-1``), and lo_path passes LVS with the patched cell, so the fault reaches the tile as a mis-sized resistor and not as an open (``fault_tile-lvs-1``). ``fault_tile-drc-1`` stays in ``tests/misses``, because lo_path fails DRC with the same via2 enclosure violations without the fault. ``signoff run signoff/lo_tile.toml`` plants the [[fault]] ``polyphase_resistor`` in a copy of the project, builds it with ``make roles tile``, and passes it when ``spec:image_ratio/schematic`` fails. The bypass fault still builds nothing until lo_bias is drawn, pending as ``lepus:fault:bypass_capacitor`` (plan step 9).
+     - ``layout/lo_path.tcl`` places each role cell from its built bounding box and routes to the port positions read from its .mag. The tests of ``tests/fault_tile.test`` apply ``tests/faults/polyphase_resistor.patch`` to a copy of the committed project, build it with ``make primitives roles tile`` and run ``signoff run signoff/lo_tile.toml --only drc,lvs`` there once. pp_stage4_res grows by the fault's extra length of 5.93 um over the main build (test ``fault_tile-size-1``), and lo_path is rebuilt around it with its instance grown as much (``fault_tile-instance-1``). The run ends with a verdict and prints both checks (``fault_tile-signoff-1``), and lo_path passes LVS with the patched cell, so the fault reaches the tile as a mis-sized resistor and not as an open (``fault_tile-lvs-1``). lo_path passes DRC with the patched cell too (``fault_tile-drc-1``). ``signoff run signoff/lo_tile.toml`` plants the [[fault]] ``polyphase_resistor`` in a copy of the project, builds it with ``make roles tile``, and passes it when ``spec:image_ratio/schematic`` fails. The bypass fault still builds nothing until lo_bias is drawn, pending as ``lepus:fault:bypass_capacitor`` (plan step 9).
 
 Second reading
 --------------

@@ -2,7 +2,7 @@
 
 lepus-bias is a Tcl library of Magic layout generators for matched devices on the sky130A process at a 1.2 V supply, and the blocks that prove it. The generators draw interdigitated and common-centroid pairs with dummies and a guard ring on Magic's own layer types, and each writes a SPICE subcircuit of the same devices beside its layout. The first block is the LO quadrature tile of the plan, a four-stage RC polyphase network driving a linear quadrature mixer, with a replica bias.
 
-Today the library draws pairs and current mirrors of nfet_01v8_lvt and pfet_01v8_lvt, nfet_01v8_lvt quads and single devices, guard rings, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives are drawn role cells. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+Today the library draws pairs and current mirrors of nfet_01v8_lvt and pfet_01v8_lvt, nfet_01v8_lvt quads and single devices, guard rings, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives and mixer devices are drawn role cells. Its LO path, lo_path, is drawn and signed off in DRC, LVS and extraction. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
 ## Using the library
 
@@ -71,6 +71,8 @@ quad_nfet01v8lvt_w0p95_l0p15_f4
 | S_A to S_D | sources, metal2 |
 | B | body, on the ring's metal1 |
 
+With `-shield 1` a metal2 track of B runs beside every gate track from ring side to ring side, for a quad whose gates carry different phases, and the cell name ends in `_shielded`. The mixer roles take it, because without it gate_ip and gate_in coupled by 9.6 fF in the extracted lo_path.
+
 The drain and source tracks are shared along the row, so the halves at the row ends and those in the middle see different track resistance from the left-end labels. In the operating-point bench this spreads the four currents of the 2 um quad by 0.56 % at ff (`signoff run signoff/primitives.toml`), A highest and D lowest.
 
 ### Devices
@@ -137,8 +139,11 @@ cap_mim_cc_g4_u2_w2p7_l2p7
 | -groups, -units, -order | as for resistor arrays | required |
 | -w, -l | unit sides in um, 2 um to 30 um, on the 5 nm grid | required |
 | -rows | rows of used units; must fold whole passes | nearest a square |
+| -track | width of each group's tracks, spines and plate tabs in um, at least the via2's 0.28 um | 0.28 |
 | -dummies | rings of dummy units around the used ones; 0 allowed | 1 |
 | -ring, -name, -kit, -out | as for pairs | |
+
+A wider `-track` lowers the resistance from the ports to the far units of a large capacitor. The plate tabs widen with it and take as many vias as their crossing with the track holds, and the cell name gains `_tW`. B tracks keep the least width.
 
 Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13.5 fF (top plate) to 15.8 fF (bottom plate) of wiring capacitance to B in the 2.7 um array of the primitives set (`signoff extract signoff/primitives.toml cap_mim_cc_g4_u2_w2p7_l2p7`), which the sizing of a small capacitor must allow for.
 
@@ -225,7 +230,7 @@ The tile is designed schematic first. `cells/lo_path.spice` holds the coupling c
 
 ### Role cells
 
-`layout/roles.tcl` draws one cell for each passive of the tile from `lib/params.tcl`, under a fixed role name, with `lepus::resarray` and `lepus::caparray` (`make roles`). Every cell of two or more groups is common-centroid. Its ports are P_g and N_g of each group, then B on the ring, which the tile ties to vss.
+`layout/roles.tcl` draws one cell for each passive of the tile and each mixer quad from `lib/params.tcl`, under a fixed role name, with `lepus::resarray`, `lepus::caparray` and `lepus::quad` (`make roles`). Every cell of two or more groups is common-centroid. A passive cell's ports are P_g and N_g of each group, then B on the ring, which the tile ties to vss. The coupling capacitors and the first three stages' capacitors take wide tracks (2 um, 2 um, 1 um and the least width), because their tracks carry the most current.
 
 | role | groups | connection in the tile |
 |---|---|---|
@@ -237,8 +242,15 @@ The tile is designed schematic first. `cells/lo_path.spice` holds the coupling c
 | feed_res | A | from the replica to vbias |
 | bypass_cap | A | top plate on vbias, bottom plate on vss |
 | decoupling_cap | A | top plate on the reference gate node, bottom plate on vdd |
+| mixer_i, mixer_q | A B C D, shielded gate tracks | A and C on gate_ip (gate_qp), B and D on gate_in (gate_qn), drains on rf_p and rf_n, sources on the baseband pins |
 
 The capacitor cells of large units (coupling, baseband, bypass and decoupling) have no dummy ring, which would double their area while the edge error of so large a unit is small.
+
+### LO path layout
+
+`layout/lo_path.tcl` (`make tile`) draws `build/mag/lo_path.mag` from the role cells as built and from routes alone. It reads each cell's bounding box and port labels from its .mag, places the cell from them and routes to the ports, so a cell resized by the sizing script or by a fault's patch is placed and wired again. The signal runs left to right. The coupling capacitors stand at the left edge with lo_p and lo_n, the isolation resistors below them with vbias at the bottom edge, then the four stages, each resistor cell above its capacitor cell, then the two mixer quads, the rf columns and the baseband capacitors. rf_p and rf_n leave at the right edge and the baseband pins at the bottom edge. Every port of `cells/lo_path.spice` is labelled on metal in the top cell, the four gate nets on their routes beside the quads. lo_path has a closed outer p+ ring on vss, and metal1 straps join every cell's ring to it.
+
+The four phase nets between two stages meet in a crossing, one metal3 column a net between columns of B. Each port's track runs on in metal2 across the whole crossing, whatever its column, with the cell's B tracks beside it, so every net takes the same length and crosses the same columns. The rotation that the capacitors need is made there, each capacitor group's input landing on the next phase's column. Each cell moves up until its bands of ports clear those of the cell before it, and `lo_path::check_metal2` stops the build where two nets' metal2 would come closer than met2.2. Routes use `lib/lepus/route.tcl`: `lepus::wire LAYER WIDTH {x y ...}` draws a wire of segments along x or y, and `lepus::via_stack FROM TO X Y` the vias between any two of locali and metal1 to metal5, both in nm on the 5 nm grid.
 
 ### Bias bench
 
@@ -255,7 +267,7 @@ The capacitor cells of large units (coupling, baseband, bypass and decoupling) h
 | ac.amplitude_imbalance_db | worst in band of the magnitude of the I to Q amplitude ratio |
 | ac.gain_db | least of the four gates against the differential voltage at lo_p and lo_n, at 1.8 GHz |
 
-The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last stage's resistor cell to the sizing script's fault length, and `signoff/lo_tile.toml` holds it as a [[fault]] that must fail the image_ratio row on the schematic.
+The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last stage's resistor cell to the sizing script's fault length, and `signoff/lo_tile.toml` holds it as a [[fault]] that must fail the image_ratio row on the schematic. It builds with `make roles tile`, so the patched cell reaches the placed and wired lo_path.
 
 ### Noise bench
 
@@ -279,9 +291,10 @@ Each writes into `build/study/` and runs every simulation through `signoff sim`.
 
 | command | what it does |
 |---|---|
-| `make roles` | builds the tile's passive role cells from `lib/params.tcl` |
+| `make roles` | builds the tile's role cells from `lib/params.tcl` |
+| `make tile` | builds lo_path from the role cells as built |
 | `make check` | runs the layout rule check on every built library cell and every cell of a configuration that names a layout |
-| `make` | builds every primitive layout and netlist and the role cells, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
+| `make` | builds every primitive layout and netlist, the role cells and lo_path, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
 | `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
 
@@ -289,7 +302,7 @@ The project needs the `signoff` command, the sign-off tool of this machine, besi
 
 The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell, generated from the cell list by `tclsh benches/make_op.tcl`. The row pair_mismatch holds within 1 % the drain currents of each pair's halves, each quad's worst device against the mean of its four, and each mirror's output against ratio times its reference. A mirror takes 1.5 uA for each square (W/L) of its reference from a current source, and its output drain follows the reference drain through a voltage-controlled source, so that the ratio is read at one drain voltage. pMOS cells hang from the supply, with their gates 0.7 V below it and their substrate ring at ground. A device is read only so that a size without a model fails there. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
-`.ci/run` installs what it needs and builds everything from source. It signs off `signoff/primitives.toml` right after `make primitives`, before the role cells exist, then builds the role cells and runs the layout rule check and `signoff/lo_tile.toml`. It prints `signoff/pending` and runs `make test` last.
+`.ci/run` installs what it needs and builds everything from source. It signs off `signoff/primitives.toml` right after `make primitives`, before the role cells exist, then builds the role cells and lo_path and runs the layout rule check and `signoff/lo_tile.toml`. It prints `signoff/pending` and runs `make test` last.
 
 ## Tree
 
@@ -298,7 +311,7 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 | lib/lepus/ | generators, drawing core, bin table, layout and extraction readers, geometry, layout rule check |
 | lib/sizing.tcl | polyphase sizing, its inputs `lib/sizing_input.txt` and `lib/sizing_wiring.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
 | cells/ | the tile's hand-written schematics and the parameters they include |
-| layout/ | the scripts that build every primitive cell and the tile's role cells, and the layout rule check's driver |
+| layout/ | the scripts that build every primitive cell, the tile's role cells and lo_path, and the layout rule check's driver |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configurations, the locked limits copy, pending items |
 | tests/ | tcltest suites and the procedures they share (tests/helpers.tcl), tests/cases (inputs written here), tests/misses (known failing tests) |
