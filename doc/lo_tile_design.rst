@@ -220,7 +220,7 @@ The resistor fault lengthens both units of branch A of ``pp_stage4_res`` to the 
 Passive role cells
 ------------------
 
-Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signed off for DRC, LVS and extraction in ``signoff/lo_tile.toml`` with capacitance-only extraction.
+Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signed off for DRC, LVS and extraction in ``signoff/lo_tile.toml`` with capacitance-only extraction. The two mixer quads are role cells too, mixer_i and mixer_q, each four devices of four 0.95 um fingers of 0.15 um length with a B track beside every gate track.
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +232,8 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
      - 149.8, 299.6, 599.2, 1198.4 ohm
      - 16, 8, 4, 2 parallel units of 1.41 um by 9.2 um
    * - pp_stage1_cap to pp_stage4_cap
-     - 1451.6, 487.5, 163.3, 54.5 fF
-     - 2 units of 18.9, 10.89, 6.24, 3.54 um
+     - 1449.3, 486.6, 163.3, 54.5 fF
+     - 2 units of 18.885, 10.88, 6.24, 3.54 um
    * - coupling_cap
      - 10 pF
      - 6 units of 28.72 um
@@ -254,6 +254,49 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
      - 2 units of 22.21 um
 
 The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study, and the Noise study of the bias node confirms them with the 10 pF coupling capacitors.
+
+The coupling capacitors' group tracks, spines and plate tabs are 2 um wide, those of pp_stage1_cap 2 um and those of pp_stage2_cap 1 um (``track_widths`` in ``layout/roles.tcl``). With tracks of the via's width the extracted lo_path lost 4.8 dB of gain to the coupling capacitors' tracks and spines and 2.7 dB to the first stage's, whose resistance is tens of ohms against reactances of 8.8 ohm and 61 ohm at 1.8 GHz (section Study of the extracted lo_path).
+
+LO path layout
+--------------
+
+``layout/lo_path.tcl`` (``make tile``) draws lo_path from the role cells and routes alone. It reads every cell's bounding box and port labels from its built .mag, places the cell from them and routes to the labels, so a cell resized by the sizing script or by a fault's patch is placed and wired again. lo_path passes DRC, LVS and extraction with resistance in ``signoff run signoff/lo_tile.toml``, and the layout rule check in ``make check``. It measures 1028.9 um by 329.0 um. The isolation resistors, 186 um tall, set the height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Role cell
+     - Orientation
+     - Place
+   * - coupling
+     - coupling_cap
+     - mirrored in x
+     - left edge, lo_p and lo_n leaving left
+   * - isolation_res
+     - isolation_res
+     - as drawn
+     - under the coupling capacitors, vbias leaving at the bottom edge
+   * - stage1_cap to stage4_cap
+     - pp_stage1_cap to pp_stage4_cap
+     - turned by 180 degrees
+     - in a row, inputs on the left, outputs on the right
+   * - stage1_res to stage4_res
+     - pp_stage1_res to pp_stage4_res
+     - as drawn
+     - above their capacitors, right edges aligned
+   * - mixer_q, mixer_i
+     - mixer_q, mixer_i
+     - mirrored in x, turned by 180 degrees
+     - right of the last crossing, below and above the last stage's output band
+   * - baseband
+     - baseband_cap
+     - as drawn
+     - right of the mixers' columns, under the quads
+
+The capacitor cells are turned so that the channel of their tracks lies near the resistor cell above, which shortens the columns of each crossing. Between two stages the four phase nets meet in a crossing of one metal3 column a net, each between two columns of B. Every port's track runs on in metal2 across the whole crossing with the cell's B tracks beside it, so every net takes the same length and crosses the same columns, and each capacitor group's input lands on the next phase's column, which makes the rotation. A cell whose band of ports would overlap the band of the cell before it in the same crossing moves up until the bands clear. The quads face the last crossing with their gate tracks next to the last stage's output band, Q below it and I above it, so their gate routes are mirror images. The gate nets are labelled on these routes beside the quads.
+
+Three choices lower the routes' resistance where the current is large. The signal columns of the crossings before the first and second stages are 2 um and 1 um wide, the isolation resistors join the lines in a crossing of their own beside the coupling capacitors so that the first crossing's columns stop at the coupling capacitors, and a stub that runs more than 20 um outside its cell widens to what its B tracks leave free. The mixers' drains and sources run right to one metal3 column a net. rf_p and rf_n leave the right edge on metal4, and the four baseband columns pass the baseband capacitors' ports on their way to the bottom edge. An outer p+ ring on vss closes around all, and metal1 straps tie every cell's ring to the ring above it or to the outer ring.
 
 Study of the extracted role cells
 ---------------------------------
@@ -361,7 +404,7 @@ The B tracks and strips moved the image ratio by 11.5 dB and the phase error bel
 Committed design
 ~~~~~~~~~~~~~~~~
 
-The run of ``tclsh benches/role_study.tcl`` on the role cells of the committed ``lib/params.tcl`` meets the budget.
+The run of ``tclsh benches/role_study.tcl`` on the role cells of the committed ``lib/params.tcl``, the same run as the Results of the extracted lo_path, meets the budget in image ratio and phase error and misses the gain by 0.07 dB. The role cells met it at -12.72 dB before the coupling capacitors and the first two stages' capacitors took wide tracks for lo_path (section Study of the extracted lo_path).
 
 .. list-table::
    :header-rows: 1
@@ -377,22 +420,22 @@ The run of ``tclsh benches/role_study.tcl`` on the role cells of the committed `
      - none
      - at least -13
    * - schematic
-     - -48.9009 (ss_fast_passives, -40 C)
-     - 0.4112 (ss_fast_passives, -40 C)
+     - -48.7489 (ss_fast_passives, -40 C)
+     - 0.4185 (ss_fast_passives, -40 C)
      - 0.0000 (tt, -40 C)
-     - -8.4945 (ss_fast_passives, -40 C)
+     - -8.4958 (ss_fast_passives, -40 C)
    * - extracted
-     - -50.9903 (ff_slow_passives, 125 C)
-     - 0.3221 (ff_slow_passives, 125 C)
-     - 0.0068 (ff, -40 C)
-     - -12.7153 (tt, 125 C)
+     - -51.0030 (ff_slow_passives, 125 C)
+     - 0.3216 (ff_slow_passives, 125 C)
+     - 0.0064 (ff, -40 C)
+     - -13.0744 (ff, 125 C)
    * - extracted_ground
-     - -48.2803 (ss_fast_passives, -40 C)
-     - 0.4409 (ss_fast_passives, -40 C)
+     - -48.1220 (ss_fast_passives, -40 C)
+     - 0.4490 (ss_fast_passives, -40 C)
      - 0.0057 (ff, 125 C)
-     - -12.5067 (ff, 125 C)
+     - -12.7133 (ff, 125 C)
 
-The gain keeps 0.28 dB above the budget, the image ratio 6.0 dB and the phase error 0.68 degrees. The couplings left between nets cost 0.2 dB of gain. The ground pass reads a higher image ratio than the extracted pass because it also drops the wiring between the capacitor plates, which the sizing counts, so its poles lie above the plan's as the schematic's do.
+The image ratio keeps 6.0 dB of margin and the phase error 0.68 degrees. The couplings left between nets cost 0.36 dB of gain. The ground pass reads a higher image ratio than the extracted pass because it also drops the wiring between the capacitor plates, which the sizing counts, so its poles lie above the plan's as the schematic's do.
 
 The next table gives the wiring to vss of each polyphase node in fF, summed over the role cells.
 
@@ -405,27 +448,27 @@ The next table gives the wiring to vss of each polyphase node in fF, summed over
      - in
      - qn
    * - s1
-     - 153.3
-     - 152.5
-     - 152.4
-     - 152.7
+     - 178.9
+     - 177.1
+     - 176.8
+     - 177.2
    * - s2
-     - 89.4
-     - 88.9
-     - 88.8
-     - 89.0
+     - 95.9
+     - 95.2
+     - 95.1
+     - 95.3
    * - s3
-     - 56.3
+     - 56.4
+     - 56.0
      - 55.9
-     - 55.9
-     - 55.9
+     - 56.0
    * - gate
      - 21.4
      - 21.2
      - 21.2
      - 21.2
 
-The input lines carry 328.8 fF (line_p) and 331.1 fF (line_n), of which the 10 pF coupling capacitor cell gives 99.9 fF and 102.2 fF. The resistor cells give 31 % to 52 % of a node's wiring and the capacitor cells the rest. Within a stage the four phases differ by at most 0.9 %.
+The input lines carry 397.8 fF (line_p) and 398.7 fF (line_n), of which the 10 pF coupling capacitor cell gives 128.0 fF and 131.3 fF. The resistor cells give 27 % to 45 % of a node's wiring and the capacitor cells the rest. Within a stage the four phases differ by at most 1.2 %.
 
 .. list-table::
    :header-rows: 1
@@ -434,11 +477,11 @@ The input lines carry 328.8 fF (line_p) and 331.1 fF (line_n), of which the 10 p
      - Wiring across a branch capacitor (fF)
      - Share of the branch
    * - 1
-     - 62.2
-     - 4.3 %
+     - 64.7
+     - 4.5 %
    * - 2
-     - 21.4
-     - 4.4 %
+     - 22.3
+     - 4.6 %
    * - 3
      - 7.7
      - 4.7 %
@@ -457,7 +500,7 @@ The last table gives the largest coupling of each role cell that lands on a poly
      - Bound (fF)
    * - coupling_cap
      - N_N (lo_n) to N_P (lo_p)
-     - 1.248
+     - 12.787
      - none
    * - isolation_res
      - two inner nets of one chain
@@ -466,26 +509,26 @@ The last table gives the largest coupling of each role cell that lands on a poly
    * - pp_stage1_res
      - N_C (s1_in) to N_D (s1_qn)
      - 2.516
-     - 14.516
+     - 14.493
    * - pp_stage1_cap
-     - N_A (line_p) to N_B (line_n)
-     - 0.298
-     - 14.516
+     - N_B (line_n) to N_D (line_p)
+     - 4.080
+     - 14.493
    * - pp_stage2_res
      - N_C (s2_in) to N_D (s2_qn)
      - 1.258
-     - 4.875
+     - 4.866
    * - pp_stage2_cap
      - N_B (s1_in) to N_C (s1_qn)
-     - 0.311
-     - 4.875
+     - 1.464
+     - 4.866
    * - pp_stage3_res
      - N_C (s3_in) to N_D (s3_qn)
      - 0.629
      - 1.633
    * - pp_stage3_cap
      - N_B (s2_in) to N_C (s2_qn)
-     - 0.306
+     - 0.310
      - 1.633
    * - pp_stage4_res
      - N_C (gate_in) to N_D (gate_qn)
@@ -493,13 +536,18 @@ The last table gives the largest coupling of each role cell that lands on a poly
      - 0.545
    * - pp_stage4_cap
      - N_B (s3_in) to N_C (s3_qn)
-     - 0.300
+     - 0.304
      - 0.545
 
-The couplings left in the resistor cells come mostly from the crossings of each unit's metal1 with the other groups' tracks, which every two groups share nearly alike. In pp_stage1_res the pairs of neighbouring groups in the order carry 2.3 fF to 2.5 fF and the others 1.6 fF. In the capacitor cells every two groups carry nearly the same coupling, 0.28 fF to 0.31 fF in pp_stage4_cap.
+The couplings left in the resistor cells come mostly from the crossings of each unit's metal1 with the other groups' tracks, which every two groups share nearly alike. In pp_stage1_res the pairs of neighbouring groups in the order carry 2.3 fF to 2.5 fF and the others 1.6 fF. In the capacitor cells of the least track width every two groups carry nearly the same coupling, 0.28 fF to 0.31 fF in pp_stage4_cap. The wide tracks of the coupling capacitors and of pp_stage1_cap and pp_stage2_cap couple more over their thinner B tracks, 12.8 fF between lo_n and lo_p and 1.5 fF between two phases of pp_stage2_cap.
 
-The lo_path pass
-~~~~~~~~~~~~~~~~
+Study of the extracted lo_path
+------------------------------
+
+The plan's budget for the extracted lo_path under the schematic bias is -40 dBc of image ratio, 1.5 degrees of phase error and -14 dB of gain at the worst of the five corners and three temperatures. lo_path meets the image ratio and the phase error and misses the gain by 4 dB. The causes are the wire resistance of the capacitor cells and of the routes, which the role cells' study with capacitance only did not see, and the routes' capacitance on the last two stages' nodes, which is several times the sizing's allowances.
+
+Method
+~~~~~~
 
 The plan's next step puts the extracted lo_path in place of ``cells/lo_path.spice`` under the tile schematic, with ``cells/lo_tile.spice`` and ``cells/lo_bias.spice`` as they are. Over the five corners and three temperatures, and over the 40 mismatch samples at tt at each temperature, the worst must stay at or below -40 dBc of image ratio and 1.5 degrees of phase error, and at or above -14 dB of gain. The study stops before any pass when ``build/mag/lo_path.mag`` is missing, with a message that names ``make tile``.
 
@@ -514,4 +562,112 @@ Signoff takes lo_path from the ``.include`` in ``lo_tile.spice``, read from that
 
 The first run is read as the role cells' passes are and gives the row lo_path of the pass table. The second also runs the three plain conditions at tt, which the script leaves to the first. For each temperature signoff prints one mismatch line with the least and the greatest of each figure over its samples, and names a sample ``tt temp=T sample N``. The script reads the four figures of every sample from its run's ``post.log``, and the least and the greatest over each temperature's logs must be those of signoff's line. A missing mismatch line, a count of sample runs other than 40, a sample without all four figures and a garbled value stop the script. The worst sample of each figure gives the row lo_path_mismatch. The role cells' rows keep their own budget, and the verdict of every row is taken against its own pass's budget.
 
-The coupling check on lo_path folds every piece NET__* into NET and adds the capacitors between the same two nets. It then compares each pair of different phase nets, the polyphase nodes that ``polyphase_nodes`` of ``lib/sizing.tcl`` names from line_p and line_n to gate_qn, against 1 % of the last stage's branch capacitance, ``stageN_capacitor_value`` with N the stage count. A phase net without any capacitor stops the check, because its couplings would go unseen. The coupling table gains a row lo_path with the largest pair, and after the tables the script lists every pair above the bound and exits with status 1. Tests ``role_study-path-1`` to ``role_study-path-9`` and ``role_study-samples-1`` to ``role_study-samples-6`` hold the check and the reading of the samples to small cases.
+The coupling check on lo_path folds every piece NET__* into NET and adds the capacitors between the same two nets. It then compares each pair of different phase nets, the polyphase nodes that ``polyphase_nodes`` of ``lib/sizing.tcl`` names from line_p and line_n to gate_qn, against 1 % of the last stage's branch capacitance, ``stageN_capacitor_value`` with N the stage count. A pair that a resistor or a capacitor branch joins is left out, because a coupling between the two ends of a branch lies across it and adds to it, as in the role cells' check. A phase net without any capacitor stops the check, because its couplings would go unseen. The coupling table gains a row lo_path with the largest pair, and after the tables the script lists every pair above the bound and exits with status 1. Tests ``role_study-path-1`` to ``role_study-path-11`` and ``role_study-samples-1`` to ``role_study-samples-6`` hold the check and the reading of the samples to small cases.
+
+Results
+~~~~~~~
+
+The run of ``tclsh benches/role_study.tcl`` on the committed design took 10 min on 8 cores and gave the rows below. Each figure gives the condition or sample where it falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Image ratio (dBc)
+     - Phase error (deg)
+     - Amplitude imbalance (dB)
+     - Gain (dB)
+   * - budget
+     - at most -40
+     - at most 1.5
+     - none
+     - at least -14
+   * - schematic
+     - -48.75 (ss_fast_passives, -40 C)
+     - 0.419 (ss_fast_passives, -40 C)
+     - 0.0000 (tt, -40 C)
+     - -8.50 (ss_fast_passives, -40 C)
+   * - extracted role cells
+     - -51.00 (ff_slow_passives, 125 C)
+     - 0.322 (ff_slow_passives, 125 C)
+     - 0.0064 (ff, -40 C)
+     - -13.07 (ff, 125 C)
+   * - lo_path, worst condition
+     - -43.71 (ss_fast_passives, -40 C)
+     - 0.736 (ss_fast_passives, -40 C)
+     - 0.0495 (ff_slow_passives, 125 C)
+     - -17.96 (ff_slow_passives, 125 C)
+   * - lo_path, worst of 40 samples at tt
+     - -44.21 (-40 C, sample 26)
+     - 0.611 (27 C, sample 26)
+     - 0.0547 (-40 C, sample 26)
+     - -17.95 (125 C, sample 21)
+
+The image ratio keeps 3.7 dB of margin and the phase error 0.76 degrees. The gain misses the budget by 3.96 dB and the specification's -15 dB row by 2.96 dB, which ``lepus:budget:lo_path_gain`` on ``signoff/pending`` carries. The extracted role cells now miss their own step's -13 dB by 0.07 dB, because the wide capacitor tracks add capacitance that their capacitance-only extraction sees, while the resistance that the tracks remove shows only in lo_path.
+
+Where the gain goes
+~~~~~~~~~~~~~~~~~~~
+
+The figures below are ac runs at tt and 27 C with the netlists named, from the same ``signoff sim`` configurations as the study. Scaling a netlist's resistors by 0.01 keeps its nets in one piece and removes the wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist under the tile schematic
+     - Gain (dB)
+   * - role cells extracted with capacitance only
+     - -12.96
+   * - role cells extracted with resistance
+     - -14.69
+   * - lo_path with its resistors scaled by 0.01
+     - -15.45
+   * - lo_path
+     - -17.80
+
+The capacitor cells' wire resistance costs 1.7 dB, 0.83 dB of it in the coupling capacitors, 0.49 dB in pp_stage1_cap and 0.19 dB in pp_stage2_cap. The routes' capacitance costs 2.5 dB. Halving every parasitic capacitance on the gates alone gains 1.4 dB and on the third stage's outputs 0.9 dB, against 0.4 dB or less on the earlier nodes, so the routes there count most. The routes add 29 fF to 43 fF to each polyphase node and 22 fF to each gate, quad gate tracks included, where the sizing allows 5 fF and 20 fF. The wire resistance of lo_path as a whole costs 2.3 dB. Scaling one net's resistors at a time gains 0.74 dB on the lines, 0.46 dB on the first stage's outputs, 0.37 dB on lo_p and lo_n, 0.35 dB on the second stage's outputs, and less on the rest. Between the first and second stages' devices the routes and tracks of each s1 net hold 11 ohm, about a tenth of the branch resistance there.
+
+With 30 fF on every node in place of the allowances, ``tclsh lib/sizing.tcl`` refuses its own -14 dB floor at -14.59 dB. A lower impedance (``impedance_divisor 3``) passes the sizing at -13.11 dB, but its larger capacitor cells and the heavier currents in the same tracks read -18.70 dB in lo_path, against -18.23 dB with the divisor of 2 at that point. Meeting the budget therefore needs a sizing that keeps the gain with the measured wiring, ``lepus:sizing:allowances`` on ``signoff/pending``.
+
+Attempts
+~~~~~~~~
+
+Each row adds one change to the row above. The figures are ac runs at tt and 27 C of the extracted lo_path built at each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Image ratio (dBc)
+     - Gain (dB)
+   * - first drawing, every track and stub of its via's width
+     - -47.68
+     - -23.73
+   * - coupling and first two stages' capacitor tracks 2 um, 2 um and 1 um wide
+     - -48.11
+     - -19.47
+   * - capacitor cells turned so their channel lies near the resistor cell, quads about the last band
+     - -46.18
+     - -19.05
+   * - capacitor plate tabs as wide as the tracks, with vias over their whole crossing
+     - -45.82
+     - -18.64
+   * - stubs widened outside their cells
+     - -51.67
+     - -18.80
+   * - shielded quad gate tracks, quads facing the last crossing
+     - -50.21
+     - -18.45
+   * - only stubs longer than 20 um widened
+     - -49.90
+     - -18.23
+   * - wide signal columns before the first two stages, isolation resistors in a crossing of their own
+     - -50.40
+     - -17.79
+
+Wider stubs removed most of the image-ratio loss, because each branch's route to its column had a different length of narrow metal. Two more changes made matters worse and were taken back. Capacitor tracks of 4 um, 4 um, 2 um and 1 um on the coupling capacitors and the first three stages read -18.90 dB, because the wider channel added more capacitance than its resistance saved. ``impedance_divisor 3`` with the measured route wiring read -18.70 dB, as above.
+
+Couplings between phase nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The coupling check fails lo_path on 28 pairs of phase nets that no branch joins. The largest is line_n to line_p, 39.9 fF, across the two input lines. The first stage's outputs couple to each other by 7.2 fF to 8.8 fF, the second stage's by 2.6 fF to 3.5 fF, the third stage's by 1.2 fF to 1.7 fF and the gates by 0.67 fF to 2.1 fF, against a bound of 0.545 fF. Most of this lies in the capacitor cells, where every plate tab crosses the other groups' tracks, and it falls on every pair of a stage nearly alike, so the image ratio stays within its budget. The role cells' check holds each cell to 1 % of its own stage's branch, and lo_path's holds every stage to the last stage's, which the cells as drawn cannot meet. The test ``role_study-path-12`` runs the check on lo_path as built and stays in ``tests/misses``.
+

@@ -176,18 +176,18 @@ The committed input and wiring file give the table below (`tclsh lib/sizing.tcl`
 
 | stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | branch wiring (fF) | pole (GHz) |
 |---|---|---|---|---|---|---|
-| 1 | 149.8 | 16 parallel, l 9.2 um | 1451.6 | 2 of 18.900 | 62.2 | 0.702 |
-| 2 | 299.6 | 8 parallel, l 9.2 um | 487.5 | 2 of 10.890 | 21.4 | 1.044 |
+| 1 | 149.8 | 16 parallel, l 9.2 um | 1449.3 | 2 of 18.885 | 64.8 | 0.702 |
+| 2 | 299.6 | 8 parallel, l 9.2 um | 486.6 | 2 of 10.880 | 22.4 | 1.044 |
 | 3 | 599.2 | 4 parallel, l 9.2 um | 163.3 | 2 of 6.240 | 7.7 | 1.553 |
 | 4 | 1198.4 | 2 parallel, l 9.2 um | 54.5 | 2 of 3.540 | 3.0 | 2.311 |
 
 | RC products | gain at 1.8 GHz | worst image ratio in band |
 |---|---|---|
-| nominal | -13.25 dB | -59.1 dBc |
-| x1.39 | -13.10 dB | -53.6 dBc |
-| x0.70 | -13.42 dB | -49.9 dBc |
+| nominal | -13.45 dB | -59.2 dBc |
+| x1.39 | -13.29 dB | -53.6 dBc |
+| x0.70 | -13.61 dB | -50.0 dBc |
 
-The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the route and gate-track allowances, 41.2 fF to 336.1 fF a node. The ideal network leaves out the couplings between nets and the resistors' own capacitance. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 28.2 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +57 % (-25.0 dBc, unit length 15.13 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the route and gate-track allowances, 41.2 fF to 403.7 fF a node. The ideal network leaves out the couplings between nets and the resistors' own capacitance. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 28.2 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +57 % (-25.0 dBc, unit length 15.13 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
 
 ### Wiring and impedance level
 
