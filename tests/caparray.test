@@ -244,6 +244,88 @@ test caparray-rows-10 {a word for the rows is refused} {
     try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -rows two
 } {refused: lepus: -rows "two" is not a whole number}
 
+
+# Group tracks of -track width. Each metal2 track is one shape of metal2 and
+# its vias, and a port label marks each group track.
+proc measured_track_widths {args} {
+    set cell [lepus::caparray -out $::out {*}$args]
+    set mag [lepus::read_mag $::out/mag/$cell.mag]
+    set shapes [lepus::connected_shapes [lepus::layer_boxes $mag {metal2 via1 via2}]]
+    set labelled {}
+    set marked {}
+    foreach label [dict get $mag labels] {
+        lassign $label text type box
+        if {$type ne "metal2"} continue
+        lassign $box x1 y1 x2 y2
+        set index 0
+        foreach shape $shapes {
+            foreach part $shape {
+                if {[lepus::box_holds_point $part [expr {$x1 + $x2}] [expr {$y1 + $y2}]]} {
+                    lappend marked $index
+                    lassign [lepus::shape_bounds $shape] - low - high
+                    lappend labelled [list $text [expr {($high - $low) / 2}]]
+                    break
+                }
+            }
+            incr index
+        }
+    }
+    set others {}
+    set index 0
+    foreach shape $shapes {
+        if {$index ni $marked} {
+            lassign [lepus::shape_bounds $shape] - low - high
+            lappend others [expr {($high - $low) / 2}]
+        }
+        incr index
+    }
+    list [lsort $labelled] [lsort -unique $others] [llength $others]
+}
+
+test caparray-track-1 {two groups on 1 um tracks are clean in Magic's full rules} {
+    caparray_drc -groups {A B} -units 2 -order cc -w 4 -l 4 -track 1
+} 0
+
+test caparray-track-2 {the least unit for the tabs of 1 um tracks is clean} {
+    caparray_drc -groups {A B} -units 2 -order cc -w 2.4 -l 2.4 -track 1
+} 0
+
+test caparray-track-3 {two groups on 1 um tracks: the subcircuit lists the units extraction finds} {
+    compare_with_extraction $out units_with_nets caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track 1
+} 18
+
+test caparray-track-4 {group tracks of a -track 1 array are 1 um wide, its seven B tracks 0.28 um} {
+    measured_track_widths -groups {A B} -units 2 -order cc -w 4 -l 4 -track 1
+} {{{N_A 1000} {N_B 1000} {P_A 1000} {P_B 1000}} 280 7}
+
+test caparray-track-5 {without -track every track is 0.28 um wide} {
+    measured_track_widths -groups {A B} -units 2 -order cc -w 4 -l 4
+} {{{N_A 280} {N_B 280} {P_A 280} {P_B 280}} 280 7}
+
+test caparray-track-6 {a track under the via2 width is refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track 0.27
+} {refused: lepus: -track 0.27 um must be at least 0.28 um and a multiple of 0.01 um}
+
+test caparray-track-7 {a track off the 0.01 um step is refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track 0.285
+} {refused: lepus: -track 0.285 um must be at least 0.28 um and a multiple of 0.01 um}
+
+test caparray-track-8 {a unit too narrow for the tabs of 1 um tracks is refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 2.395 -l 4 -track 1
+} {refused: lepus: -track 1 um needs units of at least 2.4 um a side for its plate tabs}
+
+test caparray-track-9 {the least unit for 1 um tracks is accepted, and the name carries the track} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 2.4 -l 4 -track 1
+} {built cap_mim_cc_g2_u2_w2p4_l4_t1}
+
+test caparray-track-10 {a track of the via2 width is the default and adds nothing to the name} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track 0.28
+} {built cap_mim_cc_g2_u2_w4_l4}
+
+test caparray-track-11 {a track of 1.5 um is named with p for the point} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track 1.5
+} {built cap_mim_cc_g2_u2_w4_l4_t1p5}
+
 test caparray-kit-1 {a kit other than sky130A is refused} {
     try_build $out caparray -kit nokit -groups {A B} -units 2 -order cc -w 4 -l 4
 } {refused: lepus: -kit nokit is not supported; the library draws for sky130A only}

@@ -297,7 +297,15 @@ proc lepus::caparray {args} {
     # spine to the far end of the used units, so all have one length, and B
     # tracks run from ring to ring
 
-    set reach [expr {[rule via2] / 2 + [rule via2_end] + [rule track_end_extra]}]
+    # A tab's via array on a wide track reaches past a single cut, and the
+    # track runs on past the array by as much as past a cut. At the
+    # outermost spine a wide track runs to the spine's edge, past the
+    # spine's via array.
+    set cut [expr {[rule via2] / 2}]
+    if {$tab - [rule via2_end] > $cut && $half_group - [rule via2_end] > $cut} {
+        set cut [expr {$tab - [rule via2_end]}]
+    }
+    set reach [expr {$cut + [rule via2_end] + [rule track_end_extra]}]
     set first_used [expr {$dummies * $x_pitch + $centre}]
     set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]
     for {set row 0} {$row < $grid_rows} {incr row} {
@@ -319,11 +327,11 @@ proc lepus::caparray {args} {
                 set left [expr {$left - $half_via}]
                 set right [expr {$right + $half_via}]
             } elseif {[string match P_* $net]} {
-                set left [expr {[dict get $spine P_[lindex $groups end]] - $half_via}]
+                set left [expr {[dict get $spine P_[lindex $groups end]] - max($half_via, $half_group)}]
                 set right [expr {$last_used - $offset + $reach}]
             } else {
                 set left [expr {$first_used + $offset - $reach}]
-                set right [expr {[dict get $spine N_[lindex $groups end]] + $half_via}]
+                set right [expr {[dict get $spine N_[lindex $groups end]] + max($half_via, $half_group)}]
             }
             rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
             if {!$in_use} continue
