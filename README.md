@@ -282,7 +282,7 @@ Each writes into `build/study/` and runs every simulation through `signoff sim`.
 | `make roles` | builds the tile's passive role cells from `lib/params.tcl` |
 | `make check` | runs the layout rule check on every built library cell and every cell of a configuration that names a layout |
 | `make` | builds every primitive layout and netlist and the role cells, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
-| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there |
+| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there. `tests/lo_path.test` reads the cells that `make primitives roles tile` builds and fails without them |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
 
 The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
