@@ -176,9 +176,9 @@ test route-net-apart {two stacks drawn apart extract as two nets} {
 } {A_BOTTOM+A_TOP B_BOTTOM+B_TOP}
 
 test route-net-open {a stack without its via2 extracts as two nets} {
-    with_procedure square {layer x y side} {
+    with_procedure centred {layer x y width height} {
         if {$layer ne "via2"} {
-            saved_square $layer $x $y $side
+            saved_centred $layer $x $y $width $height
         }
     } {
         lepus::start_cell route_net_open
