@@ -359,13 +359,6 @@ proc lo_path::relative_band {cell orientation ports} {
     list [expr {[lindex $ys 0] - $spacing / 2 - $half}] [expr {[lindex $ys end] + $spacing / 2 + $half}]
 }
 
-# The height from the outer edge of a quad's gate band to its far gate
-# track's via pad, the span that its gate stubs take in a crossing.
-proc lo_path::quad_band_height {cell} {
-    set ys [lmap group {A B C D} {lindex [relative $cell 0 G_$group] 1}]
-    expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys] + [lepus::rule via2] + 90}
-}
-
 # The y span of the metal2 that a shielded band of ports draws in a
 # crossing: the tracks and the B tracks half a spacing beyond them.
 proc lo_path::band {name ports} {
@@ -479,7 +472,8 @@ proc lo_path::build {} {
     set x [expr {$line_x + [crossing_width 2] + $crossing_space}]
     set crossing_x(0) $x
     set x [expr {$x + [crossing_width 4 [signal_width 0]] + $crossing_space}]
-    set quad_band [quad_band_height mixer_q]
+    lassign [relative_band mixer_i 180 {G_A G_B G_C G_D}] low high
+    set quad_band [expr {$high - $low}]
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set cap pp_stage${stage}_cap
         set res pp_stage${stage}_res
@@ -676,19 +670,22 @@ proc lo_path::build {} {
         dict set edge $net [list metal2 [expr {$x - 140}] [expr {$y - $height / 2}] [expr {$x + 140}] [expr {$y + $height / 2}]]
     }
 
-    # one ground: every ring tied to the ring above it or to the outer ring
-    set outer_top [list 0 0 0 [expr {$Y2}]]
-    set ceiling [list 0 $Y1 0 $Y2]
-    tie [ring_box coupling] [list 0 $Y2 0 0] [centre_x coupling]
+    # One ground: every ring tied to the ring above it or to the outer
+    # ring. The outer ring's sides stand in as boxes whose inner edge is the
+    # side's inner edge.
+    set band [lepus::rule tap_width]
+    set top_side [list $X1 [expr {$Y2 - $band}] $X2 $Y2]
+    set bottom_side [list $X1 $Y1 $X2 [expr {$Y1 + $band}]]
+    tie [ring_box coupling] $top_side [centre_x coupling]
     tie [ring_box isolation_res] [ring_box coupling] [centre_x isolation_res]
+    tie $bottom_side [ring_box isolation_res] [centre_x isolation_res]
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        tie [ring_box stage${stage}_res] [list 0 $Y2 0 0] [centre_x stage${stage}_res]
+        tie [ring_box stage${stage}_res] $top_side [centre_x stage${stage}_res]
         tie [ring_box stage${stage}_cap] [ring_box stage${stage}_res] [centre_x stage${stage}_res]
     }
-    tie [ring_box mixer_i] [list 0 $Y2 0 0] [centre_x mixer_i]
+    tie [ring_box mixer_i] $top_side [centre_x mixer_i]
     tie [ring_box mixer_q] [ring_box mixer_i] [centre_x mixer_q]
-    tie [list 0 0 0 $Y1] [ring_box baseband] [centre_x baseband]
-    tie [list 0 0 0 [expr {[lindex [ring_box isolation_res] 1] + 0}]] [ring_box isolation_res] [centre_x isolation_res]
+    tie $bottom_side [ring_box baseband] [centre_x baseband]
 
     # labels in the schematic's port order
     set index 1
