@@ -35,6 +35,21 @@ proc lepus::ring {inner tap contact} {
     return [list $X1 $Y1 $X2 $Y2]
 }
 
+# Metal2 tracks of B at each y across a ring whose inner box spans x1 to
+# x2, each on a via1 to the ring's metal1 at both sides.
+proc lepus::ring_tracks {x1 x2 ys} {
+    set band [expr {[rule tap_width] / 2}]
+    set half [expr {[rule via1] / 2}]
+    set reach [expr {$half + [rule via1_end]}]
+    foreach y $ys {
+        set left [expr {$x1 - $band}]
+        set right [expr {$x2 + $band}]
+        via1 $left $y
+        via1 $right $y
+        rect metal2 [expr {$left - $reach}] [expr {$y - $half}] [expr {$right + $reach}] [expr {$y + $half}]
+    }
+}
+
 # A well over a tap ring's outer box, and a p+ substrate ring outside it.
 # Returns {outer y1}: the substrate ring's outer box and its inner bottom.
 proc lepus::well_rings {well outer} {

@@ -180,14 +180,8 @@ proc lepus::resarray {args} {
     set outer [ring [list $x1 $y1 $x2 $y2] psubdiff psc]
 
     # B tracks from ring side to ring side
+    ring_tracks $x1 $x2 $shields
     set band [expr {[rule tap_width] / 2}]
-    foreach y $shields {
-        set left [expr {$x1 - $band}]
-        set right [expr {$x2 + $band}]
-        via1 $left $y
-        via1 $right $y
-        rect metal2 [expr {$left - $reach}] [expr {$y - $half}] [expr {$right + $reach}] [expr {$y + $half}]
-    }
 
     # Strips of local interconnect and metal1 on B in the gap between every
     # two units, the metal1 across every B track. Without them the heads of

@@ -144,15 +144,8 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}} {
     }
     set outer [ring [list $x1 $y1 $x2 $y2] [device_info $device tap] [device_info $device tapcontact]]
 
-    # B tracks from ring side to ring side, on the tap ring's metal1
-    set band [expr {[rule tap_width] / 2}]
-    foreach y $shields {
-        set left [expr {$x1 - $band}]
-        set right [expr {$x2 + $band}]
-        via1 $left $y
-        via1 $right $y
-        rect metal2 [expr {$left - $reach}] [expr {$y - $half}] [expr {$right + $reach}] [expr {$y + $half}]
-    }
+    # B tracks from ring side to ring side
+    ring_tracks $x1 $x2 $shields
     set row [dict create tracks $tracks strips $strips gates $centres owners $all_owners \
         nets $all_nets fingers $fingers outer $outer y1 $y1]
     set well [device_info $device well]

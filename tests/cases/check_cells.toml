@@ -9,7 +9,7 @@ layout = "build/mag/{cell}.mag"
 
 [[cell]]
 name = "tile_top"
-layout = "build/tile/tile_top.mag"  # drawn by hand
+layout = "build/tile/tile_top.mag"  # outside the mag folder of the library
 schematic = "cells/tile_top.spice"
 
 [[cell]]
