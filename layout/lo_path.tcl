@@ -145,7 +145,6 @@ proc lo_path::port_y {name port} {
 }
 
 # metal2 with its net, for the spacing check
-
 proc lo_path::metal2_rect {net x1 y1 x2 y2} {
     variable metal2
     lepus::rect metal2 $x1 $y1 $x2 $y2
@@ -207,7 +206,8 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
         set x [expr {$x + $width / 2 + $gap + $column_width / 2}]
         lappend shields $x
     }
-    set pad [expr {([lepus::rule via2] + 90) / 2}]
+    set pad [expr {[lepus::rule via2] / 2 + [lepus::rule via2_end]}]
+    set half_pad [expr {$column_width / 2}]
     set reach [expr {max($pad, $width / 2 + [lepus::rule via2_end])}]
     set first [expr {[lindex $columns 0] - $reach}]
     set last [expr {[lindex $columns end] + $reach}]
@@ -273,7 +273,7 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
             lepus::via_area via2 [lindex $columns $k] $y [expr {$width / 2}] $wide
         }
         lappend ys $y
-        lappend reaches [expr {max($wide, 165)}]
+        lappend reaches [expr {max($wide, $half_pad)}]
     }
 
     # B stubs around each shielded group, at half its track spacing
@@ -298,7 +298,6 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
     set b_ys [lsort -integer -unique $b_ys]
 
     # columns of one height, over every via area
-    set half_pad [expr {330 / 2}]
     set bottom [tcl::mathfunc::min {*}[lmap y $ys reach $reaches {expr {$y - $reach}}]]
     set top [tcl::mathfunc::max {*}[lmap y $ys reach $reaches {expr {$y + $reach}}]]
     set half_column [expr {$width / 2}]
@@ -455,7 +454,7 @@ proc lo_path::build {} {
     set stages [dict get $lepus::params stage_count]
     set phases {ip qp in qn}
     set groups {A B C D}
-    set pad [expr {([lepus::rule via2] + 90) / 2}]
+    set pad [expr {[lepus::rule via2] / 2 + [lepus::rule via2_end]}]
 
     lepus::start_cell lo_path
 
