@@ -425,15 +425,15 @@ The run of ``tclsh benches/role_study.tcl`` on the role cells of the committed `
      - 0.0000 (tt, -40 C)
      - -8.4958 (ss_fast_passives, -40 C)
    * - extracted
-     - -51.0030 (ff_slow_passives, 125 C)
-     - 0.3216 (ff_slow_passives, 125 C)
+     - -51.0004 (ff_slow_passives, 125 C)
+     - 0.3217 (ff_slow_passives, 125 C)
      - 0.0064 (ff, -40 C)
-     - -13.0744 (ff, 125 C)
+     - -13.0735 (ff, 125 C)
    * - extracted_ground
-     - -48.1220 (ss_fast_passives, -40 C)
-     - 0.4490 (ss_fast_passives, -40 C)
+     - -48.1210 (ss_fast_passives, -40 C)
+     - 0.4491 (ss_fast_passives, -40 C)
      - 0.0057 (ff, 125 C)
-     - -12.7133 (ff, 125 C)
+     - -12.7126 (ff, 125 C)
 
 The image ratio keeps 6.0 dB of margin and the phase error 0.68 degrees. The couplings left between nets cost 0.36 dB of gain. The ground pass reads a higher image ratio than the extracted pass because it also drops the wiring between the capacitor plates, which the sizing counts, so its poles lie above the plan's as the schematic's do.
 
