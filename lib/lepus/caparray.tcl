@@ -43,7 +43,7 @@ proc lepus::mim_rows {order groups units rows} {
 # wider than one via, the via fills their crossing, less the larger metal
 # enclosure on every side, so that Magic draws as many cuts as fit.
 proc lepus::spine_via {x y width height} {
-    set inset [expr {[rule via1_end]}]
+    set inset [rule via1_end]
     if {$width <= [rule via1] || $height <= [rule via1]} {
         via1 $x $y
         return
@@ -55,8 +55,8 @@ proc lepus::spine_via {x y width height} {
 
 # A cut of layer centred at (x, y) over the crossing of two wires of the
 # given half widths: one cut where either is narrow, else a contact that
-# fills the crossing less the larger enclosure, so that Magic draws as many
-# cuts as fit.
+# fills the crossing less via2's larger enclosure, which covers via3's too,
+# so that Magic draws as many cuts as fit.
 proc lepus::via_area {layer x y half_width half_height} {
     set inset [rule via2_end]
     set half [expr {[rule $layer] / 2}]
