@@ -567,7 +567,7 @@ The coupling check on lo_path folds every piece NET__* into NET and adds the cap
 Results
 ~~~~~~~
 
-The run of ``tclsh benches/role_study.tcl`` on the committed design took 10 min on 8 cores and gave the rows below. Each figure gives the condition or sample where it falls.
+The run of ``tclsh benches/role_study.tcl`` on the committed design took 8 min on 8 cores and gave the rows below. Each figure gives the condition or sample where it falls.
 
 .. list-table::
    :header-rows: 1
