@@ -549,7 +549,7 @@ The plan's budget for the extracted lo_path under the schematic bias is -40 dBc 
 Method
 ~~~~~~
 
-The plan's next step puts the extracted lo_path in place of ``cells/lo_path.spice`` under the tile schematic, with ``cells/lo_tile.spice`` and ``cells/lo_bias.spice`` as they are. Over the five corners and three temperatures, and over the 40 mismatch samples at tt at each temperature, the worst must stay at or below -40 dBc of image ratio and 1.5 degrees of phase error, and at or above -14 dB of gain. The study stops before any pass when ``build/mag/lo_path.mag`` is missing, with a message that names ``make tile``.
+The lo_path pass of the role study puts the extracted lo_path in place of ``cells/lo_path.spice`` under the tile schematic, with ``cells/lo_tile.spice`` and ``cells/lo_bias.spice`` as they are, and runs the ac bench over the five corners and three temperatures and over the 40 mismatch samples at tt at each temperature. The study stops before any pass when ``build/mag/lo_path.mag`` is missing, with a message that names ``make tile``.
 
 Signoff extracts lo_path with ``parasitics = "rc"`` to ``build/extracted/lo_path.spice``, one flat subcircuit with the ports in the order of ``cells/lo_path.spice`` and the nets named as there. Each net is split into pieces joined by resistors, and every piece but one is named NET__ followed by a suffix. The script deletes the old netlist before the extraction, and stops on a netlist that holds no resistor or whose ports differ from the schematic's.
 
