@@ -285,8 +285,7 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
         set xs [lmap point $points {lindex $point 0}]
         set inner [expr {$side eq "left" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
         set half [expr {[shield_width $spacing $height] / 2}]
-        set offsets [lsort -integer -unique [concat {*}[lmap y $tracks {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]]
-        foreach y $offsets {
+        foreach y [shield_offsets $tracks $spacing] {
             if {$side eq "left"} {
                 metal2_rect B $inner [expr {$y - $half}] $high [expr {$y + $half}]
             } else {
@@ -348,24 +347,31 @@ proc lo_path::shield_width {spacing height} {
     return $width
 }
 
-# The y span of a shielded band of ports of a cell in an orientation,
-# relative to the lower left corner of its bounding box.
-proc lo_path::relative_band {cell orientation ports} {
-    set ys [lsort -integer [lmap port $ports {lindex [relative $cell $orientation $port] 1}]]
-    lassign [lindex [dict get [layout $cell] labels [lindex $ports 0]] 1] - y1 - y2
-    set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
-    set half [expr {[shield_width $spacing [expr {$y2 - $y1}]] / 2}]
-    list [expr {[lindex $ys 0] - $spacing / 2 - $half}] [expr {[lindex $ys end] + $spacing / 2 + $half}]
+# The y of the B tracks of a band of tracks at ys, half a spacing beside
+# each track.
+proc lo_path::shield_offsets {ys spacing} {
+    lsort -integer -unique [concat {*}[lmap y $ys {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]
 }
 
-# The y span of the metal2 that a shielded band of ports draws in a
-# crossing: the tracks and the B tracks half a spacing beyond them.
-proc lo_path::band {name ports} {
-    set ys [lsort -integer [lmap port $ports {port_y $name $port}]]
-    set height [lindex [port $name [lindex $ports 0]] 4]
+# The y span of the metal2 of a shielded band of tracks of one height at
+# ys: the tracks and the B tracks half a spacing beyond them.
+proc lo_path::shielded_span {ys height} {
+    set ys [lsort -integer $ys]
     set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
     set half [expr {[shield_width $spacing $height] / 2}]
     list [expr {[lindex $ys 0] - $spacing / 2 - $half}] [expr {[lindex $ys end] + $spacing / 2 + $half}]
+}
+
+# the span of a cell's band of ports in an orientation, relative to the
+# lower left corner of its bounding box
+proc lo_path::relative_band {cell orientation ports} {
+    lassign [lindex [dict get [layout $cell] labels [lindex $ports 0]] 1] - y1 - y2
+    shielded_span [lmap port $ports {lindex [relative $cell $orientation $port] 1}] [expr {$y2 - $y1}]
+}
+
+# the span of a placed instance's band of ports
+proc lo_path::band {name ports} {
+    shielded_span [lmap port $ports {port_y $name $port}] [lindex [port $name [lindex $ports 0]] 4]
 }
 
 # Places cell so that the given port's centre lands at y, its bounding box's
@@ -435,7 +441,7 @@ proc lo_path::run_out {name ports nets x} {
     set ys [lsort -integer $ys]
     set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
     set half [expr {[shield_width $spacing $height] / 2}]
-    foreach y [lsort -integer -unique [concat {*}[lmap y $ys {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]] {
+    foreach y [shield_offsets $ys $spacing] {
         set px [lindex [port $name [lindex $ports 0]] 1]
         metal2_rect B [expr {min($px, $x)}] [expr {$y - $half}] [expr {max($px, $x)}] [expr {$y + $half}]
     }
