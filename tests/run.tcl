@@ -1,8 +1,9 @@
 # Runs every tests/*.test inside Magic from the project root:
 #   magic -dnull -noconsole -rcfile <kit magicrc> tests/run.tcl
 # Tests named in tests/misses are known misses: they are printed and do not
-# count as failures. TEST_FILES narrows the run to a glob of test files, and
-# TEST_SCRATCH moves the scratch folder, so that two runs can go side by side.
+# count as failures. TEST_FILES narrows the run to a glob of test files,
+# TEST_SCRATCH moves the scratch folder, so that two runs can go side by
+# side, and TEST_DIR names another folder of test files and misses.
 
 # Magic renames Tcl's clock to orig_clock; tcltest needs it under its own name.
 if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
@@ -10,14 +11,20 @@ if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
 }
 package require tcltest
 
-set root [pwd]
-set scratch [file join $root build tests]
-if {[info exists env(TEST_SCRATCH)] && $env(TEST_SCRATCH) ne ""} {
-    set scratch [file normalize $env(TEST_SCRATCH)]
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
 }
-set files *.test
-if {[info exists env(TEST_FILES)] && $env(TEST_FILES) ne ""} {
-    set files $env(TEST_FILES)
+
+set root [pwd]
+set scratch [file normalize [setting TEST_SCRATCH [file join $root build tests]]]
+set files [setting TEST_FILES *.test]
+set test_dir [file normalize [setting TEST_DIR [file join $root tests]]]
+if {![file isdirectory $test_dir]} {
+    puts "tests could not run: no test folder $test_dir"
+    exit 1
 }
 file delete -force $scratch
 file mkdir [file join $scratch tmp]
@@ -40,8 +47,8 @@ proc listed_misses {path} {
 
 set status [catch {
     source [file join $root lib lepus lepus.tcl]
-    tcltest::configure -testdir [file join $root tests] -tmpdir [file join $scratch tmp] \
-        -singleproc 1 -file $files -outfile $log -errfile $log -verbose e
+    tcltest::configure -testdir $test_dir -tmpdir [file join $scratch tmp] \
+        -singleproc 1 -file $files -outfile $log -errfile $log -verbose pe
     tcltest::runAllTests
 } problem]
 catch {close [tcltest::outputChannel]}
@@ -53,7 +60,41 @@ if {$status} {
 set channel [open $log]
 set text [read $channel]
 close $channel
-puts $text
+
+# every passing test leaves a line, which the run reads but does not print
+set passing {}
+set shown {}
+foreach line [split $text \n] {
+    if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} {
+        lappend passing $name
+    } else {
+        lappend shown $line
+    }
+}
+puts [join $shown \n]
+
+# tcltest names each file on a line of its own before sourcing it, and
+# reports a file that failed to source or stopped with an error on the
+# line after its tests.
+set broken {}
+set current ""
+set section 0
+foreach line [split $text \n] {
+    if {$section} {
+        if {[regexp {^\s+(\S+)\s*$} $line -> name]} {
+            lappend broken $name
+        } elseif {[string trim $line] ne ""} {
+            set section 0
+        }
+    } elseif {[regexp {^(\S+\.test)$} $line -> name]} {
+        set current $name
+    } elseif {[regexp {^Test file error: } $line]} {
+        lappend broken [expr {$current eq "" ? "an unnamed test file" : $current}]
+    } elseif {[regexp {^Test files exiting with errors:} $line]} {
+        set section 1
+    }
+}
+set broken [lsort -unique $broken]
 
 set failed {}
 foreach {whole name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $text] {
@@ -68,12 +109,20 @@ if {$count != [llength $failed]} {
     puts "tcltest counted $count failures but named [llength $failed]"
     exit 1
 }
+if {$passed != [llength $passing]} {
+    puts "tcltest counted $passed passed tests but named [llength $passing]"
+    exit 1
+}
 if {$skipped} {
     puts "$skipped tests were skipped, which is not allowed"
     exit 1
 }
+if {!$total} {
+    puts "no test ran from $files in $test_dir"
+    exit 1
+}
 
-set misses [listed_misses [file join $root tests misses]]
+set misses [listed_misses [file join $test_dir misses]]
 set unlisted 0
 foreach name $failed {
     if {$name in $misses} {
@@ -83,7 +132,7 @@ foreach name $failed {
     }
 }
 foreach name $misses {
-    if {$name ni $failed} {
+    if {$name in $passing} {
         puts "listed miss now passes: $name"
     }
 }
@@ -91,5 +140,8 @@ set misses_failed [expr {[llength $failed] - $unlisted}]
 if {$misses_failed} {
     puts "$misses_failed listed misses are not counted as failures"
 }
-puts "tcltest: $passed passed, $unlisted failed"
-exit [expr {$unlisted ? 1 : 0}]
+foreach name $broken {
+    puts "test file failed to load or stopped with an error: $name"
+}
+puts "tcltest: $passed passed, [expr {$unlisted + [llength $broken]}] failed"
+exit [expr {$unlisted || [llength $broken] ? 1 : 0}]
