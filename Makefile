@@ -24,7 +24,9 @@ signoff: primitives roles tile
 	signoff run signoff/primitives.toml
 	signoff run signoff/lo_tile.toml
 
-test:
+# the tests read the built cells
+.NOTPARALLEL: test
+test: primitives roles tile
 	$(MAGIC) tests/run.tcl < /dev/null
 
 # committed files written by scripts from the kit, the configuration and

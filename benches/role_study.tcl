@@ -833,14 +833,22 @@ proc param {params key} {
 }
 
 # Old netlists are deleted first, so that a cell that signoff fails to
-# extract cannot pass on a stale file.
-proc extract_cells {cells} {
+# extract cannot pass on a stale file. The netlists go to folder and
+# signoff's logs to logs, by default build/extracted and signoff's own.
+proc extract_cells {cells {folder ""} {logs ""}} {
     variable base_config
     variable extracted_folder
-    foreach cell $cells {
-        file delete [file join $extracted_folder $cell.spice]
+    if {$folder eq ""} {
+        set folder $extracted_folder
     }
-    if {[catch {exec signoff extract $base_config {*}$cells 2>@1} output]} {
+    foreach cell $cells {
+        file delete [file join $folder $cell.spice]
+    }
+    set options [list --to $folder]
+    if {$logs ne ""} {
+        lappend options --out $logs
+    }
+    if {[catch {exec signoff extract $base_config {*}$options {*}$cells 2>@1} output]} {
         error "signoff extract failed: $output"
     }
 }

@@ -22,12 +22,28 @@ proc fault_once {name script} {
     return $result
 }
 
-# the committed project with the resistor fault, built from primitives to tile
+# The project's files without .git, build and the test scratch folder, so
+# that a copy of the source that is no git checkout runs these tests too.
+proc copy_source {from to} {
+    set scratch [file normalize $::scratch]
+    file mkdir $to
+    foreach path [glob -nocomplain -directory $from * .*] {
+        set name [file tail $path]
+        set whole [file normalize $path]
+        if {$name in {. .. .git build} || $whole eq $scratch} continue
+        if {[string first $whole/ $scratch/] == 0} {
+            copy_source $path [file join $to $name]
+        } else {
+            file copy $path [file join $to $name]
+        }
+    }
+}
+
+# the project with the resistor fault, built from primitives to tile
 proc fault_build {} {
     fault_once build {
         file delete -force $::fault_copy
-        file mkdir $::fault_copy
-        exec git -C $::root archive HEAD | tar -x -C $::fault_copy
+        copy_source $::root $::fault_copy
         exec patch -p1 -d $::fault_copy -i [file join $::fault_copy tests faults polyphase_resistor.patch]
         set log [file join $::fault_folder make.log]
         if {[catch {exec make -C $::fault_copy primitives roles tile >& $log} problem]} {

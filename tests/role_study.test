@@ -353,26 +353,32 @@ test role_study-run-1 {the schematic pass gives the worst figures that signoff's
     join $differences \n
 } -result {}
 
+# Extractions of the cells as built go to the scratch folder, so that the
+# tests leave build/extracted and build/signoff as a sign-off run left them.
+set study_extracted [file join [tcltest::temporaryDirectory] study_extracted]
+set study_logs [file join [tcltest::temporaryDirectory] study_logs]
+
 # the eight polyphase role cells as built
 test role_study-cells-1 {no coupling between two phase nets of a polyphase role cell exceeds 1 % of its branch} -body {
     set params [read_params [file join $::root lib params.tcl]]
     set cells [role_study::polyphase_cells $params]
     role_study::check_built build/mag $cells $params
-    role_study::extract_cells $cells
-    role_study::check_couplings build/extracted $cells
+    role_study::extract_cells $cells $::study_extracted $::study_logs
+    role_study::check_couplings $::study_extracted $cells
 } -result 8
 
 # lo_path as built, which takes about 90 s to extract
 test role_study-path-12 {no coupling between two phase nets of lo_path that no branch joins exceeds 1 % of the last stage's branch} -body {
     set params [read_params [file join $::root lib params.tcl]]
     role_study::check_path_layout build/mag/lo_path.mag
-    role_study::extract_cells lo_path
+    role_study::extract_cells lo_path $::study_extracted $::study_logs
     set stages [dict get $params stage_count]
-    set couplings [role_study::path_couplings [role_study::path_netlist [role_study::path_text build/extracted]] \
+    set couplings [role_study::path_couplings [role_study::path_netlist [role_study::path_text $::study_extracted]] \
         [role_study::sizing::polyphase_nodes $stages]]
     role_study::path_coupling_failures $couplings [role_study::stage_branch $params $stages] $stages
 } -result {}
 
 file delete -force [file join [tcltest::temporaryDirectory] role_runs] \
-    [file join [tcltest::temporaryDirectory] role_extracted] [file join [tcltest::temporaryDirectory] role_mag]
+    [file join [tcltest::temporaryDirectory] role_extracted] [file join [tcltest::temporaryDirectory] role_mag] \
+    $study_extracted $study_logs
 cleanupTests
