@@ -28,20 +28,54 @@ namespace eval lepus {
     dict set rule li_area 56100             ;# li.6, in nm^2
     dict set rule mcon 170                  ;# mcon.1
     dict set rule mcon_space 190            ;# mcon.2
+    dict set rule mcon_li 0                 ;# ct.4
+    dict set rule m1_width 140              ;# met1.1
     dict set rule m1_side 30                ;# met1.4
     dict set rule m1_end 60                 ;# met1.5
     dict set rule m1_space 140              ;# met1.2
+    dict set rule m1_area 83000             ;# met1.6, in nm^2
 
-    # vias and upper metals. Magic's via sizes include the least metal
-    # enclosure of the cut.
-    dict set rule via1 260                  ;# via.1a + 2 * via.4a
-    dict set rule via1_end 30               ;# via.5a - via.4a in metal1, met2.5 - met2.4 in metal2
+    # vias and upper metals, each via's cut and its enclosure by the metal
+    # below and above, on all sides and on two opposite sides
+    dict set rule via1_cut 150              ;# via.1a
+    dict set rule via1_m1 55                ;# via.4a
+    dict set rule via1_m1_end 85            ;# via.5a
+    dict set rule via1_m2 55                ;# met2.4
+    dict set rule via1_m2_end 85            ;# met2.5
+    dict set rule m2_width 140              ;# met2.1
     dict set rule m2_space 140              ;# met2.2
-    dict set rule via2 280                  ;# via2.1a + 2 * via2.4
-    dict set rule via2_end 45               ;# via2.4a - via2.4
-    dict set rule via3 320                  ;# via3.1 + 2 * via3.4
+    dict set rule m2_area 67600             ;# met2.6, in nm^2
+    dict set rule via2_cut 200              ;# via2.1a
+    dict set rule via2_m2 40                ;# via2.4
+    dict set rule via2_m2_end 85            ;# via2.4a
+    dict set rule via2_m3 65                ;# met3.4
     dict set rule m3_width 300              ;# met3.1
+    dict set rule m3_space 300              ;# met3.2
     dict set rule m3_area 240000            ;# met3.6, in nm^2
+    dict set rule via3_cut 200              ;# via3.1
+    dict set rule via3_m3 60                ;# via3.4
+    dict set rule via3_m3_end 90            ;# via3.5
+    dict set rule via3_m4 65                ;# met4.3
+    dict set rule m4_width 300              ;# met4.1
+    dict set rule m4_space 300              ;# met4.2
+    dict set rule m4_area 240000            ;# met4.4a, in nm^2
+    dict set rule via4_cut 800              ;# via4.1
+    dict set rule via4_m4 190               ;# via4.4
+    dict set rule via4_m5 310               ;# met5.3
+    dict set rule m5_width 1600             ;# met5.1
+    dict set rule m5_space 1600             ;# met5.2
+    dict set rule m5_area 4000000           ;# met5.4, in nm^2
+
+    # Magic draws a via as its cut with the least enclosure of the metal
+    # below on every side, and the drawing core places vias by that size.
+    foreach via {via1 via2 via3 via4} metal {m1 m2 m3 m4} {
+        dict set rule $via [expr {[dict get $rule ${via}_cut] + 2 * [dict get $rule ${via}_$metal]}]
+    }
+    unset via metal
+
+    # a via's metal past the via's own size along its wire; via1's is the same in metal2
+    dict set rule via1_end [expr {[dict get $rule via1_m1_end] - [dict get $rule via1_m1]}]
+    dict set rule via2_end [expr {[dict get $rule via2_m2_end] - [dict get $rule via2_m2]}]
 
     # tap rings and wells
     dict set rule tap_width 410             ;# licon.1 + 2 * licon.7
@@ -62,7 +96,7 @@ namespace eval lepus {
     dict set rule mim_largest 30000         ;# the kit's wmax and lmax
     dict set rule mim_m3 200                ;# the kit's bot_surround, above capm.3 (140)
     dict set rule mim_contact 200           ;# the kit's cap_surround, above capm.4 - via3.4 (80)
-    dict set rule mim_m4 5                  ;# met4.3 - via3.4, the kit's top_surround
+    dict set rule mim_m4 [expr {[dict get $rule via3_m4] - [dict get $rule via3_m3]}] ;# the kit's top_surround
     dict set rule mim_m3_space 1340         ;# capm.11
 
     # project choices

@@ -1,27 +1,25 @@
 namespace eval lepus {
     # Routing layers from the bottom, each {width space area cut} in nm and
-    # nm^2, cut naming the via to the layer above. The values are the
-    # drawing core's where it has them.
+    # nm^2, cut naming the via to the layer above.
     variable route_layers [dict create \
-        locali {170 170 56100 mcon} \
-        metal1 {140 140 83000 via1} \
-        metal2 {140 140 67600 via2} \
-        metal3 {300 300 240000 via3} \
-        metal4 {300 300 240000 via4} \
-        metal5 {1600 1600 4000000 {}} \
+        locali [list [rule li_width] [rule li_space] [rule li_area] mcon] \
+        metal1 [list [rule m1_width] [rule m1_space] [rule m1_area] via1] \
+        metal2 [list [rule m2_width] [rule m2_space] [rule m2_area] via2] \
+        metal3 [list [rule m3_width] [rule m3_space] [rule m3_area] via3] \
+        metal4 [list [rule m4_width] [rule m4_space] [rule m4_area] via4] \
+        metal5 [list [rule m5_width] [rule m5_space] [rule m5_area] {}] \
     ]
 
     # Each via as {size cut below_all below_one above_all above_one}: Magic's
     # contact size, the cut, and the enclosure of the cut by the layer below
-    # and the layer above on all sides and on two opposite sides. via1 takes
-    # via.4a, via.5a, met2.4 and met2.5, via2 via2.4, via2.4a and met3.4,
-    # via3 via3.4, via3.5 and met4.3, via4 via4.4 and met5.3.
+    # and the layer above on all sides and on two opposite sides. Where a
+    # rule sets no enclosure on two sides, the one on all sides stands for it.
     variable route_vias [dict create \
-        mcon {170 170 0 0 30 60} \
-        via1 {260 150 55 85 55 85} \
-        via2 {280 200 40 85 65 65} \
-        via3 {320 200 60 90 65 65} \
-        via4 {1180 800 190 190 310 310} \
+        mcon [list [rule mcon] [rule mcon] [rule mcon_li] [rule mcon_li] [rule m1_side] [rule m1_end]] \
+        via1 [list [rule via1] [rule via1_cut] [rule via1_m1] [rule via1_m1_end] [rule via1_m2] [rule via1_m2_end]] \
+        via2 [list [rule via2] [rule via2_cut] [rule via2_m2] [rule via2_m2_end] [rule via2_m3] [rule via2_m3]] \
+        via3 [list [rule via3] [rule via3_cut] [rule via3_m3] [rule via3_m3_end] [rule via3_m4] [rule via3_m4]] \
+        via4 [list [rule via4] [rule via4_cut] [rule via4_m4] [rule via4_m4] [rule via4_m5] [rule via4_m5]] \
     ]
 }
 
