@@ -369,4 +369,99 @@ test check-fill-2 {boxes that meet at a corner only are two shapes} {
     llength [lepus::connected_shapes {{0 0 10 10} {10 10 20 20}}]
 } 2
 
+# A frame with a second frame inside it, joined by a bar, and a block on a
+# bar from the inner frame. One free region answers for every point.
+test check-fill-3 {one free region holds points between the frames, inside the inner frame and on inner parts, not outside} {
+    set outer {{0 0 200 10} {0 190 200 200} {0 10 10 190} {190 10 200 190}}
+    set inner {{50 50 150 60} {50 140 150 150} {50 60 60 140} {140 60 150 140} {10 95 50 105}}
+    set block {{60 95 90 105} {90 80 110 120}}
+    set shape [lindex [lepus::connected_shapes [concat $outer $inner $block]] 0]
+    set region [lepus::free_region $shape]
+    lmap point {{30 30} {120 100} {100 100} {55 100} {5 100} {195 100} {100 195} {250 100} {-5 -5}} {
+        lepus::region_encloses $region {*}$point
+    }
+} {1 1 1 1 0 0 0 0 0}
+
+test check-fill-4 {a gap in the outer frame opens the space between the frames but not the inner frame} {
+    set outer {{0 0 200 10} {0 190 200 200} {0 10 10 190} {190 10 200 90} {190 110 200 190}}
+    set inner {{50 50 150 60} {50 140 150 150} {50 60 60 140} {140 60 150 140} {10 95 50 105}}
+    set shape [lindex [lepus::connected_shapes [concat $outer $inner]] 0]
+    set region [lepus::free_region $shape]
+    lmap point {{30 30} {170 100} {100 100} {55 100}} {
+        lepus::region_encloses $region {*}$point
+    }
+} {0 0 1 1}
+
+# Free points of a frame with a gap, around a cup whose mouth is closed by
+# a bar that meets one side only at a corner, against a flood fill over
+# unit pixels from outside the shape.
+test check-fill-5 {a free region agrees with a pixel flood fill at every free point} {
+    set boxes {{0 0 30 3} {0 27 30 30} {0 3 3 27} {27 3 30 12} {27 14 30 27}
+        {10 10 20 12} {10 12 12 20} {18 12 20 20} {10 20 18 22} {3 15 10 16} {3 5 10 6}}
+    set shape [lindex [lepus::connected_shapes $boxes] 0]
+    set region [lepus::free_region $shape]
+    set blocked [dict create]
+    foreach box $shape {
+        lassign $box x1 y1 x2 y2
+        for {set x $x1} {$x < $x2} {incr x} {
+            for {set y $y1} {$y < $y2} {incr y} {
+                dict set blocked $x,$y 1
+            }
+        }
+    }
+    set reached [dict create -1,-1 1]
+    set queue {{-1 -1}}
+    while {[llength $queue]} {
+        set queue [lassign $queue pixel]
+        lassign $pixel x y
+        foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
+            set next [list [expr {$x + $dx}] [expr {$y + $dy}]]
+            lassign $next nx ny
+            if {$nx < -1 || $ny < -1 || $nx > 30 || $ny > 30} continue
+            if {[dict exists $reached $nx,$ny] || [dict exists $blocked $nx,$ny]} continue
+            dict set reached $nx,$ny 1
+            lappend queue $next
+        }
+    }
+    set differ 0
+    set enclosed 0
+    for {set x -1} {$x <= 30} {incr x} {
+        for {set y -1} {$y <= 30} {incr y} {
+            if {[dict exists $blocked $x,$y]} continue
+            set expected [expr {![dict exists $reached $x,$y]}]
+            incr enclosed $expected
+            if {[lepus::region_encloses $region $x $y] != $expected} {
+                incr differ
+            }
+        }
+    }
+    list $differ $enclosed
+} {0 48}
+
+# The guard_ring_segment fault's own script on its pair, built in a project
+# folder of its own. Both run in Magics of their own, because the script
+# quits and a cell that this Magic has drawn stays locked to it.
+test check-fault-1 {the guard_ring_segment fault opens its pair's ring in every layer} -body {
+    global out
+    set project [file join $out fault_project]
+    file delete -force $project
+    file mkdir $project
+    file link -symbolic [file join $project lib] [file join $::root lib]
+    write_text [file join $project build.tcl] \
+        "source lib/lepus/lepus.tcl\nlepus::pair -pattern cc -w 2 -l 0.15 -fingers 4\nquit -noprompt\n"
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $project
+    try {
+        foreach script [list build.tcl [file join $::root tests faults guard_ring_segment.tcl]] {
+            exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null >& [file join $project magic.log]
+        }
+    } finally {
+        cd $here
+    }
+    set cell pair_nfet01v8lvt_cc_w2_l0p15_f4
+    set folder [file join $project build]
+    list [check_cell $folder $cell] [lmap line [check_failures $folder $cell] {regexp -inline {the ring's [^(]*} $line}]
+} -result {0 {{{the ring's tap diffusion }} {{the ring's local interconnect }} {{the ring's metal1 }}}}
+
 cleanupTests

@@ -316,8 +316,9 @@ proc lepus::ring_problems {mag centres lines} {
                 continue
             }
             set open {}
+            set region [free_region $shape]
             foreach centre $centres {
-                if {![shape_encloses_point $shape {*}$centre]} {
+                if {![region_encloses $region {*}$centre]} {
                     set open $centre
                     break
                 }

@@ -3,57 +3,26 @@
 # strips of neighbouring bands join when their x spans overlap by more than
 # a point. Returns a list of shapes, each a list of boxes of the union.
 proc lepus::connected_shapes {boxes} {
-    if {![llength $boxes]} {
-        return {}
-    }
-    set edges [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
-    set pending [lsort -integer -index 1 $boxes]
-    set active {}
     set strips {}
     set previous {}
-    set parent {}
-    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
-        set low [lindex $edges $k]
-        set high [lindex $edges $k+1]
-        set still {}
-        foreach box $active {
-            if {[lindex $box 3] > $low} {
-                lappend still $box
-            }
-        }
-        set active $still
-        while {[llength $pending] && [lindex $pending 0 1] == $low} {
-            lappend active [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-        }
-        set spans {}
-        foreach box [lsort -integer -index 0 $active] {
-            lassign $box x1 - x2
-            if {[llength $spans] && $x1 <= [lindex $spans end 1]} {
-                lset spans end 1 [expr {max([lindex $spans end 1], $x2)}]
-            } else {
-                lappend spans [list $x1 $x2]
-            }
-        }
+    array set parent {}
+    foreach band [band_spans $boxes] {
+        lassign $band low high spans
         set current {}
         foreach span $spans {
+            lassign $span x1 x2
             set id [llength $strips]
-            lappend strips [list [lindex $span 0] $low [lindex $span 1] $high]
-            lappend parent $id
-            lappend current [list $id {*}$span]
-            foreach before $previous {
-                lassign $before other x1 x2
-                if {[lindex $strips $other 3] == $low && $x1 < [lindex $span 1] && [lindex $span 0] < $x2} {
-                    set parent [join_sets $parent $id $other]
-                }
-            }
+            lappend strips [list $x1 $low $x2 $high]
+            set parent($id) $id
+            lappend current [list $x1 $x2 $id]
         }
+        join_bands parent $previous $current
         set previous $current
     }
 
     set members [dict create]
     for {set id 0} {$id < [llength $strips]} {incr id} {
-        dict lappend members [find_set $parent $id] [lindex $strips $id]
+        dict lappend members [root_set parent $id] [lindex $strips $id]
     }
 
     # strips of one span stacked without a gap become one box
@@ -72,6 +41,58 @@ proc lepus::connected_shapes {boxes} {
         lappend result $merged
     }
     return $result
+}
+
+# The union of boxes cut into bands between successive y edges, each as
+# {low high spans} with the band's x spans of the union from left to right.
+proc lepus::band_spans {boxes} {
+    set edges [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
+    set pending [lsort -integer -index 1 $boxes]
+    set next 0
+    set active {}
+    set bands {}
+    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
+        set low [lindex $edges $k]
+        set still {}
+        foreach box $active {
+            if {[lindex $box 3] > $low} {
+                lappend still $box
+            }
+        }
+        set active $still
+        while {$next < [llength $pending] && [lindex $pending $next 1] == $low} {
+            lappend active [lindex $pending $next]
+            incr next
+        }
+        set spans {}
+        foreach box [lsort -integer -index 0 $active] {
+            lassign $box x1 - x2
+            if {[llength $spans] && $x1 <= [lindex $spans end 1]} {
+                lset spans end 1 [expr {max([lindex $spans end 1], $x2)}]
+            } else {
+                lappend spans [list $x1 $x2]
+            }
+        }
+        lappend bands [list $low [lindex $edges $k+1] $spans]
+    }
+    return $bands
+}
+
+# Joins in the sets of the array parent every span {x1 x2 id} of a band with
+# each span of the band below that it overlaps by more than a point. Both
+# lists run left to right, so one pass finds every overlap.
+proc lepus::join_bands {name below spans} {
+    upvar $name parent
+    set p 0
+    foreach span $spans {
+        lassign $span x1 x2 id
+        while {$p < [llength $below] && [lindex $below $p 1] <= $x1} {
+            incr p
+        }
+        for {set q $p} {$q < [llength $below] && [lindex $below $q 0] < $x2} {incr q} {
+            union_sets parent $id [lindex $below $q 2]
+        }
+    }
 }
 
 proc lepus::find_set {parent id} {
@@ -132,47 +153,118 @@ proc lepus::shape_bounds {shape} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Whether the point (x, y) is closed in by the shape: a flood fill from it over
-# the free cells of the shape's compressed grid must not reach the grid's edge.
+# Whether the point (x, y) is closed in by the shape: the free cells of the
+# shape's compressed grid that a flood fill from the point reaches must not
+# touch the grid's edge.
 proc lepus::shape_encloses_point {shape x y} {
+    region_encloses [free_region $shape] $x $y
+}
+
+# The plane outside a shape, for any number of points to be tested against
+# it. It is cut into free spans between the shape's successive y edges, and
+# spans of neighbouring bands that share more than a point are joined, as
+# the free cells of the shape's compressed grid join in a flood fill. A span
+# is outside when it reaches past the shape's bounds or joins one that
+# does. Returns a dict of the grid lines xs and ys and, for each band, the
+# lists starts, ends and outside of its free spans.
+proc lepus::free_region {shape} {
     lassign [shape_bounds $shape] left bottom right top
-    if {$x < $left || $x >= $right || $y < $bottom || $y >= $top} {
-        return 0
-    }
     set xs [lsort -integer -unique [concat {*}[lmap box $shape {list [lindex $box 0] [lindex $box 2]}]]]
     set ys [lsort -integer -unique [concat {*}[lmap box $shape {list [lindex $box 1] [lindex $box 3]}]]]
-    set columns [expr {[llength $xs] - 1}]
-    set rows [expr {[llength $ys] - 1}]
-    set blocked [dict create]
-    foreach box $shape {
-        lassign $box x1 y1 x2 y2
-        set i1 [lsearch -sorted -integer $xs $x1]
-        set i2 [lsearch -sorted -integer $xs $x2]
-        set j1 [lsearch -sorted -integer $ys $y1]
-        set j2 [lsearch -sorted -integer $ys $y2]
-        for {set i $i1} {$i < $i2} {incr i} {
-            for {set j $j1} {$j < $j2} {incr j} {
-                dict set blocked $i,$j 1
+    set far_left [expr {$left - 1}]
+    set far_right [expr {$right + 1}]
+
+    # set 0 is the plane beyond the bounds, below the first band
+    array set parent {0 0}
+    set count 1
+    set previous [list [list $far_left $far_right 0]]
+    set bands {}
+    foreach band [band_spans $shape] {
+        set current {}
+        set x $far_left
+        foreach span [concat [lindex $band 2] [list [list $far_right $far_right]]] {
+            lassign $span x1 x2
+            if {$x1 > $x} {
+                set parent($count) $count
+                if {$x == $far_left || $x1 == $far_right} {
+                    union_sets parent $count 0
+                }
+                lappend current [list $x $x1 $count]
+                incr count
             }
+            set x $x2
         }
+        join_bands parent $previous $current
+        lappend bands $current
+        set previous $current
     }
-    set start [list [lsearch -sorted -integer -bisect $xs $x] [lsearch -sorted -integer -bisect $ys $y]]
-    set seen [dict create [join $start ,] 1]
-    set queue [list $start]
-    while {[llength $queue]} {
-        set queue [lassign $queue cell]
-        lassign $cell i j
-        if {$i == 0 || $j == 0 || $i == $columns - 1 || $j == $rows - 1} {
+
+    # the plane above the last band is beyond the bounds
+    foreach span $previous {
+        union_sets parent [lindex $span 2] 0
+    }
+
+    set outside [root_set parent 0]
+    set spans {}
+    foreach band $bands {
+        lappend spans [dict create starts [lmap span $band {lindex $span 0}] ends [lmap span $band {lindex $span 1}] \
+            outside [lmap span $band {expr {[root_set parent [lindex $span 2]] == $outside}}]]
+    }
+    dict create xs $xs ys $ys bands $spans
+}
+
+proc lepus::root_set {name id} {
+    upvar $name parent
+    while {$parent($id) != $id} {
+        set parent($id) $parent($parent($id))
+        set id $parent($id)
+    }
+    return $id
+}
+
+proc lepus::union_sets {name first second} {
+    upvar $name parent
+    set first [root_set parent $first]
+    set second [root_set parent $second]
+    if {$first != $second} {
+        set parent([expr {max($first, $second)}]) [expr {min($first, $second)}]
+    }
+}
+
+# Whether the point (x, y) is closed in by the shape of a free region. A
+# point on the shape itself is closed in when none of the four cells around
+# its own is outside, as a flood fill from that cell would find.
+proc lepus::region_encloses {region x y} {
+    set xs [dict get $region xs]
+    set ys [dict get $region ys]
+    if {$x < [lindex $xs 0] || $x >= [lindex $xs end] || $y < [lindex $ys 0] || $y >= [lindex $ys end]} {
+        return 0
+    }
+    set i [lsearch -sorted -integer -bisect $xs $x]
+    set j [lsearch -sorted -integer -bisect $ys $y]
+    if {$i == 0 || $j == 0 || $i == [llength $xs] - 2 || $j == [llength $ys] - 2} {
+        return 0
+    }
+    set state [free_state $region $x $j]
+    if {$state ne "shape"} {
+        return [expr {$state eq "inside"}]
+    }
+    foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        if {[free_state $region [lindex $xs [expr {$i + $di}]] [expr {$j + $dj}]] eq "outside"} {
             return 0
-        }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-            set next [expr {$i + $di}],[expr {$j + $dj}]
-            if {[dict exists $seen $next] || [dict exists $blocked $next]} continue
-            dict set seen $next 1
-            lappend queue [list [expr {$i + $di}] [expr {$j + $dj}]]
         }
     }
     return 1
+}
+
+# whether x in band j lies on the shape, or in a free span inside or outside
+proc lepus::free_state {region x j} {
+    set band [lindex [dict get $region bands] $j]
+    set k [lsearch -sorted -integer -bisect [dict get $band starts] $x]
+    if {$k < 0 || $x >= [lindex [dict get $band ends] $k]} {
+        return shape
+    }
+    expr {[lindex [dict get $band outside] $k] ? "outside" : "inside"}
 }
 
 # The transform that applies inner, then outer, each {a b c d e f} with
