@@ -72,7 +72,7 @@ The design review of the plan found twenty-two failure cases, R1 to R22. This ta
      - Both array generators put a track of B on each side of every group track and a shield on B in every gap between units, local interconnect and metal1 strips in the resistor arrays and metal3 and metal4 in the capacitor arrays, and a parallel resistor group has its input track above the row and its output track below. The study of the extracted role cells (``tclsh benches/role_study.tcl``, LO tile design notes, section Study of the extracted role cells) reads -51.00 dBc and 0.322 degrees at worst with the role cells' extracted netlists under the tile schematic, against -32.16 dBc and 2.788 degrees before. The largest coupling left between two phase nets is 2.52 fF in pp_stage1_res, 17 % of its bound, and the nearest to its bound is 0.315 fF in pp_stage4_res, 58 % of it. The test ``role_study-cells-1`` fails any coupling between phase nets above 1 % of the stage's branch capacitance in the eight polyphase cells as built, and ``role_study-coupling-2`` and ``role_study-coupling-3`` hold the check to a case just past and one just inside the bound. In lo_path the four phase nets between stages meet in crossings of one metal3 column a net between columns of B, with the cells' B tracks running on beside every stub, and the extracted lo_path reads -43.71 dBc and 0.736 degrees at worst (LO tile design notes, section Study of the extracted lo_path). The test ``role_study-path-12`` holds every coupling of lo_path between phase nets that no branch joins to the last stage's bound and stays in ``tests/misses``, because the capacitor cells couple the phases of one stage by up to 8.8 fF, nearly alike for every pair, pending as ``lepus:budget:lo_path_coupling``.
    * - R21
      - The role cells' wiring to ground takes the gain to the row, and the sizing cannot see it.
-     - The sizing script takes a wiring capacitance to ground for every polyphase node and the wiring across each stage's branch capacitor from ``lib/sizing_wiring.txt``, which the study writes from the extracted role cells, and stated allowances for routes and gate tracks. Its closed form with a different shunt on every node matches an ngspice AC run of the same ideal netlist within 0.01 dB and 0.01 degree (tests ``sizing-spice-4`` to ``sizing-spice-8``), the branch wiring comes off the MIM units and keeps the poles (``sizing-branch-1`` to ``sizing-branch-5``), and a gain below ``gain_min_db`` is refused (``sizing-limit-6``, ``sizing-limit-7``). The committed design halves the stage impedance and doubles the coupling capacitors to 10 pF, and the study reads -12.72 dB of gain at worst with the extracted role cells, against -15.28 dB before. The study of the extracted lo_path measures 29 fF to 43 fF of routes on each polyphase node and 22 fF on each gate against the 5 fF and 20 fF allowed, and reads -17.96 dB of gain at worst against the plan's -14 dB. Both stay open as ``lepus:sizing:allowances`` and ``lepus:budget:lo_path_gain``.
+     - The sizing script takes a wiring capacitance to ground for every polyphase node and the wiring across each stage's branch capacitor from ``lib/sizing_wiring.txt``, which the study writes from the extracted role cells, and stated allowances for routes and gate tracks. Its closed form with a different shunt on every node matches an ngspice AC run of the same ideal netlist within 0.01 dB and 0.01 degree (tests ``sizing-spice-4`` to ``sizing-spice-8``), the branch wiring comes off the MIM units and keeps the poles (``sizing-branch-1`` to ``sizing-branch-5``), and a gain below ``gain_min_db`` is refused (``sizing-limit-6``, ``sizing-limit-7``). The committed design halves the stage impedance and doubles the coupling capacitors to 10 pF, and the study reads -13.07 dB of gain at worst (ff, 125 C) with the extracted role cells of the committed design, against -15.28 dB with the first arrays and sizing (LO tile design notes, section Study of the extracted role cells). The routes of the extracted lo_path add 118 fF to each input line, 28 fF to 42 fF to each stage output and 20 fF to each gate, quad gate tracks included (LO tile design notes, section Where the gain goes), where ``lib/sizing_input.txt`` allows 5 fF of routes on every node and 15 fF more on each gate for the quads' gate tracks, 20 fF a gate in all, and the study reads -17.96 dB of gain at worst against the plan's -14 dB. Both stay open as ``lepus:sizing:allowances`` and ``lepus:budget:lo_path_gain``.
    * - R22
      - Faults planted in a role cell would not reach the tile, because the resistor fault rebuilds only the role cells and the bypass fault builds nothing.
      - ``layout/lo_path.tcl`` places each role cell from its built bounding box and routes to the port positions read from its .mag. The tests of ``tests/fault_tile.test`` apply ``tests/faults/polyphase_resistor.patch`` to a copy of the committed project, build it with ``make primitives roles tile`` and run ``signoff run signoff/lo_tile.toml --only drc,lvs`` there once. pp_stage4_res grows by the fault's extra length of 5.93 um over the main build (test ``fault_tile-size-1``), and lo_path is rebuilt around it with its instance grown as much (``fault_tile-instance-1``). The run ends with a verdict and prints both checks (``fault_tile-signoff-1``), and lo_path passes LVS with the patched cell, so the fault reaches the tile as a mis-sized resistor and not as an open (``fault_tile-lvs-1``). lo_path passes DRC with the patched cell too (``fault_tile-drc-1``). ``signoff run signoff/lo_tile.toml`` plants the [[fault]] ``polyphase_resistor`` in a copy of the project, builds it with ``make roles tile``, and passes it when ``spec:image_ratio/schematic`` fails. The bypass fault still builds nothing until lo_bias is drawn, pending as ``lepus:fault:bypass_capacitor`` (plan step 9).

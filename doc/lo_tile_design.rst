@@ -324,7 +324,7 @@ Method
    * - extracted_ground
      - the same netlists without any capacitor between two nets other than B, so that only the wiring to B stays
 
-The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The three passes on the role cells take about 16 s. The run prints four tables and writes them to ``build/study/roles/table.md``. The study and the test ``role_study-cells-1`` both rewrite the role cells' files in ``build/extracted``, so run them one at a time.
+The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The three passes on the role cells take about 16 s. The run prints four tables and writes them to ``build/study/roles/table.md``. The tests ``role_study-cells-1`` and ``role_study-path-12`` extract into the test scratch folder and leave ``build/extracted`` to the study and to sign-off.
 
 The wiring table gives, for each polyphase node, the capacitance to B of every role cell port that lands on it through the instance lines of ``cells/lo_path.spice``, where B lands on vss. It leaves out couplings to other nets, routes and the quads' gate tracks. The branch table gives, for each stage, the coupling between the two plates of one group of ``pp_stageK_cap``, averaged over the four groups, which lies across the branch capacitor and adds to it. With ``-wiring PATH`` the script also writes both tables in the form that ``lib/sizing.tcl`` reads, one line ``wiring_NODE_ff VALUE`` a node and one line ``branch_stageK_ff VALUE`` a stage, in fF to 0.1 fF, after comment lines that name the command and each polyphase stage's units as ``lib/params.tcl`` gives them. At 0.1 fF a sizing whose unit sides move by one grid step writes the same file, so sizing, building and studying again settle on one pair of files. The committed ``lib/sizing_wiring.txt`` is such a pair with the committed ``lib/params.tcl`` (test ``role_study-wiring-3``).
 
@@ -608,7 +608,7 @@ The image ratio keeps 3.7 dB of margin and the phase error 0.76 degrees. The gai
 Where the gain goes
 ~~~~~~~~~~~~~~~~~~~
 
-The figures below are ac runs at tt and 27 C with the netlists named, from the same ``signoff sim`` configurations as the study. Scaling a netlist's resistors by 0.01 keeps its nets in one piece and removes the wire resistance.
+The figures below are ac runs at tt and 27 C with the netlists named, each from one of the study's configurations. The first and last rows are the tt, 27 C conditions of the extracted and lo_path passes in the run of ``tclsh benches/role_study.tcl`` on the committed design. The other two were one-off runs of the same configurations with the netlists changed by hand, the role cells' netlists extracted with resistance in place of capacitance only for the second row, and every resistor of the copy ``build/study/roles/lo_path/cells/lo_path.spice`` scaled by 0.01 for the third, which keeps its nets in one piece and removes the wire resistance. No committed script repeats these two. The third row was run again on the committed design, with the scaled netlist in a copy of the lo_path configuration at tt and 27 C, and read -15.45 dB again.
 
 .. list-table::
    :header-rows: 1
@@ -624,14 +624,14 @@ The figures below are ac runs at tt and 27 C with the netlists named, from the s
    * - lo_path
      - -17.80
 
-The capacitor cells' wire resistance costs 1.7 dB, 0.83 dB of it in the coupling capacitors, 0.49 dB in pp_stage1_cap and 0.19 dB in pp_stage2_cap. The routes' capacitance costs 2.5 dB. Halving every parasitic capacitance on the gates alone gains 1.4 dB and on the third stage's outputs 0.9 dB, against 0.4 dB or less on the earlier nodes, so the routes there count most. The routes add 29 fF to 43 fF to each polyphase node and 22 fF to each gate, quad gate tracks included, where the sizing allows 5 fF and 20 fF. The wire resistance of lo_path as a whole costs 2.3 dB. Scaling one net's resistors at a time gains 0.74 dB on the lines, 0.46 dB on the first stage's outputs, 0.37 dB on lo_p and lo_n, 0.35 dB on the second stage's outputs, and less on the rest. Between the first and second stages' devices the routes and tracks of each s1 net hold 11 ohm, about a tenth of the branch resistance there.
+The costs in the rest of this paragraph come from one-off ac runs of the lo_path configuration at tt and 27 C with the extracted netlist changed by hand as each sentence says. The capacitor cells' wire resistance costs 1.7 dB, 0.83 dB of it in the coupling capacitors, 0.49 dB in pp_stage1_cap and 0.19 dB in pp_stage2_cap. The routes' capacitance costs 2.5 dB. Halving every parasitic capacitance on the gates alone gains 1.4 dB and on the third stage's outputs 0.9 dB, against 0.4 dB or less on the earlier nodes, so the routes there count most. The routes add 118 fF to each input line, 42 fF, 32 fF and 28 fF to each output of the first three stages and 20 fF to each gate, quad gate tracks included. These are one-off sums of each net's capacitance to vss in ``build/extracted/lo_path.spice`` after the study's run of the committed design, less the role cells' share in ``lib/sizing_wiring.txt``. ``lib/sizing_input.txt`` allows 5 fF of routes on every node and 15 fF more on each gate for the quads' gate tracks, 20 fF a gate in all. The wire resistance of lo_path as a whole costs 2.3 dB. Scaling one net's resistors at a time gains 0.74 dB on the lines, 0.46 dB on the first stage's outputs, 0.37 dB on lo_p and lo_n, 0.35 dB on the second stage's outputs, and less on the rest. Between the first and second stages' devices the routes and tracks of each s1 net hold 11 ohm, about a tenth of the branch resistance there.
 
 With 30 fF on every node in place of the allowances, ``tclsh lib/sizing.tcl`` refuses its own -14 dB floor at -14.59 dB. A lower impedance (``impedance_divisor 3``) passes the sizing at -13.11 dB, but its larger capacitor cells and the heavier currents in the same tracks read -18.70 dB in lo_path, against -18.23 dB with the divisor of 2 at that point. Meeting the budget therefore needs a sizing that keeps the gain with the measured wiring, ``lepus:sizing:allowances`` on ``signoff/pending``.
 
 Attempts
 ~~~~~~~~
 
-Each row adds one change to the row above. The figures are ac runs at tt and 27 C of the extracted lo_path built at each step.
+Each row adds one change to the row above. Each figure is a one-off ac run at tt and 27 C of the study's lo_path configuration (``signoff sim build/study/roles/lo_path/study.toml ac --corner tt --at temp=27``) on lo_path as it was built at that step of the drawing. No committed script rebuilds the layouts of the earlier rows. The committed layout carries every change of the table and reads -17.80 dB at tt and 27 C in the study's run.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,3 @@
-# Runs every tests/*.test inside Magic from the project root:
-#   magic -dnull -noconsole -rcfile <kit magicrc> tests/run.tcl
-# Tests named in tests/misses are known misses: they are printed and do not
-# count as failures. TEST_FILES narrows the run to a glob of test files,
-# TEST_SCRATCH moves the scratch folder, so that two runs can go side by
-# side, and TEST_DIR names another folder of test files and misses.
-
 # Magic renames Tcl's clock to orig_clock; tcltest needs it under its own name.
 if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
     interp alias {} clock {} orig_clock

@@ -16,6 +16,10 @@ proc run_runner {files misses} {
         file copy [file join $::root tests cases $file] $tests
     }
     write_text [file join $tests misses] [join [lmap name $misses {string cat "$name listed for the runner's test"}] \n]\n
+    run_in $tests
+}
+
+proc run_in {tests} {
     set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set status [catch {
         exec env TEST_DIR=$tests TEST_SCRATCH=[file join $::runner_folder scratch] TEST_FILES=*.test \
@@ -72,6 +76,12 @@ test runner-6 {a listed miss that fails does not fail the run, an unlisted one d
 test runner-7 {a folder without test files fails} -body {
     lassign [run_runner {} {}] exit_code output
     list $exit_code [regexp {no test ran} $output]
+} -result {1 1}
+
+test runner-8 {a test folder that does not exist fails} -body {
+    file delete -force $::runner_folder
+    lassign [run_in [file join $::runner_folder nowhere]] exit_code output
+    list $exit_code [regexp {no test folder} $output]
 } -result {1 1}
 
 file delete -force $runner_folder

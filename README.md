@@ -4,6 +4,17 @@ lepus-bias is a Tcl library of Magic layout generators for matched devices on th
 
 Today the library draws pairs and current mirrors of nfet_01v8_lvt and pfet_01v8_lvt, nfet_01v8_lvt quads and single devices, guard rings, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives and mixer devices are drawn role cells. Its LO path, lo_path, is drawn and signed off in DRC, LVS and extraction. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
+## Setup
+
+The project needs the sky130A PDK under `PDK_ROOT`, so that `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` exists, and magic, netgen, ngspice, klayout, signoff, tclsh and make on the PATH. `signoff` is the sign-off tool of this machine. Every command runs from the project root.
+
+| command | what it does | last line |
+|---|---|---|
+| `make` | builds every primitive, the role cells and lo_path, then signs off `signoff/primitives.toml` and `signoff/lo_tile.toml` | signoff's verdict on `signoff/lo_tile.toml` |
+| `make test` | builds the same cells, then runs the project's tests | `tcltest: N passed, N failed` |
+
+Only a run whose last line is SIGNOFF PASS is signed off. Today `signoff/lo_tile.toml` ends in SIGNOFF OPEN, which means that everything that failed is listed in `signoff/pending`. A test file that fails to load counts as a failure and is named. The tests need no git checkout, because the tests that plant a fault copy the source tree without `.git` and `build/`.
+
 ## Using the library
 
 Start Magic with the kit's startup file and source the package from the project root.
@@ -132,7 +143,7 @@ Each net of a group has a metal2 track across the whole row, and a track of B st
 cap_mim_cc_g4_u2_w2p7_l2p7
 ```
 
-`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring. A shield on B stands in the gap between neighbouring units, metal4 between the top plates and metal3 between the bottom plates, and runs on down the channel of tracks, where the plate tabs of neighbouring units run side by side. Without the metal4 the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates. Without the metal3 only the neighbouring groups of the order coupled. The metal3 shield keeps the capm.11 space of 1.34 um from both units, which sets the column gap at 2.98 um.
+`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring capacitance. Their series resistance is not alike, because each group's units sit at different distances from its spine. In pp_stage1_cap it runs from 4.6 ohm for group A to 7.3 ohm for group D in an rc extraction of the role cells (Design review of the plan, R25). A shield on B stands in the gap between neighbouring units, metal4 between the top plates and metal3 between the bottom plates, and runs on down the channel of tracks, where the plate tabs of neighbouring units run side by side. Without the metal4 the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates. Without the metal3 only the neighbouring groups of the order coupled. The metal3 shield keeps the capm.11 space of 1.34 um from both units, which sets the column gap at 2.98 um.
 
 | option | meaning | default |
 |---|---|---|
@@ -162,7 +173,7 @@ Each device's centre comes from the lower-left gate corner that the .ext file gi
 | units | the drawn W and L of the resistor and capacitor units differ from the subcircuit's, or the groups' sizes differ from those the subcircuit forms |
 | input | a cell has devices but no `lepus_pattern` or `lepus_dummies`, any cell lacks `lepus_ring`, the extraction holds no device, or a file is missing or has a line the check cannot parse |
 
-Offsets are compared in whole nm, cross-multiplied by the group sizes, so that a correct row on the bound is not failed by rounding. The finger pitch is the least step between live centres along the row. A dummy is a device whose terminals are all on one net, or a MOS whose gate is tied to a diffusion on the body. A set of one group is reported as having no centroid to compare. The ring is closed when a flood fill from each device centre over the free cells of the shape's compressed grid does not reach the grid's edge.
+Offsets are compared in whole nm, cross-multiplied by the group sizes, so that a correct row on the bound is not failed by rounding. The finger pitch is the least step between live centres along the row. A dummy is a device whose terminals are all on one net, or a MOS whose gate is tied to a diffusion on the body. A set of one group is reported as having no centroid to compare. The ring is closed when no device centre lies in the free space that reaches past the shape's bounds. The check finds that space once for each shape, as free spans between the shape's successive y edges joined where they share more than a point, which gives what a flood fill from each centre over the free cells of the shape's compressed grid would give.
 
 An interdigitated row of one finger pair per device cannot exceed the bound, because its ideal AABB offset is exactly two pitches, so the check cannot see a broken centroid there. The test check-limit-1 stays in `tests/misses` for this reason.
 
@@ -176,8 +187,8 @@ The committed input and wiring file give the table below (`tclsh lib/sizing.tcl`
 
 | stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | branch wiring (fF) | pole (GHz) |
 |---|---|---|---|---|---|---|
-| 1 | 149.8 | 16 parallel, l 9.2 um | 1449.3 | 2 of 18.885 | 64.8 | 0.702 |
-| 2 | 299.6 | 8 parallel, l 9.2 um | 486.6 | 2 of 10.880 | 22.4 | 1.044 |
+| 1 | 149.8 | 16 parallel, l 9.2 um | 1449.3 | 2 of 18.885 | 64.7 | 0.702 |
+| 2 | 299.6 | 8 parallel, l 9.2 um | 486.6 | 2 of 10.880 | 22.3 | 1.044 |
 | 3 | 599.2 | 4 parallel, l 9.2 um | 163.3 | 2 of 6.240 | 7.7 | 1.553 |
 | 4 | 1198.4 | 2 parallel, l 9.2 um | 54.5 | 2 of 3.540 | 3.0 | 2.311 |
 
@@ -250,7 +261,7 @@ The capacitor cells of large units (coupling, baseband, bypass and decoupling) h
 
 `layout/lo_path.tcl` (`make tile`) draws `build/mag/lo_path.mag` from the role cells as built and from routes alone. It reads each cell's bounding box and port labels from its .mag, places the cell from them and routes to the ports, so a cell resized by the sizing script or by a fault's patch is placed and wired again. The signal runs left to right. The coupling capacitors stand at the left edge with lo_p and lo_n, the isolation resistors below them with vbias at the bottom edge, then the four stages, each resistor cell above its capacitor cell, then the two mixer quads, the rf columns and the baseband capacitors. rf_p and rf_n leave at the right edge and the baseband pins at the bottom edge. Every port of `cells/lo_path.spice` is labelled on metal in the top cell, the four gate nets on their routes beside the quads. lo_path has a closed outer p+ ring on vss, and metal1 straps join every cell's ring to it.
 
-The four phase nets between two stages meet in a crossing, one metal3 column a net between columns of B. Each port's track runs on in metal2 across the whole crossing, whatever its column, with the cell's B tracks beside it, so every net takes the same length and crosses the same columns. The rotation that the capacitors need is made there, each capacitor group's input landing on the next phase's column. Each cell moves up until its bands of ports clear those of the cell before it, and `lo_path::check_metal2` stops the build where two nets' metal2 would come closer than met2.2. Routes use `lib/lepus/route.tcl`: `lepus::wire LAYER WIDTH {x y ...}` draws a wire of segments along x or y, and `lepus::via_stack FROM TO X Y` the vias between any two of locali and metal1 to metal5, both in nm on the 5 nm grid.
+The four phase nets between two stages meet in a crossing, one metal3 column a net between columns of B. Each port's track runs on in metal2 across the whole crossing, whatever its column, with the cell's B tracks beside it, so every net takes the same length and crosses the same columns. The rotation that the capacitors need is made there, each capacitor group's input landing on the next phase's column. Each cell moves up until its bands of ports clear those of the cell before it, and `lo_path::check_metal2` stops the build where two nets' metal2 would come closer than met2.2. Routes use `lib/lepus/route.tcl`: `lepus::wire LAYER WIDTH {x y ...}` draws a wire of segments along x or y, and `lepus::via_stack FROM TO X Y` the vias between any two of locali and metal1 to metal5, both in nm on the 5 nm grid. Their tables of least widths, spaces, areas and via enclosures are built from the drawing core's rules (`lepus::rule`), where each rule value stands once.
 
 ### Bias bench
 
@@ -291,14 +302,15 @@ Each writes into `build/study/` and runs every simulation through `signoff sim`.
 
 | command | what it does |
 |---|---|
+| `make primitives` | builds every primitive cell of `signoff/primitives.toml` |
 | `make roles` | builds the tile's role cells from `lib/params.tcl` |
 | `make tile` | builds lo_path from the role cells as built |
 | `make check` | runs the layout rule check on every built library cell and every cell of a configuration that names a layout |
 | `make` | builds every primitive layout and netlist, the role cells and lo_path, then runs `signoff run` on `signoff/primitives.toml` and `signoff/lo_tile.toml` |
-| `make test` | runs the project's tests inside Magic; the last line counts passed and failed tests. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there. `tests/lo_path.test` reads the cells that `make primitives roles tile` builds and fails without them |
+| `make test` | builds the primitives, the role cells and lo_path, which the tests read, then runs the project's tests inside Magic; the last line counts passed and failed tests, and a test file that fails to source or stops with an error counts as one failure. A failing test named in `tests/misses` is printed as a listed miss and not counted, and a listed test that ran and passed is printed as passing. `TEST_FILES=bias.test` narrows the run to some files, and `TEST_SCRATCH` moves its scratch folder, which must stay under the project root because the tests that run signoff give it paths from there. `TEST_DIR` names another folder of test files and its own misses file |
 | `make generated` | rewrites the committed generated files: the bin table, the operating-point deck and the two sizing parameter files |
 
-The project needs the `signoff` command, the sign-off tool of this machine, besides Magic, netgen, ngspice and KLayout. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN still has items on `signoff/pending`, and no release is cut while that list holds a row.
+No release is cut while `signoff/pending` holds a row.
 
 The operating-point bench of `signoff/primitives.toml` instantiates every primitive cell, generated from the cell list by `tclsh benches/make_op.tcl`. The row pair_mismatch holds within 1 % the drain currents of each pair's halves, each quad's worst device against the mean of its four, and each mirror's output against ratio times its reference. A mirror takes 1.5 uA for each square (W/L) of its reference from a current source, and its output drain follows the reference drain through a voltage-controlled source, so that the ratio is read at one drain voltage. pMOS cells hang from the supply, with their gates 0.7 V below it and their substrate ring at ground. A device is read only so that a size without a model fails there. The row array_mismatch holds each array's group currents within 1 %, resistors at the operating point and capacitors at 10 MHz, as greatest less least over the mean.
 
