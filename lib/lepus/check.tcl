@@ -63,9 +63,9 @@ proc lepus::device_groups {devices ports} {
 
     set result [dict create]
     dict for {key members} $sets {
-        set parent {}
+        array unset parent
         for {set k 0} {$k < [llength $members]} {incr k} {
-            lappend parent $k
+            set parent($k) $k
         }
         set class [lindex $key 0]
         set ends [lmap member $members {device_ends [lindex $devices $member]}]
@@ -82,13 +82,13 @@ proc lepus::device_groups {devices ports} {
                     }
                 }
                 if {$joined} {
-                    set parent [join_sets $parent $m $n]
+                    union_sets parent $m $n
                 }
             }
         }
         set groups [dict create]
         for {set k 0} {$k < [llength $members]} {incr k} {
-            dict lappend groups [find_set $parent $k] [lindex $members $k]
+            dict lappend groups [root_set parent $k] [lindex $members $k]
         }
         set list {}
         foreach group [dict values $groups] {

@@ -95,20 +95,23 @@ proc lepus::join_bands {name below spans} {
     }
 }
 
-proc lepus::find_set {parent id} {
-    while {[lindex $parent $id] != $id} {
-        set id [lindex $parent $id]
+# sets of ids in an array of parents, each set named by its least id
+proc lepus::root_set {name id} {
+    upvar $name parent
+    while {$parent($id) != $id} {
+        set parent($id) $parent($parent($id))
+        set id $parent($id)
     }
     return $id
 }
 
-proc lepus::join_sets {parent first second} {
-    set first [find_set $parent $first]
-    set second [find_set $parent $second]
+proc lepus::union_sets {name first second} {
+    upvar $name parent
+    set first [root_set parent $first]
+    set second [root_set parent $second]
     if {$first != $second} {
-        lset parent [expr {max($first, $second)}] [expr {min($first, $second)}]
+        set parent([expr {max($first, $second)}]) [expr {min($first, $second)}]
     }
-    return $parent
 }
 
 proc lepus::box_holds_point {box x y} {
@@ -211,24 +214,6 @@ proc lepus::free_region {shape} {
             outside [lmap span $band {expr {[root_set parent [lindex $span 2]] == $outside}}]]
     }
     dict create xs $xs ys $ys bands $spans
-}
-
-proc lepus::root_set {name id} {
-    upvar $name parent
-    while {$parent($id) != $id} {
-        set parent($id) $parent($parent($id))
-        set id $parent($id)
-    }
-    return $id
-}
-
-proc lepus::union_sets {name first second} {
-    upvar $name parent
-    set first [root_set parent $first]
-    set second [root_set parent $second]
-    if {$first != $second} {
-        set parent([expr {max($first, $second)}]) [expr {min($first, $second)}]
-    }
 }
 
 # Whether the point (x, y) is closed in by the shape of a free region. A
