@@ -30,7 +30,7 @@ The design review of the plan found twenty-two failure cases, R1 to R22. This ta
      - The generator refuses a common-centroid row with an odd count per device (test ``validate-centroid-1``, three fingers a device refused). The layout rule check takes each gate centre from the .ext corner, the drawn W and L and the orientation of the gate region, through every use transform. Centroids of a common-centroid and an interdigitated pair match a hand calculation from the finger pitch (tests ``check-centroid-1`` to ``check-centroid-3``), and the interdigitated pair placed turned by 90 degrees and mirrored reads the centroids that the use transform gives in closed form, with offsets unchanged (``check-transform-1``). The mirror generator draws reference and output from fingers of one width, so no drawn mirror has unequal widths. The check groups only devices of one model and finger size into a matched set, so it would not compare the centroids of a ratio mirror drawn with unequal widths.
    * - R7
      - The layout check could not run on the arrays or on the tile.
-     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The layout rule check groups resistor and capacitor units by the parallel set or series chain they form (test ``check-series-1``), counts dummies along rows and, in a folded array, along columns (``check-array-2``), reads each cell's ring property, and walks the hierarchy (``check-transform-1``). It fails a resistor array whose groups sit side by side (``check-array-1``), a pair with a dummy removed (``check-dummy-1``), a gap in any side of a ring (``check-ring-left``, ``check-ring-right``, ``check-ring-bottom``, ``check-ring-top``) and a ring cut in metal1 only (``check-ring-metal1``). ``make check`` passes on every primitive and role cell and on lo_path in ``.ci/run``, and ``signoff run signoff/primitives.toml`` passes the [[fault]] ``guard_ring_segment``. The check fails lo_path with one side of its outer ring deleted (test ``lo_path-ring-1``). The same fault in the tile waits for lo_tile's layout, pending as ``lepus:fault:guard_ring_segment_tile`` (plan step 9).
+     - Each pair records its ring in the cell property ``lepus_ring`` (test ``pair-ring-1``). The resistor and capacitor arrays record their ring, order, dummy count and kind the same way (tests ``resarray-properties-1``, ``caparray-properties-1``). The layout rule check groups resistor and capacitor units by the parallel set or series chain they form (test ``check-series-1``), counts dummies along rows and, in a folded array, along columns (``check-array-2``), reads each cell's ring property, and walks the hierarchy (``check-transform-1``). It fails a resistor array whose groups sit side by side (``check-array-1``), a pair with a dummy removed (``check-dummy-1``), a gap in any side of a ring (``check-ring-left``, ``check-ring-right``, ``check-ring-bottom``, ``check-ring-top``) and a ring cut in metal1 only (``check-ring-metal1``). ``make check`` passes on every primitive and role cell and on lo_path in ``.ci/run``, and ``signoff run signoff/primitives.toml`` passes the [[fault]] ``guard_ring_segment``, whose own script opens its pair's ring in every layer in test ``check-fault-1``. The check fails lo_path with one side of its outer ring deleted (test ``lo_path-check-3``). It finds the free space outside each ring shape once, and ``check-fill-5`` holds that to a flood fill over unit pixels. The same fault in the tile waits for lo_tile's layout, pending as ``lepus:fault:guard_ring_segment_tile`` (plan step 9).
    * - R8
      - Native devices have model bins only at some (W, L) pairs, which DRC, LVS and extraction do not notice.
      - The generators check the finger (W, L) pair against ``lib/lepus/bins.tcl``, generated from the kit's models (tests ``validate-bin-1`` to ``validate-bin-4``, ``bins-read-1`` to ``bins-read-5`` and ``bins-table-1``), and pfet_01v8_lvt just past its longest bin is refused while the bin's end is accepted (``pmos-bin-1``, ``pmos-bin-2``). The operating-point bench of ``signoff/primitives.toml`` instantiates every primitive cell, quads, devices, mirrors and the pfet_01v8_lvt cells included, so a size without a model voids its run and fails the ``pair_mismatch`` row (tests ``op-deck-4`` and ``mos-op-7``).
