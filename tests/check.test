@@ -449,12 +449,11 @@ test check-fault-1 {the guard_ring_segment fault opens its pair's ring in every 
     file link -symbolic [file join $project lib] [file join $::root lib]
     write_text [file join $project build.tcl] \
         "source lib/lepus/lepus.tcl\nlepus::pair -pattern cc -w 2 -l 0.15 -fingers 4\nquit -noprompt\n"
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
     cd $project
     try {
         foreach script [list build.tcl [file join $::root tests faults guard_ring_segment.tcl]] {
-            exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null >& [file join $project magic.log]
+            exec {*}[magic_command] $script < /dev/null >& [file join $project magic.log]
         }
     } finally {
         cd $here

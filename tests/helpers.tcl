@@ -1,6 +1,11 @@
 # read_text and the other readers the bench scripts share
 source [file join $::root benches files.tcl]
 
+# Magic in batch with the kit's startup file, as the Makefile runs it
+proc magic_command {} {
+    list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+}
+
 # A library procedure replaced by body for one script, then restored. The
 # tests use it to plant a deliberate test bug in a generator for one build.
 proc with_procedure {name arguments body script} {

@@ -54,25 +54,21 @@ set channel [open $log]
 set text [read $channel]
 close $channel
 
-# every passing test leaves a line, which the run reads but does not print
+# Every passing test leaves a line, which the run reads but does not print.
+# tcltest names each file on a line of its own before sourcing it, reports
+# a file that failed to source or stopped with an error on the line after
+# its tests, and lists those files again at the end.
 set passing {}
 set shown {}
-foreach line [split $text \n] {
-    if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} {
-        lappend passing $name
-    } else {
-        lappend shown $line
-    }
-}
-puts [join $shown \n]
-
-# tcltest names each file on a line of its own before sourcing it, and
-# reports a file that failed to source or stopped with an error on the
-# line after its tests.
 set broken {}
 set current ""
 set section 0
 foreach line [split $text \n] {
+    if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} {
+        lappend passing $name
+        continue
+    }
+    lappend shown $line
     if {$section} {
         if {[regexp {^\s+(\S+)\s*$} $line -> name]} {
             lappend broken $name
@@ -87,6 +83,7 @@ foreach line [split $text \n] {
         set section 1
     }
 }
+puts [join $shown \n]
 set broken [lsort -unique $broken]
 
 set failed {}

@@ -20,10 +20,9 @@ proc run_runner {files misses} {
 }
 
 proc run_in {tests} {
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set status [catch {
         exec env TEST_DIR=$tests TEST_SCRATCH=[file join $::runner_folder scratch] TEST_FILES=*.test \
-            magic -dnull -noconsole -rcfile $magicrc [file join $::root tests run.tcl] < /dev/null 2>@1
+            {*}[magic_command] [file join $::root tests run.tcl] < /dev/null 2>@1
     } output options]
     set exit_code 0
     if {$status} {
