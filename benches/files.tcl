@@ -115,14 +115,14 @@ proc checked_figures {shown more logged names {prefix ""} {slack 1e-12}} {
 }
 
 # A study configuration of the LO tile: the role cells of the library with
-# their subcircuits from library_schematic, lo_path, lo_bias and lo_tile
-# from cell_folder without a layout, and one bench given as its key and
-# value pairs.
-proc tile_study_config {cells library_schematic cell_folder bench} {
+# their subcircuits from library_schematic, extracted with the parasitics
+# given, lo_path, lo_bias and lo_tile from cell_folder without a layout,
+# and one bench given as its key and value pairs.
+proc tile_study_config {cells library_schematic cell_folder bench {parasitics c}} {
     set names [lmap cell $cells {string cat \" $cell \"}]
     set lines [list "include = \"signoff/lo_tile.limits.toml\"" "" "\[library\]" \
         "cells = \[[join $names {, }]\]" "layout = \"build/mag/{cell}.mag\"" \
-        "schematic = \"$library_schematic\"" "parasitics = \"c\""]
+        "schematic = \"$library_schematic\"" "parasitics = \"$parasitics\""]
     foreach cell {lo_path lo_bias lo_tile} {
         lappend lines "" "\[\[cell\]\]" "name = \"$cell\"" "layout = \"\"" \
             "schematic = \"$cell_folder/$cell.spice\"" "parasitics = \"rc\""

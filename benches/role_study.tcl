@@ -11,6 +11,13 @@ variable sample_count 40
 variable sample_group_count 3
 variable figure_names {image_ratio_dbc phase_error_deg amplitude_imbalance_db gain_db}
 variable coupling_fraction 0.01
+variable rc_folder build/study/roles/rc
+variable logs_folder build/study/roles/logs
+variable scaled_folder build/study/roles/scaled
+variable budget_file lib/path_budget.txt
+variable nodes_file build/study/roles/nodes.txt
+variable jobs 4
+variable frequency 1.8e9
 
 # the worse side of each figure
 variable senses {
@@ -39,281 +46,7 @@ namespace eval sizing {
     source [file join [file dirname [file dirname [file normalize [info script]]]] lib sizing.tcl]
 }
 
-# extracted netlists
-
-# One subcircuit of signoff extract as a dict: name, ports, devices (the
-# terminal nets of each X line), capacitors ({net net farads} of each C
-# line) and resistors ({net net ohms} of each R line, which only a netlist
-# with resistance may hold). Anything else between .subckt and .ends fails.
-proc parse_subcircuit {text resistance} {
-    set netlist [dict create name "" ports {} devices {} capacitors {} resistors {}]
-    set inside 0
-    foreach entry [joined_lines $text] {
-        lassign $entry number line
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields] || [string match {\**} [lindex $fields 0]]} continue
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            if {$inside || [dict get $netlist name] ne ""} {
-                error "a second .subckt on line $number"
-            }
-            dict set netlist name [lindex $fields 1]
-            dict set netlist ports [lrange $fields 2 end]
-            set inside 1
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            error "line $number lies outside the subcircuit: $line"
-        }
-        switch -glob -- $first {
-            x* {
-                set terminals {}
-                foreach field [lrange $fields 1 end] {
-                    if {[string first = $field] >= 0} break
-                    lappend terminals $field
-                }
-                if {[llength $terminals] < 3} {
-                    error "unparsed device on line $number: $line"
-                }
-                dict lappend netlist devices [lrange $terminals 0 end-1]
-            }
-            c* {
-                if {[llength $fields] != 4 || ![finite_number [lindex $fields 3]] || [lindex $fields 3] < 0} {
-                    error "unparsed capacitor on line $number: $line"
-                }
-                dict lappend netlist capacitors [lrange $fields 1 3]
-            }
-            r* {
-                if {!$resistance} {
-                    error "a resistor on line $number of a netlist without resistance: $line"
-                }
-                if {[llength $fields] != 4 || [catch {spice_number [lindex $fields 3]} ohms] || $ohms <= 0} {
-                    error "unparsed resistor on line $number: $line"
-                }
-                dict lappend netlist resistors [list {*}[lrange $fields 1 2] $ohms]
-            }
-            default {
-                error "unparsed line $number: $line"
-            }
-        }
-    }
-    if {[dict get $netlist name] eq ""} {
-        error "no .subckt line"
-    }
-    if {$inside} {
-        error "no .ends line"
-    }
-    return $netlist
-}
-
-# A role cell's netlist, extracted with capacitance only.
-proc parse_netlist {text} {
-    set netlist [parse_subcircuit $text 0]
-    if {"B" ni [dict get $netlist ports]} {
-        error "subcircuit [dict get $netlist name] has no port B"
-    }
-    return $netlist
-}
-
-# the value of a SPICE number with its scale, such as 1m
-proc spice_number {word} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word -> mantissa scale]} {
-        error "no number: $word"
-    }
-    if {$scale eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    expr {$mantissa * [dict get $scales [string tolower $scale]]}
-}
-
-# The lines of a netlist with continuation lines joined, each as {number
-# line} with the number of its first line.
-proc joined_lines {text} {
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } else {
-            lappend lines [list $number $line]
-        }
-    }
-    return $lines
-}
-
-# The text with every capacitor between two nets that are both not B taken
-# out, so that only the wiring to B stays.
-proc ground_only {text} {
-    set lines {}
-    foreach entry [joined_lines $text] {
-        set line [lindex $entry 1]
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string match {[Cc]*} [lindex $fields 0]] && [llength $fields] == 4
-                && [lindex $fields 1] ne "B" && [lindex $fields 2] ne "B"} {
-            continue
-        }
-        lappend lines $line
-    }
-    join $lines \n
-}
-
-# tile nets
-
-# The tile nets of the one instance of cell in the schematic text, in port
-# order.
-proc instance_nets {schematic cell} {
-    set found {}
-    foreach line [split $schematic \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string match {[Xx]*} [lindex $fields 0]] && [lindex $fields end] eq $cell} {
-            lappend found [lrange $fields 1 end-1]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[llength $found] instances of $cell in the tile schematic, not 1"
-    }
-    return [lindex $found 0]
-}
-
-# role cells placed in the schematic text, in its order
-proc placed_cells {schematic cells} {
-    set placed {}
-    foreach line [split $schematic \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string match {[Xx]*} [lindex $fields 0]] && [lindex $fields end] in $cells} {
-            lappend placed [lindex $fields end]
-        }
-    }
-    return $placed
-}
-
-proc port_nets {netlist nets} {
-    set ports [dict get $netlist ports]
-    if {[llength $ports] != [llength $nets]} {
-        error "[dict get $netlist name] has [llength $ports] ports, its instance [llength $nets] nets"
-    }
-    set map [dict create]
-    foreach port $ports net $nets {
-        dict set map $port $net
-    }
-    return $map
-}
-
-# Each net's group: a port P_g or N_g is in group g, an inner net in the
-# group of the ports it reaches through devices without passing B. Nets that
-# reach no port have no group.
-proc net_groups {netlist} {
-    set parent [dict create]
-    foreach device [dict get $netlist devices] {
-        set nets [lsearch -all -inline -exact -not $device B]
-        foreach net $nets {
-            if {![dict exists $parent $net]} {
-                dict set parent $net $net
-            }
-        }
-        foreach net [lrange $nets 1 end] {
-            set a [net_root $parent [lindex $nets 0]]
-            set b [net_root $parent $net]
-            if {$a ne $b} {
-                dict set parent $b $a
-            }
-        }
-    }
-
-    set root_groups [dict create]
-    foreach port [dict get $netlist ports] {
-        if {$port eq "B"} continue
-        if {![regexp {^[PN]_(\w+)$} $port -> group]} {
-            error "port $port of [dict get $netlist name] names no group"
-        }
-        set root [expr {[dict exists $parent $port] ? [net_root $parent $port] : $port}]
-        if {[dict exists $root_groups $root] && [dict get $root_groups $root] ne $group} {
-            error "groups [dict get $root_groups $root] and $group of [dict get $netlist name] are joined through devices"
-        }
-        dict set root_groups $root $group
-    }
-
-    set groups [dict create]
-    foreach net [concat [dict get $netlist ports] [dict keys $parent]] {
-        if {$net eq "B"} continue
-        set root [expr {[dict exists $parent $net] ? [net_root $parent $net] : $net}]
-        if {[dict exists $root_groups $root]} {
-            dict set groups $net [dict get $root_groups $root]
-        }
-    }
-    return $groups
-}
-
-proc net_root {parent net} {
-    while {[dict get $parent $net] ne $net} {
-        set net [dict get $parent $net]
-    }
-    return $net
-}
-
-# Capacitors between the same two nets, added, as {a b farads} with a
-# before b.
-proc summed_capacitors {netlist} {
-    set sums [dict create]
-    foreach capacitor [dict get $netlist capacitors] {
-        lassign $capacitor a b value
-        if {$a eq $b} continue
-        set key [lsort [list $a $b]]
-        dict set sums $key [expr {([dict exists $sums $key] ? [dict get $sums $key] : 0) + $value}]
-    }
-    set result {}
-    dict for {key value} $sums {
-        lappend result [list {*}$key $value]
-    }
-    return $result
-}
-
-# Couplings of one role cell between nets that are not ground, as a dict
-# of phase (two groups on two tile nets) and group (the two nets of one
-# group) lists, each entry {a b tile_a tile_b farads}, greatest first. An
-# inner net lands on no tile net.
-proc couplings {netlist nets} {
-    set map [port_nets $netlist $nets]
-    set groups [net_groups $netlist]
-    set result [dict create phase {} group {}]
-    foreach capacitor [summed_capacitors $netlist] {
-        lassign $capacitor a b value
-        set tiles {}
-        foreach net [list $a $b] {
-            lappend tiles [expr {[dict exists $map $net] ? [dict get $map $net] : ""}]
-        }
-        lassign $tiles tile_a tile_b
-        if {"vss" in $tiles} continue
-        foreach net [list $a $b] {
-            if {![dict exists $groups $net]} {
-                error "net $net of [dict get $netlist name] reaches no port through devices"
-            }
-        }
-        if {[dict get $groups $a] eq [dict get $groups $b]} {
-            dict lappend result group [list $a $b $tile_a $tile_b $value]
-        } elseif {$tile_a eq "" || $tile_a ne $tile_b} {
-            dict lappend result phase [list $a $b $tile_a $tile_b $value]
-        }
-    }
-    foreach kind {phase group} {
-        dict set result $kind [lsort -real -decreasing -index 4 [dict get $result $kind]]
-    }
-    return $result
-}
-
-proc net_text {net tile} {
-    expr {$tile eq "" ? "$net (inner)" : "$net ($tile)"}
-}
-
-proc fF {farads {digits 3}} {
-    format %.${digits}f [expr {$farads * 1e15}]
-}
+source [file join [file dirname [file normalize [info script]]] path_netlist.tcl]
 
 # The coupling check of one polyphase role cell: every coupling between
 # two phase nets above the fraction of the stage's branch capacitance.
@@ -328,90 +61,6 @@ proc coupling_failures {cell netlist nets branch} {
         }
     }
     return $failures
-}
-
-# The stage's branch capacitance from the parameters, for pp_stageK_res and
-# pp_stageK_cap.
-proc branch_capacitance {cell params} {
-    if {![regexp {^pp_stage(\d+)_(res|cap)$} $cell -> stage]} {
-        error "$cell is no polyphase role cell"
-    }
-    stage_branch $params $stage
-}
-
-proc stage_branch {params stage} {
-    set key stage${stage}_capacitor_value
-    if {![dict exists $params $key] || ![finite_number [dict get $params $key]] || [dict get $params $key] <= 0} {
-        error "the parameters give no $key"
-    }
-    return [dict get $params $key]
-}
-
-# Wiring capacitance from each port of a role cell to vss, as a dict from
-# tile net to {port farads}.
-proc ground_wiring {netlist nets} {
-    set map [port_nets $netlist $nets]
-    set result [dict create]
-    foreach capacitor [summed_capacitors $netlist] {
-        lassign $capacitor a b value
-        foreach {net other} [list $a $b $b $a] {
-            if {![dict exists $map $net] || ![dict exists $map $other]} continue
-            set tile [dict get $map $net]
-            if {$tile eq "vss" || [dict get $map $other] ne "vss"} continue
-            dict lappend result $tile [list $net $value]
-        }
-    }
-    return $result
-}
-
-# The wiring table of the polyphase nodes over every role cell placed in
-# the schematic, as a dict from node to {farads contributions}, each
-# contribution {cell port farads}.
-proc wiring_table {netlists schematic nodes} {
-    set table [dict create]
-    foreach node $nodes {
-        dict set table $node [list 0 {}]
-    }
-    foreach cell [placed_cells $schematic [dict keys $netlists]] {
-        set netlist [dict get $netlists $cell]
-        dict for {tile entries} [ground_wiring $netlist [instance_nets $schematic $cell]] {
-            if {![dict exists $table $tile]} continue
-            lassign [dict get $table $tile] total contributions
-            foreach entry $entries {
-                lassign $entry port value
-                set total [expr {$total + $value}]
-                lappend contributions [list $cell $port $value]
-            }
-            dict set table $tile [list $total $contributions]
-        }
-    }
-    dict for {node entry} $table {
-        if {![llength [lindex $entry 1]]} {
-            error "no role cell carries wiring on $node"
-        }
-    }
-    return $table
-}
-
-# Wiring in parallel with each polyphase stage's branch capacitor: the
-# couplings between the two nets of one group in pp_stageK_cap, over its
-# groups, as a list of farads by stage.
-proc branch_wiring {netlists schematic stages} {
-    set result {}
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set cell pp_stage${stage}_cap
-        if {![dict exists $netlists $cell]} {
-            error "no extracted netlist of $cell"
-        }
-        set netlist [dict get $netlists $cell]
-        set sum 0.0
-        foreach coupling [dict get [couplings $netlist [instance_nets $schematic $cell]] group] {
-            set sum [expr {$sum + [lindex $coupling 4]}]
-        }
-        set groups [llength [lsort -unique [dict values [net_groups $netlist]]]]
-        lappend result [expr {$sum / $groups}]
-    }
-    return $result
 }
 
 # The sizing input's form of the wiring table and the branch wiring, in fF.
@@ -533,9 +182,12 @@ proc run_folder {output} {
 
 # Every condition's four figures from signoff sim's output and each run's
 # post.log, as a dict from condition to a dict of figures.
-proc pass_figures {output} {
+proc pass_figures {output {count ""}} {
     variable condition_count
     variable figure_names
+    if {$count eq ""} {
+        set count $condition_count
+    }
     set figures [dict create]
     dict for {condition entry} [console_conditions $output] {
         lassign $entry shown more folder
@@ -553,8 +205,8 @@ proc pass_figures {output} {
             dict set figures $condition $name [dict get $logged $name]
         }
     }
-    if {[dict size $figures] != $condition_count} {
-        error "[dict size $figures] conditions, not $condition_count"
+    if {[dict size $figures] != $count} {
+        error "[dict size $figures] conditions, not $count"
     }
     return $figures
 }
@@ -670,13 +322,16 @@ proc sample_figures {samples groups output} {
 # One pass's folder and configuration. The extracted passes carry copies of
 # the extracted netlists, which the configuration takes as the role cells'
 # subcircuits.
-proc write_variant {folder pass cells texts} {
+proc write_variant {folder pass cells texts {kind ""}} {
     variable path_schematic
+    if {$kind eq ""} {
+        set kind $pass
+    }
     set pass_folder [file join $folder $pass]
     file delete -force $pass_folder
     file mkdir $pass_folder
     set cell_folder [file dirname $path_schematic]
-    switch -- $pass {
+    switch -- $kind {
         schematic {
             set schematic "build/spice/{cell}.spice"
         }
@@ -717,9 +372,10 @@ proc write_variant {folder pass cells texts} {
 # when a row is missed, which an extracted pass may well do, so its status
 # is not read. The reader fails unless every run gave its four figures.
 proc simulate {config name options reader label} {
+    variable jobs
     set pass_folder [file dirname $config]
     set runs [file join $pass_folder $name]
-    catch {exec signoff sim $config ac {*}$options -j 4 --out $runs 2>@1} output
+    catch {exec signoff sim $config ac {*}$options -j $jobs --out $runs 2>@1} output
     write_text $runs.out $output
     if {[catch {{*}$reader $output} figures]} {
         error "pass $label: $figures\n$output"
@@ -752,8 +408,12 @@ proc run_path_pass {folder extracted cells} {
 # The figures of the lo_path pass's conditions. Each run's netlist must
 # hold the extracted lo_path, its resistors counted, because a run on the
 # schematic lo_path would give figures as well.
-proc path_figures {resistors output} {
-    set figures [pass_figures $output]
+proc count_figures {resistors count output} {
+    path_figures $resistors $output $count
+}
+
+proc path_figures {resistors output {count ""}} {
+    set figures [pass_figures $output $count]
     set netlists [glob -nocomplain [file join [run_folder $output] ac * cells.spice]]
     if {![llength $netlists]} {
         error "no run netlist cells.spice in [run_folder $output]"
@@ -853,31 +513,6 @@ proc extract_cells {cells {folder ""} {logs ""}} {
     }
 }
 
-proc read_extracted {folder cells} {
-    set texts [dict create]
-    foreach cell $cells {
-        set path [file join $folder $cell.spice]
-        if {![file exists $path]} {
-            error "no extracted netlist $path"
-        }
-        dict set texts $cell [read_text $path]
-    }
-    return $texts
-}
-
-proc parse_all {texts} {
-    set netlists [dict create]
-    dict for {cell text} $texts {
-        if {[catch {parse_netlist $text} netlist]} {
-            error "$cell: $netlist"
-        }
-        if {[dict get $netlist name] ne $cell} {
-            error "the extracted netlist of $cell holds [dict get $netlist name]"
-        }
-        dict set netlists $cell $netlist
-    }
-    return $netlists
-}
 
 proc polyphase_cells {params} {
     set cells {}
@@ -917,92 +552,6 @@ proc check_path_layout {path} {
     }
 }
 
-# The extracted lo_path in folder, which must exist before its pass runs.
-proc path_text {folder} {
-    dict get [read_extracted $folder lo_path] lo_path
-}
-
-# The extracted lo_path, flat and with resistance. Its ports must follow
-# cells/lo_path.spice, whose order the tile's instance line takes.
-proc path_netlist {text} {
-    variable path_schematic
-    if {[catch {parse_subcircuit $text 1} netlist]} {
-        error "lo_path: $netlist"
-    }
-    if {[dict get $netlist name] ne "lo_path"} {
-        error "the extracted netlist of lo_path holds [dict get $netlist name]"
-    }
-    if {![llength [dict get $netlist resistors]]} {
-        error "the extracted lo_path holds no resistor; it is extracted with parasitics = \"rc\""
-    }
-    set ports [schematic_ports [read_text $path_schematic] lo_path]
-    if {[dict get $netlist ports] ne $ports} {
-        error "the extracted lo_path has ports [dict get $netlist ports], $path_schematic has $ports"
-    }
-    return $netlist
-}
-
-proc schematic_ports {text cell} {
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
-            return [lrange $fields 2 end]
-        }
-    }
-    error "no .subckt $cell in the schematic"
-}
-
-# the net of a piece, NET__* in an "rc" extraction
-proc piece_net {node} {
-    set end [string first __ $node]
-    expr {$end > 0 ? [string range $node 0 [expr {$end - 1}]] : $node}
-}
-
-# Couplings between two phase nets of a flat extracted netlist, every piece
-# folded into its net and the capacitors between the same two nets added,
-# as {a b farads} with a before b, greatest first. A phase net without a
-# capacitor fails, because its couplings would go unseen.
-proc path_couplings {netlist nodes} {
-    set sums [dict create]
-    set seen [dict create]
-    foreach capacitor [dict get $netlist capacitors] {
-        lassign $capacitor a b value
-        set a [piece_net $a]
-        set b [piece_net $b]
-        dict set seen $a 1
-        dict set seen $b 1
-        if {$a eq $b || $a ni $nodes || $b ni $nodes} continue
-        set key [lsort [list $a $b]]
-        dict set sums $key [expr {([dict exists $sums $key] ? [dict get $sums $key] : 0) + $value}]
-    }
-    foreach node $nodes {
-        if {![dict exists $seen $node]} {
-            error "no capacitor on phase net $node of [dict get $netlist name]"
-        }
-    }
-    set result {}
-    dict for {key value} $sums {
-        lappend result [list {*}$key $value]
-    }
-    lsort -real -decreasing -index 2 [lsort -index 0 [lsort -index 1 $result]]
-}
-
-# Pairs of phase nets that are the two ends of one branch, sorted: a
-# resistor joins input m to output m and a capacitor output m to input
-# m + 1. A coupling between them lies across the branch and adds to it.
-proc branch_pairs {stages} {
-    set inputs [list line_p line_p line_n line_n]
-    set pairs {}
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set outputs [sizing::stage_outputs $stage $stages]
-        foreach input $inputs output $outputs next [concat [lrange $inputs 1 end] [lindex $inputs 0]] {
-            lappend pairs [lsort [list $input $output]] [lsort [list $output $next]]
-        }
-        set inputs $outputs
-    }
-    lsort -unique $pairs
-}
-
 # Every coupling of lo_path between two phase nets that no branch joins,
 # above the fraction of the last stage's branch.
 proc path_coupling_failures {couplings branch stages} {
@@ -1022,13 +571,16 @@ proc path_coupling_failures {couplings branch stages} {
 
 # tables
 
-proc pass_table {worst_by_pass} {
+# The worst figures of each pass against its budget, or against the budget
+# of the pass named by judged.
+proc pass_table {worst_by_pass {judged ""}} {
     variable figure_names
     set rows [list {pass figure worst at budget verdict}]
     dict for {pass worst} $worst_by_pass {
+        set step [expr {$judged eq "" ? $pass : $judged}]
         foreach name $figure_names {
             lassign [dict get $worst $name] value condition
-            lappend rows [list $pass ac.$name $value $condition [budget_text $pass $name] [budget_verdict $pass $name $value]]
+            lappend rows [list $pass ac.$name $value $condition [budget_text $step $name] [budget_verdict $step $name $value]]
         }
     }
     markdown $rows
@@ -1148,6 +700,312 @@ proc sizing_header {path params} {
     return $lines
 }
 
+# nodes of lo_path
+
+proc mim_capacitance {models parameters} {
+    foreach key {w l} {
+        if {![dict exists $parameters $key] || ![finite_number [dict get $parameters $key]]} {
+            error "a capacitor without $key"
+        }
+    }
+    expr {[dict get $models mim_ca] * ([dict get $parameters w] + [dict get $models mim_dw]) \
+        * ([dict get $parameters l] + [dict get $models mim_dw])}
+}
+
+# The capacitor role cells' extraction with resistance, from a
+# configuration of the study's own in folder: netlists in folder/netlists.
+proc extract_rc_cells {folder capacitors} {
+    file mkdir $folder
+    set config [file join $folder study.toml]
+    write_text $config [tile_study_config $capacitors "build/spice/{cell}.spice" cells \
+        {name ac deck benches/ac.sp post "tclsh benches/ac_figures.tcl"} rc]
+    foreach cell $capacitors {
+        file delete [file join $folder netlists $cell.spice]
+    }
+    if {[catch {exec signoff extract $config --to [file join $folder netlists] --out [file join $folder logs] {*}$capacitors 2>@1} output]} {
+        error "signoff extract of the capacitor cells with resistance failed: $output"
+    }
+}
+
+# the capacitor role cells that lo_path places
+proc path_capacitors {cells} {
+    variable path_schematic
+    placed_cells [read_text $path_schematic] [lsearch -all -inline $cells *_cap]
+}
+
+# Magic's resistance network of lo_path from signoff's logs of its
+# extraction, which hold the position of every piece.
+proc positions_path {logs} {
+    set path [file join $logs cells lo_path rc flat.res.ext]
+    if {![file exists $path]} {
+        error "no resistance network $path from the extraction of lo_path"
+    }
+    return $path
+}
+
+# The measured nodes of the extracted lo_path: a dict of netlist, places,
+# shares (net to {cells routes} ground capacitance in F), cell_ohms (net
+# to the sum of the capacitor cells' port resistances) and figures.
+proc measure_nodes {path_text positions_text layout_text netlists rc_netlists schematic stages models} {
+    variable frequency
+    set netlist [path_netlist $path_text]
+    set groups [sizing::node_groups $stages]
+    set nets [concat {*}[dict values $groups]]
+    set places [piece_places $netlist $nets [read_positions $positions_text] [placed_boxes $layout_text]]
+
+    set cell_farads [dict create]
+    dict for {net entry} [wiring_table $netlists $schematic $nets] {
+        dict set cell_farads $net [lindex $entry 0]
+    }
+    set cell_ohms [dict create]
+    set spread [dict create]
+    dict for {cell rc} $rc_netlists {
+        dict for {net entries} [cell_resistance $rc [instance_nets $schematic $cell] $stages $frequency [list mim_capacitance $models]] {
+            foreach entry $entries {
+                lassign $entry port ohms
+                dict set cell_ohms $net [expr {([dict exists $cell_ohms $net] ? [dict get $cell_ohms $net] : 0.0) + $ohms}]
+                dict lappend spread $cell [list $port $net $ohms]
+            }
+        }
+    }
+    set figures [node_figures $netlist $places $cell_farads $cell_ohms $stages]
+    set shares [dict create]
+    dict for {net values} $figures {
+        dict set shares $net [list [dict get $values c_cells] [dict get $values c_routes]]
+    }
+    dict create netlist $netlist places $places shares $shares cell_ohms $cell_ohms figures $figures spread $spread
+}
+
+# The figures of a netlist scaled from a measured one: the capacitances
+# and route resistances measured again, the cells' resistance scaled by its
+# factor, since the role cells' own netlists are not scaled.
+proc scaled_figures {measured text factors stages} {
+    set cell_ohms [dict create]
+    dict for {group nets} [sizing::node_groups $stages] {
+        foreach net $nets {
+            if {[dict exists $measured cell_ohms $net]} {
+                dict set cell_ohms $net [expr {[dict get $measured cell_ohms $net] * [factor $factors [list $group cells r]]}]
+            }
+        }
+    }
+    set cell_farads [dict create]
+    dict for {net values} [dict get $measured figures] {
+        set group [net_group $net $stages]
+        dict set cell_farads $net [expr {[dict get $values c_cells] * [factor $factors [list $group cells c]]}]
+    }
+    node_figures [path_netlist $text] [dict get $measured places] $cell_farads $cell_ohms $stages
+}
+
+proc net_group {net stages} {
+    dict for {group nets} [sizing::node_groups $stages] {
+        if {$net in $nets} {
+            return $group
+        }
+    }
+    error "$net is no node"
+}
+
+# budget
+
+# A group's figure of a budget entry, in fF or ohm.
+proc entry_figure {group_figures key} {
+    lassign $key group share kind
+    set value [dict get $group_figures $group ${kind}_$share]
+    expr {$kind eq "c" ? $value * 1e15 : $value}
+}
+
+# The cost of each budget entry, its excess over the budget times its
+# sensitivity, as {rows sum}, each row {group share kind figure budget
+# cost}. A figure within its budget costs nothing and earns nothing.
+proc budget_costs {budget group_figures} {
+    set rows {}
+    set sum 0.0
+    dict for {key entry} [dict get $budget entries] {
+        lassign $entry value sensitivity
+        if {![dict exists $group_figures [lindex $key 0]]} {
+            error "no figures of group [lindex $key 0]"
+        }
+        set figure [entry_figure $group_figures $key]
+        set cost [expr {max(0.0, $figure - $value) * $sensitivity}]
+        set sum [expr {$sum + $cost}]
+        lappend rows [list {*}$key $figure $value $cost]
+    }
+    list $rows $sum
+}
+
+proc budget_missed {budget sum} {
+    expr {$sum > [dict get $budget reserve]}
+}
+
+# node tables
+
+proc node_rows {figures} {
+    set rows [list {node "C cells (fF)" "C routes (fF)" "R cells (ohm)" "R routes (ohm)" "R between devices (ohm)"}]
+    dict for {net values} $figures {
+        lappend rows [list $net [fF [dict get $values c_cells] 1] [fF [dict get $values c_routes] 1] \
+            [format %.2f [dict get $values r_cells]] [format %.2f [dict get $values r_routes]] [format %.2f [dict get $values r_between]]]
+    }
+    markdown $rows
+}
+
+proc budget_rows {budget group_figures} {
+    lassign [budget_costs $budget $group_figures] costs sum
+    set rows [list {group share kind "figure per net" budget "sensitivity (dB per unit)" "cost (dB)"}]
+    foreach row $costs {
+        lassign $row group share kind figure value cost
+        set unit [expr {$kind eq "c" ? "fF" : "ohm"}]
+        set sensitivity [lindex [dict get $budget entries [list $group $share $kind]] 1]
+        lappend rows [list $group $share $kind [format "%.2f %s" $figure $unit] [format "%.2f %s" $value $unit] \
+            [format %.4f $sensitivity] [format %.3f $cost]]
+    }
+    lappend rows [list sum - - - - - [format %.3f $sum]]
+    set verdict [expr {[budget_missed $budget $sum] ? "missed" : "met"}]
+    string cat [markdown $rows] "\n\nsum of the costs [format %.3f $sum] dB against a reserve of [dict get $budget reserve] dB: $verdict\n"
+}
+
+proc spread_rows {spread} {
+    set rows [list {cell port node "R (ohm)"}]
+    dict for {cell entries} $spread {
+        foreach entry $entries {
+            lassign $entry port net ohms
+            lappend rows [list $cell $port $net [format %.2f $ohms]]
+        }
+    }
+    markdown $rows
+}
+
+# The sizing script's form of the node figures: each net's ground
+# capacitance, the cells' and the routes' added, and its routes'
+# resistance, which the closed form puts in series with the node.
+proc nodes_text {figures header} {
+    set lines [lmap line $header {string cat "# " $line}]
+    dict for {net values} $figures {
+        lappend lines [format "node_%s_c_ff %.2f" $net [expr {1e15 * ([dict get $values c_cells] + [dict get $values c_routes])}]]
+        lappend lines [format "node_%s_r_ohm %.3f" $net [dict get $values r_routes]]
+    }
+    return [join $lines \n]\n
+}
+
+# inputs of the node measurement
+
+proc read_budget_file {stages} {
+    variable budget_file
+    sizing::read_budget_file $budget_file $stages
+}
+
+# The extractions that the nodes need: the role cells with capacitance
+# only, lo_path with its logs, and the capacitor cells with resistance.
+# With reuse, the study's last ones, which must be newer than every layout.
+proc node_extractions {cells reuse} {
+    variable extracted_folder
+    variable logs_folder
+    variable rc_folder
+    set capacitors [path_capacitors $cells]
+    if {!$reuse} {
+        extract_cells [list {*}$cells lo_path] $extracted_folder $logs_folder
+        extract_rc_cells $rc_folder $capacitors
+        return
+    }
+    set newest 0
+    foreach cell [list {*}$cells lo_path] {
+        set layout [file join build mag $cell.mag]
+        if {![file exists $layout]} {
+            error "no layout $layout"
+        }
+        set newest [expr {max($newest, [file mtime $layout])}]
+    }
+    set needed [list [positions_path $logs_folder]]
+    foreach cell [list {*}$cells lo_path] {
+        lappend needed [file join $extracted_folder $cell.spice]
+    }
+    foreach cell $capacitors {
+        lappend needed [file join $rc_folder netlists $cell.spice]
+    }
+    foreach path $needed {
+        if {![file exists $path]} {
+            error "no $path to reuse; run the study without -reuse"
+        }
+        if {[file mtime $path] < $newest} {
+            error "$path is older than the layouts; run the study without -reuse"
+        }
+    }
+}
+
+proc measured_nodes {cells stages} {
+    variable extracted_folder
+    variable logs_folder
+    variable rc_folder
+    variable path_schematic
+    variable path_layout
+    set capacitors [path_capacitors $cells]
+    set rc_netlists [parse_all [read_extracted [file join $rc_folder netlists] $capacitors] 1]
+    measure_nodes [path_text $extracted_folder] [read_text [positions_path $logs_folder]] [read_text $path_layout] \
+        [parse_all [read_extracted $extracted_folder $cells]] $rc_netlists [read_text $path_schematic] $stages \
+        [sizing::kit_models [kit_path]]
+}
+
+proc stage_count {} {
+    variable params_file
+    dict get [read_params $params_file] stage_count
+}
+
+proc kit_path {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    file join $env(PDK_ROOT) sky130A
+}
+
+# scaled runs
+
+# One scaled run of the extracted lo_path: the netlist with its parasitics
+# scaled by the -scale arguments, the ac bench at one condition or all,
+# and the node table against the budget.
+proc scaled_run {specs name condition reuse} {
+    variable base_config
+    variable params_file
+    variable path_layout
+    variable scaled_folder
+    set params [read_params $params_file]
+    set stages [dict get $params stage_count]
+    set factors [parse_scales $specs $stages]
+    set budget [read_budget_file $stages]
+    set cells [config_cells $base_config]
+    check_built build/mag $cells $params
+    check_path_layout $path_layout
+    node_extractions $cells $reuse
+    set measured [measured_nodes $cells $stages]
+
+    variable extracted_folder
+    set models [sizing::kit_models [kit_path]]
+    set text [scale_netlist [path_text $extracted_folder] $factors [dict get $measured places] \
+        [dict get $measured shares] $stages [dict get $models mim_dw]]
+    set netlist [path_netlist $text]
+    set figures [scaled_figures $measured $text $factors $stages]
+    set config [write_variant $scaled_folder $name $cells [dict create lo_path $text] lo_path]
+    set resistors [llength [dict get $netlist resistors]]
+    if {[llength $condition]} {
+        lassign $condition corner temperature
+        set options [list --corner $corner --at temp=$temperature --samples 0]
+        set count 1
+    } else {
+        set options {--samples 0}
+        set count ""
+    }
+    set worst [pass_worst [simulate $config runs $options [list count_figures $resistors $count] $name]]
+    set text "run $name: [join [lmap spec $specs {string cat -scale " " $spec}]]\n\n"
+    append text [pass_table [dict create $name $worst] lo_path] "\n\n"
+    append text [node_rows $figures] "\n\n"
+    append text [budget_rows $budget [group_figures $figures $stages]]
+    write_text [file join $scaled_folder $name table.md] $text
+    puts -nonewline $text
+}
+
+proc usage {} {
+    error "usage: tclsh benches/role_study.tcl ?-wiring PATH?\n       tclsh benches/role_study.tcl -scale GROUP\[.SHARE\]:KIND:FACTOR ... ?-name NAME? ?-corner CORNER -temp T? ?-jobs N? ?-reuse?"
+}
+
 proc main {arguments} {
     variable study_folder
     variable base_config
@@ -1156,53 +1014,103 @@ proc main {arguments} {
     variable path_layout
     variable extracted_folder
     variable passes
+    variable nodes_file
+    variable jobs
 
     set wiring_path ""
-    foreach {option value} $arguments {
-        if {$option ne "-wiring" || $value eq ""} {
-            error "usage: tclsh benches/role_study.tcl ?-wiring PATH?"
+    set specs {}
+    set name scaled
+    set corner ""
+    set temperature ""
+    set reuse 0
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set option [lindex $arguments $index]
+        if {$option eq "-reuse"} {
+            set reuse 1
+            continue
         }
-        set wiring_path $value
+        set value [lindex $arguments [incr index]]
+        if {$value eq ""} {
+            usage
+        }
+        switch -- $option {
+            -wiring {set wiring_path $value}
+            -scale {lappend specs $value}
+            -name {set name $value}
+            -corner {set corner $value}
+            -temp {set temperature $value}
+            -jobs {
+                if {![string is integer -strict $value] || $value < 1} {
+                    usage
+                }
+                set jobs $value
+            }
+            default {usage}
+        }
+    }
+    if {($corner eq "") != ($temperature eq "") || (![llength $specs] && ($reuse || $corner ne "" || $name ne "scaled"))
+            || ([llength $specs] && $wiring_path ne "") || ![regexp {^[\w.-]+$} $name]} {
+        usage
+    }
+    if {[llength $specs]} {
+        scaled_run $specs $name [expr {$corner eq "" ? {} : [list $corner $temperature]}] $reuse
+        return
     }
 
     set params [read_params $params_file]
+    set stages [dict get $params stage_count]
+    set budget [read_budget_file $stages]
     set cells [config_cells $base_config]
     check_built build/mag $cells $params
     check_path_layout $path_layout
-    extract_cells [list {*}$cells lo_path]
+    node_extractions $cells 0
     set texts [read_extracted $extracted_folder $cells]
     set netlists [parse_all $texts]
     set schematic [read_text $path_schematic]
 
-    # lo_path's couplings
-    set stages [dict get $params stage_count]
+    # lo_path's couplings and nodes
     set nodes [sizing::polyphase_nodes $stages]
     set phase_pairs [path_couplings [path_netlist [path_text $extracted_folder]] $nodes]
     set last_branch [stage_branch $params $stages]
     set failures [path_coupling_failures $phase_pairs $last_branch $stages]
+    set measured [measured_nodes $cells $stages]
+    set figures [dict get $measured figures]
+    write_text $nodes_file [nodes_text $figures [list \
+        "Written by tclsh benches/role_study.tcl from the extracted lo_path; read by" \
+        "tclsh lib/sizing.tcl -report $nodes_file."]]
 
     # three passes on the role cells and two on lo_path
     set worst_by_pass [dict create]
     foreach pass $passes {
         dict set worst_by_pass $pass [pass_worst [run_pass $study_folder $pass $cells $texts]]
     }
-    dict for {pass figures} [run_path_pass $study_folder $extracted_folder $cells] {
-        dict set worst_by_pass $pass [pass_worst $figures]
+    dict for {pass figures_by_pass} [run_path_pass $study_folder $extracted_folder $cells] {
+        dict set worst_by_pass $pass [pass_worst $figures_by_pass]
     }
 
-    # wiring and couplings
+    # wiring, couplings and nodes
     set wiring [wiring_table $netlists $schematic $nodes]
     set branches [branch_wiring $netlists $schematic $stages]
     set couplings [coupling_rows $netlists $schematic $params $nodes [list [path_coupling_row $phase_pairs $last_branch $stages]]]
-    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n$couplings\n"
+    set group_figures [group_figures $figures $stages]
+    set text "[pass_table $worst_by_pass]\n\n[wiring_rows $wiring]\n\n[branch_rows $branches]\n\n$couplings\n\n"
+    append text "[node_rows $figures]\n\n[spread_rows [dict get $measured spread]]\n\n[budget_rows $budget $group_figures]"
     write_text $study_folder/table.md $text
     puts -nonewline $text
     if {$wiring_path ne ""} {
         write_text $wiring_path [wiring_text $wiring $branches [sizing_header $wiring_path $params]]
         puts "\nwiring table written to $wiring_path"
     }
+    set problems {}
     if {[llength $failures]} {
-        error "couplings between phase nets above the bound:\n[join $failures \n]"
+        lappend problems "couplings between phase nets above the bound:\n[join $failures \n]"
+    }
+    lassign [budget_costs $budget $group_figures] rows sum
+    if {[budget_missed $budget $sum]} {
+        lappend problems [format "the nodes' costs add to %.3f dB, above the reserve of %s dB" $sum [dict get $budget reserve]]
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
     }
 }
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan found twenty-two failure cases, R1 to R22. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
+The design review of the plan found thirty failure cases, R1 to R30. This table names, for each, the test or sign-off run that covers it today, or the row of ``signoff/pending`` and the step of the plan that will. Test names are those of ``make test``. Sign-off runs are ``signoff run signoff/primitives.toml`` and ``signoff run signoff/lo_tile.toml`` as ``.ci/run`` calls them.
 
 .. list-table::
    :header-rows: 1
@@ -72,10 +72,34 @@ The design review of the plan found twenty-two failure cases, R1 to R22. This ta
      - Both array generators put a track of B on each side of every group track and a shield on B in every gap between units, local interconnect and metal1 strips in the resistor arrays and metal3 and metal4 in the capacitor arrays, and a parallel resistor group has its input track above the row and its output track below. The study of the extracted role cells (``tclsh benches/role_study.tcl``, LO tile design notes, section Study of the extracted role cells) reads -51.00 dBc and 0.322 degrees at worst with the role cells' extracted netlists under the tile schematic, against -32.16 dBc and 2.788 degrees before. The largest coupling left between two phase nets is 2.52 fF in pp_stage1_res, 17 % of its bound, and the nearest to its bound is 0.315 fF in pp_stage4_res, 58 % of it. The test ``role_study-cells-1`` fails any coupling between phase nets above 1 % of the stage's branch capacitance in the eight polyphase cells as built, and ``role_study-coupling-2`` and ``role_study-coupling-3`` hold the check to a case just past and one just inside the bound. In lo_path the four phase nets between stages meet in crossings of one metal3 column a net between columns of B, with the cells' B tracks running on beside every stub, and the extracted lo_path reads -43.71 dBc and 0.736 degrees at worst (LO tile design notes, section Study of the extracted lo_path). The test ``role_study-path-12`` holds every coupling of lo_path between phase nets that no branch joins to the last stage's bound and stays in ``tests/misses``, because the capacitor cells couple the phases of one stage by up to 8.8 fF, nearly alike for every pair, pending as ``lepus:budget:lo_path_coupling``.
    * - R21
      - The role cells' wiring to ground takes the gain to the row, and the sizing cannot see it.
-     - The sizing script takes a wiring capacitance to ground for every polyphase node and the wiring across each stage's branch capacitor from ``lib/sizing_wiring.txt``, which the study writes from the extracted role cells, and stated allowances for routes and gate tracks. Its closed form with a different shunt on every node matches an ngspice AC run of the same ideal netlist within 0.01 dB and 0.01 degree (tests ``sizing-spice-4`` to ``sizing-spice-8``), the branch wiring comes off the MIM units and keeps the poles (``sizing-branch-1`` to ``sizing-branch-5``), and a gain below ``gain_min_db`` is refused (``sizing-limit-6``, ``sizing-limit-7``). The committed design halves the stage impedance and doubles the coupling capacitors to 10 pF, and the study reads -13.07 dB of gain at worst (ff, 125 C) with the extracted role cells of the committed design, against -15.28 dB with the first arrays and sizing (LO tile design notes, section Study of the extracted role cells). The routes of the extracted lo_path add 118 fF to each input line, 28 fF to 42 fF to each stage output and 20 fF to each gate, quad gate tracks included (LO tile design notes, section Where the gain goes), where ``lib/sizing_input.txt`` allows 5 fF of routes on every node and 15 fF more on each gate for the quads' gate tracks, 20 fF a gate in all, and the study reads -17.96 dB of gain at worst against the plan's -14 dB. Both stay open as ``lepus:sizing:allowances`` and ``lepus:budget:lo_path_gain``.
+     - The sizing script takes a wiring capacitance to ground for every polyphase node and the wiring across each stage's branch capacitor from ``lib/sizing_wiring.txt``, which the study writes from the extracted role cells, and the routes' capacitance from the per-node budget ``lib/path_budget.txt``. Its closed form with a different shunt on every node matches an ngspice AC run of the same ideal netlist within 0.01 dB and 0.01 degree (tests ``sizing-spice-4`` to ``sizing-spice-8``), the branch wiring comes off the MIM units and keeps the poles (``sizing-branch-1`` to ``sizing-branch-5``), and a gain below ``gain_min_db`` is refused (``sizing-limit-6``, ``sizing-limit-7``). The committed design halves the stage impedance and doubles the coupling capacitors to 10 pF, and the study reads -13.07 dB of gain at worst (ff, 125 C) with the extracted role cells of the committed design, against -15.28 dB with the first arrays and sizing (LO tile design notes, section Study of the extracted role cells). The extracted lo_path reads -17.96 dB at worst against the plan's -14 dB, open as ``lepus:budget:lo_path_gain`` and, node by node, ``lepus:budget:lo_path_nodes``.
    * - R22
      - Faults planted in a role cell would not reach the tile, because the resistor fault rebuilds only the role cells and the bypass fault builds nothing.
      - ``layout/lo_path.tcl`` places each role cell from its built bounding box and routes to the port positions read from its .mag. The tests of ``tests/fault_tile.test`` apply ``tests/faults/polyphase_resistor.patch`` to a copy of the committed project, build it with ``make primitives roles tile`` and run ``signoff run signoff/lo_tile.toml --only drc,lvs`` there once. pp_stage4_res grows by the fault's extra length of 5.93 um over the main build (test ``fault_tile-size-1``), and lo_path is rebuilt around it with its instance grown as much (``fault_tile-instance-1``). The run ends with a verdict and prints both checks (``fault_tile-signoff-1``), and lo_path passes LVS with the patched cell, so the fault reaches the tile as a mis-sized resistor and not as an open (``fault_tile-lvs-1``). lo_path passes DRC with the patched cell too (``fault_tile-drc-1``). ``signoff run signoff/lo_tile.toml`` plants the [[fault]] ``polyphase_resistor`` in a copy of the project, builds it with ``make roles tile``, and passes it when ``spec:image_ratio/schematic`` fails. The bypass fault still builds nothing until lo_bias is drawn, pending as ``lepus:fault:bypass_capacitor`` (plan step 9).
+   * - R23
+     - The sizing sees no wire resistance and judges its gain floor on the ideal network.
+     - The closed form holds a series resistance on lo and every polyphase node, as a pi with half the node's capacitance on each side, from the routes' share of ``lib/path_budget.txt`` and the input's ``stage_resistance_ohm`` and ``gate_resistance_ohm``, and judges its floor with it. It matches an ngspice AC run of the same ideal netlist within 0.05 dB and 0.1 degree at 0.9 GHz and 1.8 GHz with a different resistance on every node (``sizing-spice-9``), and the loss that the resistance causes within 0.01 dB (``sizing-spice-10``).
+   * - R24
+     - The floorplan puts its route wiring where it costs most, and no floorplan alone reaches the budget.
+     - The study measures each node's ground capacitance and series resistance in the cells' and the routes' shares and prints them against the per-node budget with each entry's cost (``nodes-series-1`` to ``nodes-series-6``, ``nodes-cost-1`` to ``nodes-cost-6``). The budget point, with the plan's changes and the routes of s3 and the gates halved again, reads -13.67 dB at worst (LO tile design notes, section Per-node budget). The role cells and the compact lo_path that meet it are open as ``lepus:budget:lo_path_nodes``.
+   * - R25
+     - Equal track lengths do not give equal resistance.
+     - The study prints each capacitor port's resistance, the real part of its impedance at 1.8 GHz, in a table of its own (``nodes-spine-1`` to ``nodes-spine-3``). The README's capacitor array section states that equal lengths give equal capacitance only.
+   * - R26
+     - The sizing's closed form cannot set the budget, and the sizing refuses what the study must report.
+     - The budget comes from scaling runs of the extracted lo_path (``tclsh benches/path_budget.tcl``), each a named command of the study's ``-scale`` option (``nodes-scale-1`` to ``nodes-scale-7``, ``role_study-scale-1``). ``tclsh lib/sizing.tcl -report NODES`` gives the closed form's figures for a node file without applying the floor (``sizing-script-3``, ``sizing-script-4``), and LO tile design notes, section Closed form against the extraction, explains the difference.
+   * - R27
+     - The role cells alone exceed the budget on s3 and the gates.
+     - The budget's cells share on s3 and the gates is 0.7 of today's cells, and the study prints the cells' share against it. Open as ``lepus:budget:lo_path_nodes``.
+   * - R28
+     - A resistance budget on s3 and the gates would push the layout the wrong way.
+     - The budget judges resistance on lo, the lines, s1 and s2 only, and judges each entry by its cost, its excess times its sensitivity (``nodes-cost-5``).
+   * - R29
+     - An equal-resistance rule of 5 % had the wrong base and an unfit meter.
+     - No spread rule stands. A capacitor group's resistance is the real part of its port impedance at 1.8 GHz, which weights each unit by its current (``nodes-spine-2``, ``nodes-spine-3``), and the image ratio of the extracted lo_path judges the spread.
+   * - R30
+     - Removing shields where they buy more image ratio than they cost gain had no exchange rate.
+     - The shield rule of the Tile layout section stands. The compact lo_path that may leave out a shield between opposite phases is open as ``lepus:budget:lo_path_nodes``.
 
 Second reading
 --------------

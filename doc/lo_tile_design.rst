@@ -213,7 +213,7 @@ LO rows on the schematic
 
 The schematic's role subcircuits hold the MIM units alone, which the sizing makes smaller by the wiring that each capacitor cell adds across its branches, so the schematic's poles lie 4.3 % to 5.5 % above the plan's and its worst image ratio falls at the low-RC corner. The extracted role cells put the poles back in place (section Study of the extracted role cells).
 
-At tt and 27 C the bench reads -8.32 dB of gain and -62.03 dBc of image ratio at 1.8 GHz, against -7.91 dB and -62.03 dBc from the sizing script's closed form of the same elements, the wiring and the allowances left out (``signoff sim signoff/lo_tile.toml ac --corner tt --at temp=27``, tests ``ac-form-1`` and ``ac-form-2``). With the Q gate probes swapped the image ratio turns positive (``ac-sense-1``).
+At tt and 27 C the bench reads -8.32 dB of gain and -62.03 dBc of image ratio at 1.8 GHz, against -7.91 dB and -62.03 dBc from the sizing script's closed form of the same elements, the wiring, routes and series resistance left out (``signoff sim signoff/lo_tile.toml ac --corner tt --at temp=27``, tests ``ac-form-1`` and ``ac-form-2``). With the Q gate probes swapped the image ratio turns positive (``ac-sense-1``).
 
 The resistor fault lengthens both units of branch A of ``pp_stage4_res`` to the sizing script's fault length of 15.13 um, 57 % more resistance, in layout and subcircuit. The same run reads -24.24 dBc at ff_slow_passives and 125 C with it, and every one of the 15 runs is outside the row.
 
@@ -544,7 +544,7 @@ The couplings left in the resistor cells come mostly from the crossings of each 
 Study of the extracted lo_path
 ------------------------------
 
-The plan's budget for the extracted lo_path under the schematic bias is -40 dBc of image ratio, 1.5 degrees of phase error and -14 dB of gain at the worst of the five corners and three temperatures. lo_path meets the image ratio and the phase error and misses the gain by 4 dB. The causes are the wire resistance of the capacitor cells and of the routes, which the role cells' study with capacitance only did not see, and the routes' capacitance on the last two stages' nodes, which is several times the sizing's allowances.
+The plan's budget for the extracted lo_path under the schematic bias is -40 dBc of image ratio, 1.5 degrees of phase error and -14 dB of gain at the worst of the five corners and three temperatures. lo_path meets the image ratio and the phase error and misses the gain by 4 dB. The causes are the wire resistance of the capacitor cells and of the routes, which the role cells' study with capacitance only did not see, and the routes' capacitance on the last two stages' nodes, several times the 5 fF to 20 fF a node that the sizing then allowed for routes.
 
 Method
 ~~~~~~
@@ -563,6 +563,16 @@ Signoff takes lo_path from the ``.include`` in ``lo_tile.spice``, read from that
 The first run is read as the role cells' passes are and gives the row lo_path of the pass table. The second also runs the three plain conditions at tt, which the script leaves to the first. For each temperature signoff prints one mismatch line with the least and the greatest of each figure over its samples, and names a sample ``tt temp=T sample N``. The script reads the four figures of every sample from its run's ``post.log``, and the least and the greatest over each temperature's logs must be those of signoff's line. A missing mismatch line, a count of sample runs other than 40, a sample without all four figures and a garbled value stop the script. The worst sample of each figure gives the row lo_path_mismatch. The role cells' rows keep their own budget, and the verdict of every row is taken against its own pass's budget.
 
 The coupling check on lo_path folds every piece NET__* into NET and adds the capacitors between the same two nets. It then compares each pair of different phase nets, the polyphase nodes that ``polyphase_nodes`` of ``lib/sizing.tcl`` names from line_p and line_n to gate_qn, against 1 % of the last stage's branch capacitance, ``stageN_capacitor_value`` with N the stage count. A pair that a resistor or a capacitor branch joins is left out, because a coupling between the two ends of a branch lies across it and adds to it, as in the role cells' check. A phase net without any capacitor stops the check, because its couplings would go unseen. The coupling table gains a row lo_path with the largest pair, and after the tables the script lists every pair above the bound and exits with status 1. Tests ``role_study-path-1`` to ``role_study-path-11`` and ``role_study-samples-1`` to ``role_study-samples-6`` hold the check and the reading of the samples to small cases.
+
+The node table measures every node of the extracted lo_path: lo_p and lo_n, the two lines, each stage's four outputs and the four gates. The netlist reading and the measurements are in ``benches/path_netlist.tcl``, which the study sources. Magic lumps a net's capacitance to vss on a few of its pieces, so no capacitor can be told to lie in a cell or on a route. The cells' share of a node's ground capacitance is therefore the role cells' own, summed over the ports that land on the node, as in the wiring table, and the routes' share is the rest of the net's capacitance to vss in lo_path. Resistors are real pieces of the layout, and the script places each piece by its position in Magic's resistance network, ``cells/lo_path/rc/flat.res.ext`` in the logs of the study's extraction, against the boxes of the cells placed in ``build/mag/lo_path.mag``. A resistor lies in a cell when both its pieces lie in that cell's box. A net's own piece, named without a suffix, lies at its label on the routes.
+
+Each node has three resistances. The routes' share is the effective resistance between the devices upstream and downstream, each side's terminals joined into one node, with every resistor inside a placed cell shorted. A device is upstream when its other end lies on a node nearer lo and downstream when it lies nearer the gates, a mixer gate is downstream, and lo's port piece is upstream of lo. A net that touches no device on one side stops the study. The resistance between devices is the same measure with nothing shorted, the figure of review R23. The cells' share is the sum over the capacitor cells' ports on the node of the real part of each port's impedance at 1.8 GHz, with every other net grounded, from an extraction of the capacitor cells that lo_path places with ``parasitics = "rc"`` in a configuration of the study's own, ``build/study/roles/rc/study.toml``. This weights each unit by its current, where joining a spine's terminals would read the resistance of its first segment (review R29). Each unit's capacitance comes from its extracted W and L with the kit's MIM model. The resistance is found by eliminating the network's inner nodes one at a time, the node with the fewest neighbours first. Tests ``nodes-series-1`` to ``nodes-series-6`` hold the effective resistance to hand figures within 0.1 %, and ``nodes-spine-1`` to ``nodes-spine-3`` hold a spine of one unit and of six units to r (N + 1)(2N + 1) / (6N) within 1 %, with the spine fed at its middle reading 0.528 ohm against 2.528 ohm at one end.
+
+Magic's resistance extraction joins the bottom-plate terminals of the MIM units to the plate's pieces in an order that changes between runs. The bottom plate's port resistance therefore moves between extractions of the same cell, 2.95 ohm and 2.78 ohm on lo_n's plate of the coupling capacitors in two runs of this study. The top plates and the extracted lo_path gave the same figures in every run.
+
+The node table is judged against the per-node budget in ``lib/path_budget.txt`` (section Per-node budget). For each group of nodes the greatest net's figure is compared with the budget, and an entry's cost is its excess over the budget times its sensitivity. A figure within its budget costs nothing and earns nothing. The study prints the sum of the costs and exits with status 1 when it exceeds the budget's reserve of 0.3 dB, the margin between the budget point and the plan's -14 dB. Tests ``nodes-cost-1`` to ``nodes-cost-6`` hold the sum to cases with unequal excesses in both orders, a sum 0.0001 dB over and under the reserve, and budgets that lack an entry or a sensitivity. The study also writes ``build/study/roles/nodes.txt``, each node's capacitance and routes' resistance in the form that ``tclsh lib/sizing.tcl -report`` reads.
+
+The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo_path pass alone on the extracted lo_path with the named parasitics multiplied. The groups are lo, lines, s1, s2, s3, gates and all, the shares cells and routes, and the kinds c and r. A resistor's factor is its group's and share's. Without a share every resistor of the group's nets scales, the resistor cells' and the quads' tracks too. A factor of 0 joins a resistor's two pieces into one. Every capacitor from a node to vss takes the factor that moves the node's total by its two shares as given, since the lumped capacitors belong to neither share. ``coupling:value:FACTOR`` scales the coupling capacitors' units. The run writes its netlist to ``build/study/roles/scaled/NAME`` (``-name``, default scaled), runs every condition or the one given by ``-corner`` and ``-temp``, and prints the pass table, the node table of the scaled netlist and its costs. ``-reuse`` takes the study's last extractions, which must be newer than every layout. Tests ``nodes-scale-1`` to ``nodes-scale-7`` refuse an unknown group, share or kind and a negative factor, and ``role_study-scale-1`` runs lo_path as extracted and with every factor at 1 at ff_slow_passives and 125 C and finds the same gain to the fourth decimal.
 
 Results
 ~~~~~~~
@@ -605,28 +615,104 @@ The run of ``tclsh benches/role_study.tcl`` on the committed design took 8 min o
 
 The image ratio keeps 3.7 dB of margin and the phase error 0.76 degrees. The gain misses the budget by 3.96 dB and the specification's -15 dB row by 2.96 dB, which ``lepus:budget:lo_path_gain`` on ``signoff/pending`` carries. The extracted role cells now miss their own step's -13 dB by 0.07 dB, because the wide capacitor tracks add capacitance that their capacitance-only extraction sees, while the resistance that the tracks remove shows only in lo_path.
 
-Where the gain goes
-~~~~~~~~~~~~~~~~~~~
+Node table
+~~~~~~~~~~
 
-The figures below are ac runs at tt and 27 C with the netlists named, each from one of the study's configurations. The first and last rows are the tt, 27 C conditions of the extracted and lo_path passes in the run of ``tclsh benches/role_study.tcl`` on the committed design. The other two were one-off runs of the same configurations with the netlists changed by hand, the role cells' netlists extracted with resistance in place of capacitance only for the second row, and every resistor of the copy ``build/study/roles/lo_path/cells/lo_path.spice`` scaled by 0.01 for the third, which keeps its nets in one piece and removes the wire resistance. No committed script repeats these two. The third row was run again on the committed design, with the scaled netlist in a copy of the lo_path configuration at tt and 27 C, and read -15.45 dB again.
+The run of ``tclsh benches/role_study.tcl`` on the committed design gave the node table below, each group's greatest net. Capacitance is in fF to vss and resistance in ohm. The study's own table lists every net and every capacitor port's resistance.
+
+NODE_TABLE
+
+The routes' capacitance matches the earlier one-off sums of 118 fF, 42 fF, 32 fF, 28 fF and 20 fF, and the resistance between devices matches review R23's 2.2 ohm, 5.1 ohm and 11.0 ohm on lo, the lines and s1 within the spread between nets. On the gates the resistance between devices includes the quads' gate poly, about 55 ohm, which lies in series with 9.6 fF of gate and costs no gain. The capacitor ports' resistance spreads from group A to group D by 2.6 ohm in pp_stage1_cap, 3.2 ohm in pp_stage2_cap, 7.6 ohm in pp_stage3_cap and 6.8 ohm in pp_stage4_cap. Review R29 found such spreads worth about 0.1 dB of image ratio, and the image ratio of the extracted lo_path judges them.
+
+Per-node budget
+~~~~~~~~~~~~~~~
+
+``tclsh benches/path_budget.tcl`` writes ``lib/path_budget.txt`` from the extracted lo_path with the scaling option. It runs one point at every condition and then each of the twenty entries of the budget with its share grown by 1.2 at ff_slow_passives and 125 C, the worst condition for gain, eight runs at a time, in 1.5 min on 8 cores. The budget is the point's node table, and each sensitivity is the gain lost per fF or per ohm of the entry's growth.
+
+The point started from the plan's table: the routes at 0.3 of today's capacitance and resistance, half the capacitor cells' resistance on lo, the lines, s1 and s2, the cells' capacitance on s3 and the gates at 0.7, and 15 pF coupling capacitors, whose larger bottom plates put half as much again on lo and 64 fF more on each line. It read -13.94 dB at the worst condition, the figure of the second simulation of review R24. Four candidates at ff_slow_passives and 125 C then sought the 0.3 dB of reserve.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist under the tile schematic
+   * - Change from the plan's point
      - Gain (dB)
-   * - role cells extracted with capacitance only
-     - -12.96
-   * - role cells extracted with resistance
-     - -14.69
-   * - lo_path with its resistors scaled by 0.01
-     - -15.45
-   * - lo_path
+   * - none
+     - -13.94
+   * - every route at 0.2 in place of 0.3
+     - -13.54
+   * - the cells' capacitance on s3 and the gates at 0.6 in place of 0.7
+     - -13.69
+   * - the cells' resistance on lo, the lines, s1 and s2 at 0.4 in place of 0.5
+     - -13.88
+   * - the routes' capacitance on s3 and the gates halved again
+     - -13.67
+
+The budget takes the last, because the plan already expects the gates to need almost no route of their own, and the cells' capacitance at 0.6 asks more of the capacitor cells than the next issue's 30 %. The point reads -13.67 dB at ff_slow_passives and 125 C, its worst condition, -0.03 dB better than the -13.7 dB that the plan's -14 dB and the reserve ask. Its command is recorded in the budget file's comment lines.
+
+BUDGET_TABLE
+
+The sensitivities agree with review R24's second simulation, 0.055 dB per fF on a gate, 0.019 on s3, 0.0086 on s2, 0.0038 on s1, 0.0007 on the lines, 0.17 dB per ohm on lo and 0.13 on the lines, within the difference between today's netlist and the budget point. The capacitor cells' resistance costs less per ohm than a route's, because a plate's resistance lies in series with its own branch only. The sum of the costs over today's lo_path is COST_SUM dB against the reserve of 0.3 dB, so the study exits with status 1. The linear sum reads the 4.3 dB between today's -17.96 dB and the budget point's -13.67 dB to within the curvature of each cost. ``lepus:budget:lo_path_nodes`` on ``signoff/pending`` carries it.
+
+Where the gain goes
+~~~~~~~~~~~~~~~~~~~
+
+Each row below is one run of the study's scaling option at tt and 27 C on the extracted lo_path of the committed design, the command ``tclsh benches/role_study.tcl -corner tt -temp 27`` with the scale arguments of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scale arguments
+     - Gain (dB)
+     - Image ratio (dBc)
+   * - ``-scale all:c:1`` (lo_path as extracted)
      - -17.80
+     - -50.52
+   * - ``-scale all:r:0.01``
+     - -15.45
+     - -57.21
+   * - ``-scale all.routes:c:0 -scale all.routes:r:0``
+     - -14.04
+     - -54.22
+   * - ``-scale all.routes:c:0.3 -scale all.routes:r:0.3``
+     - -15.22
+     - -54.02
+   * - ``-scale all.routes:c:0``
+     - -15.61
+     - -50.85
+   * - ``-scale all.cells:r:0``
+     - -17.23
+     - -48.94
+   * - ``-scale gates:c:0.5``
+     - -16.62
+     - -50.44
+   * - ``-scale s3:c:0.5``
+     - -17.00
+     - -50.53
+   * - ``-scale lines:r:0``
+     - -17.05
+     - -51.51
+   * - ``-scale s1:r:0``
+     - -17.33
+     - -52.07
+   * - ``-scale lo:r:0``
+     - -17.43
+     - -50.52
+   * - ``-scale s2:r:0``
+     - -17.45
+     - -53.22
 
-The costs in the rest of this paragraph come from one-off ac runs of the lo_path configuration at tt and 27 C with the extracted netlist changed by hand as each sentence says. The capacitor cells' wire resistance costs 1.7 dB, 0.83 dB of it in the coupling capacitors, 0.49 dB in pp_stage1_cap and 0.19 dB in pp_stage2_cap. The routes' capacitance costs 2.5 dB. Halving every parasitic capacitance on the gates alone gains 1.4 dB and on the third stage's outputs 0.9 dB, against 0.4 dB or less on the earlier nodes, so the routes there count most. The routes add 118 fF to each input line, 42 fF, 32 fF and 28 fF to each output of the first three stages and 20 fF to each gate, quad gate tracks included. These are one-off sums of each net's capacitance to vss in ``build/extracted/lo_path.spice`` after the study's run of the committed design, less the role cells' share in ``lib/sizing_wiring.txt``. ``lib/sizing_input.txt`` allows 5 fF of routes on every node and 15 fF more on each gate for the quads' gate tracks, 20 fF a gate in all. The wire resistance of lo_path as a whole costs 2.3 dB. Scaling one net's resistors at a time gains 0.74 dB on the lines, 0.46 dB on the first stage's outputs, 0.37 dB on lo_p and lo_n, 0.35 dB on the second stage's outputs, and less on the rest. Between the first and second stages' devices the routes and tracks of each s1 net hold 11 ohm, about a tenth of the branch resistance there.
+The routes cost 3.76 dB at tt and 27 C, 2.19 dB of it in their capacitance. The wire resistance of the nodes as a whole costs 2.35 dB, most of it on the lines, s1, lo and s2, and the capacitor cells' resistance inside lo_path 0.57 dB. Halving every capacitance on the gates gains 1.18 dB and on s3 0.80 dB. The resistors scaled by 0.01 read -15.45 dB, as the one-off run of every resistor of the netlist did before; the study's option leaves vss, the baseband and the RF nets as extracted.
 
-With 30 fF on every node in place of the allowances, ``tclsh lib/sizing.tcl`` refuses its own -14 dB floor at -14.59 dB. A lower impedance (``impedance_divisor 3``) passes the sizing at -13.11 dB, but its larger capacitor cells and the heavier currents in the same tracks read -18.70 dB in lo_path, against -18.23 dB with the divisor of 2 at that point. Meeting the budget therefore needs a sizing that keeps the gain with the measured wiring, ``lepus:sizing:allowances`` on ``signoff/pending``.
+Closed form against the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh lib/sizing.tcl -report build/study/roles/nodes.txt`` puts today's measured capacitance and routes' resistance on every node of the sizing's closed form and reads -15.60 dB at x1, against -17.80 dB for the extracted lo_path at tt and 27 C. With the resistance between devices on every node in place of the routes' share it reads -16.01 dB, near review R26's -15.9 dB, and with the capacitor ports' resistance added in series with each node it reads -18.75 dB. No tolerance is set on the difference, which has three causes.
+
+- The capacitor cells' plate resistance lies in series with each branch capacitor, and the closed form has no element there. On a node it would be counted against the whole node current, which overstates it, as the -18.75 dB shows.
+- The wiring is distributed. The extraction splits each net into pieces and lumps its capacitance on a few of them, while the closed form holds one pi a node.
+- The couplings between nets, 39.9 fF between the lines and up to 8.8 fF between the first stage's outputs, are in the extraction and not in the closed form.
+
+The committed sizing takes the budget's routes in place of the former allowances, and reads -12.96 dB at x1, -12.77 dB at x1.39 and -13.17 dB at x0.70 with its floor at -14 dB (``tclsh lib/sizing.tcl``). Its sizes are those of the former allowances, because a node's shunt and series resistance move no pole. Only the resistor fault's size moves, from +57 % to +58 % (unit length 15.235 um).
 
 Attempts
 ~~~~~~~~

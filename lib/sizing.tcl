@@ -4,7 +4,7 @@ variable sizing_keys {
     capacitor_side_min_um capacitor_side_max_um
     source_resistance_ohm coupling_capacitance_pf
     mixer_finger_width_um mixer_fingers mixer_length_um mixer_gates_per_phase mixer_gate_voltage
-    mixer_gate_capacitance_ff_per_um route_allowance_ff gate_track_allowance_ff
+    mixer_gate_capacitance_ff_per_um stage_resistance_ohm gate_resistance_ohm
     rc_low rc_high image_ratio_limit_dbc gain_min_db
     fault_image_ratio_dbc fault_factor
     bias_unit_w_um bias_unit_l_um bias_reference_units bias_source_units gate_bias_nominal_v
@@ -16,6 +16,20 @@ variable sizing_integer_keys {
     bias_reference_units bias_source_units
 }
 
+# The lines of a text that are neither empty nor comments, each as
+# {number line fields}.
+proc content_lines {text} {
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend result [list $number $line [regexp -all -inline {\S+} $line]]
+    }
+    return $result
+}
+
 # One key and one number a line, every key of keys exactly once.
 proc read_numbers {path keys {integer_keys {}}} {
     set channel [open $path]
@@ -23,12 +37,8 @@ proc read_numbers {path keys {integer_keys {}}} {
     close $channel
 
     set values [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
+    foreach entry [content_lines $text] {
+        lassign $entry number line fields
         if {[llength $fields] != 2} {
             error "unparsed line $number in $path: $line"
         }
@@ -75,6 +85,101 @@ proc polyphase_nodes {stages} {
         lappend nodes {*}[stage_outputs $stage $stages]
     }
     return $nodes
+}
+
+# The groups of nodes that the per-node budget names, each with its nets:
+# lo, the two lines, the outputs of every stage but the last, and the gates.
+proc node_groups {stages} {
+    set groups [dict create lo {lo_p lo_n} lines {line_p line_n}]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        dict set groups s$stage [stage_outputs $stage $stages]
+    }
+    dict set groups gates [stage_outputs $stages $stages]
+    return $groups
+}
+
+# The entries that the budget judges, {group share kind}: ground
+# capacitance (c) in both shares of every group, series resistance (r) in
+# both shares of every group but the last two, where a femtofarad costs
+# far more than an ohm (review R28).
+proc budget_keys {stages} {
+    set keys {}
+    set groups [dict keys [node_groups $stages]]
+    foreach group $groups {
+        foreach share {cells routes} {
+            lappend keys [list $group $share c]
+        }
+    }
+    foreach group [lrange $groups 0 end-2] {
+        foreach share {cells routes} {
+            lappend keys [list $group $share r]
+        }
+    }
+    return $keys
+}
+
+# The per-node budget of lib/path_budget.txt: "reserve DB" and one line
+# "budget GROUP SHARE KIND VALUE SENSITIVITY" for every entry of
+# budget_keys, the value in fF or ohm per net and the sensitivity in dB of
+# gain per fF or per ohm. Returns a dict of reserve and entries, from
+# {group share kind} to {value sensitivity}.
+proc read_budget {text stages} {
+    set budget [dict create reserve "" entries [dict create]]
+    set keys [budget_keys $stages]
+    foreach entry [content_lines $text] {
+        lassign $entry number line fields
+        switch -- [lindex $fields 0] {
+            reserve {
+                if {[llength $fields] != 2 || ![budget_number [lindex $fields 1]]} {
+                    error "unparsed reserve on line $number: $line"
+                }
+                if {[dict get $budget reserve] ne ""} {
+                    error "a second reserve on line $number"
+                }
+                dict set budget reserve [lindex $fields 1]
+            }
+            budget {
+                lassign $fields word group share kind value sensitivity
+                if {[llength $fields] != 6 || ![budget_number $value] || ![budget_number $sensitivity]} {
+                    error "unparsed budget on line $number: $line"
+                }
+                set key [list $group $share $kind]
+                if {$key ni $keys} {
+                    error "line $number names no budget entry: $line"
+                }
+                if {[dict exists $budget entries $key]} {
+                    error "a second budget of $group $share $kind on line $number"
+                }
+                dict set budget entries $key [list $value $sensitivity]
+            }
+            default {
+                error "unparsed line $number: $line"
+            }
+        }
+    }
+    if {[dict get $budget reserve] eq ""} {
+        error "the budget gives no reserve"
+    }
+    foreach key $keys {
+        if {![dict exists $budget entries $key]} {
+            error "the budget gives no value and sensitivity for [join $key { }]"
+        }
+    }
+    return $budget
+}
+
+proc budget_number {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite && $value >= 0}
+}
+
+proc read_budget_file {path stages} {
+    if {![file exists $path]} {
+        error "the budget file $path is missing"
+    }
+    if {[catch {read_budget [kit_text $path] $stages} budget]} {
+        error "$path: $budget"
+    }
+    return $budget
 }
 
 # Wiring capacitance to ground (fF) of every node of a design of the given
@@ -371,7 +476,7 @@ proc check_input {models input} {
                 error "$key must be above 0"
             }
         }
-        foreach key {route_allowance_ff gate_track_allowance_ff} {
+        foreach key {stage_resistance_ohm gate_resistance_ohm} {
             if {[set $key] < 0} {
                 error "$key must not be negative"
             }
@@ -502,7 +607,83 @@ proc network {design {rc_scale 1.0} {fault 0.0}} {
     return [dict create stages $stages \
         coupling [expr {[dict get $design coupling value] * $share}] \
         source [dict get $design source] load [dict get $design load] \
-        shunts [dict get $design shunts]]
+        shunts [dict get $design shunts] \
+        series [expr {[dict exists $design series] ? [dict get $design series] : {}}]]
+}
+
+# complex matrices as lists of rows
+
+proc cidentity {size} {
+    set rows {}
+    for {set r 0} {$r < $size} {incr r} {
+        set row [lrepeat $size {0.0 0.0}]
+        lset row $r {1.0 0.0}
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc cmatrix_add {a b} {
+    lmap row_a $a row_b $b {
+        lmap x $row_a y $row_b {cadd $x $y}
+    }
+}
+
+proc cmatrix_mul {a b} {
+    set size [llength [lindex $b 0]]
+    lmap row $a {
+        set out {}
+        for {set k 0} {$k < $size} {incr k} {
+            set value {0.0 0.0}
+            foreach x $row line $b {
+                set value [cadd $value [cmul $x [lindex $line $k]]]
+            }
+            lappend out $value
+        }
+        set out
+    }
+}
+
+proc cdiagonal {values} {
+    set rows [cidentity [llength $values]]
+    set r 0
+    foreach value $values {
+        lset rows $r $r $value
+        incr r
+    }
+    return $rows
+}
+
+# A node's value in a dict by name, 0 where the network has none.
+proc node_value {values node} {
+    expr {[dict exists $values $node] ? [dict get $values $node] : 0.0}
+}
+
+# Nodes with a series resistance, each a pi: half the shunt on the
+# downstream side, the resistance, half the shunt on the upstream side.
+# Returns the admittance on the upstream side for y_down, the admittance
+# that the downstream side sees, and the map from upstream to downstream
+# voltages.
+proc series_step {y_down nodes network w} {
+    set halves [lmap node $nodes {list 0.0 [expr {0.5 * $w * [node_value [dict get $network shunts] $node]}]}]
+    set resistances [lmap node $nodes {node_value [dict get $network series] $node}]
+    set y_down [cmatrix_add $y_down [cdiagonal $halves]]
+    if {[tcl::mathfunc::max 0.0 {*}$resistances] == 0} {
+        return [list [cmatrix_add $y_down [cdiagonal $halves]] [cidentity [llength $nodes]]]
+    }
+    set z [csolve $y_down [cidentity [llength $nodes]]]
+    set inverse [csolve [cmatrix_add $z [cdiagonal [lmap r $resistances {list $r 0.0}]]] [cidentity [llength $nodes]]]
+    list [cmatrix_add $inverse [cdiagonal $halves]] [cmatrix_mul $z $inverse]
+}
+
+proc capply {matrix vector} {
+    lmap row $matrix {
+        set value {0.0 0.0}
+        foreach x $row v $vector {
+            set value [cadd $value [cmul $x $v]]
+        }
+        set value
+    }
 }
 
 # Phasors at one frequency (Hz) for an ideal differential source of 1 V
@@ -510,26 +691,23 @@ proc network {design {rc_scale 1.0} {fault 0.0}} {
 # four gates in the order ip qp in qn. Branch m of a stage has its resistor
 # from input m and its capacitor from input m + 1 (Q+ to I+, I- to Q+, Q- to
 # I-, I+ to Q-), so the network passes I = cos(wt), Q = sin(wt). Each
-# node's shunt to ground joins the diagonal of the node's row.
+# node's shunt to ground and series resistance form a pi (series_step); a
+# node without resistance takes its whole shunt in one place, and the pin
+# is lo's upstream side.
 proc transfer {network frequency} {
     set w [expr {2 * acos(-1) * $frequency}]
     set zero {0.0 0.0}
     set stages [dict get $network stages]
     set count [llength $stages]
-    set shunts [dict get $network shunts]
-    set load [dict get $network load]
-    set next {}
-    set m 0
-    foreach gate [stage_outputs $count $count] {
-        set row [lrepeat 4 $zero]
-        lset row $m [list 0.0 [expr {$w * ($load + [dict get $shunts $gate])}]]
-        lappend next $row
-        incr m
-    }
+    set load [list 0.0 [expr {$w * [dict get $network load]}]]
+    set gates [stage_outputs $count $count]
+    lassign [series_step [cdiagonal [lrepeat 4 $load]] $gates $network $w] next gate_map
 
-    # from the load back to the lines: the stage's output map and input admittance
+    # from the load back to the lines: each stage's output map and input
+    # admittance, and the series map of the previous stage's outputs
     set maps {}
     set previous $count
+    set series_map $gate_map
     foreach stage [lreverse $stages] {
         lassign $stage resistors capacitors
         set a [lrepeat 4 [lrepeat 4 $zero]]
@@ -546,7 +724,7 @@ proc transfer {network frequency} {
             lset d $m $m [cadd [lindex $d $m $m] $sum]
         }
         set map [csolve $d $a]
-        set maps [linsert $maps 0 $map]
+        set maps [linsert $maps 0 [list $map $series_map]]
         set next {}
         for {set n 0} {$n < 4} {incr n} {
             set row {}
@@ -565,14 +743,10 @@ proc transfer {network frequency} {
             lappend next $row
         }
 
-        # wiring of the previous stage's outputs
+        # the previous stage's outputs
         incr previous -1
         if {$previous > 0} {
-            set m 0
-            foreach node [stage_outputs $previous $count] {
-                lset next $m $m [cadd [lindex $next $m $m] [list 0.0 [expr {$w * [dict get $shunts $node]}]]]
-                incr m
-            }
+            lassign [series_step $next [stage_outputs $previous $count] $network $w] next series_map
         }
     }
 
@@ -592,35 +766,31 @@ proc transfer {network frequency} {
         }
         lappend lines $row
     }
+    lassign [series_step $lines {line_p line_n} $network $w] lines line_map
 
-    # pins and lines: pin p, pin n, line p, line n
-    set g [list [expr {1.0 / [dict get $network source]}] 0.0]
+    # coupling capacitors from lo to the lines, then lo's own pi
     set y [list 0.0 [expr {$w * [dict get $network coupling]}]]
+    set coupled [cmatrix_add $lines [cdiagonal [list $y $y]]]
+    set through [csolve $coupled [cdiagonal [list $y $y]]]
     set minus [list [expr {-[lindex $y 0]}] [expr {-[lindex $y 1]}]]
-    set wire_p [list 0.0 [expr {$w * [dict get $shunts line_p]}]]
-    set wire_n [list 0.0 [expr {$w * [dict get $shunts line_n]}]]
-    set matrix [list \
-        [list [cadd $g $y] $zero $minus $zero] \
-        [list $zero [cadd $g $y] $zero $minus] \
-        [list $minus $zero [cadd [cadd $y $wire_p] [lindex $lines 0 0]] [lindex $lines 0 1]] \
-        [list $zero $minus [lindex $lines 1 0] [cadd [cadd $y $wire_n] [lindex $lines 1 1]]]]
-    set drive [list [list [cmul $g {0.5 0.0}]] [list [cmul $g {-0.5 0.0}]] [list $zero] [list $zero]]
-    set nodes [lmap row [csolve $matrix $drive] {lindex $row 0}]
-    lassign $nodes pin_p pin_n line_p line_n
+    set lo_side [cmatrix_add [cdiagonal [list $y $y]] [cmatrix_mul [cdiagonal [list $minus $minus]] $through]]
+    lassign [series_step $lo_side {lo_p lo_n} $network $w] pins lo_map
 
+    # source at the pins
+    set g [list [expr {1.0 / [dict get $network source]}] 0.0]
+    set matrix [cmatrix_add $pins [cdiagonal [list $g $g]]]
+    set drive [list [list [cmul $g {0.5 0.0}]] [list [cmul $g {-0.5 0.0}]]]
+    set pin_voltages [lmap row [csolve $matrix $drive] {lindex $row 0}]
+
+    set lo_voltages [capply $lo_map $pin_voltages]
+    set line_voltages [capply $line_map [capply $through $lo_voltages]]
+    lassign $line_voltages line_p line_n
     set voltages [list $line_p $line_p $line_n $line_n]
-    foreach map $maps {
-        set out {}
-        for {set m 0} {$m < 4} {incr m} {
-            set value $zero
-            for {set k 0} {$k < 4} {incr k} {
-                set value [cadd $value [cmul [lindex $map $m $k] [lindex $voltages $k]]]
-            }
-            lappend out $value
-        }
-        set voltages $out
+    foreach entry $maps {
+        lassign $entry map series_map
+        set voltages [capply $series_map [capply $map $voltages]]
     }
-    return [dict create pins [list $pin_p $pin_n] gates $voltages]
+    return [dict create pins $pin_voltages gates $voltages]
 }
 
 # figures of the four phases, free of file I/O for the ac post script
@@ -738,23 +908,52 @@ proc pole_targets {input} {
     return $targets
 }
 
-# Shunt capacitance (F) of every node: its wiring (fF) with the route
-# allowance, and the gate track allowance on the gates.
-proc node_shunts {input wiring} {
+# Shunt capacitance (F) and series resistance (ohm) of every node, lo
+# included, as a dict of shunts and series. A node's shunt is its role
+# cells' wiring (fF) and the routes' share of the budget. lo has no entry in
+# the wiring file, so it takes both shares of its capacitance from the
+# budget. A node's series resistance is the routes' share of the budget,
+# and on the nodes that the budget does not judge for resistance the
+# input's stage_resistance_ohm (the last stage's inputs) or
+# gate_resistance_ohm. The capacitor cells' plate resistance lies in series
+# with their branches, not with the node, and the closed form leaves it
+# out. Without a budget no route or resistance is added.
+proc node_parasitics {input wiring budget} {
     set stages [dict get $input stages]
-    set gates [stage_outputs $stages $stages]
+    set groups [node_groups $stages]
+    set group_names [dict keys $groups]
     set shunts [dict create]
-    foreach node [polyphase_nodes $stages] {
-        set value [expr {[dict get $wiring $node] + [dict get $input route_allowance_ff]}]
-        if {$node in $gates} {
-            set value [expr {$value + [dict get $input gate_track_allowance_ff]}]
+    set series [dict create]
+    dict for {group nets} $groups {
+        set route_c [budget_value $budget $group routes c]
+        if {$group eq [lindex $group_names end]} {
+            set resistance [dict get $input gate_resistance_ohm]
+        } elseif {$group eq [lindex $group_names end-1]} {
+            set resistance [dict get $input stage_resistance_ohm]
+        } else {
+            set resistance [budget_value $budget $group routes r]
         }
-        dict set shunts $node [expr {1e-15 * $value}]
+        foreach net $nets {
+            if {$group eq "lo"} {
+                set value [expr {[budget_value $budget lo cells c] + $route_c}]
+            } else {
+                set value [expr {[dict get $wiring $net] + $route_c}]
+            }
+            dict set shunts $net [expr {1e-15 * $value}]
+            dict set series $net $resistance
+        }
     }
-    return $shunts
+    dict create shunts $shunts series $series
 }
 
-proc size_network {models input wiring} {
+proc budget_value {budget group share kind} {
+    if {![dict size $budget]} {
+        return 0.0
+    }
+    lindex [dict get $budget entries [list $group $share $kind]] 0
+}
+
+proc size_network {models input wiring {budget {}}} {
     check_input $models $input
     set two_pi [expr {2 * acos(-1)}]
     set stages [dict get $input stages]
@@ -794,7 +993,9 @@ proc size_network {models input wiring} {
     dict set design source [dict get $input source_resistance_ohm]
     dict set design load [expr {1e-15 * ([dict get $input mixer_gates_per_phase] * [mixer_width $input] \
         * [dict get $input mixer_gate_capacitance_ff_per_um])}]
-    dict set design shunts [node_shunts $input $wiring]
+    set parasitics [node_parasitics $input $wiring $budget]
+    dict set design shunts [dict get $parasitics shunts]
+    dict set design series [dict get $parasitics series]
 
     # image ratio and gain at nominal and the RC extremes
     set limit [dict get $input image_ratio_limit_dbc]
@@ -968,8 +1169,11 @@ proc sizing_report {design input} {
     }
     lappend lines [format "mixer load %.2f fF per phase" [expr {1e15 * [dict get $design load]}]]
     set shunts [dict values [dict get $design shunts]]
-    lappend lines [format "wiring to ground %.2f fF to %.2f fF a node, allowances included" \
+    lappend lines [format "wiring to ground %.2f fF to %.2f fF a node, the budget's routes included" \
         [expr {1e15 * [tcl::mathfunc::min {*}$shunts]}] [expr {1e15 * [tcl::mathfunc::max {*}$shunts]}]]
+    set series [dict values [dict get $design series]]
+    lappend lines [format "series resistance %.2f ohm to %.2f ohm a node" \
+        [tcl::mathfunc::min {*}$series] [tcl::mathfunc::max {*}$series]]
     lappend lines "" [format "%-8s %10s %12s %10s %12s %14s" \
         RC "gain (dB)" "image (dBc)" "at (GHz)" "phase (deg)" "imbalance (dB)"]
     foreach {name scale} [list nominal 1.0 high [dict get $input rc_high] low [dict get $input rc_low]] {
@@ -1006,9 +1210,62 @@ proc write_text {path text} {
     close $channel
 }
 
+# The measured nodes of the role study (node_NET_c_ff and node_NET_r_ohm
+# for every net of node_groups) as {shunts series} in F and ohm.
+proc read_nodes {path stages} {
+    if {![file exists $path]} {
+        error "the node file $path is missing"
+    }
+    set nets [concat {*}[dict values [node_groups $stages]]]
+    set names {}
+    foreach net $nets {
+        lappend names node_${net}_c_ff node_${net}_r_ohm
+    }
+    set values [read_numbers $path $names]
+    set shunts [dict create]
+    set series [dict create]
+    foreach net $nets {
+        foreach {kind name} [list c node_${net}_c_ff r node_${net}_r_ohm] {
+            if {[dict get $values $name] < 0} {
+                error "$name in $path is negative"
+            }
+        }
+        dict set shunts $net [expr {1e-15 * [dict get $values node_${net}_c_ff]}]
+        dict set series $net [dict get $values node_${net}_r_ohm]
+    }
+    dict create shunts $shunts series $series
+}
+
+# The closed form's figures for the design with the shunts and series
+# resistances of a node file in place of its own, with no limit applied.
+proc wiring_report {design input nodes} {
+    dict set design shunts [dict get $nodes shunts]
+    dict set design series [dict get $nodes series]
+    set band_high [dict get $input band_high_ghz]
+    set lines [list [format "%-8s %10s %12s %10s %12s" RC "gain (dB)" "image (dBc)" "at (GHz)" "phase (deg)"]]
+    foreach {name scale} [list nominal 1.0 high [dict get $input rc_high] low [dict get $input rc_low]] {
+        set scaled [network $design $scale]
+        set figures [band_figures $scaled $input]
+        lassign [dict get $figures image] frequency image
+        lappend lines [format "x%-7g %10.2f %12.2f %10.3f %12.3f" $scale [gain_db $scaled [expr {$band_high * 1e9}]] \
+            $image [expr {1e-9 * $frequency}] [lindex [dict get $figures phase] 1]]
+    }
+    lappend lines "" "gain is one gate at $band_high GHz against the differential voltage at lo_p and lo_n; no floor is applied"
+    join $lines \n
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    lassign $argv input tcl spice wiring
+    set report ""
+    if {[lindex $argv 0] eq "-report"} {
+        set report [lindex $argv 1]
+        if {$report eq "" || [llength $argv] != 2} {
+            puts stderr "sizing: usage: tclsh lib/sizing.tcl ?INPUT TCL SPICE WIRING BUDGET? or -report NODES"
+            exit 1
+        }
+        set argv {}
+    }
+    lassign $argv input tcl spice wiring budget_path
     if {$input eq ""} {
         set input $root/lib/sizing_input.txt
     }
@@ -1021,19 +1278,28 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {$wiring eq ""} {
         set wiring $root/lib/sizing_wiring.txt
     }
+    if {$budget_path eq ""} {
+        set budget_path $root/lib/path_budget.txt
+    }
     if {![info exists env(PDK_ROOT)]} {
         puts stderr "sizing: PDK_ROOT is not set"
         exit 1
     }
     if {[catch {
         set parsed [read_input $input]
-        set node_wiring [read_wiring $wiring [dict get $parsed stages]]
-        set design [size_network [kit_models $env(PDK_ROOT)/sky130A] $parsed $node_wiring]
+        set stages [dict get $parsed stages]
+        set node_wiring [read_wiring $wiring $stages]
+        set budget [read_budget_file $budget_path $stages]
+        set design [size_network [kit_models $env(PDK_ROOT)/sky130A] $parsed $node_wiring $budget]
+        if {$report ne ""} {
+            puts [wiring_report $design $parsed [read_nodes $report $stages]]
+            exit 0
+        }
     } problem]} {
         puts stderr "sizing: $problem"
         exit 1
     }
-    set sources [list [input_name $root $input] [input_name $root $wiring]]
+    set sources [list [input_name $root $input] [input_name $root $wiring] [input_name $root $budget_path]]
     write_text $tcl [params_tcl $design $parsed $sources]
     write_text $spice [params_spice $design $parsed $sources]
     puts [sizing_report $design $parsed]

@@ -92,7 +92,8 @@ proc ac_run {name {swap 0}} {
 }
 
 # The sizing script's closed form for the committed design at 1.8 GHz,
-# without the wiring and the allowances, which the schematic does not hold.
+# without the wiring, the routes and the series resistance, which the
+# schematic does not hold.
 proc closed_form {} {
     namespace eval sizing_form {
         source [file join $::root lib sizing.tcl]

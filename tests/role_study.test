@@ -378,6 +378,34 @@ test role_study-path-12 {no coupling between two phase nets of lo_path that no b
     role_study::path_coupling_failures $couplings [role_study::stage_branch $params $stages] $stages
 } -result {}
 
+# The scaled netlist with every factor 1 and the extracted lo_path of the
+# test above, each at the study's worst condition for gain.
+test role_study-scale-1 {a factor of 1 reproduces the extracted lo_path's gain to the printed digit} -body {
+    set folder [project_relative [file join $::scratch role_scale]]
+    set text [role_study::path_text $::study_extracted]
+    set netlist [role_study::path_netlist $text]
+    set nets [concat {*}[dict values [role_study::sizing::node_groups 4]]]
+    set places [role_study::piece_places $netlist $nets \
+        [role_study::read_positions [read_text [role_study::positions_path $::study_logs]]] \
+        [role_study::placed_boxes [read_text build/mag/lo_path.mag]]]
+    set shares [dict create]
+    foreach net $nets {
+        dict set shares $net {0 0}
+    }
+    set scaled [role_study::scale_netlist $text [role_study::parse_scales {all:c:1 all:r:1 coupling:value:1} 4] \
+        $places $shares 4 0.0]
+    set cells [config_cells signoff/lo_tile.toml]
+    set gains {}
+    foreach {name path_text} [list extracted $text unity $scaled] {
+        set config [role_study::write_variant $folder $name $cells [dict create lo_path $path_text] lo_path]
+        set resistors [llength [dict get [role_study::path_netlist $path_text] resistors]]
+        set figures [role_study::simulate $config runs {--corner ff_slow_passives --at temp=125 --samples 0} \
+            [list count_figures $resistors 1] $name]
+        lappend gains [format %.4f [dict get [lindex [dict values $figures] 0] gain_db]]
+    }
+    expr {[lindex $gains 0] eq [lindex $gains 1] ? "equal" : $gains}
+} -result equal
+
 file delete -force [file join [tcltest::temporaryDirectory] role_runs] \
     [file join [tcltest::temporaryDirectory] role_extracted] [file join [tcltest::temporaryDirectory] role_mag] \
     $study_extracted $study_logs

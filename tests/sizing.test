@@ -6,6 +6,7 @@ source [file join $::root tests helpers.tcl]
 set cases [file join $::root tests cases]
 set input_path [file join $::root lib sizing_input.txt]
 set wiring_path [file join $::root lib sizing_wiring.txt]
+set budget_path [file join $::root lib path_budget.txt]
 
 # the sizing script, loaded here for its procedures
 namespace eval sizing {
@@ -24,7 +25,8 @@ proc committed_design {} {
     if {![info exists ::sizing_design]} {
         set input [sizing::read_input $::input_path]
         set ::sizing_design [sizing::size_network [kit] $input \
-            [sizing::read_wiring $::wiring_path [dict get $input stages]]]
+            [sizing::read_wiring $::wiring_path [dict get $input stages]] \
+            [sizing::read_budget_file $::budget_path [dict get $input stages]]]
     }
     return $::sizing_design
 }
@@ -96,15 +98,17 @@ proc spice_value {output label} {
 proc ideal_deck {network frequency} {
     set names {ip qp in qn}
     set feed {qp in qn ip}
+    set series [expr {[dict exists $network series] ? [dict get $network series] : {}}]
+    set nodes [list lo_p lo_n line_p line_n]
     set lines [list "* ideal polyphase network" \
         "vp source_p 0 dc 0 ac 0.5" \
         "vn source_n 0 dc 0 ac 0.5 180" \
         "rsp source_p lo_p [dict get $network source]" \
         "rsn source_n lo_n [dict get $network source]" \
-        "ccp lo_p line_p [dict get $network coupling]" \
-        "ccn lo_n line_n [dict get $network coupling]" \
-        "rdp line_p 0 1e12" \
-        "rdn line_n 0 1e12"]
+        "ccp [downstream lo_p $series] [upstream line_p $series] [dict get $network coupling]" \
+        "ccn [downstream lo_n $series] [upstream line_n $series] [dict get $network coupling]" \
+        "rdp [downstream line_p $series] 0 1e12" \
+        "rdn [downstream line_n $series] 0 1e12"]
     set inputs [dict create ip line_p qp line_p in line_n qn line_n]
     set count [llength [dict get $network stages]]
     set k 0
@@ -114,18 +118,29 @@ proc ideal_deck {network frequency} {
         set outputs [dict create]
         foreach name $names {
             dict set outputs $name [expr {$k == $count ? "gate_$name" : "s${k}_$name"}]
+            lappend nodes [dict get $outputs $name]
         }
         foreach name $names from $feed resistor $resistors capacitor $capacitors {
-            lappend lines "r${k}_$name [dict get $inputs $name] [dict get $outputs $name] [format %.9g $resistor]"
-            lappend lines "c${k}_$name [dict get $inputs $from] [dict get $outputs $name] [format %.9g $capacitor]"
+            lappend lines "r${k}_$name [downstream [dict get $inputs $name] $series] [upstream [dict get $outputs $name] $series] [format %.9g $resistor]"
+            lappend lines "c${k}_$name [downstream [dict get $inputs $from] $series] [upstream [dict get $outputs $name] $series] [format %.9g $capacitor]"
         }
         set inputs $outputs
     }
     foreach name $names {
         lappend lines "cload_$name gate_$name 0 [format %.9g [dict get $network load]]"
     }
-    dict for {node shunt} [dict get $network shunts] {
-        lappend lines "cwire_$node $node 0 [format %.9g $shunt]"
+
+    # each node's shunt whole, or half on each side of its resistance
+    foreach node $nodes {
+        set shunt [expr {[dict exists $network shunts $node] ? [dict get $network shunts $node] : 0.0}]
+        set ohms [expr {[dict exists $series $node] ? [dict get $series $node] : 0.0}]
+        if {$ohms == 0} {
+            lappend lines "cwire_$node $node 0 [format %.9g $shunt]"
+            continue
+        }
+        lappend lines "rseries_$node [upstream $node $series] [downstream $node $series] [format %.9g $ohms]" \
+            "cup_$node [upstream $node $series] 0 [format %.9g [expr {$shunt / 2}]]" \
+            "cdown_$node [downstream $node $series] 0 [format %.9g [expr {$shunt / 2}]]"
     }
     lappend lines ".control" "ac lin 1 $frequency $frequency"
     foreach name $names {
@@ -135,6 +150,23 @@ proc ideal_deck {network frequency} {
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# A node with a series resistance splits into its upstream side, where the
+# devices that feed it join, and its downstream side. The pins are lo's
+# upstream side and the gates' downstream side holds the load.
+proc upstream {node series} {
+    if {![dict exists $series $node] || [dict get $series $node] == 0 || $node in {lo_p lo_n}} {
+        return $node
+    }
+    return ${node}_up
+}
+
+proc downstream {node series} {
+    if {[dict exists $series $node] && [dict get $series $node] != 0 && $node in {lo_p lo_n}} {
+        return ${node}_down
+    }
+    return $node
 }
 
 proc spice_transfer {output name} {
@@ -244,31 +276,64 @@ test sizing-spice-8 {10 fF of wiring on every node lowers the gain at 1.8 GHz as
     list [format %.2f $loss] [expr {abs($loss - $spice_loss) < 0.01}]
 } {1.87 1}
 
+# A different series resistance on every node, lo included, from 0.5 ohm
+# to 40 ohm, with the uneven shunts and 200 fF on lo.
+proc series_network {} {
+    set network [uneven_network]
+    dict set network shunts lo_p 200e-15
+    dict set network shunts lo_n 190e-15
+    set series [dict create]
+    set ohms 0.5
+    foreach node [concat {lo_p lo_n} [sizing::polyphase_nodes 4]] {
+        dict set series $node $ohms
+        set ohms [expr {$ohms * 1.25}]
+    }
+    dict set network series $series
+    return $network
+}
+
+test sizing-spice-9 {with a series resistance on every node the transfer matches ngspice within 0.05 dB and 0.1 degree} {
+    concat [transfer_misses [series_network] 1.8e9 series_high 0.05 0.1] \
+        [transfer_misses [series_network] 0.9e9 series_low 0.05 0.1]
+} {}
+
+# A resistance counted twice or on the wrong side of a node's shunt would
+# move the loss by more than the 0.01 dB allowed.
+test sizing-spice-10 {the series resistance lowers the gain at 1.8 GHz by as much as in ngspice} {
+    set network [series_network]
+    set script [lindex [transfer_figures [script_transfers $network 1.8e9]] 0]
+    set spice [lindex [transfer_figures [spice_transfers $network 1.8e9 series_gain]] 0]
+    dict set network series {}
+    set bare_script [lindex [transfer_figures [script_transfers $network 1.8e9]] 0]
+    set bare_spice [lindex [transfer_figures [spice_transfers $network 1.8e9 series_bare]] 0]
+    set loss [expr {$bare_script - $script}]
+    list [format %.2f $loss] [expr {abs($loss - ($bare_spice - $spice)) < 0.01}]
+} {0.20 1}
+
 test sizing-wiring-1 {uneven wiring from the file is refused by the image ratio limit} -body {
     size_wired sizing_wiring_uneven.txt
 } -returnCodes error -result {the image ratio with RC x1 is -33.0 dBc at 0.900 GHz, above the limit -45 dBc}
 
-test sizing-wiring-2 {a route allowance gives every node the shunt of wiring of its size} {
+proc case_parasitics {wiring} {
     set input [sizing::read_input [file join $::cases sizing_reference.txt]]
-    dict set input route_allowance_ff 10
-    set allowed [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_zero.txt] 4]]
-    dict set input route_allowance_ff 0
-    set wired [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_uniform.txt] 4]]
-    expr {$allowed eq $wired}
-} 1
+    dict set input stage_resistance_ohm 6
+    dict set input gate_resistance_ohm 4
+    sizing::node_parasitics $input [sizing::read_wiring [file join $::cases $wiring] 4] \
+        [sizing::read_budget_file [file join $::cases budget_reference.txt] 4]
+}
 
-test sizing-wiring-3 {the gate track allowance is added to the four gates only} {
-    set input [sizing::read_input [file join $::cases sizing_reference.txt]]
-    dict set input gate_track_allowance_ff 7
-    set shunts [sizing::node_shunts $input [sizing::read_wiring [file join $::cases sizing_wiring_zero.txt] 4]]
-    set loaded {}
-    dict for {node shunt} $shunts {
-        if {$shunt != 0} {
-            lappend loaded $node [format %.3g [expr {$shunt * 1e15}]]
-        }
-    }
-    list [dict size $shunts] $loaded
-} {18 {gate_ip 7 gate_qp 7 gate_in 7 gate_qn 7}}
+# budget_reference.txt gives 10 fF and 1 ohm to every entry
+test sizing-wiring-2 {the budget's route share adds to each node's wiring, lo takes both shares} {
+    set zero [dict get [case_parasitics sizing_wiring_zero.txt] shunts]
+    set uniform [dict get [case_parasitics sizing_wiring_uniform.txt] shunts]
+    list [format %.3g [expr {1e15 * [dict get $zero s2_ip]}]] [format %.3g [expr {1e15 * [dict get $uniform s2_ip]}]] \
+        [format %.3g [expr {1e15 * [dict get $uniform lo_p]}]] [dict size $uniform]
+} {10 20 20 20}
+
+test sizing-wiring-3 {the routes' resistance of the budget goes to lo, the lines, s1 and s2, the input's to s3 and the gates} {
+    set series [dict get [case_parasitics sizing_wiring_zero.txt] series]
+    lmap net {lo_n line_p s1_qn s2_ip s3_in gate_qp} {dict get $series $net}
+} {1 1 1 1 6 4}
 
 test sizing-wiring-4 {the nodes are the stage nets of cells/lo_path.spice} {
     set nets {}
@@ -462,9 +527,9 @@ test sizing-input-7 {a key given twice fails} -body {
     sizing::read_input [file join $cases sizing_twice.txt]
 } -returnCodes error -match glob -result {key rc_low is given twice in *}
 
-test sizing-input-8 {a negative allowance is refused} -body {
-    size_case sizing_allowance_negative.txt
-} -returnCodes error -result {route_allowance_ff must not be negative}
+test sizing-input-8 {a negative series resistance is refused} -body {
+    size_case sizing_resistance_negative.txt
+} -returnCodes error -result {stage_resistance_ohm must not be negative}
 
 test sizing-input-9 {an impedance divisor below 1 is refused} -body {
     size_case sizing_divisor_zero.txt
@@ -649,16 +714,16 @@ test sizing-kit-3 {the input's mixer gate capacitance matches ngspice within 5 %
 # generated files
 
 test sizing-files-1 {the committed lib/params.tcl is the one the script writes now} {
-    set text [sizing::params_tcl [committed_design] [sizing::read_input $::input_path] {lib/sizing_input.txt lib/sizing_wiring.txt}]
+    set text [sizing::params_tcl [committed_design] [sizing::read_input $::input_path] {lib/sizing_input.txt lib/sizing_wiring.txt lib/path_budget.txt}]
     expr {$text eq [read_text [file join $::root lib params.tcl]]}
 } 1
 
 test sizing-files-2 {the committed cells/params.spice is the one the script writes now} {
-    set text [sizing::params_spice [committed_design] [sizing::read_input $::input_path] {lib/sizing_input.txt lib/sizing_wiring.txt}]
+    set text [sizing::params_spice [committed_design] [sizing::read_input $::input_path] {lib/sizing_input.txt lib/sizing_wiring.txt lib/path_budget.txt}]
     expr {$text eq [read_text [file join $::root cells params.spice]]}
 } 1
 
-test sizing-files-3 {both files name the script and its two sources in their first line and hold the same values} {
+test sizing-files-3 {both files name the script and its three sources in their first line and hold the same values} {
     set tcl [split [read_text [file join $::root lib params.tcl]] \n]
     set spice [split [read_text [file join $::root cells params.spice]] \n]
     set from_tcl [dict create]
@@ -673,7 +738,7 @@ test sizing-files-3 {both files name the script and its two sources in their fir
             dict set from_spice $name $value
         }
     }
-    set first "Generated by lib/sizing.tcl from lib/sizing_input.txt, lib/sizing_wiring.txt and *"
+    set first "Generated by lib/sizing.tcl from lib/sizing_input.txt, lib/sizing_wiring.txt, lib/path_budget.txt and *"
     list [string match "# $first" [lindex $tcl 0]] [string match "\\* $first" [lindex $spice 0]] \
         [expr {[dict size $from_tcl] > 0 && $from_tcl eq $from_spice}]
 } {1 1 1}
@@ -682,19 +747,37 @@ test sizing-files-3 {both files name the script and its two sources in their fir
 
 # The script run on the committed input and a wiring file, writing into its
 # own folder: the exit status, its output and the folder.
-proc run_sizing {name wiring} {
+proc run_sizing {name wiring {budget ""}} {
     set folder [file join $::scratch sizing $name]
     file mkdir $folder
     set status [catch {exec tclsh [file join $::root lib sizing.tcl] [file join $::cases sizing_reference.txt] \
-        [file join $folder params.tcl] [file join $folder params.spice] $wiring} output]
+        [file join $folder params.tcl] [file join $folder params.spice] $wiring {*}$budget} output]
     list $status $output $folder
 }
 
-test sizing-script-1 {the fourth argument names the wiring file, and the written files name it as a source} {
-    lassign [run_sizing wired [file join $::cases sizing_wiring_uniform.txt]] status output folder
+# budget_reference.txt adds 10 fF of routes to every node and gives lo
+# 20 fF
+test sizing-script-1 {the fourth and fifth arguments name the wiring and budget files, and the written files name them as sources} {
+    lassign [run_sizing wired [file join $::cases sizing_wiring_zero.txt] [file join $::cases budget_reference.txt]] status output folder
     list $status [lindex [split [read_text [file join $folder params.tcl]] \n] 0] \
-        [regexp -line {^wiring to ground 10.00 fF to 10.00 fF a node} $output]
-} {0 {# Generated by lib/sizing.tcl from tests/cases/sizing_reference.txt, tests/cases/sizing_wiring_uniform.txt and the kit's models; do not edit.} 1}
+        [regexp -line {^wiring to ground 10.00 fF to 20.00 fF a node} $output]
+} {0 {# Generated by lib/sizing.tcl from tests/cases/sizing_reference.txt, tests/cases/sizing_wiring_zero.txt, tests/cases/budget_reference.txt and the kit's models; do not edit.} 1}
+
+test sizing-script-5 {a missing budget file stops the script with its name and writes nothing} {
+    lassign [run_sizing unbudgeted [file join $::cases sizing_wiring_zero.txt] [file join $::cases budget_no_such_file.txt]] status output folder
+    list $status [string match "sizing: the budget file */budget_no_such_file.txt is missing" $output] \
+        [file exists [file join $folder params.tcl]]
+} {1 1 0}
+
+test sizing-script-3 {the report option gives the gain of a node file below the floor without refusing it} {
+    set status [catch {exec tclsh [file join $::root lib sizing.tcl] -report [file join $::cases sizing_nodes_heavy.txt]} output]
+    list $status [regexp -line {^x1 +(-1[5-9]\.\d\d) } $output] [string match "*no floor is applied" $output]
+} {0 1 1}
+
+test sizing-script-4 {a node file without one of its nets stops the report} {
+    set status [catch {exec tclsh [file join $::root lib sizing.tcl] -report [file join $::cases sizing_nodes_missing.txt]} output]
+    list $status [string match "sizing: key node_gate_qn_r_ohm is missing from *" $output]
+} {1 1}
 
 test sizing-script-2 {a missing wiring file stops the script with its name and writes nothing} {
     lassign [run_sizing unwired [file join $::cases sizing_wiring_no_such_file.txt]] status output folder

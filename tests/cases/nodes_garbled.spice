@@ -1,0 +1,6 @@
+* a resistor value that is no number
+.subckt nodes_garbled line_p s2_ip vss
+X1 line_p s1_ip__a vss sky130_fd_pr__res_high_po_1p41 l=9.2
+X2 s1_ip__b s2_ip vss sky130_fd_pr__res_high_po_1p41 l=9.2
+R1 s1_ip__a s1_ip__b 2,5
+.ends

@@ -154,7 +154,7 @@ cap_mim_cc_g4_u2_w2p7_l2p7
 | -dummies | rings of dummy units around the used ones; 0 allowed | 1 |
 | -ring, -name, -kit, -out | as for pairs | |
 
-A wider `-track` lowers the resistance from the ports to the far units of a large capacitor. The plate tabs widen with it and take as many vias as their crossing with the track holds, and the cell name gains `_tW`. B tracks keep the least width.
+A wider `-track` lowers the resistance from the ports to the far units of a large capacitor. The plate tabs widen with it and take as many vias as their crossing with the track holds, and the cell name gains `_tW`. B tracks keep the least width. Every group's tracks have the same length, which gives the groups the same capacitance but not the same resistance, because each group's units sit at different distances from its spine. The role study prints each port's resistance as the real part of its impedance at 1.8 GHz (LO tile design notes, section Node table).
 
 Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13.5 fF (top plate) to 15.8 fF (bottom plate) of wiring capacitance to B in the 2.7 um array of the primitives set (`signoff extract signoff/primitives.toml cap_mim_cc_g4_u2_w2p7_l2p7`), which the sizing of a small capacitor must allow for.
 
@@ -181,9 +181,9 @@ The fault guard_ring_segment of `signoff/primitives.toml` deletes the right side
 
 ## Polyphase sizing
 
-`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt`, the wiring file `lib/sizing_wiring.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors, the mixer gates as capacitors, a wiring capacitance to ground on every polyphase node and the role cells' wiring in parallel with each branch capacitor. Every RC product is also moved to x0.70 and x1.39. The design is refused if the worst image ratio in band rises above the input's limit, or if the gain at `band_high_ghz` falls below `gain_min_db`, at nominal or at either RC product. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input, the two written files and the wiring file may be given as the script's four arguments, in that order, and both written files name the input and the wiring file they come from.
+`tclsh lib/sizing.tcl` reads `lib/sizing_input.txt`, the wiring file `lib/sizing_wiring.txt`, the per-node budget `lib/path_budget.txt` and the kit's res_high_po and cap_mim_m3_1 models, sizes the four-stage polyphase network with its coupling capacitors and mixer load, the baseband, bypass and decoupling capacitors, and the isolation and feed resistors, and writes `lib/params.tcl` (a dict `lepus::params`) and `cells/params.spice` (`.param` lines) under the same role names, for example `stage4_resistor_unit_l`. It computes from the exact nodal solution of the ideal network, with the LO source, 50 ohm on each side, the coupling capacitors, the mixer gates as capacitors, a wiring capacitance to ground and a series resistance on lo and every polyphase node, and the role cells' wiring in parallel with each branch capacitor. Every RC product is also moved to x0.70 and x1.39. The design is refused if the worst image ratio in band rises above the input's limit, or if the gain at `band_high_ghz` falls below `gain_min_db`, at nominal or at either RC product. Each branch gets an even number of units, and a branch of one resistor unit becomes two series units of half the value. The script also writes the fault size for the last-stage resistor fault, at least twice the single-branch error that brings the ideal network to -30 dBc. The isolation and feed resistors are series chains of the fewest even number of units no longer than `bias_resistor_l_max_um`. The mixer's finger width and count, the bias mirror's unit counts and the stored nominal gate level pass from the input to both files unchanged, and LO tile design notes, section Mixer and replica finger width, gives the study behind them. Other paths for the input, the two written files, the wiring file and the budget may be given as the script's five arguments, in that order, and both written files name the input, the wiring file and the budget they come from.
 
-The committed input and wiring file give the table below (`tclsh lib/sizing.tcl`). C is the MIM units' value, and the wiring column is the role cell's wiring in parallel with each branch capacitor, which completes the pole.
+The committed input, wiring file and budget give the table below (`tclsh lib/sizing.tcl`). C is the MIM units' value, and the wiring column is the role cell's wiring in parallel with each branch capacitor, which completes the pole.
 
 | stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | branch wiring (fF) | pole (GHz) |
 |---|---|---|---|---|---|---|
@@ -194,26 +194,30 @@ The committed input and wiring file give the table below (`tclsh lib/sizing.tcl`
 
 | RC products | gain at 1.8 GHz | worst image ratio in band |
 |---|---|---|
-| nominal | -13.45 dB | -59.2 dBc |
-| x1.39 | -13.29 dB | -53.6 dBc |
-| x0.70 | -13.61 dB | -50.0 dBc |
+| nominal | -12.96 dB | -58.9 dBc |
+| x1.39 | -12.77 dB | -53.4 dBc |
+| x0.70 | -13.17 dB | -49.9 dBc |
 
-The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the route and gate-track allowances, 41.2 fF to 403.7 fF a node. The ideal network leaves out the couplings between nets and the resistors' own capacitance. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 28.2 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +57 % (-25.0 dBc, unit length 15.13 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the budget's routes, 24.2 fF to 434.2 fF a node, and 0.64 ohm to 6.3 ohm of series resistance a node. The ideal network leaves out the couplings between nets, the resistors' own capacitance and the capacitor cells' plate resistance, which lies in series with each branch. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 28.8 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +58 % (-24.9 dBc, unit length 15.235 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
 
 ### Wiring and impedance level
 
-Each polyphase node carries a capacitance to ground, the sum of the parts below. The nodes are named as in `cells/lo_path.spice`. They are the input lines line_p and line_n, the outputs s1_ip, s1_qp, s1_in and s1_qn to those of stage N-1 for the input's `stages` N, and the gates gate_ip, gate_qp, gate_in and gate_qn, which are the last stage's outputs.
+Each node carries a capacitance to ground, the sum of the parts below, and a series resistance. The nodes are named as in `cells/lo_path.spice`. They are the pins lo_p and lo_n, the input lines line_p and line_n, the outputs s1_ip, s1_qp, s1_in and s1_qn to those of stage N-1 for the input's `stages` N, and the gates gate_ip, gate_qp, gate_in and gate_qn, which are the last stage's outputs. A node with a series resistance is a pi, half its capacitance on the side of the devices that feed it, the resistance, and half on the side of the devices it feeds. The pins are lo's feeding side and the mixer gates hang on the gates' far side.
 
 | key | file | applies to | stands for |
 |---|---|---|---|
-| `wiring_<node>_ff` | `lib/sizing_wiring.txt` | its own node | the extracted role cells' wiring to ground |
+| `wiring_<node>_ff` | `lib/sizing_wiring.txt` | its own node, lo excepted | the extracted role cells' wiring to ground |
 | `branch_stage<k>_ff` | `lib/sizing_wiring.txt` | every branch capacitor of stage k | the capacitor cell's wiring between the two plates of one group |
-| `route_allowance_ff` | `lib/sizing_input.txt` | every node | the routes between cells in the tile layout, 5 fF |
-| `gate_track_allowance_ff` | `lib/sizing_input.txt` | the four gates | the quads' gate tracks and the routes to them, 15 fF |
+| `budget GROUP routes c` | `lib/path_budget.txt` | every node of the group | the routes' capacitance to ground that the layout is allowed, and for lo its cells' share as well |
+| `budget GROUP routes r` | `lib/path_budget.txt` | lo, the lines, s1 and s2 | the routes' series resistance that the layout is allowed |
+| `stage_resistance_ohm` | `lib/sizing_input.txt` | the last stage's inputs | their routes' series resistance, 6.3 ohm |
+| `gate_resistance_ohm` | `lib/sizing_input.txt` | the four gates | their routes' series resistance, 4.3 ohm |
+
+The budget's format and origin are in LO tile design notes, section Per-node budget. The capacitor cells' plate resistance, the budget's cells share of r, lies in series with each branch capacitor and not with the node, and the closed form leaves it out. `tclsh lib/sizing.tcl -report NODES` gives the closed form's gain and image ratio for the committed sizing with each node's capacitance and series resistance from the file NODES (`node_<node>_c_ff` and `node_<node>_r_ohm` for every node, lo included, in the wiring file's format) in place of its own, and applies no floor. The role study writes such a file for the extracted lo_path to `build/study/roles/nodes.txt`.
 
 `lib/sizing_wiring.txt` has the input's format, one key and one number in fF a line with `#` comment lines, and holds one key for every node and every stage of the design, for example `wiring_line_p_ff`, `wiring_s2_qn_ff`, `wiring_gate_ip_ff` and `branch_stage4_ff`. `tclsh benches/role_study.tcl -wiring lib/sizing_wiring.txt` writes it from the extracted role cells, and its comment lines name the command and the units of each stage that the cells were built with. The committed file comes from the role cells of the committed `lib/params.tcl`, so sizing, building and studying again leave both files as they are. A missing file, a node or stage without its key, a key that names no node or stage of the design, a key given twice, and a value that is not a number or is negative stop the script with a message that names the file and the fault. The values may differ from phase to phase, so an uneven wiring shows in the image ratio as well as in the gain. The wiring and the mixer load keep their values when the RC products move, as an extracted netlist's do at the kit's corners. The branch wiring is subtracted from each stage's capacitance target before the MIM units are chosen, and a branch wiring at or above the target is refused. The schematic, whose role subcircuits hold the MIM units alone, therefore has its poles 4.3 % to 5.5 % above the plan's.
 
-`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. The committed input takes 2 and coupling capacitors of 10 pF, and LO tile design notes, section Study of the extracted role cells, gives the attempts behind both. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING` with the row's input and wiring file. `tests/cases/sizing_reference.txt` is the input of the first wiring study, with 5 pF coupling capacitors, divisor 1 and no allowances, `tests/cases/sizing_divisor_two.txt` is the same with `impedance_divisor 2`, `tests/cases/sizing_wiring_zero.txt` holds no wiring and `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node.
+`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. The committed input takes 2 and coupling capacitors of 10 pF, and LO tile design notes, section Study of the extracted role cells, gives the attempts behind both. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING tests/cases/budget_zero.txt` with the row's input and wiring file, and a budget without routes or resistance. `tests/cases/sizing_reference.txt` is the input of the first wiring study, with 5 pF coupling capacitors, divisor 1 and no series resistance, `tests/cases/sizing_divisor_two.txt` is the same with `impedance_divisor 2`, `tests/cases/sizing_wiring_zero.txt` holds no wiring and `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node.
 
 | input | wiring file | nominal gain | gain at x1.39 | gain at x0.70 |
 |---|---|---|---|---|
@@ -290,7 +294,9 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 |---|---|---|
 | `tclsh benches/finger_study.tcl` | mixer and replica finger widths | LO tile design notes |
 | `tclsh benches/crossing_study.tcl` | each bench once at the corner crossings that the specification's ranges allow | Crossing run of the LO tile schematic |
-| `tclsh benches/role_study.tcl` | the ac bench with the role cells' extracted netlists and then the extracted lo_path under the tile schematic, each against its step of the plan's margin budget, the couplings between lo_path's phase nets, and with `-wiring PATH` the wiring table that `lib/sizing.tcl` reads | LO tile design notes |
+| `tclsh benches/role_study.tcl` | the ac bench with the role cells' extracted netlists and then the extracted lo_path under the tile schematic, each against its step of the plan's margin budget, the couplings between lo_path's phase nets, the node table of lo_path against the per-node budget, and with `-wiring PATH` the wiring table that `lib/sizing.tcl` reads | LO tile design notes |
+| `tclsh benches/role_study.tcl -scale GROUP[.SHARE]:KIND:FACTOR ...` | the extracted lo_path with the named parasitics scaled, at every condition or at `-corner C -temp T` | LO tile design notes, section Where the gain goes |
+| `tclsh benches/path_budget.tcl` | the runs behind `lib/path_budget.txt`, which it writes | LO tile design notes, section Per-node budget |
 
 Each writes into `build/study/` and runs every simulation through `signoff sim`. The role study needs the role cells and lo_path built (`make roles` and `make tile`), and stops without lo_path.
 
@@ -321,7 +327,7 @@ The operating-point bench of `signoff/primitives.toml` instantiates every primit
 | path | contents |
 |---|---|
 | lib/lepus/ | generators, drawing core, bin table, layout and extraction readers, geometry, layout rule check |
-| lib/sizing.tcl | polyphase sizing, its inputs `lib/sizing_input.txt` and `lib/sizing_wiring.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
+| lib/sizing.tcl | polyphase sizing, its inputs `lib/sizing_input.txt`, `lib/sizing_wiring.txt` and `lib/path_budget.txt` and its outputs `lib/params.tcl` and `cells/params.spice` |
 | cells/ | the tile's hand-written schematics and the parameters they include |
 | layout/ | the scripts that build every primitive cell, the tile's role cells and lo_path, and the layout rule check's driver |
 | benches/ | ngspice decks and their scripts |
