@@ -994,12 +994,12 @@ proc scaled_run {specs name condition reuse} {
         set count ""
     }
     set worst [pass_worst [simulate $config runs $options [list count_figures $resistors $count] $name]]
-    set text "run $name: [join [lmap spec $specs {string cat -scale " " $spec}]]\n\n"
-    append text [pass_table [dict create $name $worst] lo_path] "\n\n"
-    append text [node_rows $figures] "\n\n"
-    append text [budget_rows $budget [group_figures $figures $stages]]
-    write_text [file join $scaled_folder $name table.md] $text
-    puts -nonewline $text
+    set report "run $name: [join [lmap spec $specs {string cat -scale " " $spec}]]\n\n"
+    append report [pass_table [dict create $name $worst] lo_path] "\n\n"
+    append report [node_rows $figures] "\n\n"
+    append report [budget_rows $budget [group_figures $figures $stages]]
+    write_text [file join $scaled_folder $name table.md] $report
+    puts -nonewline $report
 }
 
 proc usage {} {

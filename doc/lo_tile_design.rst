@@ -324,7 +324,7 @@ Method
    * - extracted_ground
      - the same netlists without any capacitor between two nets other than B, so that only the wiring to B stays
 
-The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The three passes on the role cells take about 16 s. The run prints four tables and writes them to ``build/study/roles/table.md``. The tests ``role_study-cells-1`` and ``role_study-path-12`` extract into the test scratch folder and leave ``build/extracted`` to the study and to sign-off.
+The script reads the four figures of each condition from the run's ``post.log`` and checks them against signoff's line for that condition, which rounds to five digits. It does not read signoff's exit status, which is 1 whenever a row is missed. A condition without all four figures, a garbled value, a role cell built from other parameters and a missing extracted netlist stop the script. The three passes on the role cells take about 16 s. The run prints seven tables and writes them to ``build/study/roles/table.md``: the passes, the wiring, the branch wiring, the couplings, and the node table, the capacitor ports' resistance and the budget of section Study of the extracted lo_path. The tests ``role_study-cells-1`` and ``role_study-path-12`` extract into the test scratch folder and leave ``build/extracted`` to the study and to sign-off.
 
 The wiring table gives, for each polyphase node, the capacitance to B of every role cell port that lands on it through the instance lines of ``cells/lo_path.spice``, where B lands on vss. It leaves out couplings to other nets, routes and the quads' gate tracks. The branch table gives, for each stage, the coupling between the two plates of one group of ``pp_stageK_cap``, averaged over the four groups, which lies across the branch capacitor and adds to it. With ``-wiring PATH`` the script also writes both tables in the form that ``lib/sizing.tcl`` reads, one line ``wiring_NODE_ff VALUE`` a node and one line ``branch_stageK_ff VALUE`` a stage, in fF to 0.1 fF, after comment lines that name the command and each polyphase stage's units as ``lib/params.tcl`` gives them. At 0.1 fF a sizing whose unit sides move by one grid step writes the same file, so sizing, building and studying again settle on one pair of files. The committed ``lib/sizing_wiring.txt`` is such a pair with the committed ``lib/params.tcl`` (test ``role_study-wiring-3``).
 
@@ -577,7 +577,7 @@ The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo
 Results
 ~~~~~~~
 
-The run of ``tclsh benches/role_study.tcl`` on the committed design took 8 min on 8 cores and gave the rows below. Each figure gives the condition or sample where it falls.
+The run of ``tclsh benches/role_study.tcl`` on the committed design took 7 min 22 s on 8 cores, with a CI run on the same cores, and gave the rows below. Each figure gives the condition or sample where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -620,9 +620,53 @@ Node table
 
 The run of ``tclsh benches/role_study.tcl`` on the committed design gave the node table below, each group's greatest net. Capacitance is in fF to vss and resistance in ohm. The study's own table lists every net and every capacitor port's resistance.
 
-NODE_TABLE
+.. list-table::
+   :header-rows: 1
 
-The routes' capacitance matches the earlier one-off sums of 118 fF, 42 fF, 32 fF, 28 fF and 20 fF, and the resistance between devices matches review R23's 2.2 ohm, 5.1 ohm and 11.0 ohm on lo, the lines and s1 within the spread between nets. On the gates the resistance between devices includes the quads' gate poly, about 55 ohm, which lies in series with 9.6 fF of gate and costs no gain. The capacitor ports' resistance spreads from group A to group D by 2.6 ohm in pp_stage1_cap, 3.2 ohm in pp_stage2_cap, 7.6 ohm in pp_stage3_cap and 6.8 ohm in pp_stage4_cap. Review R29 found such spreads worth about 0.1 dB of image ratio, and the image ratio of the extracted lo_path judges them.
+   * - Node
+     - C cells
+     - C routes
+     - R cells
+     - R routes
+     - R between devices
+   * - lo_p, lo_n
+     - 210.6
+     - 2.2
+     - 2.95
+     - 2.15
+     - 2.65
+   * - line_p, line_n
+     - 398.7
+     - 118.3
+     - 14.82
+     - 3.69
+     - 5.80
+   * - s1
+     - 178.8
+     - 42.2
+     - 15.72
+     - 12.36
+     - 12.62
+   * - s2
+     - 95.9
+     - 31.9
+     - 30.07
+     - 18.27
+     - 20.33
+   * - s3
+     - 56.4
+     - 28.2
+     - 39.17
+     - 20.97
+     - 22.23
+   * - gates
+     - 21.4
+     - 20.2
+     - 17.94
+     - 14.33
+     - 70.20
+
+The routes' capacitance matches the earlier one-off sums of 118 fF, 42 fF, 32 fF, 28 fF and 20 fF, and the resistance between devices matches review R23's 2.2 ohm, 5.1 ohm and 11.0 ohm on lo, the lines and s1 within the spread between nets. On the gates the resistance between devices includes the quads' gate poly, about 55 ohm, which lies in series with 9.6 fF of gate, a time constant of about 0.5 ps against the 556 ps period at 1.8 GHz. The capacitor ports' resistance spreads from group A to group D by 2.6 ohm in pp_stage1_cap, 3.2 ohm in pp_stage2_cap, 7.6 ohm in pp_stage3_cap and 6.8 ohm in pp_stage4_cap. Review R29 found such spreads worth about 0.1 dB of image ratio, and the image ratio of the extracted lo_path judges them.
 
 Per-node budget
 ~~~~~~~~~~~~~~~
@@ -649,9 +693,116 @@ The point started from the plan's table: the routes at 0.3 of today's capacitanc
 
 The budget takes the last, because the plan already expects the gates to need almost no route of their own, and the cells' capacitance at 0.6 asks more of the capacitor cells than the next issue's 30 %. The point reads -13.67 dB at ff_slow_passives and 125 C, its worst condition, -0.03 dB better than the -13.7 dB that the plan's -14 dB and the reserve ask. Its command is recorded in the budget file's comment lines.
 
-BUDGET_TABLE
+.. list-table::
+   :header-rows: 1
 
-The sensitivities agree with review R24's second simulation, 0.055 dB per fF on a gate, 0.019 on s3, 0.0086 on s2, 0.0038 on s1, 0.0007 on the lines, 0.17 dB per ohm on lo and 0.13 on the lines, within the difference between today's netlist and the budget point. The capacitor cells' resistance costs less per ohm than a route's, because a plate's resistance lies in series with its own branch only. The sum of the costs over today's lo_path is COST_SUM dB against the reserve of 0.3 dB, so the study exits with status 1. The linear sum reads the 4.3 dB between today's -17.96 dB and the budget point's -13.67 dB to within the curvature of each cost. ``lepus:budget:lo_path_nodes`` on ``signoff/pending`` carries it.
+   * - Entry
+     - Today
+     - Budget
+     - Sensitivity (dB per unit)
+     - Cost (dB)
+   * - lo, cells' capacitance
+     - 210.58 fF
+     - 315.87 fF
+     - 0.0000
+     - 0.000
+   * - lo, routes' capacitance
+     - 2.15 fF
+     - 0.65 fF
+     - 0.0000
+     - 0.000
+   * - lines, cells' capacitance
+     - 398.68 fF
+     - 462.47 fF
+     - 0.0005
+     - 0.000
+   * - lines, routes' capacitance
+     - 118.34 fF
+     - 35.50 fF
+     - 0.0005
+     - 0.039
+   * - s1, cells' capacitance
+     - 178.83 fF
+     - 178.83 fF
+     - 0.0036
+     - 0.000
+   * - s1, routes' capacitance
+     - 42.19 fF
+     - 12.66 fF
+     - 0.0036
+     - 0.107
+   * - s2, cells' capacitance
+     - 95.87 fF
+     - 95.87 fF
+     - 0.0087
+     - 0.000
+   * - s2, routes' capacitance
+     - 31.85 fF
+     - 9.56 fF
+     - 0.0088
+     - 0.196
+   * - s3, cells' capacitance
+     - 56.37 fF
+     - 39.46 fF
+     - 0.0203
+     - 0.343
+   * - s3, routes' capacitance
+     - 28.22 fF
+     - 4.23 fF
+     - 0.0204
+     - 0.490
+   * - gates, cells' capacitance
+     - 21.41 fF
+     - 14.98 fF
+     - 0.0625
+     - 0.402
+   * - gates, routes' capacitance
+     - 20.17 fF
+     - 3.03 fF
+     - 0.0613
+     - 1.051
+   * - lo, cells' resistance
+     - 2.95 ohm
+     - 1.39 ohm
+     - 0.0676
+     - 0.105
+   * - lo, routes' resistance
+     - 2.15 ohm
+     - 0.64 ohm
+     - 0.1334
+     - 0.201
+   * - lines, cells' resistance
+     - 14.82 ohm
+     - 7.41 ohm
+     - 0.0271
+     - 0.201
+   * - lines, routes' resistance
+     - 3.69 ohm
+     - 1.11 ohm
+     - 0.1237
+     - 0.319
+   * - s1, cells' resistance
+     - 15.72 ohm
+     - 7.86 ohm
+     - 0.0045
+     - 0.035
+   * - s1, routes' resistance
+     - 12.36 ohm
+     - 3.71 ohm
+     - 0.0352
+     - 0.304
+   * - s2, cells' resistance
+     - 30.07 ohm
+     - 15.03 ohm
+     - 0.0016
+     - 0.024
+   * - s2, routes' resistance
+     - 18.27 ohm
+     - 5.48 ohm
+     - 0.0151
+     - 0.194
+
+The sensitivities agree with review R24's second simulation, 0.055 dB per fF on a gate, 0.019 on s3, 0.0086 on s2, 0.0038 on s1, 0.0007 on the lines, 0.17 dB per ohm on lo and 0.13 on the lines, within the difference between today's netlist and the budget point. The capacitor cells' resistance costs less per ohm than a route's, because a plate's resistance lies in series with its own branch only. The sum of the costs over today's lo_path is 4.01 dB against the reserve of 0.3 dB, so the study exits with status 1. The linear sum, 4.01 dB, stands for the 4.29 dB between today's -17.96 dB and the budget point's -13.67 dB. The difference is the curvature of the costs over excesses of two to seven times an entry's budget, which sensitivities taken at the budget point do not see. ``lepus:budget:lo_path_nodes`` on ``signoff/pending`` carries it.
 
 Where the gain goes
 ~~~~~~~~~~~~~~~~~~~
