@@ -1,5 +1,3 @@
-set script_folder [file dirname [file normalize [info script]]]
-
 namespace eval role_study {
     source [file join [file dirname [file normalize [info script]]] role_study.tcl]
 }
@@ -89,6 +87,16 @@ proc path_budget::scaled_groups {measured specs} {
     role_study::group_figures [role_study::scaled_figures $measured $text $factors $stages] $stages
 }
 
+# The gain lost per unit of an entry whose figure grew by step, from the
+# worst gain before (base) and after (gain). An entry without a figure has
+# nothing to grow and fails.
+proc path_budget::sensitivity {base gain step figure entry} {
+    if {$figure <= 0} {
+        error "the point gives $entry no figure to grow"
+    }
+    expr {($base - $gain) / (($step - 1) * $figure)}
+}
+
 proc path_budget::command {specs condition} {
     set words [list tclsh benches/role_study.tcl]
     foreach spec $specs {
@@ -151,7 +159,7 @@ proc path_budget::main {arguments} {
         lassign $key group share kind
         set figure [role_study::entry_figure $groups $key]
         set gain [lindex [dict get $gains $group.$share.$kind] 0]
-        set sensitivity [expr {$figure > 0 ? ($base - $gain) / (($step - 1) * $figure) : 0.0}]
+        set sensitivity [sensitivity $base $gain $step $figure "$group $share $kind"]
         if {$sensitivity < 0} {
             lappend notes [format "# %s %s %s gained %.4f dB when it grew; its sensitivity is set to 0." \
                 $group $share $kind [expr {$gain - $base}]]

@@ -564,15 +564,15 @@ The first run is read as the role cells' passes are and gives the row lo_path of
 
 The coupling check on lo_path folds every piece NET__* into NET and adds the capacitors between the same two nets. It then compares each pair of different phase nets, the polyphase nodes that ``polyphase_nodes`` of ``lib/sizing.tcl`` names from line_p and line_n to gate_qn, against 1 % of the last stage's branch capacitance, ``stageN_capacitor_value`` with N the stage count. A pair that a resistor or a capacitor branch joins is left out, because a coupling between the two ends of a branch lies across it and adds to it, as in the role cells' check. A phase net without any capacitor stops the check, because its couplings would go unseen. The coupling table gains a row lo_path with the largest pair, and after the tables the script lists every pair above the bound and exits with status 1. Tests ``role_study-path-1`` to ``role_study-path-11`` and ``role_study-samples-1`` to ``role_study-samples-6`` hold the check and the reading of the samples to small cases.
 
-The node table measures every node of the extracted lo_path: lo_p and lo_n, the two lines, each stage's four outputs and the four gates. The netlist reading and the measurements are in ``benches/path_netlist.tcl``, which the study sources. Magic lumps a net's capacitance to vss on a few of its pieces, so no capacitor can be told to lie in a cell or on a route. The cells' share of a node's ground capacitance is therefore the role cells' own, summed over the ports that land on the node, as in the wiring table, and the routes' share is the rest of the net's capacitance to vss in lo_path. Resistors are real pieces of the layout, and the script places each piece by its position in Magic's resistance network, ``cells/lo_path/rc/flat.res.ext`` in the logs of the study's extraction, against the boxes of the cells placed in ``build/mag/lo_path.mag``. A resistor lies in a cell when both its pieces lie in that cell's box. A net's own piece, named without a suffix, lies at its label on the routes.
+The node table measures every node of the extracted lo_path: lo_p and lo_n, the two lines, each stage's four outputs and the four gates. The netlist reading and the measurements are in ``benches/path_netlist.tcl``, which the study sources. Magic lumps a net's capacitance to vss on a few of its pieces, so no capacitor can be told to lie in a cell or on a route. The cells' share of a node's ground capacitance is therefore the role cells' own, summed over the ports that land on the node, as in the wiring table, and the routes' share is the rest of the net's capacitance to vss in lo_path. Resistors are real pieces of the layout, and the script places each piece by its position in Magic's resistance network, ``cells/lo_path/rc/flat.res.ext`` in the logs of the study's extraction, against the boxes of the cells placed in ``build/mag/lo_path.mag``. A resistor lies in a cell when both its pieces lie in that cell's box. A net's own piece, named without a suffix, lies at its label on the routes. Tests ``nodes-place-1`` to ``nodes-place-5`` place pieces in a small case and fail a piece without a position, a garbled position and an arrayed cell.
 
-Each node has three resistances. The routes' share is the effective resistance between the devices upstream and downstream, each side's terminals joined into one node, with every resistor inside a placed cell shorted. A device is upstream when its other end lies on a node nearer lo and downstream when it lies nearer the gates, a mixer gate is downstream, and lo's port piece is upstream of lo. A net that touches no device on one side stops the study. The resistance between devices is the same measure with nothing shorted, the figure of review R23. The cells' share is the sum over the capacitor cells' ports on the node of the real part of each port's impedance at 1.8 GHz, with every other net grounded, from an extraction of the capacitor cells that lo_path places with ``parasitics = "rc"`` in a configuration of the study's own, ``build/study/roles/rc/study.toml``. This weights each unit by its current, where joining a spine's terminals would read the resistance of its first segment (review R29). Each unit's capacitance comes from its extracted W and L with the kit's MIM model. The resistance is found by eliminating the network's inner nodes one at a time, the node with the fewest neighbours first. Tests ``nodes-series-1`` to ``nodes-series-6`` hold the effective resistance to hand figures within 0.1 %, and ``nodes-spine-1`` to ``nodes-spine-3`` hold a spine of one unit and of six units to r (N + 1)(2N + 1) / (6N) within 1 %, with the spine fed at its middle reading 0.528 ohm against 2.528 ohm at one end.
+Each node has three resistances. The routes' share is the effective resistance between the devices upstream and downstream, each side's terminals joined into one node, with every resistor inside a placed cell shorted. A device is upstream when its other end lies on a node nearer lo and downstream when it lies nearer the gates, a mixer gate is downstream, and lo's port piece is upstream of lo. A net that touches no device on one side stops the study (``nodes-series-4``, ``nodes-series-8``). The resistance between devices is the same measure with nothing shorted, the figure of review R23. The cells' share is the sum over the capacitor cells' ports on the node of the real part of each port's impedance at 1.8 GHz, with every other net grounded, from an extraction of the capacitor cells that lo_path places with ``parasitics = "rc"`` in a configuration of the study's own, ``build/study/roles/rc/study.toml``. This weights each unit by its current, where joining a spine's terminals would read the resistance of its first segment (review R29). Each unit's capacitance comes from its extracted W and L with the kit's MIM model. The resistance is found by eliminating the network's inner nodes one at a time, the node with the fewest neighbours first. Tests ``nodes-series-1`` to ``nodes-series-3``, ``nodes-series-6`` and ``nodes-series-7`` hold the effective resistance to hand figures within 0.1 %, and ``nodes-spine-1`` to ``nodes-spine-3`` hold a spine of one unit and of six units to r (N + 1)(2N + 1) / (6N) within 1 %, with the spine fed at its middle reading 0.528 ohm against 2.528 ohm at one end.
 
 Magic's resistance extraction joins the bottom-plate terminals of the MIM units to the plate's pieces in an order that changes between runs. The bottom plate's port resistance therefore moves between extractions of the same cell, 2.95 ohm and 2.78 ohm on lo_n's plate of the coupling capacitors in two runs of this study. The top plates and the extracted lo_path gave the same figures in every run.
 
 The node table is judged against the per-node budget in ``lib/path_budget.txt`` (section Per-node budget). For each group of nodes the greatest net's figure is compared with the budget, and an entry's cost is its excess over the budget times its sensitivity. A figure within its budget costs nothing and earns nothing. The study prints the sum of the costs and exits with status 1 when it exceeds the budget's reserve of 0.3 dB, the margin between the budget point and the plan's -14 dB. Tests ``nodes-cost-1`` to ``nodes-cost-6`` hold the sum to cases with unequal excesses in both orders, a sum 0.0001 dB over and under the reserve, and budgets that lack an entry or a sensitivity. The study also writes ``build/study/roles/nodes.txt``, each node's capacitance and routes' resistance in the form that ``tclsh lib/sizing.tcl -report`` reads.
 
-The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo_path pass alone on the extracted lo_path with the named parasitics multiplied. The groups are lo, lines, s1, s2, s3, gates and all, the shares cells and routes, and the kinds c and r. A resistor's factor is its group's and share's. Without a share every resistor of the group's nets scales, the resistor cells' and the quads' tracks too. A factor of 0 joins a resistor's two pieces into one. Every capacitor from a node to vss takes the factor that moves the node's total by its two shares as given, since the lumped capacitors belong to neither share. ``coupling:value:FACTOR`` scales the coupling capacitors' units. The run writes its netlist to ``build/study/roles/scaled/NAME`` (``-name``, default scaled), runs every condition or the one given by ``-corner`` and ``-temp``, and prints the pass table, the node table of the scaled netlist and its costs. ``-reuse`` takes the study's last extractions, which must be newer than every layout. Tests ``nodes-scale-1`` to ``nodes-scale-7`` refuse an unknown group, share or kind and a negative factor, and ``role_study-scale-1`` runs lo_path as extracted and with every factor at 1 at ff_slow_passives and 125 C and finds the same gain to the fourth decimal.
+The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo_path pass alone on the extracted lo_path with the named parasitics multiplied. The groups are lo, lines, s1, s2, s3, gates and all, the shares cells and routes, and the kinds c and r. A resistor's factor is its group's and share's. Without a share every resistor of the group's nets scales, the resistor cells' and the quads' tracks too. A factor of 0 joins a resistor's two pieces into one. Every capacitor from a node to vss takes the factor that moves the node's total by its two shares as given, since the lumped capacitors belong to neither share. ``coupling:value:FACTOR`` scales the coupling capacitors' units. The run writes its netlist to ``build/study/roles/scaled/NAME`` (``-name``, default scaled), runs every condition or the one given by ``-corner`` and ``-temp``, and prints the pass table, the node table of the scaled netlist and its costs. ``-reuse`` takes the study's last extractions, which must exist and be newer than every layout (``nodes-reuse-1``, ``nodes-reuse-2``). Tests ``nodes-scale-1`` to ``nodes-scale-4`` refuse an unknown group, share or kind and a negative factor, ``nodes-scale-5`` to ``nodes-scale-8`` hold the factors and the scaled netlist to small cases, and ``role_study-scale-1`` runs lo_path as extracted and with every factor at 1 at ff_slow_passives and 125 C and finds the same gain to the fourth decimal.
 
 Results
 ~~~~~~~
@@ -671,7 +671,7 @@ The routes' capacitance matches the earlier one-off sums of 118 fF, 42 fF, 32 fF
 Per-node budget
 ~~~~~~~~~~~~~~~
 
-``tclsh benches/path_budget.tcl`` writes ``lib/path_budget.txt`` from the extracted lo_path with the scaling option. It runs one point at every condition and then each of the twenty entries of the budget with its share grown by 1.2 at ff_slow_passives and 125 C, the worst condition for gain, eight runs at a time, in 1.5 min on 8 cores. The budget is the point's node table, and each sensitivity is the gain lost per fF or per ohm of the entry's growth.
+``tclsh benches/path_budget.tcl`` writes ``lib/path_budget.txt`` from the extracted lo_path with the scaling option. It runs one point at every condition and then each of the twenty entries of the budget with its share grown by 1.2 at ff_slow_passives and 125 C, the worst condition for gain, eight runs at a time, in 1.5 min on 8 cores. The budget is the point's node table, and each sensitivity is the gain lost per fF or per ohm of the entry's growth. An entry that has no figure at the point stops the script, and one whose growth raises the gain is written with a sensitivity of 0 and a comment line that says so (``nodes-sensitivity-1`` to ``nodes-sensitivity-3``).
 
 The point started from the plan's table: the routes at 0.3 of today's capacitance and resistance, half the capacitor cells' resistance on lo, the lines, s1 and s2, the cells' capacitance on s3 and the gates at 0.7, and 15 pF coupling capacitors, whose larger bottom plates put half as much again on lo and 64 fF more on each line. It read -13.94 dB at the worst condition, the figure of the second simulation of review R24. Four candidates at ff_slow_passives and 125 C then sought the 0.3 dB of reserve.
 

@@ -183,4 +183,106 @@ test nodes-scale-7 {a factor of 1 leaves the netlist as it was} {
     expr {$scaled eq $text}
 } 1
 
+# places of the pieces
+
+proc case_boxes {name} {
+    role_study::placed_boxes [read_text [file join $::cases $name]]
+}
+
+test nodes-place-1 {a piece in a capacitor cell's box, one outside every box, and a net's own piece} {
+    set positions [role_study::read_positions [read_text [file join $::cases nodes_positions.res.ext]]]
+    set boxes [case_boxes nodes_boxes.mag]
+    lmap piece {s1_ip__a_10_20n0 s1_ip__a_10_20t1 s1_ip} {role_study::piece_place $piece $positions $boxes}
+} {{capacitor stage1_cap} {} {}}
+
+test nodes-place-2 {a placed cell's box goes through its transform} {
+    dict get [case_boxes nodes_boxes.mag] stage1_cap
+} {pp_stage1_cap 600 0 1000 300}
+
+test nodes-place-3 {a piece without a position fails} -body {
+    role_study::piece_place s1_ip__a_99_1t4 [role_study::read_positions [read_text [file join $::cases nodes_positions.res.ext]]] \
+        [case_boxes nodes_boxes.mag]
+} -returnCodes error -result {piece s1_ip__a_99_1t4 has no position in the resistance network file}
+
+test nodes-place-4 {a garbled node position fails} -body {
+    role_study::read_positions [read_text [file join $::cases nodes_positions_garbled.res.ext]]
+} -returnCodes error -result {unparsed rnode on line 3: rnode "a_10_20.n0" 0 3.5 x200 200 0}
+
+test nodes-place-5 {an arrayed use fails, because the study places no array} -body {
+    case_boxes nodes_array.mag
+} -returnCodes error -result {arrayed use on line 6, which the study does not place: array 0 1 400 0 0 300}
+
+test nodes-series-7 {a mixer gate is downstream of a gate net} {
+    format %.4f [role_study::net_resistance [case_netlist nodes_gate.spice] gate_ip 4]
+} 4.5000
+
+test nodes-series-8 {a net that touches no device upstream fails} -body {
+    role_study::net_resistance [case_netlist nodes_no_upstream.spice] s1_ip 4
+} -returnCodes error -result {net s1_ip touches no device upstream}
+
+# (s + dw)^2 doubles: sqrt(2) (10 + 0.5) - 0.5 um
+test nodes-scale-8 {the coupling capacitors' units take the side of the scaled value, and no other unit moves} {
+    set text [read_text [file join $::cases nodes_coupling.spice]]
+    set shares [dict create]
+    foreach net [concat {*}[dict values [role_study::sizing::node_groups 4]]] {
+        dict set shares $net {0 0}
+    }
+    set scaled [role_study::scale_netlist $text [role_study::parse_scales {coupling:value:2} 4] {} $shares 4 0.5]
+    regexp -all -inline -line {^X\d .* l=\S+ w=\S+$} $scaled
+} {{X1 line_p lo_p sky130_fd_pr__cap_mim_m3_1 l=14.3492 w=14.3492} {X2 s1_qn line_p sky130_fd_pr__cap_mim_m3_1 l=10 w=10}}
+
+# reusing the study's extractions
+
+proc with_study_folders {folder script} {
+    set saved [list $role_study::extracted_folder $role_study::logs_folder $role_study::rc_folder]
+    set role_study::extracted_folder [file join $folder extracted]
+    set role_study::logs_folder [file join $folder logs]
+    set role_study::rc_folder [file join $folder rc]
+    set status [catch {uplevel 1 $script} result]
+    lassign $saved role_study::extracted_folder role_study::logs_folder role_study::rc_folder
+    return -code $status $result
+}
+
+test nodes-reuse-1 {reuse without the study's extractions fails} -body {
+    with_study_folders [file join $::scratch nodes_reuse_none] {
+        role_study::node_extractions [config_cells signoff/lo_tile.toml] 1
+    }
+} -returnCodes error -match glob -result {no resistance network */logs/cells/lo_path/rc/flat.res.ext from the extraction of lo_path}
+
+test nodes-reuse-2 {reuse of extractions older than the layouts fails} -body {
+    set folder [file join $::scratch nodes_reuse_old]
+    file delete -force $folder
+    set cells [config_cells signoff/lo_tile.toml]
+    set paths [list [file join $folder logs cells lo_path rc flat.res.ext]]
+    foreach cell [list {*}$cells lo_path] {
+        lappend paths [file join $folder extracted $cell.spice]
+    }
+    foreach cell [with_study_folders $folder {role_study::path_capacitors $cells}] {
+        lappend paths [file join $folder rc netlists $cell.spice]
+    }
+    foreach path $paths {
+        write_text $path ""
+        file mtime $path 0
+    }
+    with_study_folders $folder {
+        role_study::node_extractions $cells 1
+    }
+} -returnCodes error -match glob -result {*/logs/cells/lo_path/rc/flat.res.ext is older than the layouts; run the study without -reuse}
+
+# sensitivities of the budget
+
+source [file join $::root benches path_budget.tcl]
+
+test nodes-sensitivity-1 {a loss of 0.0331 dB over a growth of 0.2 of 10 fF is 0.01655 dB per fF} {
+    format %.5f [path_budget::sensitivity -13.6669 -13.7 1.2 10.0 "gates routes c"]
+} 0.01655
+
+test nodes-sensitivity-2 {an entry whose growth raises the gain reads a negative sensitivity} {
+    expr {[path_budget::sensitivity -13.6669 -13.6600 1.2 10.0 "lo cells c"] < 0}
+} 1
+
+test nodes-sensitivity-3 {an entry without a figure fails} -body {
+    path_budget::sensitivity -13.6669 -13.6669 1.2 0.0 "lo routes c"
+} -returnCodes error -result {the point gives lo routes c no figure to grow}
+
 cleanupTests
