@@ -23,15 +23,19 @@ namespace eval path_budget {
     }
 }
 
+# The extracted lo_path scaled by specs. measured carries the netlist's
+# text and the kit's MIM edge dw beside the node measurement.
+proc path_budget::scaled_text {measured specs} {
+    set stages [role_study::stage_count]
+    role_study::scale_netlist [dict get $measured text] [role_study::parse_scales $specs $stages] \
+        [dict get $measured places] [dict get $measured shares] $stages [dict get $measured dw]
+}
+
 # One scaled netlist's variant and its signoff sim started in the
 # background, as {name channel resistors count}.
 proc path_budget::start {measured specs name condition jobs} {
     variable folder
-    set stages [role_study::stage_count]
-    set models [role_study::sizing::kit_models [role_study::kit_path]]
-    set factors [role_study::parse_scales $specs $stages]
-    set text [role_study::scale_netlist [role_study::path_text $role_study::extracted_folder] $factors \
-        [dict get $measured places] [dict get $measured shares] $stages [dict get $models mim_dw]]
+    set text [scaled_text $measured $specs]
     set cells [role_study::config_cells $role_study::base_config]
     set config [role_study::write_variant $folder $name $cells [dict create lo_path $text] lo_path]
     set options {--samples 0}
@@ -43,15 +47,15 @@ proc path_budget::start {measured specs name condition jobs} {
     }
     set runs [file join $folder $name runs]
     set channel [open |[list signoff sim $config ac {*}$options -j $jobs --out $runs 2>@1]]
-    list $name $channel [llength [dict get [role_study::path_netlist $text] resistors]] $count $text
+    list $name $channel [llength [dict get [role_study::path_netlist $text] resistors]] $count
 }
 
 # The worst gain of each started run, as a dict from name to
-# {gain condition}, and the figures of the scaled netlists.
-proc path_budget::finish {started measured} {
+# {gain condition}.
+proc path_budget::finish {started} {
     set result [dict create]
     foreach entry $started {
-        lassign $entry name channel resistors count text
+        lassign $entry name channel resistors count
         set output [read $channel]
         catch {close $channel}
         role_study::write_text [file join $path_budget::folder $name runs.out] $output
@@ -73,17 +77,15 @@ proc path_budget::run_all {measured runs} {
             lassign $run name specs condition
             lappend started [start $measured $specs $name $condition 1]
         }
-        set result [dict merge $result [finish $started $measured]]
+        set result [dict merge $result [finish $started]]
     }
     return $result
 }
 
 proc path_budget::scaled_groups {measured specs} {
     set stages [role_study::stage_count]
+    set text [scaled_text $measured $specs]
     set factors [role_study::parse_scales $specs $stages]
-    set models [role_study::sizing::kit_models [role_study::kit_path]]
-    set text [role_study::scale_netlist [role_study::path_text $role_study::extracted_folder] $factors \
-        [dict get $measured places] [dict get $measured shares] $stages [dict get $models mim_dw]]
     role_study::group_figures [role_study::scaled_figures $measured $text $factors $stages] $stages
 }
 
@@ -123,10 +125,12 @@ proc path_budget::main {arguments} {
     set cells [role_study::config_cells $role_study::base_config]
     role_study::node_extractions $cells $reuse
     set measured [role_study::measured_nodes $cells $stages]
+    dict set measured text [role_study::path_text $role_study::extracted_folder]
+    dict set measured dw [dict get [role_study::sizing::kit_models [role_study::kit_path]] mim_dw]
     set groups [scaled_groups $measured $point]
 
     # the point at every condition, then each entry moved by step at the worst
-    set gains [finish [list [start $measured $point point {} 8]] $measured]
+    set gains [finish [list [start $measured $point point {} 8]]]
     set runs [list [list point_worst $point $worst_condition]]
     foreach key [role_study::sizing::budget_keys $stages] {
         lassign $key group share kind

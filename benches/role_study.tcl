@@ -931,17 +931,21 @@ proc node_extractions {cells reuse} {
     }
 }
 
-proc measured_nodes {cells stages} {
+# The measured nodes from the study's extractions, with the role cells'
+# netlists of capacitance only as parsed by the caller, or read here.
+proc measured_nodes {cells stages {netlists {}}} {
     variable extracted_folder
     variable logs_folder
     variable rc_folder
     variable path_schematic
     variable path_layout
+    if {![dict size $netlists]} {
+        set netlists [parse_all [read_extracted $extracted_folder $cells]]
+    }
     set capacitors [path_capacitors $cells]
     set rc_netlists [parse_all [read_extracted [file join $rc_folder netlists] $capacitors] 1]
     measure_nodes [path_text $extracted_folder] [read_text [positions_path $logs_folder]] [read_text $path_layout] \
-        [parse_all [read_extracted $extracted_folder $cells]] $rc_netlists [read_text $path_schematic] $stages \
-        [sizing::kit_models [kit_path]]
+        $netlists $rc_netlists [read_text $path_schematic] $stages [sizing::kit_models [kit_path]]
 }
 
 proc stage_count {} {
@@ -1003,7 +1007,7 @@ proc scaled_run {specs name condition reuse} {
 }
 
 proc usage {} {
-    error "usage: tclsh benches/role_study.tcl ?-wiring PATH?\n       tclsh benches/role_study.tcl -scale GROUP\[.SHARE\]:KIND:FACTOR ... ?-name NAME? ?-corner CORNER -temp T? ?-jobs N? ?-reuse?"
+    error "usage: tclsh benches/role_study.tcl ?-wiring PATH? ?-jobs N? ?-reuse?\n       tclsh benches/role_study.tcl -scale GROUP\[.SHARE\]:KIND:FACTOR ... ?-name NAME? ?-corner CORNER -temp T? ?-jobs N? ?-reuse?"
 }
 
 proc main {arguments} {
@@ -1048,7 +1052,7 @@ proc main {arguments} {
             default {usage}
         }
     }
-    if {($corner eq "") != ($temperature eq "") || (![llength $specs] && ($reuse || $corner ne "" || $name ne "scaled"))
+    if {($corner eq "") != ($temperature eq "") || (![llength $specs] && ($corner ne "" || $name ne "scaled"))
             || ([llength $specs] && $wiring_path ne "") || ![regexp {^[\w.-]+$} $name]} {
         usage
     }
@@ -1063,18 +1067,18 @@ proc main {arguments} {
     set cells [config_cells $base_config]
     check_built build/mag $cells $params
     check_path_layout $path_layout
-    node_extractions $cells 0
+    node_extractions $cells $reuse
     set texts [read_extracted $extracted_folder $cells]
     set netlists [parse_all $texts]
     set schematic [read_text $path_schematic]
 
-    # lo_path's couplings and nodes
+    # lo_path's nodes and couplings
+    set measured [measured_nodes $cells $stages $netlists]
+    set figures [dict get $measured figures]
     set nodes [sizing::polyphase_nodes $stages]
-    set phase_pairs [path_couplings [path_netlist [path_text $extracted_folder]] $nodes]
+    set phase_pairs [path_couplings [dict get $measured netlist] $nodes]
     set last_branch [stage_branch $params $stages]
     set failures [path_coupling_failures $phase_pairs $last_branch $stages]
-    set measured [measured_nodes $cells $stages]
-    set figures [dict get $measured figures]
     write_text $nodes_file [nodes_text $figures [list \
         "Written by tclsh benches/role_study.tcl from the extracted lo_path; read by" \
         "tclsh lib/sizing.tcl -report $nodes_file."]]

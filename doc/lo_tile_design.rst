@@ -572,7 +572,7 @@ Magic's resistance extraction joins the bottom-plate terminals of the MIM units 
 
 The node table is judged against the per-node budget in ``lib/path_budget.txt`` (section Per-node budget). For each group of nodes the greatest net's figure is compared with the budget, and an entry's cost is its excess over the budget times its sensitivity. A figure within its budget costs nothing and earns nothing. The study prints the sum of the costs and exits with status 1 when it exceeds the budget's reserve of 0.3 dB, the margin between the budget point and the plan's -14 dB. Tests ``nodes-cost-1`` to ``nodes-cost-6`` hold the sum to cases with unequal excesses in both orders, a sum 0.0001 dB over and under the reserve, and budgets that lack an entry or a sensitivity. The study also writes ``build/study/roles/nodes.txt``, each node's capacitance and routes' resistance in the form that ``tclsh lib/sizing.tcl -report`` reads.
 
-The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo_path pass alone on the extracted lo_path with the named parasitics multiplied. The groups are lo, lines, s1, s2, s3, gates and all, the shares cells and routes, and the kinds c and r. A resistor's factor is its group's and share's. Without a share every resistor of the group's nets scales, the resistor cells' and the quads' tracks too. A factor of 0 joins a resistor's two pieces into one. Every capacitor from a node to vss takes the factor that moves the node's total by its two shares as given, since the lumped capacitors belong to neither share. ``coupling:value:FACTOR`` scales the coupling capacitors' units. The run writes its netlist to ``build/study/roles/scaled/NAME`` (``-name``, default scaled), runs every condition or the one given by ``-corner`` and ``-temp``, and prints the pass table, the node table of the scaled netlist and its costs. ``-reuse`` takes the study's last extractions, which must exist and be newer than every layout (``nodes-reuse-1``, ``nodes-reuse-2``). Tests ``nodes-scale-1`` to ``nodes-scale-4`` refuse an unknown group, share or kind and a negative factor, ``nodes-scale-5`` to ``nodes-scale-8`` hold the factors and the scaled netlist to small cases, and ``role_study-scale-1`` runs lo_path as extracted and with every factor at 1 at ff_slow_passives and 125 C and finds the same gain to the fourth decimal.
+The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo_path pass alone on the extracted lo_path with the named parasitics multiplied. The groups are lo, lines, s1, s2, s3, gates and all, the shares cells and routes, and the kinds c and r. A resistor's factor is its group's and share's. Without a share every resistor of the group's nets scales, the resistor cells' and the quads' tracks too. A factor of 0 joins a resistor's two pieces into one. Every capacitor from a node to vss takes the factor that moves the node's total by its two shares as given, since the lumped capacitors belong to neither share. ``coupling:value:FACTOR`` scales the coupling capacitors' units. The run writes its netlist to ``build/study/roles/scaled/NAME`` (``-name``, default scaled), runs every condition or the one given by ``-corner`` and ``-temp``, and prints the pass table, the node table of the scaled netlist and its costs. ``-reuse``, with or without ``-scale``, takes the study's last extractions, which must exist and be newer than every layout (``nodes-reuse-1``, ``nodes-reuse-2``). Tests ``nodes-scale-1`` to ``nodes-scale-4`` refuse an unknown group, share or kind and a negative factor, ``nodes-scale-5`` to ``nodes-scale-8`` hold the factors and the scaled netlist to small cases, and ``role_study-scale-1`` runs lo_path as extracted and with every factor at 1 at ff_slow_passives and 125 C and finds the same gain to the fourth decimal.
 
 Results
 ~~~~~~~
@@ -691,7 +691,7 @@ The point started from the plan's table: the routes at 0.3 of today's capacitanc
    * - the routes' capacitance on s3 and the gates halved again
      - -13.67
 
-The budget takes the last, because the plan already expects the gates to need almost no route of their own, and the cells' capacitance at 0.6 asks more of the capacitor cells than the next issue's 30 %. The point reads -13.67 dB at ff_slow_passives and 125 C, its worst condition, -0.03 dB better than the -13.7 dB that the plan's -14 dB and the reserve ask. Its command is recorded in the budget file's comment lines.
+The budget takes the last, because the plan already expects the gates to need almost no route of their own, and the cells' capacitance at 0.6 asks more of the capacitor cells than the next issue's 30 %. The point reads -13.67 dB at ff_slow_passives and 125 C, its worst condition, -0.03 dB better than the -13.7 dB that the plan's -14 dB and the reserve ask. Its command is recorded in the budget file's comment lines. The committed file comes from ``tclsh benches/path_budget.tcl -reuse`` on the extractions of the study's run above, and the table below from ``tclsh benches/role_study.tcl -reuse`` on the same extractions, which took 5 min 41 s, so that both read one extraction of the capacitor cells.
 
 .. list-table::
    :header-rows: 1
@@ -763,9 +763,9 @@ The budget takes the last, because the plan already expects the gates to need al
      - 1.051
    * - lo, cells' resistance
      - 2.95 ohm
-     - 1.39 ohm
-     - 0.0676
-     - 0.105
+     - 1.47 ohm
+     - 0.0638
+     - 0.094
    * - lo, routes' resistance
      - 2.15 ohm
      - 0.64 ohm
@@ -802,7 +802,7 @@ The budget takes the last, because the plan already expects the gates to need al
      - 0.0151
      - 0.194
 
-The sensitivities agree with review R24's second simulation, 0.055 dB per fF on a gate, 0.019 on s3, 0.0086 on s2, 0.0038 on s1, 0.0007 on the lines, 0.17 dB per ohm on lo and 0.13 on the lines, within the difference between today's netlist and the budget point. The capacitor cells' resistance costs less per ohm than a route's, because a plate's resistance lies in series with its own branch only. The sum of the costs over today's lo_path is 4.01 dB against the reserve of 0.3 dB, so the study exits with status 1. The linear sum, 4.01 dB, stands for the 4.29 dB between today's -17.96 dB and the budget point's -13.67 dB. The difference is the curvature of the costs over excesses of two to seven times an entry's budget, which sensitivities taken at the budget point do not see. ``lepus:budget:lo_path_nodes`` on ``signoff/pending`` carries it.
+The sensitivities agree with review R24's second simulation, 0.055 dB per fF on a gate, 0.019 on s3, 0.0086 on s2, 0.0038 on s1, 0.0007 on the lines, 0.17 dB per ohm on lo and 0.13 on the lines, within the difference between today's netlist and the budget point. The capacitor cells' resistance costs less per ohm than a route's, because a plate's resistance lies in series with its own branch only. The sum of the costs over today's lo_path is 4.00 dB against the reserve of 0.3 dB, so the study exits with status 1. The linear sum, 4.00 dB, stands for the 4.29 dB between today's -17.96 dB and the budget point's -13.67 dB. The difference is the curvature of the costs over excesses of two to seven times an entry's budget, which sensitivities taken at the budget point do not see. ``lepus:budget:lo_path_nodes`` on ``signoff/pending`` carries it.
 
 Where the gain goes
 ~~~~~~~~~~~~~~~~~~~
