@@ -961,24 +961,31 @@ proc kit_path {} {
     file join $env(PDK_ROOT) sky130A
 }
 
+# The parameters, the budget and the role cells of a study, after the
+# checks of the built cells and the extractions, fresh or reused.
+proc prepare_study {reuse} {
+    variable base_config
+    variable params_file
+    variable path_layout
+    set params [read_params $params_file]
+    set budget [read_budget_file [dict get $params stage_count]]
+    set cells [config_cells $base_config]
+    check_built build/mag $cells $params
+    check_path_layout $path_layout
+    node_extractions $cells $reuse
+    list $params $budget $cells
+}
+
 # scaled runs
 
 # One scaled run of the extracted lo_path: the netlist with its parasitics
 # scaled by the -scale arguments, the ac bench at one condition or all,
 # and the node table against the budget.
 proc scaled_run {specs name condition reuse} {
-    variable base_config
-    variable params_file
-    variable path_layout
     variable scaled_folder
-    set params [read_params $params_file]
-    set stages [dict get $params stage_count]
+    set stages [stage_count]
     set factors [parse_scales $specs $stages]
-    set budget [read_budget_file $stages]
-    set cells [config_cells $base_config]
-    check_built build/mag $cells $params
-    check_path_layout $path_layout
-    node_extractions $cells $reuse
+    lassign [prepare_study $reuse] params budget cells
     set measured [measured_nodes $cells $stages]
 
     variable extracted_folder
@@ -1012,10 +1019,7 @@ proc usage {} {
 
 proc main {arguments} {
     variable study_folder
-    variable base_config
-    variable params_file
     variable path_schematic
-    variable path_layout
     variable extracted_folder
     variable passes
     variable nodes_file
@@ -1061,13 +1065,8 @@ proc main {arguments} {
         return
     }
 
-    set params [read_params $params_file]
+    lassign [prepare_study $reuse] params budget cells
     set stages [dict get $params stage_count]
-    set budget [read_budget_file $stages]
-    set cells [config_cells $base_config]
-    check_built build/mag $cells $params
-    check_path_layout $path_layout
-    node_extractions $cells $reuse
     set texts [read_extracted $extracted_folder $cells]
     set netlists [parse_all $texts]
     set schematic [read_text $path_schematic]
