@@ -673,7 +673,7 @@ Per-node budget
 
 ``tclsh benches/path_budget.tcl`` writes ``lib/path_budget.txt`` from the extracted lo_path with the scaling option. It runs one point at every condition and then each of the twenty entries of the budget with its share grown by 1.2 at ff_slow_passives and 125 C, the worst condition for gain, eight runs at a time, in 1.5 min on 8 cores. The budget is the point's node table, and each sensitivity is the gain lost per fF or per ohm of the entry's growth. An entry that has no figure at the point stops the script, and one whose growth raises the gain is written with a sensitivity of 0 and a comment line that says so (``nodes-sensitivity-1`` to ``nodes-sensitivity-3``).
 
-The point started from the plan's table: the routes at 0.3 of today's capacitance and resistance, half the capacitor cells' resistance on lo, the lines, s1 and s2, the cells' capacitance on s3 and the gates at 0.7, and 15 pF coupling capacitors, whose larger bottom plates put half as much again on lo and 64 fF more on each line. It read -13.94 dB at the worst condition, the figure of the second simulation of review R24. Four candidates at ff_slow_passives and 125 C then sought the 0.3 dB of reserve.
+The point started from the plan's table, with the routes at 0.3 of today's capacitance and resistance, half the capacitor cells' resistance on lo, the lines, s1 and s2, the cells' capacitance on s3 and the gates at 0.7, and 15 pF coupling capacitors, whose larger bottom plates put half as much again on lo and 64 fF more on each line. It read -13.94 dB at the worst condition, the figure of the second simulation of review R24. Four candidates at ff_slow_passives and 125 C then sought the 0.3 dB of reserve.
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +691,7 @@ The point started from the plan's table: the routes at 0.3 of today's capacitanc
    * - the routes' capacitance on s3 and the gates halved again
      - -13.67
 
-The budget takes the last, because the plan already expects the gates to need almost no route of their own, and the cells' capacitance at 0.6 asks more of the capacitor cells than the next issue's 30 %. The point reads -13.67 dB at ff_slow_passives and 125 C, its worst condition, -0.03 dB better than the -13.7 dB that the plan's -14 dB and the reserve ask. Its command is recorded in the budget file's comment lines. The committed file comes from ``tclsh benches/path_budget.tcl -reuse`` on the extractions of the study's run above, and the table below from ``tclsh benches/role_study.tcl -reuse`` on the same extractions, which took 5 min 41 s, so that both read one extraction of the capacitor cells.
+The budget takes the last, because the plan already expects the gates to need almost no route of their own, and the cells' capacitance at 0.6 asks more of the capacitor cells than the next issue's 30 %. The point reads -13.67 dB at ff_slow_passives and 125 C, its worst condition, 0.03 dB better than the -13.7 dB that the plan's -14 dB and the reserve ask. Its command is recorded in the budget file's comment lines. The committed file comes from ``tclsh benches/path_budget.tcl -reuse`` on the extractions of the study's run above, and the table below from ``tclsh benches/role_study.tcl -reuse`` on the same extractions, which took 5 min 41 s, so that both read one extraction of the capacitor cells.
 
 .. list-table::
    :header-rows: 1
