@@ -23,8 +23,7 @@ namespace eval path_budget {
     }
 }
 
-# The extracted lo_path scaled by specs. measured carries the netlist's
-# text and the kit's MIM edge dw beside the node measurement.
+# The extracted lo_path of the node measurement scaled by specs.
 proc path_budget::scaled_text {measured specs} {
     set stages [role_study::stage_count]
     role_study::scale_netlist [dict get $measured text] [role_study::parse_scales $specs $stages] \
@@ -84,9 +83,9 @@ proc path_budget::run_all {measured runs} {
 
 proc path_budget::scaled_groups {measured specs} {
     set stages [role_study::stage_count]
-    set text [scaled_text $measured $specs]
+    set netlist [role_study::path_netlist [scaled_text $measured $specs]]
     set factors [role_study::parse_scales $specs $stages]
-    role_study::group_figures [role_study::scaled_figures $measured $text $factors $stages] $stages
+    role_study::group_figures [role_study::scaled_figures $measured $netlist $factors $stages] $stages
 }
 
 # The gain lost per unit of an entry whose figure grew by step, from the
@@ -125,8 +124,6 @@ proc path_budget::main {arguments} {
     set cells [role_study::config_cells $role_study::base_config]
     role_study::node_extractions $cells $reuse
     set measured [role_study::measured_nodes $cells $stages]
-    dict set measured text [role_study::path_text $role_study::extracted_folder]
-    dict set measured dw [dict get [role_study::sizing::kit_models [role_study::kit_path]] mim_dw]
     set groups [scaled_groups $measured $point]
 
     # the point at every condition, then each entry moved by step at the worst

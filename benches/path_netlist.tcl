@@ -1,3 +1,7 @@
+# the layout library's point transform
+namespace eval lepus {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib lepus geometry.tcl]
+
 # extracted netlists
 
 # One subcircuit of signoff extract as a dict: name, ports, devices (the
@@ -548,13 +552,13 @@ proc placed_boxes {text} {
                 if {[llength $transform] != 6 || [llength $fields] != 5} {
                     error "unparsed box on line $number: $line"
                 }
-                lassign $transform a b c d e f
                 set xs {}
                 set ys {}
                 lassign [lrange $fields 1 end] x1 y1 x2 y2
                 foreach {x y} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
-                    lappend xs [expr {$a * $x + $b * $y + $c}]
-                    lappend ys [expr {$d * $x + $e * $y + $f}]
+                    lassign [lepus::transform_point $transform $x $y] x y
+                    lappend xs $x
+                    lappend ys $y
                 }
                 lassign $use cell instance
                 dict set boxes $instance [list $cell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
@@ -695,8 +699,7 @@ proc joined_resistance {resistors upstream downstream} {
     expr {1.0 / $conductance}
 }
 
-# The two signal terminals of a resistor or capacitor device, the gate of
-# a MOS device, by model.
+# A device's kind by its model: resistor, capacitor or mos.
 proc device_kind {model} {
     switch -glob -- $model {
         *res_* {return resistor}

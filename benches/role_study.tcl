@@ -743,9 +743,11 @@ proc positions_path {logs} {
     return $path
 }
 
-# The measured nodes of the extracted lo_path: a dict of netlist, places,
-# shares (net to {cells routes} ground capacitance in F), cell_ohms (net
-# to the sum of the capacitor cells' port resistances) and figures.
+# The measured nodes of the extracted lo_path: a dict of its text and
+# netlist, places, shares (net to {cells routes} ground capacitance in F),
+# cell_ohms (net to the sum of the capacitor cells' port resistances),
+# figures, spread (each capacitor cell's port resistances) and dw, the
+# kit's MIM edge extension that scaling the coupling capacitors takes.
 proc measure_nodes {path_text positions_text layout_text netlists rc_netlists schematic stages models} {
     variable frequency
     set netlist [path_netlist $path_text]
@@ -773,13 +775,14 @@ proc measure_nodes {path_text positions_text layout_text netlists rc_netlists sc
     dict for {net values} $figures {
         dict set shares $net [list [dict get $values c_cells] [dict get $values c_routes]]
     }
-    dict create netlist $netlist places $places shares $shares cell_ohms $cell_ohms figures $figures spread $spread
+    dict create text $path_text netlist $netlist places $places shares $shares cell_ohms $cell_ohms \
+        figures $figures spread $spread dw [dict get $models mim_dw]
 }
 
 # The figures of a netlist scaled from a measured one: the capacitances
 # and route resistances measured again, the cells' resistance scaled by its
 # factor, since the role cells' own netlists are not scaled.
-proc scaled_figures {measured text factors stages} {
+proc scaled_figures {measured netlist factors stages} {
     set cell_ohms [dict create]
     dict for {group nets} [sizing::node_groups $stages] {
         foreach net $nets {
@@ -793,7 +796,7 @@ proc scaled_figures {measured text factors stages} {
         set group [net_group $net $stages]
         dict set cell_farads $net [expr {[dict get $values c_cells] * [factor $factors [list $group cells c]]}]
     }
-    node_figures [path_netlist $text] [dict get $measured places] $cell_farads $cell_ohms $stages
+    node_figures $netlist [dict get $measured places] $cell_farads $cell_ohms $stages
 }
 
 proc net_group {net stages} {
@@ -988,12 +991,10 @@ proc scaled_run {specs name condition reuse} {
     lassign [prepare_study $reuse] params budget cells
     set measured [measured_nodes $cells $stages]
 
-    variable extracted_folder
-    set models [sizing::kit_models [kit_path]]
-    set text [scale_netlist [path_text $extracted_folder] $factors [dict get $measured places] \
-        [dict get $measured shares] $stages [dict get $models mim_dw]]
+    set text [scale_netlist [dict get $measured text] $factors [dict get $measured places] \
+        [dict get $measured shares] $stages [dict get $measured dw]]
     set netlist [path_netlist $text]
-    set figures [scaled_figures $measured $text $factors $stages]
+    set figures [scaled_figures $measured $netlist $factors $stages]
     set config [write_variant $scaled_folder $name $cells [dict create lo_path $text] lo_path]
     set resistors [llength [dict get $netlist resistors]]
     if {[llength $condition]} {
