@@ -840,6 +840,12 @@ proc budget_missed {budget sum} {
     expr {$sum > [dict get $budget reserve]}
 }
 
+# whether a budget row's figure is over its budget
+proc entry_verdict {row} {
+    lassign $row - - - figure value
+    expr {$figure > $value ? "over" : "within"}
+}
+
 # node tables
 
 proc node_rows {figures} {
@@ -853,15 +859,15 @@ proc node_rows {figures} {
 
 proc budget_rows {budget group_figures} {
     lassign [budget_costs $budget $group_figures] costs sum
-    set rows [list {group share kind "figure per net" budget "sensitivity (dB per unit)" "cost (dB)"}]
+    set rows [list {group share kind "figure per net" budget verdict "sensitivity (dB per unit)" "cost (dB)"}]
     foreach row $costs {
         lassign $row group share kind figure value cost
         set unit [expr {$kind eq "c" ? "fF" : "ohm"}]
         set sensitivity [lindex [dict get $budget entries [list $group $share $kind]] 1]
         lappend rows [list $group $share $kind [format "%.2f %s" $figure $unit] [format "%.2f %s" $value $unit] \
-            [format %.4f $sensitivity] [format %.3f $cost]]
+            [entry_verdict $row] [format %.4f $sensitivity] [format %.3f $cost]]
     }
-    lappend rows [list sum - - - - - [format %.3f $sum]]
+    lappend rows [list sum - - - - - - [format %.3f $sum]]
     set verdict [expr {[budget_missed $budget $sum] ? "missed" : "met"}]
     string cat [markdown $rows] "\n\nsum of the costs [format %.3f $sum] dB against a reserve of [dict get $budget reserve] dB: $verdict\n"
 }

@@ -483,10 +483,8 @@ proc lo_path::build {} {
         set cap pp_stage${stage}_cap
         set res pp_stage${stage}_res
         set y [expr {-[lindex [relative $cap 180 P_A] 1]}]
-        if {$stage > 1} {
-            set floor [lindex [band stage[expr {$stage - 1}]_cap {P_A P_B P_C P_D}] 1]
-            set y [expr {max($y, $floor + $margin - [lindex [relative_band $cap 180 {N_A N_B N_C N_D}] 0])}]
-        }
+        set floor [lindex [expr {$stage > 1 ? [band stage[expr {$stage - 1}]_cap {P_A P_B P_C P_D}] : [band coupling {P_P P_N}]}] 1]
+        set y [expr {max($y, $floor + $margin - [lindex [relative_band $cap 180 {N_A N_B N_C N_D}] 0])}]
         place stage${stage}_cap $cap 180 $x $y
         lassign [bounds stage${stage}_cap] - - right top
         lassign [size $res] width

@@ -37,6 +37,8 @@ set primitives {
     {caparray -groups {A B} -units 2 -order cc -w 4 -l 4}
     {caparray -groups {A B C D} -units 2 -order cc -w 2.7 -l 2.7}
     {caparray -groups {A B} -units 4 -order cc -w 20 -l 20 -dummies 0}
+    {caparray -groups {A B C D} -units 2 -order cc -w 3.4 -l 3.4 -paired 1 -track {0.28 0.7}}
+    {caparray -groups {A B} -units 6 -order cc -w 8 -l 8 -paired 1 -track 2 -straps 1}
 }
 
 set status 0

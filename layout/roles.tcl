@@ -1,13 +1,24 @@
 source lib/lepus/lepus.tcl
 source lib/params.tcl
 
-# Group track widths (um) of the capacitor roles that carry the most
-# current. With tracks of the via's width the extracted lo_path lost 4.8 dB
-# of gain to the coupling capacitors' tracks and spines and 2.7 dB to the
-# first stage's, whose resistance is tens of ohms against a reactance of
-# 8.8 ohm and 61 ohm at 1.8 GHz.
+# Wiring options of the capacitor roles. Each group's top and bottom plate
+# tracks run as a pair, so that their coupling adds to the branch capacitor,
+# which the sizing takes off the MIM units, and not to the nodes' load. The
+# tracks are widened only where a plate's resistance costs more gain than
+# its capacitance: both plates of the coupling capacitors and of the first
+# two stages, and the third stage's bottom plates on s2. The top plates of
+# the third stage and both plates of the last keep the least width, because
+# there a femtofarad costs more than an ohm (review R28). The coupling
+# capacitors' spines run in metal1, metal3 and metal4, as they join five
+# rows.
 namespace eval roles {
-    variable track_widths {coupling_cap 2 pp_stage1_cap 2 pp_stage2_cap 1}
+    variable wiring {
+        coupling_cap  {-paired 1 -track {3 4} -straps 1}
+        pp_stage1_cap {-paired 1 -track 4}
+        pp_stage2_cap {-paired 1 -track 2}
+        pp_stage3_cap {-paired 1 -track {0.28 0.7}}
+        pp_stage4_cap {-paired 1}
+    }
 }
 
 proc roles::param {key} {
@@ -23,10 +34,10 @@ proc roles::resistor {role groups connect prefix} {
 }
 
 proc roles::capacitor {role groups prefix args} {
-    variable track_widths
+    variable wiring
     set side [param ${prefix}_unit_side]
-    if {[dict exists $track_widths $role]} {
-        lappend args -track [dict get $track_widths $role]
+    if {[dict exists $wiring $role]} {
+        lappend args {*}[dict get $wiring $role]
     }
     list $role caparray -groups $groups -units [param ${prefix}_units] -order cc \
         -w $side -l $side {*}$args

@@ -326,6 +326,117 @@ test caparray-track-11 {a track of 1.5 um is named with p for the point} {
     try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track 1.5
 } {built cap_mim_cc_g2_u2_w4_l4_t1p5}
 
+test caparray-track-12 {two widths give the top plates' tracks the first and the bottom plates' the second} {
+    measured_track_widths -groups {A B} -units 2 -order cc -w 4 -l 4 -track {0.28 0.7}
+} {{{N_A 700} {N_B 700} {P_A 280} {P_B 280}} 280 7}
+
+test caparray-track-13 {two widths name both, top first} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track {0.7 0.28}
+} {built cap_mim_cc_g2_u2_w4_l4_t0p7_0p28}
+
+test caparray-track-14 {three widths are refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track {1 1 1}
+} {refused: lepus: -track "1 1 1" is not one width or two}
+
+test caparray-track-15 {a word for the second width is refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -track {1 wide}
+} {refused: lepus: -track "wide" is not a number}
+
+test caparray-track-16 {a unit too narrow for the tabs of unequal tracks is refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 2.395 -l 4 -track {0.28 1.6}
+} {refused: lepus: -track 0.28 1.6 um needs units of at least 2.4 um a side for its plate tabs}
+
+test caparray-track-17 {the least unit for unequal tracks is clean in Magic's full rules} {
+    caparray_drc -groups {A B} -units 2 -order cc -w 2.4 -l 2.4 -track {0.28 1.6}
+} 0
+
+# The metal2 centre of each port's track in the lowest used row, as
+# {port y} in nm, sorted from the top down.
+proc port_heights {args} {
+    set cell [lepus::caparray -out $::out {*}$args]
+    set mag [lepus::read_mag $::out/mag/$cell.mag]
+    set heights {}
+    foreach label [dict get $mag labels] {
+        lassign $label text type box
+        if {$type ne "metal2"} continue
+        lassign $box - y1 - y2
+        lappend heights [list $text [expr {($y1 + $y2) / 2}]]
+    }
+    lsort -integer -decreasing -index 1 $heights
+}
+
+# the port column of each side, as {port x}
+proc port_columns {args} {
+    set cell [lepus::caparray -out $::out {*}$args]
+    set mag [lepus::read_mag $::out/mag/$cell.mag]
+    set columns {}
+    foreach label [dict get $mag labels] {
+        lassign $label text type box
+        if {$type ne "metal2"} continue
+        lassign $box x1 - x2
+        dict lappend columns [string index $text 0] [expr {($x1 + $x2) / 2}]
+    }
+    dict map {side xs} $columns {llength [lsort -unique $xs]}
+}
+
+test caparray-paired-1 {paired tracks run top then bottom plate of each group, group after group} {
+    lmap item [port_heights -groups {A B C D} -units 2 -order cc -w 3.4 -l 3.4 -paired 1] {lindex $item 0}
+} {P_A N_A P_B N_B P_C N_C P_D N_D}
+
+test caparray-paired-2 {a pair's tracks lie 0.18 um apart, and a pair 0.28 um of B and 0.6 um on each side from the next} {
+    set heights [lmap item [port_heights -groups {A B} -units 2 -order cc -w 4 -l 4 -paired 1] {lindex $item 1}]
+    list [expr {[lindex $heights 0] - [lindex $heights 1]}] [expr {[lindex $heights 1] - [lindex $heights 2]}]
+} {460 1760}
+
+test caparray-paired-3 {without -paired every group track has B on both sides, top plates first} {
+    lmap item [port_heights -groups {A B} -units 2 -order cc -w 4 -l 4] {lindex $item 0}
+} {P_A P_B N_A N_B}
+
+test caparray-paired-4 {a pair of tracks wider than 3 um keeps met2.3b's 0.28 um} {
+    set heights [lmap item [port_heights -groups {A B} -units 2 -order cc -w 9 -l 9 -paired 1 -track 4] {lindex $item 1}]
+    expr {[lindex $heights 0] - [lindex $heights 1]}
+} 4300
+
+test caparray-paired-5 {four paired groups with a wide bottom track are clean in Magic's full rules} {
+    caparray_drc -groups {A B C D} -units 2 -order cc -w 3.4 -l 3.4 -paired 1 -track {0.28 0.7}
+} 0
+
+test caparray-paired-6 {four paired groups: the subcircuit lists the units extraction finds} {
+    compare_with_extraction $out units_with_nets caparray -groups {A B C D} -units 2 -order cc -w 3.4 -l 3.4 -paired 1 -track {0.28 0.7}
+} 30
+
+test caparray-paired-7 {the name carries the pairing} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -paired 1
+} {built cap_mim_cc_g2_u2_w4_l4_paired}
+
+test caparray-paired-8 {a word for -paired is refused} {
+    try_build $out caparray -groups {A B} -units 2 -order cc -w 4 -l 4 -paired yes-please
+} {refused: lepus: -paired "yes-please" is not 0 or 1}
+
+test caparray-spine-1 {one row of used units has one port column a side} {
+    port_columns -groups {A B C D} -units 2 -order cc -w 2.7 -l 2.7
+} {P 1 N 1}
+
+test caparray-spine-2 {two rows keep a spine, and so a port column, for each group} {
+    port_columns -groups {A B} -units 8 -order cc -w 2 -l 2 -rows 2
+} {P 2 N 2}
+
+test caparray-straps-1 {wide paired tracks on strapped spines in three rows are clean in Magic's full rules} {
+    caparray_drc -groups {A B} -units 6 -order cc -w 8 -l 8 -paired 1 -track {3 4} -straps 1
+} 0
+
+test caparray-straps-2 {strapped spines: the subcircuit lists the units extraction finds} {
+    compare_with_extraction $out units_with_nets caparray -groups {A B} -units 6 -order cc -w 8 -l 8 -paired 1 -track 2 -straps 1
+} 30
+
+test caparray-straps-3 {strapped spines of the least width are clean without pairing or dummies} {
+    caparray_drc -groups {A B} -units 6 -order cc -w 4 -l 4 -straps 1 -dummies 0
+} 0
+
+test caparray-straps-4 {the name carries the straps} {
+    try_build $out caparray -groups {A B} -units 6 -order cc -w 4 -l 4 -straps 1
+} {built cap_mim_cc_g2_u6_w4_l4_straps}
+
 test caparray-kit-1 {a kit other than sky130A is refused} {
     try_build $out caparray -kit nokit -groups {A B} -units 2 -order cc -w 4 -l 4
 } {refused: lepus: -kit nokit is not supported; the library draws for sky130A only}

@@ -121,6 +121,35 @@ test nodes-cost-3 {a sum just over the reserve is a miss, one just under is not}
     list [role_study::budget_missed $budget $over] [role_study::budget_missed $budget $under]
 } {1 0}
 
+# the verdict of one budget row of the table
+proc row_verdict {budget changes group share kind} {
+    foreach line [split [role_study::budget_rows $budget [figures_with $changes]] \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[lrange $cells 0 2] eq [list $group $share $kind]} {
+            return [lindex $cells 5]
+        }
+    }
+    error "no row $group $share $kind"
+}
+
+test nodes-cost-7 {the cells' share on s3 just over its budget reads over, just under reads within} {
+    set budget [case_budget budget_reference.txt]
+    list [row_verdict $budget {{s3 c_cells 10.01e-15}} s3 cells c] [row_verdict $budget {{s3 c_cells 9.99e-15}} s3 cells c]
+} {over within}
+
+test nodes-cost-8 {the cells' share on the gates just over its budget reads over, just under reads within} {
+    set budget [case_budget budget_reference.txt]
+    list [row_verdict $budget {{gates c_cells 10.01e-15}} gates cells c] [row_verdict $budget {{gates c_cells 9.99e-15}} gates cells c]
+} {over within}
+
+test nodes-cost-9 {a row's verdict follows its own figure, not its neighbour's, in either order} {
+    set budget [case_budget budget_reference.txt]
+    set one {{s3 c_cells 12e-15} {gates c_cells 8e-15}}
+    set other {{gates c_cells 8e-15} {s3 c_cells 12e-15}}
+    list [row_verdict $budget $one s3 cells c] [row_verdict $budget $one gates cells c] \
+        [row_verdict $budget $other s3 cells c] [row_verdict $budget $other gates cells c]
+} {over within over within}
+
 test nodes-cost-4 {an entry without a sensitivity fails} -body {
     case_budget budget_no_sensitivity.txt
 } -returnCodes error -result {unparsed budget on line 22: budget s2 routes r 1}

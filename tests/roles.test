@@ -279,12 +279,12 @@ test roles-mixer-1 {the quads are drawn with the mixer's finger width, length an
     set wrong
 } {}
 
-test roles-drc-1 {the capacitor roles on wide tracks are clean in Magic's full rules} {
+test roles-drc-1 {the capacitor roles with paired, wide or strapped tracks are clean in Magic's full rules} {
     global out
-    lmap cell [dict keys $roles::track_widths] {
+    lmap cell [dict keys $roles::wiring] {
         list $cell [drc_errors $out/mag/$cell.mag]
     }
-} {{coupling_cap 0} {pp_stage1_cap 0} {pp_stage2_cap 0}}
+} {{coupling_cap 0} {pp_stage1_cap 0} {pp_stage2_cap 0} {pp_stage3_cap 0} {pp_stage4_cap 0}}
 
 # a series group of n units has n - 1 links, a parallel group none
 test roles-series-1 {the subcircuit of every resistor role has one inner net a series link} {

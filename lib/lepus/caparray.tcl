@@ -68,10 +68,46 @@ proc lepus::via_area {layer x y half_width half_height} {
         [expr {$x + $half_width - $inset}] [expr {$y + $half_height - $inset}]
 }
 
+# A via of layer centred at (x, y) in a strapped spine over a crossing of
+# the given half sizes: one cut where the crossing is narrow, else a
+# contact inset by the largest metal past via2 and via3.
+proc lepus::strap_via {layer x y half_width half_height} {
+    set inset [rule strap_via_inset]
+    if {$half_width - $inset < [rule $layer] / 2 || $half_height - $inset < [rule $layer] / 2} {
+        cut_at $layer $x $y
+        return
+    }
+    rect $layer [expr {$x - $half_width + $inset}] [expr {$y - $half_height + $inset}] \
+        [expr {$x + $half_width - $inset}] [expr {$y + $half_height - $inset}]
+}
+
 # a square cut of layer centred at (x, y)
 proc lepus::cut_at {layer x y} {
     set half [expr {[rule $layer] / 2}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Group track widths {top bottom} in nm from -track, which gives one width
+# for both plates or a width for each.
+proc lepus::mim_tracks {value} {
+    if {$value eq ""} {
+        return [list [rule via2] [rule via2]]
+    }
+    if {[catch {llength $value} count] || $count ni {1 2}} {
+        error "lepus: -track \"$value\" is not one width or two"
+    }
+    set widths {}
+    foreach item $value {
+        set width [nm track $item]
+        if {$width < [rule via2] || $width % 10} {
+            error "lepus: -track [um $width] um must be at least [um [rule via2]] um and a multiple of 0.01 um"
+        }
+        lappend widths $width
+    }
+    if {$count == 1} {
+        lappend widths $width
+    }
+    return $widths
 }
 
 # One MIM unit with its lower-left corner at (x, y): bottom plate in metal3,
@@ -87,8 +123,8 @@ proc lepus::mim_unit {x y w l} {
 }
 
 proc lepus::caparray {args} {
-    set o [options {groups "" units "" order "" w "" l "" rows "" track "" dummies 1 ring 1
-        name "" kit sky130A out build} {groups units order w l dummies ring kit out} $args]
+    set o [options {groups "" units "" order "" w "" l "" rows "" track "" paired 0 straps 0 dummies 1 ring 1
+        name "" kit sky130A out build} {groups units order w l paired straps dummies ring kit out} $args]
     validate_kit [dict get $o kit]
     set w [nm w [dict get $o w]]
     set l [nm l [dict get $o l]]
@@ -106,31 +142,53 @@ proc lepus::caparray {args} {
     set rows [mim_rows $order [llength $groups] $units [dict get $o rows]]
     set columns [expr {[llength $owners] / $rows}]
     set after [expr {$rows != [mim_rows $order [llength $groups] $units ""] ? "r$rows" : ""}]
-    set track [expr {[dict get $o track] eq "" ? [rule via2] : [nm track [dict get $o track]]}]
-    if {$track < [rule via2] || $track % 10} {
-        error "lepus: -track [um $track] um must be at least [um [rule via2]] um and a multiple of 0.01 um"
+    set paired [flag paired [dict get $o paired]]
+    set straps [flag straps [dict get $o straps]]
+    set track [mim_tracks [dict get $o track]]
+    if {[lsort -unique $track] ne [rule via2]} {
+        set widths [expr {[lindex $track 0] == [lindex $track 1] ? [lrange $track 0 0] : $track}]
+        lappend after t[join [lmap width $widths {string map {. p} [um $width]}] _]
     }
-    set after [string trim "$after [expr {$track != [rule via2] ? "t[string map {. p} [um $track]]" : ""}]"]
+    if {$paired} {
+        lappend after paired
+    }
+    if {$straps} {
+        lappend after straps
+    }
     set cell [cell_name [dict get $o name] $dummies [list cap_mim $order g[llength $groups] u$units] [list w $w l $l] [join $after _]]
 
     # tracks in the channel below each row, nearest the row first: top plates,
     # then bottom plates, each between two tracks of the ring's net B, so that
     # every group's track has the same neighbours. Dummies land on the first B.
     set tracks B
-    foreach group $groups {
-        lappend tracks P_$group B
-    }
-    foreach group $groups {
-        lappend tracks N_$group B
+    if {$paired} {
+        foreach group $groups {
+            lappend tracks P_$group N_$group B
+        }
+    } else {
+        foreach group $groups {
+            lappend tracks P_$group B
+        }
+        foreach group $groups {
+            lappend tracks N_$group B
+        }
     }
     # Group tracks and their spines are -track wide, which lowers their
     # resistance where a large capacitor carries much current; B tracks and
     # spines keep the width of their vias. depth gives each track's distance
     # below the first.
-    set widths [lmap net $tracks {expr {$net eq "B" ? [rule via2] : $track}}]
+    set kind_width [dict create B [rule via2] P [lindex $track 0] N [lindex $track 1]]
+    set widths [lmap net $tracks {dict get $kind_width [string index $net 0]}]
     set depth {0}
-    foreach before [lrange $widths 0 end-1] after [lrange $widths 1 end] {
-        lappend depth [expr {[lindex $depth end] + ($before + $after) / 2 + [rule shielded_track_space]}]
+    foreach before [lrange $widths 0 end-1] after [lrange $widths 1 end] net [lrange $tracks 1 end] {
+        set space [rule shielded_track_space]
+        if {$paired} {
+            set space [rule [expr {[string match N_* $net] ? "paired_track_space" : "paired_shield_space"}]]
+        }
+        if {max($before, $after) > [rule wide_metal]} {
+            set space [expr {max($space, [rule m2_wide_space] + [rule track_space_extra])}]
+        }
+        lappend depth [expr {[lindex $depth end] + ($before + $after) / 2 + $space}]
     }
     set patch [expr {int(ceil(sqrt([rule m3_area]) / 10.0)) * 10}]
     set clear [expr {[rule mim_m3_space] + $patch / 2}]
@@ -161,14 +219,21 @@ proc lepus::caparray {args} {
     # plate's right of it, far enough apart for metal3 spacing between the
     # via patch and the bottom tab. Wide tracks take tabs as wide, with vias
     # over all of each crossing.
-    set tab [expr {max([rule via2] / 2 + [rule plate_tab_extra], $track / 2)}]
-    set offset [expr {$tab + [rule plate_tab_space]}]
-    if {2 * ($offset + $tab) > $w} {
-        error "lepus: -track [um $track] um needs units of at least [um [expr {2 * ($offset + $tab)}]] um a side for its plate tabs"
+    set half_width [dict create]
+    set tabs [dict create]
+    set offsets [dict create]
+    dict for {kind width} $kind_width {
+        dict set half_width $kind [expr {$width / 2}]
+        dict set tabs $kind [expr {max([rule via2] / 2 + [rule plate_tab_extra], $width / 2)}]
+        dict set offsets $kind [expr {[dict get $tabs $kind] + [rule plate_tab_space]}]
+    }
+    set needed [expr {[dict get $offsets P] + [dict get $tabs P] + [dict get $offsets N] + [dict get $tabs N]}]
+    if {$needed > $w} {
+        set given [expr {[lindex $track 0] == [lindex $track 1] ? [lrange $track 0 0] : $track}]
+        error "lepus: -track [join [lmap width $given {um $width}]] um needs units of at least [um $needed] um a side for its plate tabs"
     }
     set half_patch [expr {$patch / 2}]
     set half_track [expr {[rule via2] / 2}]
-    set half_group [expr {$track / 2}]
     set shield [rule shield_half_width]
     set strip [expr {[rule m3_width] / 2}]
 
@@ -234,11 +299,12 @@ proc lepus::caparray {args} {
             set first [expr {$y - $clear}]
 
             # top plate: metal4 down to via3 and via2 on its track
-            set xp [expr {$x + $centre - $offset}]
+            set tab [dict get $tabs P]
+            set xp [expr {$x + $centre - [dict get $offsets P]}]
             set yp [expr {$first - [lindex $depth [lsearch $tracks $top]]}]
             set end [expr {$owner eq "" ? $yp : $first - [lindex $depth $deepest_top]}]
             rect metal4 [expr {$xp - $tab}] [expr {$end - $tab}] [expr {$xp + $tab}] [expr {$y + 2 * [rule mim_contact]}]
-            set across [expr {$top eq "B" ? $half_track : $half_group}]
+            set across [dict get $half_width [string index $top 0]]
             set patch_x [expr {max($half_patch, $tab)}]
             set patch_y [expr {max($half_patch, $across)}]
             rect metal3 [expr {$xp - $patch_x}] [expr {$yp - $patch_y}] [expr {$xp + $patch_x}] [expr {$yp + $patch_y}]
@@ -246,11 +312,12 @@ proc lepus::caparray {args} {
             via_area via3 $xp $yp $tab $across
 
             # bottom plate: metal3 down to via2 on its track
-            set xn [expr {$x + $centre + $offset}]
+            set tab [dict get $tabs N]
+            set xn [expr {$x + $centre + [dict get $offsets N]}]
             set yn [expr {$first - [lindex $depth [lsearch $tracks $bottom]]}]
             set end [expr {$owner eq "" ? $yn : $first - [lindex $depth $deepest_bottom]}]
             rect metal3 [expr {$xn - $tab}] [expr {$end - $tab}] [expr {$xn + $tab}] [expr {$y - [rule mim_m3] / 2}]
-            via_area via2 $xn $yn $tab [expr {$bottom eq "B" ? $half_track : $half_group}]
+            via_area via2 $xn $yn $tab [dict get $half_width [string index $bottom 0]]
             set lowest [expr {min($lowest, $yp - $patch_y, $end - $tab)}]
         }
     }
@@ -259,6 +326,11 @@ proc lepus::caparray {args} {
     # right, each between two spines of B, the first group innermost
     set spine_space [expr {[rule m1_space] + [rule track_space_extra]}]
     set spine_clear [expr {[rule mim_m3] + [rule first_spine_space]}]
+    set strap_least [expr {[rule via3] / 2 + [rule strap_via_inset]}]
+    if {$straps} {
+        set spine_space [expr {[rule m3_wide_space] + [rule track_space_extra]}]
+        set spine_clear [expr {max($spine_clear, [rule mim_m3_space] + $strap_least)}]
+    }
     set right_edge [expr {($grid_columns - 1) * $x_pitch + $w}]
     set spines {}
     set spine_width [dict create B [rule via1]]
@@ -266,13 +338,32 @@ proc lepus::caparray {args} {
         set distance $spine_clear
         set previous [rule via1]
         foreach net [concat B [join [lmap group $groups {list ${side}_$group B}]]] {
-            set width [expr {$net eq "B" ? [rule via1] : $track}]
+            set width [expr {$net eq "B" ? [rule via1] : [dict get $kind_width $side]}]
+            if {$straps} {
+                set width [expr {max($width, 2 * $strap_least)}]
+            }
             dict set spine_width $net $width
             if {$net ne "B" || $distance != $spine_clear} {
                 set distance [expr {$distance + ($previous + $width) / 2 + $spine_space}]
             }
             lappend spines [list $net [expr {$start + $sign * $distance}]]
             set previous $width
+        }
+    }
+
+    # A single row of used units has nothing for a spine to join, so every
+    # group's port stands at the end of its track, all at the place of the
+    # first spine. Spines there only added capacitance, about 2 fF a net in
+    # the last polyphase stage.
+    set spineless [expr {$rows == 1}]
+    if {$spineless} {
+        set spines {}
+        foreach side {P N} sign {-1 1} start [list 0 $right_edge] {
+            set width [dict get $kind_width $side]
+            set x [expr {$start + $sign * ($spine_clear + max([rule via1], $width) / 2)}]
+            foreach group $groups {
+                lappend spines [list ${side}_$group $x]
+            }
         }
     }
     set spine [dict create]
@@ -282,13 +373,14 @@ proc lepus::caparray {args} {
             dict set spine $net $x
         }
     }
-    set outermost [expr {-[lindex $spines [expr {2 * [llength $groups]}] 1]}]
     if {!$dummies} {
         set lowest [expr {min($lowest, -$clear - $track_span - $half_via)}]
     }
     set margin [rule ring_margin]
-    set x1 [expr {-$outermost - $half_via - $margin}]
-    set x2 [expr {$right_edge + $outermost + $half_via + $margin}]
+    set x1 [tcl::mathfunc::min {*}[lmap item $spines {expr {[lindex $item 1] - max($half_via, [dict get $spine_width [lindex $item 0]] / 2)}}]]
+    set x2 [tcl::mathfunc::max {*}[lmap item $spines {expr {[lindex $item 1] + max($half_via, [dict get $spine_width [lindex $item 0]] / 2)}}]]
+    set x1 [expr {$x1 - $margin}]
+    set x2 [expr {$x2 + $margin}]
     set y1 [expr {$lowest - $margin}]
     set y2 [expr {($grid_rows - 1) * $y_pitch + $l + [rule mim_m3] + $margin}]
     set band [expr {[rule tap_width] / 2}]
@@ -301,11 +393,15 @@ proc lepus::caparray {args} {
     # track runs on past the array by as much as past a cut. At the
     # outermost spine a wide track runs to the spine's edge, past the
     # spine's via array.
-    set cut [expr {[rule via2] / 2}]
-    if {$tab - [rule via2_end] > $cut && $half_group - [rule via2_end] > $cut} {
-        set cut [expr {$tab - [rule via2_end]}]
+    set reaches [dict create]
+    foreach kind {P N} {
+        set cut [expr {[rule via2] / 2}]
+        set tab [dict get $tabs $kind]
+        if {$tab - [rule via2_end] > $cut && [dict get $half_width $kind] - [rule via2_end] > $cut} {
+            set cut [expr {$tab - [rule via2_end]}]
+        }
+        dict set reaches $kind [expr {$cut + [rule via2_end] + [rule track_end_extra]}]
     }
-    set reach [expr {$cut + [rule via2_end] + [rule track_end_extra]}]
     set first_used [expr {$dummies * $x_pitch + $centre}]
     set last_used [expr {($dummies + $columns - 1) * $x_pitch + $centre}]
     for {set row 0} {$row < $grid_rows} {incr row} {
@@ -314,7 +410,11 @@ proc lepus::caparray {args} {
         set step 0
         foreach net $tracks {
             set y [expr {$first - [lindex $depth $step]}]
-            set half [expr {$net eq "B" ? $half_track : $half_group}]
+            set half [dict get $half_width [string index $net 0]]
+            set strap_end 0
+            if {$straps && $net ne "B"} {
+                set strap_end [expr {[dict get $spine_width $net] / 2 + [rule strap_via_inset]}]
+            }
             incr step
             if {!$in_use && $step > 1} {
                 break
@@ -327,30 +427,44 @@ proc lepus::caparray {args} {
                 set left [expr {$left - $half_via}]
                 set right [expr {$right + $half_via}]
             } elseif {[string match P_* $net]} {
-                set left [expr {[dict get $spine P_[lindex $groups end]] - max($half_via, $half_group)}]
-                set right [expr {$last_used - $offset + $reach}]
+                set left [expr {[dict get $spine P_[lindex $groups end]] - max($half_via, $half, $strap_end)}]
+                set right [expr {$last_used - [dict get $offsets P] + [dict get $reaches P]}]
             } else {
-                set left [expr {$first_used + $offset - $reach}]
-                set right [expr {[dict get $spine N_[lindex $groups end]] + max($half_via, $half_group)}]
+                set left [expr {$first_used + [dict get $offsets N] - [dict get $reaches N]}]
+                set right [expr {[dict get $spine N_[lindex $groups end]] + max($half_via, $half, $strap_end)}]
             }
             rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
-            if {!$in_use} continue
+            if {!$in_use || $spineless} continue
             foreach item $spines {
                 lassign $item owner x
                 if {$owner eq $net} {
                     spine_via $x $y [dict get $spine_width $net] [expr {2 * $half}]
+                    if {$straps} {
+                        strap_via via2 $x $y [expr {[dict get $spine_width $net] / 2}] $half
+                    }
                 }
             }
         }
     }
 
     # every spine spans all tracks of the used rows, so that all have one length
-    set low [expr {$dummies * $y_pitch - $clear - $track_span - $half_via}]
-    set high [expr {($dummies + $rows - 1) * $y_pitch - $clear + $half_via}]
-    foreach item $spines {
+    set end [expr {$straps ? max($half_via, [rule via2] / 2 + [rule strap_via_inset]) : $half_via}]
+    set low [expr {$dummies * $y_pitch - $clear - $track_span - $end}]
+    set high [expr {($dummies + $rows - 1) * $y_pitch - $clear + $end}]
+    foreach item [expr {$spineless ? {} : $spines}] {
         lassign $item net x
         set spine_half [expr {[dict get $spine_width $net] / 2}]
         rect metal1 [expr {$x - $spine_half}] $low [expr {$x + $spine_half}] $high
+
+        # With -straps every spine runs in metal3 and metal4 as well, joined
+        # along its length by via3 and to its tracks by via2, which lowers
+        # the resistance of a tall array's spines several times.
+        if {$straps} {
+            foreach layer {metal3 metal4} {
+                rect $layer [expr {$x - $spine_half}] $low [expr {$x + $spine_half}] $high
+            }
+            strap_via via3 $x [expr {($low + $high) / 2}] $spine_half [expr {($high - $low) / 2}]
+        }
     }
     set outer [ring [list $x1 $y1 $x2 $y2] psubdiff psc]
 
@@ -362,8 +476,9 @@ proc lepus::caparray {args} {
             set x [dict get $spine $net]
             set y [expr {$dummies * $y_pitch - $clear - [lindex $depth [lsearch $tracks $net]]}]
             set spine_half [expr {[dict get $spine_width $net] / 2}]
-            pin $net metal2 [expr {$x - $spine_half}] [expr {$y - $half_group}] \
-                [expr {$x + $spine_half}] [expr {$y + $half_group}] $index
+            set half [dict get $half_width [string index $net 0]]
+            pin $net metal2 [expr {$x - $spine_half}] [expr {$y - $half}] \
+                [expr {$x + $spine_half}] [expr {$y + $half}] $index
             lappend ports $net
             incr index
         }

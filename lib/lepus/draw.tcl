@@ -104,6 +104,12 @@ namespace eval lepus {
     dict set rule li_length_extra 10        ;# on the least strip li length that li.6 gives
     dict set rule track_space_extra 20      ;# on the least metal space in every track and spine pitch
     dict set rule shielded_track_space 400  ;# between an array's group track and its B tracks
+    dict set rule paired_track_space 180    ;# between the top and bottom plate tracks of one MIM group
+    dict set rule paired_shield_space 600   ;# between a pair of MIM group tracks and its B tracks
+    dict set rule wide_metal 3000           ;# width above which the wide-metal spacings apply
+    dict set rule m2_wide_space 280         ;# met2.3b
+    dict set rule m3_wide_space 400         ;# met3.3d, and met4.5b for metal4
+    dict set rule strap_via_inset 45        ;# metal past via2 and via3 in a strapped spine, via2.4a the largest
     dict set rule shielded_unit_space 800   ;# between resistor units, poly.9 (480) and room for the B strips
     dict set rule head_track_space 200      ;# resistor head to the nearest track's metal2, met1.2 to a strip's via1
     dict set rule first_track_space 140     ;# poly end cap or resistor head to the nearest track's metal2

@@ -143,18 +143,26 @@ Each net of a group has a metal2 track across the whole row, and a track of B st
 cap_mim_cc_g4_u2_w2p7_l2p7
 ```
 
-`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, and every group track lies between two tracks of B. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring capacitance. Their series resistance is not alike, because each group's units sit at different distances from its spine. In pp_stage1_cap it runs from 4.6 ohm for group A to 7.3 ohm for group D in an rc extraction of the role cells (Design review of the plan, R25). A shield on B stands in the gap between neighbouring units, metal4 between the top plates and metal3 between the bottom plates, and runs on down the channel of tracks, where the plate tabs of neighbouring units run side by side. Without the metal4 the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates. Without the metal3 only the neighbouring groups of the order coupled. The metal3 shield keeps the capm.11 space of 1.34 um from both units, which sets the column gap at 2.98 um.
+`lepus::caparray` draws cap_mim_m3_1 units in rows. The unit order of `-order` is folded into rows that each hold whole forward-and-backward passes, so in order `cc` every group has the same centroid in x and in y. Dummy units surround the used ones with both plates on B. Each group's top plates run to a metal2 track and each group's bottom plates to another, in the channel below each row. Every used unit's tabs reach the deepest track of their kind, and every group track has the same length, so that the groups see alike wiring capacitance. Their series resistance is not alike, because each group's units sit at different distances from its port. In pp_stage1_cap it ran from 4.6 ohm for group A to 7.3 ohm for group D in an rc extraction of the first role cells (Design review of the plan, R25). A shield on B stands in the gap between neighbouring units, metal4 between the top plates and metal3 between the bottom plates, and runs on down the channel of tracks, where the plate tabs of neighbouring units run side by side. Without the metal4 the group at both ends of a row, beside the dummies, carried more capacitance to B than the inner groups, whose neighbours are other groups' plates. Without the metal3 only the neighbouring groups of the order coupled. The metal3 shield keeps the capm.11 space of 1.34 um from both units, which sets the column gap at 2.98 um.
+
+An array of more than one row joins each group's tracks with a metal1 spine beside the array, top plates on the left and bottom plates on the right, each spine between two spines of B, and labels the ports at the spine ends of the lowest used row. An array of one row has nothing for a spine to join, so it draws none, and every port stands at the end of its track, one column of ports a side. In the last polyphase stage the spines had carried about 2 fF a net.
 
 | option | meaning | default |
 |---|---|---|
 | -groups, -units, -order | as for resistor arrays | required |
 | -w, -l | unit sides in um, 2 um to 30 um, on the 5 nm grid | required |
 | -rows | rows of used units; must fold whole passes | nearest a square |
-| -track | width of each group's tracks, spines and plate tabs in um, at least the via2's 0.28 um | 0.28 |
+| -track | width of the group tracks, spines and plate tabs in um, at least the via2's 0.28 um; one width for both plates, or two, top plates first | 0.28 |
+| -paired | 1 runs each group's top and bottom plate tracks side by side, with B only between groups | 0 |
+| -straps | 1 runs every spine in metal3 and metal4 as well as metal1 | 0 |
 | -dummies | rings of dummy units around the used ones; 0 allowed | 1 |
 | -ring, -name, -kit, -out | as for pairs | |
 
-A wider `-track` lowers the resistance from the ports to the far units of a large capacitor. The plate tabs widen with it and take as many vias as their crossing with the track holds, and the cell name gains `_tW`. B tracks keep the least width. Every group's tracks have the same length, which gives the groups the same capacitance but not the same resistance, because each group's units sit at different distances from its spine. The role study prints each port's resistance as the real part of its impedance at 1.8 GHz (LO tile design notes, section Node table).
+A wider `-track` lowers the resistance from the ports to the far units of a large capacitor. The plate tabs widen with it and take as many vias as their crossing with the track holds, and the cell name gains `_tW`, or `_tT_B` for two widths. B tracks keep the least width. Two widths let a cell widen only the plates whose resistance costs more than their capacitance. A pair of tracks wider than 3 um keeps the wide-metal space of met2.3b. The role study prints each port's resistance as the real part of its impedance at 1.8 GHz (LO tile design notes, section Node table).
+
+With `-paired 1` the channel holds, from the row down, a B track, then each group's top plate track and bottom plate track 0.18 um apart, then B again, 0.6 um from the pair. The two tracks of a pair belong to one group's units, so their coupling lies across the group's own capacitor and adds to it. The tracks' coupling to B, which loads each plate's node, falls by about 30 %, and the channel holds five B tracks for four groups instead of nine. A circuit that uses the array as a branch capacitor must count the pair's coupling in the branch, as the sizing does from the role study's table (lib/sizing_wiring.txt). The cell name gains `_paired`.
+
+With `-straps 1` each spine is drawn in metal1, metal3 and metal4 of one width, at least 0.41 um, joined along its length by via3 and at each of its own tracks by via1 and via2. The spines then stand at the wide-metal pitch of met3.3d and at least capm.11's 1.34 um from the units. In a tall array, such as the 15 pF coupling capacitors of five rows, the spines otherwise carry most of the resistance. The cell name gains `_straps`.
 
 Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13.5 fF (top plate) to 15.8 fF (bottom plate) of wiring capacitance to B in the 2.7 um array of the primitives set (`signoff extract signoff/primitives.toml cap_mim_cc_g4_u2_w2p7_l2p7`), which the sizing of a small capacitor must allow for.
 
@@ -245,7 +253,7 @@ The tile is designed schematic first. `cells/lo_path.spice` holds the coupling c
 
 ### Role cells
 
-`layout/roles.tcl` draws one cell for each passive of the tile and each mixer quad from `lib/params.tcl`, under a fixed role name, with `lepus::resarray`, `lepus::caparray` and `lepus::quad` (`make roles`). Every cell of two or more groups is common-centroid. A passive cell's ports are P_g and N_g of each group, then B on the ring, which the tile ties to vss. The coupling capacitors and the first three stages' capacitors take wide tracks (2 um, 2 um, 1 um and the least width), because their tracks carry the most current.
+`layout/roles.tcl` draws one cell for each passive of the tile and each mixer quad from `lib/params.tcl`, under a fixed role name, with `lepus::resarray`, `lepus::caparray` and `lepus::quad` (`make roles`). Every cell of two or more groups is common-centroid. A passive cell's ports are P_g and N_g of each group, then B on the ring, which the tile ties to vss. Every polyphase capacitor and the coupling capacitors run paired tracks. Both plates of the coupling capacitors (3 um and 4 um, on strapped spines) and of the first two stages (4 um and 2 um) take wide tracks, and so do the third stage's bottom plates on s2 (0.7 um). The third stage's top plates and both plates of the last keep the least width, because on s3 and the gates a femtofarad costs more gain than an ohm (LO tile design notes, section Role cells within the budget).
 
 | role | groups | connection in the tile |
 |---|---|---|
