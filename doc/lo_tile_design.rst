@@ -232,11 +232,11 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
      - 149.8, 299.6, 599.2, 1198.4 ohm
      - 16, 8, 4, 2 parallel units of 1.41 um by 9.2 um
    * - pp_stage1_cap to pp_stage4_cap
-     - 1449.3, 486.6, 163.3, 54.5 fF
-     - 2 units of 18.885, 10.88, 6.24, 3.54 um
+     - 1431.1, 474.4, 156.8, 50.0 fF
+     - 2 units of 18.765, 10.74, 6.11, 3.385 um
    * - coupling_cap
-     - 10 pF
-     - 6 units of 28.72 um
+     - 15 pF
+     - 10 units of 27.235 um
    * - baseband_cap
      - 5 pF
      - 4 units of 24.85 um
@@ -253,9 +253,9 @@ Each passive of the tile is a role cell, drawn from ``lib/params.tcl`` and signe
      - 2 pF
      - 2 units of 22.21 um
 
-The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study, and the Noise study of the bias node confirms them with the 10 pF coupling capacitors.
+The feed resistor, the isolation resistors and the bypass capacitor take the values of the plan's schematic noise study, and the Noise study of the bias node confirms them with the 15 pF coupling capacitors.
 
-The coupling capacitors' group tracks, spines and plate tabs are 2 um wide, those of pp_stage1_cap 2 um and those of pp_stage2_cap 1 um (``track_widths`` in ``layout/roles.tcl``). With tracks of the via's width the extracted lo_path lost 4.8 dB of gain to the coupling capacitors' tracks and spines and 2.7 dB to the first stage's, whose resistance is tens of ohms against reactances of 8.8 ohm and 61 ohm at 1.8 GHz (section Study of the extracted lo_path).
+The MIM values a group are the branch capacitance less the wiring that the paired tracks put across each branch, 83.4 fF, 34.7 fF, 14.4 fF and 7.6 fF from the first stage to the last (``lib/sizing_wiring.txt``). The capacitor roles' wiring options are listed in ``wiring`` in ``layout/roles.tcl`` and explained in section Role cells within the budget. With tracks of the via's width the first extracted lo_path lost 4.8 dB of gain to the coupling capacitors' tracks and spines and 2.7 dB to the first stage's, whose resistance was tens of ohms against reactances of 8.8 ohm and 61 ohm at 1.8 GHz (section Study of the extracted lo_path).
 
 LO path layout
 --------------

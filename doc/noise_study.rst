@@ -28,7 +28,7 @@ The feed resistor, the isolation resistors and the bypass capacitor are chosen t
      - 40 pF
      - 24 units of 28.72 um
 
-Above the corner of the feed resistor and the bypass capacitor (4 kHz) the capacitor shunts the resistor's noise, and at 100 kHz what is left falls with the square root of the resistance. Without the capacitor, vbias still sees ground through the isolation resistors, the 10 pF coupling capacitors and the 50 ohm LO source. At 100 kHz the two coupling capacitors together are about 80 kohm, so small isolation resistors would form a divider with the feed resistor and hold the noise under the row even with the capacitor removed. The isolation resistors are therefore made large, so that the bypass capacitor alone decides the row.
+Above the corner of the feed resistor and the bypass capacitor (4 kHz) the capacitor shunts the resistor's noise, and at 100 kHz what is left falls with the square root of the resistance. Without the capacitor, vbias still sees ground through the isolation resistors, the 15 pF coupling capacitors and the 50 ohm LO source. At 100 kHz the two coupling capacitors together are about 53 kohm, so small isolation resistors would form a divider with the feed resistor and hold the noise under the row even with the capacitor removed. The isolation resistors are therefore made large, so that the bypass capacitor alone decides the row.
 
 Method
 ------
@@ -51,29 +51,29 @@ Each cell gives the least or greatest density over the 15 corners and temperatur
      - With bypass, greatest (nV/rtHz)
      - Without bypass, least (nV/rtHz)
    * - design
-     - 13.6 (ss_fast_passives, 125 C)
-     - 46.0 (ss_fast_passives, -40 C)
+     - 14.2 (ss_fast_passives, 125 C)
+     - 45.8 (ss_fast_passives, -40 C)
    * - bypass 20 pF (12 units)
-     - 24.1 (ss_fast_passives, 125 C)
+     - 25.3 (ss_fast_passives, 125 C)
      - not run
    * - bypass 30 pF (18 units)
-     - 17.4 (ss_fast_passives, 125 C)
+     - 18.2 (ss_fast_passives, 125 C)
      - not run
    * - isolation 31 kohm a side (1 unit)
-     - 7.5 (ff, 125 C)
-     - 16.3 (tt, -40 C)
+     - 9.0 (ff_slow_passives, 125 C)
+     - 14.6 (ss_fast_passives, -40 C)
    * - isolation 125 kohm a side (4 units)
-     - 12.0 (ff, 125 C)
-     - 26.6 (ss_fast_passives, -40 C)
+     - 14.1 (ff, 125 C)
+     - 25.7 (ss_fast_passives, -40 C)
    * - feed 500 kohm (16 units)
-     - 15.0 (ss_fast_passives, 125 C)
-     - 42.7 (ss_fast_passives, -40 C)
+     - 15.5 (ss_fast_passives, 125 C)
+     - 42.3 (ss_fast_passives, -40 C)
 
-The design holds both margins: at most 13.6 nV/rtHz with the capacitor and at least 46.0 nV/rtHz without it. The greatest density without the capacitor is 71.9 nV/rtHz at ff_slow_passives and 125 C. A 20 pF capacitor misses the 20 nV/rtHz aim, and 30 pF meets it with less margin for 25 % less area. Isolation resistors of 125 kohm or less leave the noise without the capacitor under 40 nV/rtHz, and 31 kohm leaves it under the 30 nV/rtHz row at every corner, where removing the capacitor would pass. A 500 kohm feed resistor would also hold both margins, with less margin on both sides.
+The design holds both margins: at most 14.2 nV/rtHz with the capacitor and at least 45.8 nV/rtHz without it. The greatest density without the capacitor is 72.2 nV/rtHz at ff_slow_passives and 125 C. A 20 pF capacitor misses the 20 nV/rtHz aim, and 30 pF meets it with less margin for 25 % less area. Isolation resistors of 125 kohm or less leave the noise without the capacitor under 40 nV/rtHz, and 31 kohm leaves it under the 30 nV/rtHz row at every corner, where removing the capacitor would pass. A 500 kohm feed resistor would also hold both margins, with less margin on both sides.
 
-The coupling capacitors grew from 5 pF to 10 pF with the role-cell study (LO tile design notes, section Study of the extracted role cells), which raised the design's greatest density with the capacitor from 11.8 nV/rtHz and lowered the least without it from 47.1 nV/rtHz.
+The coupling capacitors grew from 5 pF to 10 pF with the role-cell study (LO tile design notes, section Study of the extracted role cells) and to 15 pF with the per-node budget (section Role cells within the budget). Each step raised the design's greatest density with the capacitor, from 11.8 nV/rtHz to 13.6 nV/rtHz and then 14.2 nV/rtHz, and lowered the least without it, from 47.1 nV/rtHz to 46.0 nV/rtHz and then 45.8 nV/rtHz. The figures at 15 pF are from the run of ``tclsh benches/noise_study.tcl`` on the committed design. The least without the capacitor stays above both the 30 nV/rtHz row and the 40 nV/rtHz aim, so the bypass fault still fails the row.
 
 In sign-off
 -----------
 
-``signoff run signoff/lo_tile.toml`` judges the noise row on the schematic at all 15 conditions and meets it at 13.58 nV/rtHz, at ss_fast_passives and 125 C. The same run plants the bypass fault and passes it: without the capacitor every one of the 15 runs is outside the row, the least at 45.97 nV/rtHz. When lo_bias is drawn, the fault patch must remove the capacitor from the layout too.
+``signoff run signoff/lo_tile.toml`` judges the noise row on the schematic at all 15 conditions and meets it at 14.18 nV/rtHz, at ss_fast_passives and 125 C. The same run plants the bypass fault and passes it: without the capacitor every one of the 15 runs is outside the row, the least at 45.85 nV/rtHz and the greatest at 72.20 nV/rtHz. When lo_bias is drawn, the fault patch must remove the capacitor from the layout too.

@@ -220,7 +220,7 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
         lassign $tap instance port column side shield
         if {$shield} {
             lassign [port $instance $port] - x y - height
-            dict lappend groups [list $instance $side $height] [list $x $y]
+            dict lappend groups [list $instance $side $height] [list $x $y [lindex $nets $column]]
         }
     }
     set spacings [dict create]
@@ -230,11 +230,7 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
         if {[llength $tracks] < 2} {
             error "lo_path: $instance has one shielded track on its $side side, which gives no spacing"
         }
-        set spacing [expr {[lindex $tracks 1] - [lindex $tracks 0]}]
-        foreach a [lrange $tracks 0 end-1] b [lrange $tracks 1 end] {
-            set spacing [expr {min($spacing, $b - $a)}]
-        }
-        dict set spacings $instance,$side $spacing
+        dict set spacings $instance,$side [track_spacing $tracks]
     }
 
     # Stubs and their vias. Outside its cell a long shielded stub widens
@@ -285,7 +281,8 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
         set xs [lmap point $points {lindex $point 0}]
         set inner [expr {$side eq "left" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
         set half [expr {[shield_width $spacing $height] / 2}]
-        foreach y [shield_offsets $tracks $spacing] {
+        set sorted [lsort -integer -index 1 $points]
+        foreach y [shield_offsets [lmap point $sorted {lindex $point 1}] $spacing [lmap point $sorted {lindex $point 2}]] {
             if {$side eq "left"} {
                 metal2_rect B $inner [expr {$y - $half}] $high [expr {$y + $half}]
             } else {
@@ -348,16 +345,39 @@ proc lo_path::shield_width {spacing height} {
 }
 
 # The y of the B tracks of a band of tracks at ys, half a spacing beside
-# each track.
-proc lo_path::shield_offsets {ys spacing} {
-    lsort -integer -unique [concat {*}[lmap y $ys {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]
+# each track. Given the tracks' nets, in the order of ys, two neighbouring
+# tracks of one net take no B track between them.
+proc lo_path::shield_offsets {ys spacing {nets {}}} {
+    if {![llength $nets]} {
+        return [lsort -integer -unique [concat {*}[lmap y $ys {list [expr {$y - $spacing / 2}] [expr {$y + $spacing / 2}]}]]]
+    }
+    set offsets [list [expr {[lindex $ys 0] - $spacing / 2}]]
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] first [lrange $nets 0 end-1] second [lrange $nets 1 end] {
+        if {$first ne $second} {
+            lappend offsets [expr {($a + $b) / 2}]
+        }
+    }
+    lappend offsets [expr {[lindex $ys end] + $spacing / 2}]
+    lsort -integer -unique $offsets
+}
+
+# The spacing of a band of shielded tracks at ys, the largest gap, which
+# holds a B track. A cell that runs two tracks of one net side by side,
+# such as a tied quad's gates, has smaller gaps within each pair.
+proc lo_path::track_spacing {ys} {
+    set ys [lsort -integer $ys]
+    set spacing 0
+    foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+        set spacing [expr {max($spacing, $b - $a)}]
+    }
+    return $spacing
 }
 
 # The y span of the metal2 of a shielded band of tracks of one height at
 # ys: the tracks and the B tracks half a spacing beyond them.
 proc lo_path::shielded_span {ys height} {
     set ys [lsort -integer $ys]
-    set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+    set spacing [track_spacing $ys]
     set half [expr {[shield_width $spacing $height] / 2}]
     list [expr {[lindex $ys 0] - $spacing / 2 - $half}] [expr {[lindex $ys end] + $spacing / 2 + $half}]
 }
@@ -439,7 +459,7 @@ proc lo_path::run_out {name ports nets x} {
         lappend results [list $net $y $height]
     }
     set ys [lsort -integer $ys]
-    set spacing [expr {[lindex $ys 1] - [lindex $ys 0]}]
+    set spacing [track_spacing $ys]
     set half [expr {[shield_width $spacing $height] / 2}]
     foreach y [shield_offsets $ys $spacing] {
         set px [lindex [port $name [lindex $ports 0]] 1]
@@ -489,7 +509,11 @@ proc lo_path::build {} {
         lassign [bounds stage${stage}_cap] - - right top
         lassign [size $res] width
 
+        # The resistor's bands clear its own capacitor's bands on both
+        # crossings, which paired capacitor tracks make tall.
         set y [expr {$top + $cell_space}]
+        set y [expr {max($y, [lindex [band stage${stage}_cap {N_A N_B N_C N_D}] 1] + $margin - [lindex [relative_band $res 0 {P_A P_B P_C P_D}] 0])}]
+        set y [expr {max($y, [lindex [band stage${stage}_cap {P_A P_B P_C P_D}] 1] + $margin - [lindex [relative_band $res 0 {N_A N_B N_C N_D}] 0])}]
         if {$stage > 1} {
             set floor [lindex [band stage[expr {$stage - 1}]_res {N_A N_B N_C N_D}] 1]
             set y [expr {max($y, $floor + $margin - [lindex [relative_band $res 0 {P_A P_B P_C P_D}] 0])}]

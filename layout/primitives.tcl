@@ -9,6 +9,7 @@ set primitives {
     {pair -pattern cc -w 4 -l 0.15 -fingers 8}
     {quad -w 0.5 -l 0.15 -fingers 2}
     {quad -w 0.95 -l 0.15 -fingers 4}
+    {quad -w 0.95 -l 0.15 -fingers 4 -shield 1 -tied 1}
     {quad -w 2 -l 0.15 -fingers 8}
     {device -w 1 -l 0.15 -fingers 2}
     {device -w 0.95 -l 0.15 -fingers 4 -diode 1}

@@ -68,10 +68,12 @@ proc roles::calls {} {
 
     # The mixer device's fingers in each of a quad's four devices. The
     # gate tracks are shielded, because unshielded they coupled gate_ip to
-    # gate_in by 9.6 fF in the extracted lo_path.
+    # gate_in by 9.6 fF in the extracted lo_path. The tile joins G_A with
+    # G_C and G_B with G_D, so each pair runs side by side inside one
+    # shield, which takes about a third of the tracks' capacitance to B.
     foreach role {mixer_i mixer_q} {
         lappend calls [list $role quad -device nfet_01v8_lvt -w [param mixer_finger_width] \
-            -l [param mixer_length] -fingers [param mixer_fingers] -shield 1]
+            -l [param mixer_length] -fingers [param mixer_fingers] -shield 1 -tied 1]
     }
     return $calls
 }

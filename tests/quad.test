@@ -156,4 +156,57 @@ test quad-name-3 {a shield flag other than 0 or 1 is refused} {
     try_build $out quad {*}$mixer -shield 2
 } {refused: lepus: -shield "2" is not 0 or 1}
 
+# gate labels from the row up, and the gaps between them in nm
+proc gate_order {args} {
+    global out
+    set cell [lepus::quad -out $out {*}$args]
+    set gates {}
+    foreach label [dict get [lepus::read_mag $out/mag/$cell.mag] labels] {
+        lassign $label text - box
+        if {[string match G_? $text]} {
+            lappend gates [list $text [expr {([lindex $box 1] + [lindex $box 3]) / 2}]]
+        }
+    }
+    set gates [lsort -integer -index 1 $gates]
+    set ys [lmap gate $gates {lindex $gate 1}]
+    list [lmap gate $gates {lindex $gate 0}] [lmap low [lrange $ys 0 end-1] high [lrange $ys 1 end] {expr {$high - $low}}]
+}
+
+test quad-tied-1 {a tied shielded quad runs A beside C and B beside D, with a B track only between the pairs} {
+    gate_order {*}$mixer -shield 1 -tied 1
+} {{G_A G_C G_B G_D} {420 1320 420}}
+
+test quad-tied-2 {an untied shielded quad keeps a B track between every two gate tracks} {
+    gate_order {*}$mixer -shield 1
+} {{G_A G_B G_C G_D} {1320 1320 1320}}
+
+test quad-tied-3 {a tied shielded quad is clean in Magic's full rules} {
+    drc_errors $out/mag/[lepus::quad -out $out {*}$mixer -shield 1 -tied 1].mag
+} 0
+
+test quad-tied-4 {a tied shielded quad lists exactly the devices extraction finds} {
+    compare_with_extraction $out ends_and_sizes quad {*}$mixer -shield 1 -tied 1
+} 18
+
+test quad-tied-5 {a tied shielded quad passes the layout rule check} {
+    global out
+    set cell [lepus::quad -out $out {*}$mixer -shield 1 -tied 1]
+    list [check_cell $out $cell] [check_failures $out $cell]
+} {1 {}}
+
+test quad-tied-6 {the tied quad's coupling between the two phases, G_C to G_B, stays below the unshielded quad's} {
+    global out
+    set plain [coupling $out [lepus::quad -out $out {*}$mixer -tied 1 -name quad_tied_plain] G_B G_C]
+    set shielded [coupling $out [lepus::quad -out $out {*}$mixer -shield 1 -tied 1] G_B G_C]
+    expr {$shielded < $plain ? "below" : "shielded $shielded aF, unshielded $plain aF"}
+} below
+
+test quad-tied-7 {the name carries the tie after the shield} {
+    try_build $out quad {*}$mixer -shield 1 -tied 1
+} {built quad_nfet01v8lvt_w0p95_l0p15_f4_shielded_tied}
+
+test quad-tied-8 {a tie flag other than 0 or 1 is refused} {
+    try_build $out quad {*}$mixer -tied maybe
+} {refused: lepus: -tied "maybe" is not 0 or 1}
+
 cleanupTests

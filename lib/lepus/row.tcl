@@ -34,7 +34,9 @@ proc lepus::mos_ports {device ports} {
 # below to a track above with metal2 at the row's left end, left of every
 # other track. With shield 1 a B track runs beside every track above, from
 # ring side to ring side, so that neighbouring gate tracks couple to B and
-# not to each other. Returns a dict of tracks (net to y), strips, gates, owners,
+# not to each other. A shield given as groups of the tracks above runs each
+# group's tracks side by side and a B track only around every group, for
+# tracks that the circuit joins into one net. Returns a dict of tracks (net to y), strips, gates, owners,
 # strip nets, the strip nets beside each finger, the ring's outer box and the
 # bottom of the box it encloses (y1), and for a device in a well the
 # substrate ring, all in nm.
@@ -90,12 +92,20 @@ proc lepus::draw_row {device w l islands gates below above dummies {straps {}} {
     }
     set y [expr {$pad_y + 2 * $pitch}]
     set shields {}
-    if {$shield} {
+    if {$shield ne "0"} {
+        set groups [expr {$shield eq "1" ? [lmap net $above {list $net}] : $shield}]
+        if {[lsort [concat {*}$groups]] ne [lsort $above]} {
+            error "lepus: shield groups $groups do not hold the tracks $above"
+        }
         set shield_pitch [expr {[rule via1] + [rule shielded_track_space]}]
         lappend shields $y
-        foreach net $above {
-            dict set tracks $net [expr {$y + $shield_pitch}]
-            set y [expr {$y + 2 * $shield_pitch}]
+        foreach group $groups {
+            set y [expr {$y + $shield_pitch - $pitch}]
+            foreach net $group {
+                set y [expr {$y + $pitch}]
+                dict set tracks $net $y
+            }
+            set y [expr {$y + $shield_pitch}]
             lappend shields $y
         }
     } else {

@@ -84,6 +84,8 @@ quad_nfet01v8lvt_w0p95_l0p15_f4
 
 With `-shield 1` a metal2 track of B runs beside every gate track from ring side to ring side, for a quad whose gates carry different phases, and the cell name ends in `_shielded`. The mixer roles take it, because without it gate_ip and gate_in coupled by 9.6 fF in the extracted lo_path.
 
+With `-tied 1` the gate tracks run in the order A, C, B, D, for a circuit that joins G_A with G_C and G_B with G_D, as the mixer does. With `-shield 1` as well, a track of B stands only around each pair, since the two tracks of a pair are one net in the circuit. The ports stay four, and the cell name gains `_tied`. In the mixer quad this lowers a phase's gate wiring to B from 5.82 fF to 3.59 fF (G_A and G_C) and from 6.31 fF to 4.29 fF (G_B and G_D), in runs of `tclsh benches/cell_wiring.tcl mixer_i` with and without `-tied 1`. The mixer roles take it.
+
 The drain and source tracks are shared along the row, so the halves at the row ends and those in the middle see different track resistance from the left-end labels. In the operating-point bench this spreads the four currents of the 2 um quad by 0.56 % at ff (`signoff run signoff/primitives.toml`), A highest and D lowest.
 
 ### Devices
@@ -164,7 +166,7 @@ With `-paired 1` the channel holds, from the row down, a B track, then each grou
 
 With `-straps 1` each spine is drawn in metal1, metal3 and metal4 of one width, at least 0.41 um, joined along its length by via3 and at each of its own tracks by via1 and via2. The spines then stand at the wide-metal pitch of met3.3d and at least capm.11's 1.34 um from the units. In a tall array, such as the 15 pF coupling capacitors of five rows, the spines otherwise carry most of the resistance. The cell name gains `_straps`.
 
-Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 13.5 fF (top plate) to 15.8 fF (bottom plate) of wiring capacitance to B in the 2.7 um array of the primitives set (`signoff extract signoff/primitives.toml cap_mim_cc_g4_u2_w2p7_l2p7`), which the sizing of a small capacitor must allow for.
+Ports are P_g (top plate, metal4 side, the model's first terminal) and N_g (bottom plate, metal3) for each group, labelled on metal2, then B on the ring's metal1. Each group carries 10.0 fF (top plate) to 12.4 fF (bottom plate) of wiring capacitance to B in the 2.7 um array of the primitives set (the extraction of `signoff run signoff/primitives.toml`), which the sizing of a small capacitor must allow for.
 
 ## Layout rule check
 
@@ -305,6 +307,7 @@ The fault `tests/faults/polyphase_resistor.patch` lengthens branch A of the last
 | `tclsh benches/role_study.tcl` | the ac bench with the role cells' extracted netlists and then the extracted lo_path under the tile schematic, each against its step of the plan's margin budget, the couplings between lo_path's phase nets, the node table of lo_path against the per-node budget, and with `-wiring PATH` the wiring table that `lib/sizing.tcl` reads | LO tile design notes |
 | `tclsh benches/role_study.tcl -scale GROUP[.SHARE]:KIND:FACTOR ...` | the extracted lo_path with the named parasitics scaled, at every condition or at `-corner C -temp T` | LO tile design notes, section Where the gain goes |
 | `tclsh benches/path_budget.tcl` | the runs behind `lib/path_budget.txt`, which it writes | LO tile design notes, section Per-node budget |
+| `tclsh benches/cell_wiring.tcl ROLE ?-OPTION VALUE ...? ?-rule NAME=NM? ?-name NAME?` | one role cell of `layout/roles.tcl` built with the options given after its own and with the drawing rules given, extracted with resistance, and each port's capacitance to B, each capacitor port's resistance at 1.8 GHz and the largest coupling between groups; a build in `build/study/cell_wiring/NAME` | LO tile design notes, section Role cells within the budget |
 
 Each writes into `build/study/` and runs every simulation through `signoff sim`. The role study needs the role cells and lo_path built (`make roles` and `make tile`), and stops without lo_path.
 
