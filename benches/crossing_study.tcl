@@ -343,7 +343,7 @@ proc main {} {
     check_ranges $crossings $rows
 
     set config $crossing_folder/crossing.toml
-    write_text $config [crossing_config $base_config $crossings]
+    finger::write_text $config [crossing_config $base_config $crossings]
     if {[catch {exec signoff validate $config 2>@1} problem]} {
         error "signoff refuses $config: $problem"
     }
@@ -410,7 +410,7 @@ proc main {} {
     }
 
     set text "[finger::markdown $table]\n\n[finger::markdown $worst_table]\n"
-    write_text $crossing_folder/table.md "<!-- written by benches/crossing_study.tcl -->\n$text"
+    finger::write_text $crossing_folder/table.md "<!-- written by benches/crossing_study.tcl -->\n$text"
     puts -nonewline $text
     puts "\nconfiguration $config, runs under $crossing_folder/runs"
 }

@@ -81,16 +81,16 @@ The design review of the plan found thirty failure cases, R1 to R30. This table 
      - The closed form holds a series resistance on lo and every polyphase node, as a pi with half the node's capacitance on each side, from the routes' share of ``lib/path_budget.txt`` and the input's ``stage_resistance_ohm`` and ``gate_resistance_ohm``, and judges its floor with it. It matches an ngspice AC run of the same ideal netlist within 0.05 dB and 0.1 degree at 0.9 GHz and 1.8 GHz with a different resistance on every node (``sizing-spice-9``), and the loss that the resistance causes within 0.01 dB (``sizing-spice-10``).
    * - R24
      - The floorplan puts its route wiring where it costs most, and no floorplan alone reaches the budget.
-     - The study measures each node's ground capacitance and series resistance in the cells' and the routes' shares and prints them against the per-node budget with each entry's cost (``nodes-series-1`` to ``nodes-series-6``, ``nodes-cost-1`` to ``nodes-cost-6``). The budget point, with the plan's changes and the routes of s3 and the gates halved again, reads -13.67 dB at worst (LO tile design notes, section Per-node budget). The role cells and the compact lo_path that meet it are open as ``lepus:budget:lo_path_nodes``.
+     - The study measures each node's ground capacitance and series resistance in the cells' and the routes' shares and prints them against the per-node budget with each entry's cost (``nodes-series-1`` to ``nodes-series-6``, ``nodes-cost-1`` to ``nodes-cost-6``). The budget point, with the plan's changes and the routes of s3 and the gates halved again, reads -13.67 dB at worst (LO tile design notes, section Per-node budget). The redrawn role cells meet their shares of resistance on lo, the lines, s1 and s2 and of capacitance on s3 and the gates, and the 15 pF coupling capacitors are drawn (LO tile design notes, section Role cells within the budget, and ``nodes-cost-7`` to ``nodes-cost-9`` for each entry's verdict). The routes, whose costs add to 2.256 dB, and the compact lo_path that meets them are open as ``lepus:budget:lo_path_nodes``.
    * - R25
      - Equal track lengths do not give equal resistance.
-     - The study prints each capacitor port's resistance, the real part of its impedance at 1.8 GHz, in a table of its own (``nodes-spine-1`` to ``nodes-spine-3``). The README's capacitor array section states that equal lengths give equal capacitance only.
+     - The study prints each capacitor port's resistance, the real part of its impedance at 1.8 GHz, in a table of its own (``nodes-spine-1`` to ``nodes-spine-3``), and ``tclsh benches/cell_wiring.tcl`` prints it for one role cell drawn with other options (``cell_wiring-measure-1`` to ``cell_wiring-measure-4``). The README's capacitor array section states that equal lengths give equal capacitance only. The capacitor cells on lo, the lines, s1 and s2 now carry 53 % to 69 % less resistance, with wide tracks where an ohm costs more than a femtofarad and strapped spines on the coupling capacitors (``caparray-track-12`` to ``caparray-track-17``, ``caparray-straps-1`` to ``caparray-straps-4``).
    * - R26
      - The sizing's closed form cannot set the budget, and the sizing refuses what the study must report.
      - The budget comes from scaling runs of the extracted lo_path (``tclsh benches/path_budget.tcl``), each a named command of the study's ``-scale`` option (``nodes-scale-1`` to ``nodes-scale-7``, ``role_study-scale-1``). ``tclsh lib/sizing.tcl -report NODES`` gives the closed form's figures for a node file without applying the floor (``sizing-script-3``, ``sizing-script-4``), and LO tile design notes, section Closed form against the extraction, explains the difference.
    * - R27
      - The role cells alone exceed the budget on s3 and the gates.
-     - The budget's cells share on s3 and the gates is 0.7 of today's cells, and the study prints the cells' share against it. Open as ``lepus:budget:lo_path_nodes``.
+     - The budget's cells share on s3 and the gates is 0.7 of the first cells, and the study prints the cells' share against it with a verdict (``nodes-cost-7``, ``nodes-cost-8``). Paired plate tracks and one-row arrays without spines bring the cells to 38.0 fF on s3 and 13.8 fF on the gates, 33 % and 36 % below the first cells, and tied quads lower each phase's gate wiring by a third (LO tile design notes, section Role cells within the budget; ``caparray-paired-1`` to ``caparray-paired-8``, ``caparray-spine-1``, ``caparray-spine-2``, ``quad-tied-1`` to ``quad-tied-8``).
    * - R28
      - A resistance budget on s3 and the gates would push the layout the wrong way.
      - The budget judges resistance on lo, the lines, s1 and s2 only, and judges each entry by its cost, its excess times its sensitivity (``nodes-cost-5``).

@@ -301,7 +301,7 @@ Three choices lower the routes' resistance where the current is large. The signa
 Study of the extracted role cells
 ---------------------------------
 
-The plan budgets the margin of the LO rows step by step. With the role cells' extracted netlists in place of their subcircuits under the tile schematic, the worst over the five corners and three temperatures must stay at or below -45 dBc of image ratio and 1 degree of phase error, and at or above -13 dB of gain. The study measures this step before lo_path is drawn, and separates what the cells' couplings between nets cost from what their wiring to ground costs (review R20 and R21).
+The plan budgets the margin of the LO rows step by step. With the role cells' extracted netlists in place of their subcircuits under the tile schematic, the worst over the five corners and three temperatures must stay at or below -45 dBc of image ratio and 1 degree of phase error, and at or above -13 dB of gain. The study measures this step before lo_path is drawn, and separates what the cells' couplings between nets cost from what their wiring to ground costs (review R20 and R21). The figures of this section are those of the role cells before the per-node budget, and section Role cells within the budget gives the current ones.
 
 Method
 ~~~~~~
@@ -401,10 +401,10 @@ Each row below adds one change to the row above, and each is a run of ``tclsh be
 
 The B tracks and strips moved the image ratio by 11.5 dB and the phase error below the budget, and cost 0.6 dB of gain in wiring to B. Halving the impedance gained 1.4 dB. The coupling capacitors lose more gain at the lower impedance, and doubling them gained 1.6 dB. The last row gained 4.5 dB of image ratio. A run with the branch wiring alone read -51.04 dBc, so the gain comes from counting the wiring between the capacitor plates, 4.3 % to 5.5 % of each branch, which had moved every pole down and the image ratio at the high-RC corner up.
 
-Committed design
-~~~~~~~~~~~~~~~~
+Design with the first wide tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The run of ``tclsh benches/role_study.tcl`` on the role cells of the committed ``lib/params.tcl``, the same run as the Results of the extracted lo_path, meets the budget in image ratio and phase error and misses the gain by 0.07 dB. The role cells met it at -12.72 dB before the coupling capacitors and the first two stages' capacitors took wide tracks for lo_path (section Study of the extracted lo_path).
+The run of ``tclsh benches/role_study.tcl`` on the role cells of ``lib/params.tcl`` at commit 8991d86, the same run as the Results of the extracted lo_path, meets the budget in image ratio and phase error and misses the gain by 0.07 dB. The role cells met it at -12.72 dB before the coupling capacitors and the first two stages' capacitors took wide tracks for lo_path (section Study of the extracted lo_path).
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +544,7 @@ The couplings left in the resistor cells come mostly from the crossings of each 
 Study of the extracted lo_path
 ------------------------------
 
-The plan's budget for the extracted lo_path under the schematic bias is -40 dBc of image ratio, 1.5 degrees of phase error and -14 dB of gain at the worst of the five corners and three temperatures. lo_path meets the image ratio and the phase error and misses the gain by 4 dB. The causes are the wire resistance of the capacitor cells and of the routes, which the role cells' study with capacitance only did not see, and the routes' capacitance on the last two stages' nodes, several times the 5 fF to 20 fF a node that the sizing then allowed for routes.
+The plan's budget for the extracted lo_path under the schematic bias is -40 dBc of image ratio, 1.5 degrees of phase error and -14 dB of gain at the worst of the five corners and three temperatures. The figures of this section, its attempts and the per-node budget are those of the first role cells, before section Role cells within the budget redrew the capacitor cells and the quads, and that section gives the current ones. With the first cells lo_path met the image ratio and the phase error and missed the gain by 4 dB. The causes are the wire resistance of the capacitor cells and of the routes, which the role cells' study with capacitance only did not see, and the routes' capacitance on the last two stages' nodes, several times the 5 fF to 20 fF a node that the sizing then allowed for routes.
 
 Method
 ~~~~~~
@@ -577,7 +577,7 @@ The option ``-scale GROUP[.SHARE]:KIND:FACTOR``, given once or more, runs the lo
 Results
 ~~~~~~~
 
-The run of ``tclsh benches/role_study.tcl`` on the committed design took 7 min 22 s on 8 cores, with a CI run on the same cores, and gave the rows below. Each figure gives the condition or sample where it falls.
+The run of ``tclsh benches/role_study.tcl`` on the design at commit 8991d86 took 7 min 22 s on 8 cores, with a CI run on the same cores, and gave the rows below. Each figure gives the condition or sample where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -618,7 +618,7 @@ The image ratio keeps 3.7 dB of margin and the phase error 0.76 degrees. The gai
 Node table
 ~~~~~~~~~~
 
-The run of ``tclsh benches/role_study.tcl`` on the committed design gave the node table below, each group's greatest net. Capacitance is in fF to vss and resistance in ohm. The study's own table lists every net and every capacitor port's resistance.
+The run of ``tclsh benches/role_study.tcl`` on the design at commit 8991d86 gave the node table below, each group's greatest net. Capacitance is in fF to vss and resistance in ohm. The study's own table lists every net and every capacitor port's resistance.
 
 .. list-table::
    :header-rows: 1
@@ -807,7 +807,7 @@ The sensitivities agree with review R24's second simulation, 0.055 dB per fF on 
 Where the gain goes
 ~~~~~~~~~~~~~~~~~~~
 
-Each row below is one run of the study's scaling option at tt and 27 C on the extracted lo_path of the committed design, the command ``tclsh benches/role_study.tcl -corner tt -temp 27`` with the scale arguments of the row.
+Each row below is one run of the study's scaling option at tt and 27 C on the extracted lo_path of the design at commit 8991d86, the command ``tclsh benches/role_study.tcl -corner tt -temp 27`` with the scale arguments of the row.
 
 .. list-table::
    :header-rows: 1
@@ -863,7 +863,7 @@ Closed form against the extraction
 - The wiring is distributed. The extraction splits each net into pieces and lumps its capacitance on a few of them, while the closed form holds one pi a node.
 - The couplings between nets, 39.9 fF between the lines and up to 8.8 fF between the first stage's outputs, are in the extraction and not in the closed form.
 
-The committed sizing takes the budget's routes in place of the former allowances, and reads -12.96 dB at x1, -12.77 dB at x1.39 and -13.17 dB at x0.70 with its floor at -14 dB (``tclsh lib/sizing.tcl``). Its sizes are those of the former allowances, because a node's shunt and series resistance move no pole. Only the resistor fault's size moves, from +57 % to +58 % (unit length 15.235 um).
+The sizing at commit 8991d86 took the budget's routes in place of the former allowances, and read -12.96 dB at x1, -12.77 dB at x1.39 and -13.17 dB at x0.70 with its floor at -14 dB (``tclsh lib/sizing.tcl``). Its sizes were those of the former allowances, because a node's shunt and series resistance move no pole. Only the resistor fault's size moved, from +57 % to +58 % (unit length 15.235 um). With the redrawn role cells and 15 pF coupling capacitors the committed sizing reads -11.44 dB at x1, -11.31 dB at x1.39 and -11.59 dB at x0.70, and the fault size is +59 % (unit length 15.340 um).
 
 Attempts
 ~~~~~~~~
@@ -908,3 +908,343 @@ Couplings between phase nets
 
 The coupling check fails lo_path on 28 pairs of phase nets that no branch joins. The largest is line_n to line_p, 39.9 fF, across the two input lines. The first stage's outputs couple to each other by 7.2 fF to 8.8 fF, the second stage's by 2.6 fF to 3.5 fF, the third stage's by 1.2 fF to 1.7 fF and the gates by 0.67 fF to 2.1 fF, against a bound of 0.545 fF. Most of this lies in the capacitor cells, where every plate tab crosses the other groups' tracks, and it falls on every pair of a stage nearly alike, so the image ratio stays within its budget. The role cells' check holds each cell to 1 % of its own stage's branch, and lo_path's holds every stage to the last stage's, which the cells as drawn cannot meet. The test ``role_study-path-12`` runs the check on lo_path as built and stays in ``tests/misses``.
 
+
+Role cells within the budget
+----------------------------
+
+The per-node budget gives the role cells half the first cells' resistance on lo, the lines, s1 and s2 and 30 % less ground capacitance on s3 and the gates (review R24, R27). The capacitor cells now run paired plate tracks, take wide tracks only on the plates whose resistance costs more than their capacitance, draw no spines where a row has nothing to join, and join the five rows of the 15 pF coupling capacitors with strapped spines. The mixer quads run each phase's two gate tracks inside one shield. The role cells meet their shares of the budget on every node but the ground capacitance of lo and the lines, which the larger coupling capacitors raise at a cost of 0.027 dB, and the extracted lo_path gains 2.17 dB.
+
+Design
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Wiring options
+     - Reason
+   * - coupling_cap
+     - ``-paired 1 -track {3 4} -straps 1``, 10 units of 27.235 um a side
+     - lo and the lines, where an ohm costs 0.064 dB and 0.027 dB and a femtofarad almost nothing
+   * - pp_stage1_cap
+     - ``-paired 1 -track 4``
+     - the lines and s1
+   * - pp_stage2_cap
+     - ``-paired 1 -track 2``
+     - s1 and s2
+   * - pp_stage3_cap
+     - ``-paired 1 -track {0.28 0.7}``
+     - bottom plates on s2 widened, top plates on s3 at the least width
+   * - pp_stage4_cap
+     - ``-paired 1``
+     - s3 and the gates, where a femtofarad costs more than an ohm (review R28)
+   * - mixer_i, mixer_q
+     - ``-shield 1 -tied 1``
+     - G_A and G_C, and G_B and G_D, are one net each in the tile
+
+Pairing puts each group's top and bottom plate tracks side by side, so that the coupling between them lies across the group's own capacitor and adds to the branch. The sizing takes that wiring off the MIM units, 83.4 fF, 34.7 fF, 14.4 fF and 7.6 fF a branch from the first stage to the last against 64.7 fF, 22.3 fF, 7.7 fF and 3.0 fF before. A shield between neighbouring phases stays everywhere (review R20, R30). The polyphase capacitors are one row of used units each, so they now draw no spines, and each port stands at the end of its track. The resistor cells are unchanged.
+
+The coupling capacitors are 15 pF, the value that the budget's scaling runs took (review R24), ten units a plate in five rows. Strapped spines and 3 um and 4 um tracks hold lo and the lines within their resistance budget despite the larger cell. The noise row and the bypass fault hold at 15 pF (Noise study of the bias node).
+
+The sizing and the role cells are built together until the sizes no longer move. The wiring file is read from the cells built from the parameters, and the parameters from the wiring file. With pair tracks 0.16 um apart two unit sides alternated between 5 nm steps, and 0.18 um gives a fixed point, so ``paired_track_space`` in ``lib/lepus/draw.tcl`` is 0.18 um.
+
+Cell shares
+~~~~~~~~~~~
+
+Each figure is the greatest port of the cell on the node, capacitance to B in fF and resistance as the real part of the port impedance at 1.8 GHz in ohm. The before column is the study of the design before the change (``tclsh benches/role_study.tcl`` at commit 8991d86), the after column the run of ``tclsh benches/role_study.tcl -wiring lib/sizing_wiring.txt`` on the committed design. The quads' gate wiring is from ``tclsh benches/cell_wiring.tcl mixer_i`` with ``-tied 0`` and as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and plate
+     - Node
+     - C before
+     - C after
+     - R before
+     - R after
+   * - coupling_cap top
+     - lines
+     - 131.3
+     - 274.5
+     - 2.87
+     - 1.26
+   * - coupling_cap bottom
+     - lo
+     - 210.6
+     - 422.5
+     - 2.95
+     - 0.91
+   * - pp_stage1_cap top
+     - s1
+     - 58.3
+     - 46.4
+     - 7.28
+     - 3.44
+   * - pp_stage1_cap bottom
+     - lines
+     - 74.1
+     - 59.6
+     - 7.29
+     - 3.44
+   * - pp_stage2_cap top
+     - s2
+     - 33.2
+     - 22.7
+     - 9.74
+     - 4.43
+   * - pp_stage2_cap bottom
+     - s1
+     - 40.4
+     - 28.5
+     - 9.55
+     - 4.34
+   * - pp_stage3_cap top
+     - s3
+     - 19.2
+     - 9.7
+     - 24.27
+     - 22.95
+   * - pp_stage3_cap bottom
+     - s2
+     - 22.7
+     - 14.0
+     - 22.85
+     - 9.49
+   * - pp_stage4_cap top
+     - gates
+     - 14.9
+     - 7.3
+     - 17.94
+     - 16.53
+   * - pp_stage4_cap bottom
+     - s3
+     - 17.4
+     - 8.5
+     - 16.81
+     - 15.12
+   * - pp_stage3_res, output
+     - s3
+     - 13.3
+     - 13.3
+     - 
+     - 
+   * - pp_stage4_res, input and output
+     - s3, gates
+     - 6.5
+     - 6.5
+     - 
+     - 
+   * - mixer quad, G_A and G_C
+     - gate_ip, gate_qp
+     - 5.82
+     - 3.59
+     - 
+     - 
+   * - mixer quad, G_B and G_D
+     - gate_in, gate_qn
+     - 6.31
+     - 4.29
+     - 
+     - 
+
+Summed over the cells on each node, the greatest net against the budget of ``lib/path_budget.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Before
+     - After
+     - Budget
+     - Change
+   * - lo, R cells
+     - 2.95 ohm
+     - 0.91 ohm
+     - 1.47 ohm
+     - -69 %
+   * - lines, R cells
+     - 14.82 ohm
+     - 6.96 ohm
+     - 7.41 ohm
+     - -53 %
+   * - s1, R cells
+     - 15.72 ohm
+     - 7.29 ohm
+     - 7.86 ohm
+     - -54 %
+   * - s2, R cells
+     - 30.07 ohm
+     - 13.02 ohm
+     - 15.03 ohm
+     - -57 %
+   * - s3, C cells
+     - 56.4 fF
+     - 38.0 fF
+     - 39.5 fF
+     - -33 %
+   * - gates, C cells
+     - 21.4 fF
+     - 13.8 fF
+     - 15.0 fF
+     - -36 %
+
+The cells' capacitance on s1 and s2 fell too, by 24 fF and 19 fF, because the pairs carry one B neighbour a track instead of two. On lo and the lines it rose, to 422.5 fF and 516.1 fF against budgets of 315.9 fF and 462.5 fF, for 0.027 dB of cost at their sensitivities. The spread of the capacitor ports' resistance from group A to group D is 1.2 ohm in pp_stage1_cap, 1.5 ohm in pp_stage2_cap, 6.6 ohm on pp_stage3_cap's top plates and 5.6 ohm on pp_stage4_cap's. The image ratio of the extracted lo_path judges it (review R29), and it improved.
+
+Figures of the extracted lo_path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both rows are the worst condition of each figure over the five corners and three temperatures. Before is the study at commit 8991d86, after the run on the committed design, which took 14 min on 8 cores beside two signoff runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lo_path
+     - Image ratio (dBc)
+     - Phase error (deg)
+     - Amplitude imbalance (dB)
+     - Gain (dB)
+   * - before
+     - -43.71 (ss_fast_passives, -40 C)
+     - 0.736 (ss_fast_passives, -40 C)
+     - 0.0495 (ff_slow_passives, 125 C)
+     - -17.96 (ff_slow_passives, 125 C)
+   * - after
+     - -44.83 (ss_fast_passives, -40 C)
+     - 0.654 (ss_fast_passives, -40 C)
+     - 0.0322 (ff_slow_passives, 125 C)
+     - -15.79 (ff_slow_passives, 125 C)
+   * - after, worst of 40 samples at tt
+     - -44.09 (27 C, sample 21)
+     - 0.653 (27 C, sample 21)
+     - 0.0483 (-40 C, sample 6)
+     - -15.78 (125 C, sample 22)
+
+The extracted role cells under the schematic read -51.97 dBc, 0.286 degrees and -11.71 dB at worst, against -51.00 dBc, 0.322 degrees and -13.07 dB before, and so meet their step's -13 dB again. The gain of lo_path still misses the plan's -14 dB by 1.79 dB. The node costs add to 2.256 dB against 4.000 dB before, all of it in the routes: the gates' routes 0.807 dB, s3's 0.499 dB, s2's 0.231 dB, the lines' resistance 0.214 dB, s1's capacitance 0.151 dB and resistance 0.133 dB, and s2's resistance 0.120 dB. The gates' routes, quads included, carry 16.2 fF a net against 20.1 fF before. The compact lo_path of the next work item draws the routes.
+
+The couplings between phase nets that no branch joins rose on the first nodes. line_n to line_p reads 88.6 fF against 39.9 fF, the first stage's outputs 9.0 fF to 10.6 fF against 7.2 fF to 8.8 fF, and the second stage's 3.0 fF to 3.9 fF against 2.6 fF to 3.5 fF. The third stage's stay at 1.1 fF to 1.5 fF and the gates' at 0.58 fF to 1.7 fF. The wide plate tabs of the first cells cross the other groups' wide tracks. The couplings fall on every pair of a stage nearly alike, and the image ratio improved, so ``lepus:budget:lo_path_coupling`` carries them on.
+
+Attempts
+~~~~~~~~
+
+Each row is a run of ``tclsh benches/cell_wiring.tcl`` on the committed unit sizes with the options given, the greatest port of each plate. The rules given as ``-rule`` change the drawing core's value for that run alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and options
+     - Top C (fF)
+     - Top R (ohm)
+     - Bottom C (fF)
+     - Bottom R (ohm)
+   * - pp_stage3_cap ``-paired 0 -track 0.28``
+     - 15.54
+     - 22.71
+     - 18.93
+     - 21.29
+   * - pp_stage3_cap ``-paired 0 -track 0.28 -rule shielded_track_space=1500``
+     - 11.25
+     - 23.17
+     - 16.37
+     - 22.04
+   * - pp_stage3_cap ``-paired 0 -track 0.28 -dummies 0``
+     - 14.04
+     - 18.66
+     - 17.94
+     - 17.24
+   * - pp_stage3_cap ``-paired 0 -track "0.28 0.7"``
+     - 15.52
+     - 22.71
+     - 21.07
+     - 9.56
+   * - pp_stage3_cap as committed
+     - 9.74
+     - 22.95
+     - 14.00
+     - 9.49
+   * - pp_stage4_cap ``-paired 0``
+     - 11.14
+     - 16.41
+     - 13.60
+     - 15.23
+   * - pp_stage4_cap ``-paired 0 -rule shielded_track_space=1500``
+     - 8.63
+     - 16.88
+     - 12.83
+     - 16.08
+   * - pp_stage4_cap ``-paired 0 -dummies 0``
+     - 10.07
+     - 13.60
+     - 12.81
+     - 12.40
+   * - pp_stage4_cap as committed
+     - 7.27
+     - 16.53
+     - 8.54
+     - 15.12
+   * - pp_stage2_cap ``-paired 0 -track 1``
+     - 26.57
+     - 9.13
+     - 33.50
+     - 8.84
+   * - pp_stage2_cap ``-paired 0``
+     - 31.55
+     - 4.34
+     - 39.67
+     - 4.37
+   * - pp_stage2_cap as committed
+     - 22.75
+     - 4.43
+     - 28.52
+     - 4.34
+   * - pp_stage1_cap ``-paired 0 -track 2``
+     - 47.14
+     - 6.74
+     - 62.68
+     - 6.76
+   * - pp_stage1_cap ``-paired 0``
+     - 59.80
+     - 3.36
+     - 77.14
+     - 3.45
+   * - pp_stage1_cap ``-track 3``
+     - 39.25
+     - 4.55
+     - 52.52
+     - 4.54
+   * - pp_stage1_cap as committed
+     - 46.35
+     - 3.44
+     - 59.62
+     - 3.44
+   * - coupling_cap ``-paired 0 -straps 0 -track 2``
+     - 215.53
+     - 3.77
+     - 334.39
+     - 3.64
+   * - coupling_cap ``-straps 0``
+     - 198.80
+     - 2.82
+     - 339.93
+     - 2.16
+   * - coupling_cap ``-track 2``
+     - 228.88
+     - 1.73
+     - 346.29
+     - 1.69
+   * - coupling_cap ``-track "2 4"``
+     - 241.35
+     - 1.81
+     - 415.30
+     - 0.89
+   * - coupling_cap ``-track 4``
+     - 308.09
+     - 1.00
+     - 429.77
+     - 0.91
+   * - coupling_cap as committed
+     - 274.46
+     - 1.26
+     - 422.50
+     - 0.91
+
+Widening alone halves a plate's resistance but adds a fifth to a quarter of its capacitance, 12.7 fF on pp_stage1_cap's top plates and 5.0 fF on pp_stage2_cap's, which on s1 and s2 costs more gain than the ohms return. Pairing takes back more than widening adds. Wider shield spacing lowers the last stages' top plates by about a quarter and their bottom plates by a sixth or less, because the bottom plate tabs cross the longer channel. A run with pairs 1 um from their B tracks (``-rule paired_shield_space=1000``) lowered the last stages' plates by 0.3 fF to 0.7 fF more, but its taller bands of ports collided in lo_path's third crossing, so 0.6 um stays until the compact lo_path places the cells again. Without dummies the last stages' ports lose 0.8 fF to 1.5 fF and 2.8 ohm to 4.1 ohm, at the price of unlike surroundings for the end units. Dummies stay. The coupling capacitors' spines carry most of their resistance without straps, 2.82 ohm and 2.16 ohm on 3 um and 4 um tracks. ``-track 4`` on both plates reads 1.00 ohm on the lines for 34 fF more than 3 um, and 3 um stays within the lines' budget with the first stage's plates.

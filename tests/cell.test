@@ -62,7 +62,7 @@ test cell-redraw-6 {a capacitor array of set rows drawn again is identical} {
 test cell-redraw-7 {the property holds the generator and every option but name and out} {
     set cell [lepus::quad -out $out -w 0.5 -l 0.15 -fingers 2 -name quad_parameters]
     dict get [lepus::read_mag $out/mag/$cell.mag] properties lepus_parameters
-} {quad -device nfet_01v8_lvt -w 0.5 -l 0.15 -fingers 2 -dummies 1 -ring 1 -shield 0 -kit sky130A}
+} {quad -device nfet_01v8_lvt -w 0.5 -l 0.15 -fingers 2 -dummies 1 -ring 1 -shield 0 -tied 0 -kit sky130A}
 
 test cell-redraw-8 {a cell without the property is refused} -body {
     lepus::redraw redraw_no_parameters -mag $cases -out $out

@@ -197,18 +197,18 @@ The committed input, wiring file and budget give the table below (`tclsh lib/siz
 
 | stage | R (ohm) | resistor units | C (fF) | MIM units of side (um) | branch wiring (fF) | pole (GHz) |
 |---|---|---|---|---|---|---|
-| 1 | 149.8 | 16 parallel, l 9.2 um | 1449.3 | 2 of 18.885 | 64.7 | 0.702 |
-| 2 | 299.6 | 8 parallel, l 9.2 um | 486.6 | 2 of 10.880 | 22.3 | 1.044 |
-| 3 | 599.2 | 4 parallel, l 9.2 um | 163.3 | 2 of 6.240 | 7.7 | 1.553 |
-| 4 | 1198.4 | 2 parallel, l 9.2 um | 54.5 | 2 of 3.540 | 3.0 | 2.311 |
+| 1 | 149.8 | 16 parallel, l 9.2 um | 1431.1 | 2 of 18.765 | 83.4 | 0.702 |
+| 2 | 299.6 | 8 parallel, l 9.2 um | 474.4 | 2 of 10.740 | 34.7 | 1.044 |
+| 3 | 599.2 | 4 parallel, l 9.2 um | 156.8 | 2 of 6.110 | 14.4 | 1.552 |
+| 4 | 1198.4 | 2 parallel, l 9.2 um | 50.0 | 2 of 3.385 | 7.6 | 2.306 |
 
 | RC products | gain at 1.8 GHz | worst image ratio in band |
 |---|---|---|
-| nominal | -12.96 dB | -58.9 dBc |
-| x1.39 | -12.77 dB | -53.4 dBc |
-| x0.70 | -13.17 dB | -49.9 dBc |
+| nominal | -11.44 dB | -58.7 dBc |
+| x1.39 | -11.31 dB | -54.5 dBc |
+| x0.70 | -11.59 dB | -50.2 dBc |
 
-The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the budget's routes, 24.2 fF to 434.2 fF a node, and 0.64 ohm to 6.3 ohm of series resistance a node. The ideal network leaves out the couplings between nets, the resistors' own capacitance and the capacitor cells' plate resistance, which lies in series with each branch. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 28.8 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +58 % (-24.9 dBc, unit length 15.235 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
+The gain is one gate against the differential voltage at the lo_p and lo_n pins, so 6 dB of it is the single-ended definition. These figures hold the extracted role cells' wiring and the budget's routes, 16.6 fF to 551.6 fF a node, and 0.64 ohm to 6.3 ohm of series resistance a node. The ideal network leaves out the couplings between nets, the resistors' own capacitance and the capacitor cells' plate resistance, which lies in series with each branch. The committed floor `gain_min_db` is -14 dB, the plan's budget for the extracted lo_path. A 29.1 % error on one last-stage branch brings the ideal network to -30 dBc, and the written fault size is +59 % (-24.8 dBc, unit length 15.340 um). The image-ratio formula (negative-sequence over positive-sequence part of (I+ - I-) + j(Q+ - Q-)) and the worst-in-band pick are procedures of the script, for the ac bench to call.
 
 ### Wiring and impedance level
 
@@ -227,7 +227,7 @@ The budget's format and origin are in LO tile design notes, section Per-node bud
 
 `lib/sizing_wiring.txt` has the input's format, one key and one number in fF a line with `#` comment lines, and holds one key for every node and every stage of the design, for example `wiring_line_p_ff`, `wiring_s2_qn_ff`, `wiring_gate_ip_ff` and `branch_stage4_ff`. `tclsh benches/role_study.tcl -wiring lib/sizing_wiring.txt` writes it from the extracted role cells, and its comment lines name the command and the units of each stage that the cells were built with. The committed file comes from the role cells of the committed `lib/params.tcl`, so sizing, building and studying again leave both files as they are. A missing file, a node or stage without its key, a key that names no node or stage of the design, a key given twice, and a value that is not a number or is negative stop the script with a message that names the file and the fault. The values may differ from phase to phase, so an uneven wiring shows in the image ratio as well as in the gain. The wiring and the mixer load keep their values when the RC products move, as an extracted netlist's do at the kit's corners. The branch wiring is subtracted from each stage's capacitance target before the MIM units are chosen, and a branch wiring at or above the target is refused. The schematic, whose role subcircuits hold the MIM units alone, therefore has its poles 4.3 % to 5.5 % above the plan's.
 
-`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. The committed input takes 2 and coupling capacitors of 10 pF, and LO tile design notes, section Study of the extracted role cells, gives the attempts behind both. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING tests/cases/budget_zero.txt` with the row's input and wiring file, and a budget without routes or resistance. `tests/cases/sizing_reference.txt` is the input of the first wiring study, with 5 pF coupling capacitors, divisor 1 and no series resistance, `tests/cases/sizing_divisor_two.txt` is the same with `impedance_divisor 2`, `tests/cases/sizing_wiring_zero.txt` holds no wiring and `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node.
+`impedance_divisor`, a whole number of at least 1, divides every stage's resistance target. The pole plan then multiplies every capacitance by about the same factor, so the poles stay in place and the wiring loads a lower impedance. With 2 the last stage becomes two parallel units of the full-value length. The committed input takes 2 and coupling capacitors of 15 pF. LO tile design notes, section Study of the extracted role cells, gives the attempts behind the divisor and the first 10 pF, and section Role cells within the budget the step to 15 pF. Each row below is the run `tclsh lib/sizing.tcl INPUT build/params.tcl build/params.spice WIRING tests/cases/budget_zero.txt` with the row's input and wiring file, and a budget without routes or resistance. `tests/cases/sizing_reference.txt` is the input of the first wiring study, with 5 pF coupling capacitors, divisor 1 and no series resistance, `tests/cases/sizing_divisor_two.txt` is the same with `impedance_divisor 2`, `tests/cases/sizing_wiring_zero.txt` holds no wiring and `tests/cases/sizing_wiring_uniform.txt` puts 10 fF on every node.
 
 | input | wiring file | nominal gain | gain at x1.39 | gain at x0.70 |
 |---|---|---|---|---|
