@@ -276,7 +276,6 @@ proc lo_path::crossing {x0 nets taps {width ""}} {
     set b_ys {}
     dict for {group points} $groups {
         lassign $group instance side height
-        set tracks [lsort -integer -unique [lmap point $points {lindex $point 1}]]
         set spacing [dict get $spacings $instance,$side]
         set xs [lmap point $points {lindex $point 0}]
         set inner [expr {$side eq "left" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]

@@ -145,9 +145,9 @@ proc lepus::caparray {args} {
     set paired [flag paired [dict get $o paired]]
     set straps [flag straps [dict get $o straps]]
     set track [mim_tracks [dict get $o track]]
-    if {[lsort -unique $track] ne [rule via2]} {
-        set widths [expr {[lindex $track 0] == [lindex $track 1] ? [lrange $track 0 0] : $track}]
-        lappend after t[join [lmap width $widths {string map {. p} [um $width]}] _]
+    set given [expr {[lindex $track 0] == [lindex $track 1] ? [lrange $track 0 0] : $track}]
+    if {$given ne [rule via2]} {
+        lappend after t[join [lmap width $given {string map {. p} [um $width]}] _]
     }
     if {$paired} {
         lappend after paired
@@ -159,7 +159,9 @@ proc lepus::caparray {args} {
 
     # tracks in the channel below each row, nearest the row first: top plates,
     # then bottom plates, each between two tracks of the ring's net B, so that
-    # every group's track has the same neighbours. Dummies land on the first B.
+    # every group's track has the same neighbours; with -paired each group's
+    # top and bottom plate tracks together between two. Dummies land on the
+    # first B.
     set tracks B
     if {$paired} {
         foreach group $groups {
@@ -229,11 +231,9 @@ proc lepus::caparray {args} {
     }
     set needed [expr {[dict get $offsets P] + [dict get $tabs P] + [dict get $offsets N] + [dict get $tabs N]}]
     if {$needed > $w} {
-        set given [expr {[lindex $track 0] == [lindex $track 1] ? [lrange $track 0 0] : $track}]
         error "lepus: -track [join [lmap width $given {um $width}]] um needs units of at least [um $needed] um a side for its plate tabs"
     }
     set half_patch [expr {$patch / 2}]
-    set half_track [expr {[rule via2] / 2}]
     set shield [rule shield_half_width]
     set strip [expr {[rule m3_width] / 2}]
 
