@@ -6,7 +6,7 @@ The specification judges the LO tile at five corners, each at -40 C, 27 C and 12
 Design
 ------
 
-The run takes the tile schematic as it stands, with the mixer and replica of four 0.95 um fingers and 30 source units and the polyphase network at half the first impedance with 10 pF coupling capacitors (LO tile design notes), and the feed, isolation and bypass values of the noise study. It adds fourteen corners. Where a crossing names no passives, resistors and capacitors are typical. The ss crossing names only its transistors and so runs with typical passives, between the ss corner's high and the ss_fast_passives corner's low.
+The run takes the tile schematic as it stands, with the mixer and replica of four 0.95 um fingers and 30 source units and the polyphase network at half the first impedance with 15 pF coupling capacitors and the MIM units of the redrawn role cells (LO tile design notes), and the feed, isolation and bypass values of the noise study. It adds fourteen corners. Where a crossing names no passives, resistors and capacitors are typical. The ss crossing names only its transistors and so runs with typical passives, between the ss corner's high and the ss_fast_passives corner's low.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ Method
 
 The bias bench runs at the crossing's supply through ``--at vdd``. The ac and noise benches run at the corner's supply, which is the same value. ``--samples 0`` leaves out the mismatch rows, which signoff would otherwise sample 40 times at an added corner too. signoff sim loads the kit's combined model library (``libs.tech/combined``) with the corner's transistor and resistor and capacitor files, seed 1 and one ngspice thread.
 
-The script takes every row of ``signoff/lo_tile.limits.toml`` without samples and not stretch that a bench of the run prints, and refuses a crossing outside a row's range of temperature or supply. It reads each figure from the run's ``run.log`` and, for the post scripts' figures, ``post.log``, and checks every value and the count against signoff's line for the run. It judges each row against its limit and stops if signoff's own verdict for that row differs. A missing figure, a garbled value and a failed run stop the script, so the table never holds a blank. It prints the table of every figure and the worst of each row, and writes both to ``build/study/crossing/table.md``. The 42 runs take about 25 s.
+The script takes every row of ``signoff/lo_tile.limits.toml`` without samples and not stretch that a bench of the run prints, and refuses a crossing outside a row's range of temperature or supply. It reads each figure from the run's ``run.log`` and, for the post scripts' figures, ``post.log``, and checks every value and the count against signoff's line for the run. It judges each row against its limit and stops if signoff's own verdict for that row differs. A missing figure, a garbled value and a failed run stop the script, so the table never holds a blank. It prints the table of every figure and the worst of each row, and writes both to ``build/study/crossing/table.md``. The 42 runs took 30 s on 8 cores.
 
 Results
 -------
@@ -88,115 +88,115 @@ Each figure comes from the run of ``tclsh benches/crossing_study.tcl`` in the fo
      - Supply current (uA)
      - Gate bias (%)
    * - ss_cold_1v3
-     - -57.15
-     - 0.159
+     - -55.82
+     - 0.185
      - 0.0000
-     - -8.34
-     - 9.23
+     - -7.84
+     - 9.53
      - 84.0
      - 11.39
    * - ff_hot_1v1_low_passives
-     - -56.29
-     - 0.176
+     - -55.04
+     - 0.203
      - 0.0000
-     - -8.43
-     - 13.52
+     - -7.85
+     - 14.10
      - 84.3
      - 13.01
    * - sf_cold_1v1
-     - -57.23
-     - 0.158
+     - -55.82
+     - 0.185
      - 0.0000
-     - -8.34
-     - 9.21
+     - -7.84
+     - 9.50
      - 83.5
      - 6.35
    * - sf_cold_1v3
-     - -57.23
-     - 0.158
+     - -55.82
+     - 0.185
      - 0.0000
-     - -8.34
-     - 9.21
+     - -7.84
+     - 9.50
      - 84.3
      - 6.26
    * - sf_hot_1v1
-     - -58.71
-     - 0.133
+     - -57.46
+     - 0.153
      - 0.0000
-     - -8.30
-     - 11.69
+     - -7.82
+     - 12.01
      - 84.0
      - 13.45
    * - sf_hot_1v3
-     - -58.71
-     - 0.133
+     - -57.46
+     - 0.153
      - 0.0000
-     - -8.30
-     - 11.69
+     - -7.82
+     - 12.01
      - 84.8
      - 13.32
    * - fs_cold_1v1
-     - -57.23
-     - 0.158
+     - -55.82
+     - 0.185
      - 0.0000
-     - -8.34
-     - 9.21
+     - -7.83
+     - 9.50
      - 80.6
      - 12.89
    * - fs_cold_1v3
-     - -57.23
-     - 0.158
+     - -55.82
+     - 0.185
      - 0.0000
-     - -8.34
-     - 9.21
+     - -7.83
+     - 9.50
      - 84.2
      - 13.35
    * - fs_hot_1v1
-     - -58.71
-     - 0.133
+     - -57.46
+     - 0.153
      - 0.0000
-     - -8.29
-     - 11.69
+     - -7.82
+     - 12.00
      - 80.6
      - 5.03
    * - fs_hot_1v3
-     - -58.71
-     - 0.133
+     - -57.46
+     - 0.153
      - 0.0000
-     - -8.29
-     - 11.69
+     - -7.82
+     - 12.01
      - 85.0
      - 5.77
    * - tt_cold_high_passives
-     - -58.25
-     - 0.140
+     - -55.53
+     - 0.192
      - 0.0000
-     - -8.23
-     - 7.97
+     - -7.81
+     - 8.13
      - 83.9
      - 3.56
    * - tt_hot_high_passives
-     - -58.25
-     - 0.140
+     - -55.53
+     - 0.192
      - 0.0000
-     - -8.19
-     - 10.07
+     - -7.80
+     - 10.24
      - 84.4
      - 4.02
    * - tt_cold_low_passives
-     - -49.75
-     - 0.373
+     - -47.45
+     - 0.486
      - 0.0000
-     - -8.49
-     - 10.59
+     - -7.88
+     - 11.12
      - 83.9
      - 3.56
    * - tt_hot_low_passives
-     - -56.30
-     - 0.175
+     - -55.04
+     - 0.203
      - 0.0000
-     - -8.43
-     - 13.55
+     - -7.86
+     - 14.14
      - 84.4
      - 4.02
 
@@ -213,15 +213,15 @@ The worst of each row over the crossings is set beside the worst at the specific
      - At
    * - image_ratio
      - at most -30 dBc
-     - -49.75 dBc
+     - -47.45 dBc
      - tt_cold_low_passives
-     - -48.90 dBc
+     - -46.69 dBc
      - ss_fast_passives, -40 C
    * - phase_error
      - at most 3 deg
-     - 0.373 deg
+     - 0.486 deg
      - tt_cold_low_passives
-     - 0.411 deg
+     - 0.531 deg
      - ss_fast_passives, -40 C
    * - amplitude_imbalance
      - at most 1 dB
@@ -231,15 +231,15 @@ The worst of each row over the crossings is set beside the worst at the specific
      - every corner
    * - gain
      - at least -15 dB
-     - -8.49 dB
+     - -7.88 dB
      - tt_cold_low_passives
-     - -8.49 dB
+     - -7.88 dB
      - ss_fast_passives, -40 C
    * - noise
      - at most 30 nV/rtHz
-     - 13.55 nV/rtHz
+     - 14.14 nV/rtHz
      - tt_hot_low_passives
-     - 13.58 nV/rtHz
+     - 14.18 nV/rtHz
      - ss_fast_passives, 125 C
    * - supply_current
      - at most 150 uA
@@ -261,6 +261,6 @@ Every row is met at every crossing. No design change follows from the run.
 
 The gate_bias row is the only one that the crossings move past the specification's corners. sf at 125 C and 1.1 V reads 13.45 %, 0.44 points above the worst of the sign-off and 1.55 points inside the row, as the finger study foresaw for this condition. fs at -40 C and 1.3 V follows at 13.35 %. On the fs side the higher supply is the worse one (12.89 % at 1.1 V), while on the sf side it is the lower one. The bias figures do not depend on the passives, so both tt crossings at one temperature read the same, and ff at 125 C and 1.1 V with low passives repeats the 13.01 % of the ff and ff_slow_passives corners.
 
-The ac figures follow the RC products and temperature, and hardly the transistors. sf and fs at one temperature give the same image ratio, phase error and amplitude imbalance at both supplies, and their gain differs by 0.01 dB at most. tt with low passives at -40 C gives the worst image ratio and phase error of the crossings, 0.85 dB and 0.038 degrees better than ss_fast_passives at -40 C, and the least gain, equal to ss_fast_passives at -40 C within 0.01 dB.
+The ac figures follow the RC products and temperature, and hardly the transistors. sf and fs at one temperature give the same image ratio, phase error and amplitude imbalance at both supplies, and their gain differs by 0.01 dB at most. tt with low passives at -40 C gives the worst image ratio and phase error of the crossings, 0.76 dB and 0.045 degrees better than ss_fast_passives at -40 C, and the least gain, equal to ss_fast_passives at -40 C within 0.01 dB.
 
 fs at 1.1 V draws 80.6 uA at both temperatures, 4 % to 5 % less than at 1.3 V. The noise at the bias node stays below the specification's worst at every crossing.
