@@ -77,20 +77,11 @@ proc cell_wiring::parse_arguments {arguments} {
 # ports as {ports farads}, greatest first.
 proc cell_wiring::measure {text frequency capacitance} {
     set netlist [role_study::parse_netlist $text 1]
-    set ground [dict create]
     set between [dict create]
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor a b farads
         set nets [list [role_study::piece_net $a] [role_study::piece_net $b]]
-        if {[lindex $nets 0] eq [lindex $nets 1]} continue
-        if {"B" in $nets} {
-            set net [lindex [lsearch -all -inline -not $nets B] 0]
-            if {![dict exists $ground $net]} {
-                dict set ground $net 0.0
-            }
-            dict set ground $net [expr {[dict get $ground $net] + $farads}]
-            continue
-        }
+        if {[lindex $nets 0] eq [lindex $nets 1] || "B" in $nets} continue
         set key [lsort $nets]
         if {![dict exists $between $key]} {
             dict set between $key 0.0
@@ -104,7 +95,7 @@ proc cell_wiring::measure {text frequency capacitance} {
         if {[reaches_capacitor $netlist $port]} {
             set ohms [role_study::port_resistance $netlist $port $frequency $capacitance]
         }
-        lappend rows [list $port [expr {[dict exists $ground $port] ? [dict get $ground $port] : 0.0}] $ohms]
+        lappend rows [list $port [role_study::ground_capacitance $netlist $port B] $ohms]
     }
     set couplings [lsort -real -decreasing -index 1 [lmap {key value} $between {list $key $value}]]
     list $rows $couplings

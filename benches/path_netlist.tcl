@@ -874,13 +874,13 @@ proc cell_resistance {netlist nets stages frequency capacitance} {
 
 # node figures
 
-# The capacitance from net to vss in a flat netlist.
-proc ground_capacitance {netlist net} {
+# The capacitance from net to ground, vss unless named, in a flat netlist.
+proc ground_capacitance {netlist net {ground vss}} {
     set total 0.0
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor a b farads
         foreach {this other} [list $a $b $b $a] {
-            if {[piece_net $this] eq $net && [piece_net $other] eq "vss"} {
+            if {[piece_net $this] eq $net && [piece_net $other] eq $ground} {
                 set total [expr {$total + $farads}]
             }
         }
