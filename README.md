@@ -2,7 +2,7 @@
 
 lepus-bias is a Tcl library of Magic layout generators for matched devices on the sky130A process at a 1.2 V supply, and the blocks that prove it. The generators draw interdigitated and common-centroid pairs with dummies and a guard ring on Magic's own layer types, and each writes a SPICE subcircuit of the same devices beside its layout. The first block is the LO quadrature tile of the plan, a four-stage RC polyphase network driving a linear quadrature mixer, with a replica bias.
 
-Today the library draws pairs and current mirrors of nfet_01v8_lvt and pfet_01v8_lvt, nfet_01v8_lvt quads and single devices, guard rings, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives and mixer devices are drawn role cells. Its LO path, lo_path, is drawn and signed off in DRC, LVS and extraction. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
+Today the library draws pairs and current mirrors of nfet_01v8_lvt and pfet_01v8_lvt, nfet_01v8_lvt quads and single devices, guard rings, and unit arrays of res_high_po resistors and cap_mim_m3_1 capacitors, `lib/sizing.tcl` sizes the tile's polyphase network and bias passives, and the tile exists as a schematic whose passives and mixer devices are drawn role cells. Its LO path, lo_path, is drawn and signed off in DRC, LVS and extraction. Its extracted gain misses the specification's -15 dB row (-15.79 dB at worst), which `signoff/pending` lists. Everything the plan names that is not built yet, and every figure not yet met, is listed in `signoff/pending`.
 
 ## Setup
 
